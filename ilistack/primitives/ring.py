@@ -1,0 +1,47 @@
+# Guard ring
+
+from ilistack import tech
+from ilistack.geometry import check_grid
+
+
+def draw_ring(layout, inner, tap="p", width=tech.RING_WIDTH):
+    """Draw a closed tap ring around the inner box, with li and metal 1 over it.
+
+    Returns the outer box. The contact strips stop short of the corners, where
+    the kit's own generator leaves plain tap, so that the cut arrays of two
+    sides never meet.
+    """
+    if tap not in ("p", "n"):
+        raise ValueError(f"tap type must be 'p' or 'n', not {tap!r}")
+    x0, y0, x1, y1 = (check_grid(v, "ring box") for v in inner)
+    check_grid(width, "ring width")
+    if x1 <= x0 or y1 <= y0:
+        raise ValueError(f"ring around an empty box {inner}")
+    if width < tech.LICON_SIZE:
+        raise ValueError(f"ring width {width} nm is under licon.1 ({tech.LICON_SIZE} nm)")
+    diffusion, contact = ("psd", "psc") if tap == "p" else ("nsd", "nsc")
+    ox0, oy0, ox1, oy1 = x0 - width, y0 - width, x1 + width, y1 + width
+
+    # Draw the four sides
+    sides = [
+        (ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1),
+        (ox0, y0, x0, y1), (x1, y0, ox1, y1),
+    ]
+    for side in sides:
+        layout.add(diffusion, *side)
+        layout.add("li", *side)
+        layout.add("m1", *side)
+
+    # Contact each side away from the corners
+    inset = (width - tech.LICON_SIZE) // 2 // tech.GRID * tech.GRID
+    stop = tech.RING_CORNER_GAP
+    strips = [
+        (x0 + stop, oy0 + inset, x1 - stop, oy0 + inset + tech.LICON_SIZE),
+        (x0 + stop, oy1 - inset - tech.LICON_SIZE, x1 - stop, oy1 - inset),
+        (ox0 + inset, y0 + stop, ox0 + inset + tech.LICON_SIZE, y1 - stop),
+        (ox1 - inset - tech.LICON_SIZE, y0 + stop, ox1 - inset, y1 - stop),
+    ]
+    for strip in strips:
+        layout.add(contact, *strip)
+        layout.add("viali", *strip)
+    return ox0, oy0, ox1, oy1
