@@ -15,16 +15,19 @@ def build(build_dir="build", names=None, drc=False):
     if unknown:
         raise SystemExit(f"unknown cell(s): {', '.join(sorted(unknown))}")
 
-    # Draw every layout before writing anything, so that bad parameters stop the build early
+    # Draw every layout and netlist in memory first, so that bad parameters stop the build before any file
     layouts = [(cell, cell.draw()) for cell in chosen]
+    netlists = {
+        build_dir / "netlist" / f"{cell.name}.spice": schematic.matrix_subckt(
+            cell.name, cell.device, cell.w, cell.l, cell.columns, cell.series, 1 if cell.dummies else 0)
+        for cell in chosen if cell in cells.MATRICES
+    }
 
     # Write the matrix subcircuits
-    for cell in chosen:
-        if cell in cells.MATRICES:
-            path = build_dir / "netlist" / f"{cell.name}.spice"
-            schematic.write_matrix(path, cell.name, cell.device, cell.w, cell.l, cell.columns, cell.series,
-                                   1 if cell.dummies else 0)
-            print(f"netlist  {path}")
+    for path, text in netlists.items():
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"netlist  {path}")
 
     # Run Magic on each layout
     for cell, layout in layouts:

@@ -101,7 +101,7 @@ def matrix_subckt(name, device, w, l, columns, series, dummies=1):
 
     w and l are the unit's width and length in um. Each of the columns runs
     from s through series units to d. Each side carries dummies columns
-    whose every terminal is tied to b.
+    whose gates, body and column ends are tied to b.
     """
     width, length = _validate(name, device, w, l, columns, series, dummies)
     lines = [

@@ -1,0 +1,164 @@
+# ngspice runner for the project's studies
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+from pathlib import Path
+
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TIMEOUT_SECONDS = 600
+
+# One thread, the kit's compatibility mode, ten digits in printed figures
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+# Lines that void a run. ngspice often exits 0 after them.
+FAILURE_PATTERNS = (
+    re.compile(r"\berror\b", re.IGNORECASE),
+    re.compile(r"\bfatal\b", re.IGNORECASE),
+    re.compile(r"not available", re.IGNORECASE),
+    re.compile(r"timestep too small", re.IGNORECASE),
+    re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
+    re.compile(r"\bmeas\w*\b.*\bfailed\b", re.IGNORECASE),
+    re.compile(r"unknown (subckt|model|parameter)", re.IGNORECASE),
+    re.compile(r"could not find", re.IGNORECASE),
+)
+
+
+class SimulationError(RuntimeError):
+    """A run that did not yield every figure it was asked for."""
+
+
+def model_dir():
+    """Return the kit's continuous model folder, checking that it exists."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set")
+    folder = Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous"
+    if not folder.is_dir():
+        raise SimulationError(f"model folder {folder} does not exist")
+    return folder
+
+
+def model_header(corner="tt"):
+    """Return the include form of the kit's fet models at one corner.
+
+    These are the lines of the kit's `.lib tt` section that the fets need.
+    The global model file also reads the resistor and capacitor parameters,
+    so their nominal sets are included too.
+    """
+    if corner not in CORNERS:
+        raise SimulationError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
+    folder = model_dir()
+    files = [
+        f"parameters_fet_{corner}.spice",
+        "parameters_res_nom.spice",
+        "parameters_cap_nom.spice",
+        "models_global.spice",
+        "models_fet.spice",
+    ]
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1"
+             " mismatch_factor=1"]
+    for name in files:
+        path = folder / name
+        if not path.is_file():
+            raise SimulationError(f"model file {path} does not exist")
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+def write_deck(run_dir, title, body, corner="tt", temperature=27.0):
+    """Write deck.spice and .spiceinit into run_dir and return the deck's path."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    title = title.splitlines()[0] if title else "ilistack run"
+    deck = (
+        f"* {title}\n"
+        f"{model_header(corner)}"
+        ".option seed=1\n"
+        f".temp {temperature:g}\n"
+        f"{body.rstrip()}\n"
+        ".end\n"
+    )
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
+    path = run_dir / "deck.spice"
+    path.write_text(deck)
+    return path
+
+
+def parse_figures(text, figures):
+    """Return the named figures from ngspice output, raising on a missing or garbled one."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if match and match.group(1) in figures:
+            name, value = match.groups()
+            try:
+                number = float(value)
+            except ValueError:
+                raise SimulationError(f"figure {name} is not a number: {line.strip()!r}") from None
+            if not math.isfinite(number):
+                raise SimulationError(f"figure {name} is not finite: {line.strip()!r}")
+            if name in found and found[name] != number:
+                raise SimulationError(f"figure {name} is printed twice with different values")
+            found[name] = number
+    missing = [name for name in figures if name not in found]
+    if missing:
+        raise SimulationError(f"figure(s) missing from the output: {', '.join(missing)}")
+    return found
+
+
+def check_output(text):
+    """Raise on the first line of ngspice output that voids a run."""
+    for line in text.splitlines():
+        # Skip the echoed title, which may hold any word.
+        if line.startswith("Circuit:"):
+            continue
+        for pattern in FAILURE_PATTERNS:
+            if pattern.search(line):
+                raise SimulationError(f"ngspice reported: {line.strip()}")
+
+
+def run_deck(deck, figures, timeout=TIMEOUT_SECONDS, ngspice="ngspice"):
+    """Run one deck in its own folder with ngspice -b and return its figures.
+
+    The output goes to run.log beside the deck. A time-out is a failure.
+    """
+    deck = Path(deck)
+    executable = shutil.which(ngspice)
+    if executable is None:
+        raise SimulationError(f"{ngspice} is not on the PATH")
+    try:
+        result = subprocess.run(
+            [executable, "-b", deck.name],
+            cwd=deck.parent,
+            capture_output=True,
+            text=True,
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"ngspice did not finish {deck} within {timeout} s") from None
+    output = result.stdout + result.stderr
+    (deck.parent / "run.log").write_text(output)
+    if result.returncode != 0:
+        tail = " | ".join(output.strip().splitlines()[-3:])
+        raise SimulationError(f"ngspice exited with {result.returncode} on {deck}: {tail}")
+    check_output(output)
+    return parse_figures(result.stdout, figures)
+
+
+def simulate(title, body, figures, run_dir=None, corner="tt", temperature=27.0,
+             timeout=TIMEOUT_SECONDS, ngspice="ngspice"):
+    """Write a deck from body, run it and return its figures.
+
+    body holds the circuit and a .control block that prints each figure as
+    'name = number'. Without run_dir, each call gets a fresh folder under /tmp.
+    """
+    if run_dir is None:
+        run_dir = tempfile.mkdtemp(prefix="ilistack-spice-")
+    deck = write_deck(run_dir, title, body, corner, temperature)
+    return run_deck(deck, figures, timeout, ngspice)

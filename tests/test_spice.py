@@ -1,0 +1,136 @@
+# ngspice runner
+
+import shutil
+
+import pytest
+
+from ilistack.spice import SimulationError, parse_figures, simulate, write_deck
+
+DIVIDER = """V1 in 0 1
+R1 in mid 1k
+R2 mid 0 3k
+.control
+op
+let current = -i(v1)
+let middle = v(mid)
+print current middle
+{extra}
+.endc
+"""
+
+
+def divider(extra=""):
+    return DIVIDER.format(extra=extra)
+
+
+@pytest.fixture(autouse=True)
+def ngspice_present():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH, and the runner tests need it")
+
+
+def test_divider_matches_hand_calculation(tmp_path):
+    print("spice: 1 V across 1 k + 3 k gives 0.25 mA and 0.75 V")
+    figures = simulate("divider", divider(), ["current", "middle"], tmp_path / "run")
+    assert figures["current"] == pytest.approx(1 / 4000, rel=1e-6)
+    assert figures["middle"] == pytest.approx(0.75, rel=1e-6)
+    assert (tmp_path / "run" / "run.log").is_file()
+
+
+def test_deck_uses_include_form_and_one_thread(tmp_path):
+    print("spice: the deck includes the models, never .lib, and runs on one thread")
+    deck = write_deck(tmp_path, "header", "R1 a 0 1k", corner="ss", temperature=-40)
+    text = deck.read_text()
+    assert ".lib" not in text
+    assert "parameters_fet_ss.spice" in text
+    assert ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0" in text
+    assert ".temp -40" in text
+    assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text().splitlines()
+
+
+def test_kit_device_runs(tmp_path):
+    print("spice: an nfet_01v8_lvt 1/0.5 at VGS = VDS = 0.15 V conducts tens of pA")
+    body = """Vd d 0 0.15
+Vg g 0 0.15
+X1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=0.5 nf=1
+.control
+op
+let drain_pa = -1e12 * i(vd)
+print drain_pa
+.endc
+"""
+    figures = simulate("nfet", body, ["drain_pa"], tmp_path)
+    assert 15 < figures["drain_pa"] < 65
+
+
+def test_missing_figure_raises(tmp_path):
+    print("spice: a figure the deck does not print raises")
+    with pytest.raises(SimulationError, match="missing"):
+        simulate("divider", divider(), ["current", "gain"], tmp_path)
+
+
+def test_garbled_number_raises(tmp_path):
+    print("spice: a figure printed as text raises")
+    with pytest.raises(SimulationError, match="not a number"):
+        simulate("divider", divider("echo gain = 1.2.3"), ["gain"], tmp_path)
+
+
+@pytest.mark.parametrize("text", ["gain = nan", "gain = inf", "gain = 12x"])
+def test_parse_refuses_non_numbers(text):
+    print(f"spice: '{text}' is refused")
+    with pytest.raises(SimulationError):
+        parse_figures(text, ["gain"])
+
+
+def test_parse_refuses_conflicting_values():
+    print("spice: a figure printed twice with different values raises")
+    with pytest.raises(SimulationError, match="twice"):
+        parse_figures("gain = 1\ngain = 2\n", ["gain"])
+    assert parse_figures("gain = 2\ngain = 2\n", ["gain"]) == {"gain": 2.0}
+
+
+def test_ngspice_error_raises(tmp_path):
+    print("spice: an error in the control block raises though ngspice exits 0")
+    with pytest.raises(SimulationError, match="ngspice reported"):
+        simulate("divider", divider("let broken = 1/0"), ["current"], tmp_path)
+
+
+def test_failed_measure_raises(tmp_path):
+    print("spice: a failed measurement raises")
+    with pytest.raises(SimulationError):
+        simulate("divider", divider("tran 1n 10n\nmeas tran never when v(mid)=5"), ["current"], tmp_path)
+
+
+def test_non_zero_exit_raises(tmp_path):
+    print("spice: a netlist ngspice cannot read exits non-zero and raises")
+    body = "X1 a b nokit_subcircuit\n.control\nop\n.endc\n"
+    with pytest.raises(SimulationError):
+        simulate("broken", body, ["current"], tmp_path)
+
+
+def test_missing_binary_raises(tmp_path):
+    print("spice: a missing ngspice binary raises")
+    with pytest.raises(SimulationError, match="not on the PATH"):
+        simulate("divider", divider(), ["current"], tmp_path, ngspice="nokit-ngspice")
+
+
+def test_time_out_raises(tmp_path):
+    print("spice: a run past its time-out raises")
+    body = """V1 in 0 sin(0 1 1meg)
+R1 in out 1k
+C1 out 0 1n
+.control
+tran 1p 10m
+.endc
+"""
+    with pytest.raises(SimulationError, match="did not finish"):
+        simulate("long", body, ["current"], tmp_path, timeout=0.5)
+
+
+def test_missing_models_raise(tmp_path, monkeypatch):
+    print("spice: an unset PDK_ROOT and an unknown corner raise")
+    with pytest.raises(SimulationError, match="corner"):
+        write_deck(tmp_path, "x", "", corner="nokit")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SimulationError, match="PDK_ROOT"):
+        write_deck(tmp_path, "x", "")
