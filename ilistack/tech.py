@@ -81,8 +81,8 @@ POLY_PAD = LICON_SIZE + 2 * POLY_ENCLOSE_LICON_END
 RING_WIDTH = 340  # two licon widths, room for one row of cuts with margin
 RING_CLEARANCE = 200  # keeps licon.9 with psdm.5a (235 nm) from a pad cut to the tap
 # Contact strips stop this far short of the inner corner, so that the cuts of
-# two sides keep ct.2 (190 nm) across the corner.
-RING_CORNER_GAP = 200
+# two sides keep ct.2 (190 nm) across the corner in x and in y.
+RING_CORNER_GAP = 110
 
 # Via 1 landing, drawn square with via.5a and m2.5 on every side
 VIA1_LANDING = VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1_END

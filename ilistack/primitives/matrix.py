@@ -165,7 +165,7 @@ def draw_matrix(matrix):
     clear, gap = tech.RING_CLEARANCE, tech.DIFF_SPACING
     inner = (min(shapes[0] - clear, diffusion[0] - gap), min(shapes[1] - clear, diffusion[1] - gap),
              max(shapes[2] + clear, diffusion[2] + gap), max(shapes[3] + clear, diffusion[3] + gap))
-    outer = draw_ring(layout, inner, tap="p" if n else "n")
+    outer, inner = draw_ring(layout, inner, tap="p" if n else "n")
 
     # Tie the dummies to the ring on li
     overhang = tech.LI_ENCLOSE_LICON_END

@@ -7,9 +7,10 @@ from ilistack.geometry import check_grid
 def draw_ring(layout, inner, tap="p", width=tech.RING_WIDTH):
     """Draw a closed tap ring around the inner box, with li and metal 1 over it.
 
-    Returns the outer box. The contact strips stop short of the corners, where
-    the kit's own generator leaves plain tap, so that the cut arrays of two
-    sides never meet.
+    Returns the outer and inner boxes. The contact strips stop short of the
+    corners, so that the cut arrays of two sides keep ct.2 across them, and
+    the inner box grows by less than one cut pitch each way so that every
+    strip holds a whole number of cuts from one corner gap to the other.
     """
     if tap not in ("p", "n"):
         raise ValueError(f"tap type must be 'p' or 'n', not {tap!r}")
@@ -20,6 +21,17 @@ def draw_ring(layout, inner, tap="p", width=tech.RING_WIDTH):
     if width < tech.LICON_SIZE:
         raise ValueError(f"ring width {width} nm is under licon.1 ({tech.LICON_SIZE} nm)")
     diffusion, contact = ("psd", "psc") if tap == "p" else ("nsd", "nsc")
+    stop = tech.RING_CORNER_GAP
+
+    # Grow the box to a whole number of cut pitches along each side
+    def grown(low, high):
+        spare = (high - low - 2 * stop - tech.LICON_SIZE) % tech.LICON_PITCH
+        extra = (tech.LICON_PITCH - spare) % tech.LICON_PITCH
+        before = extra // 2 // tech.GRID * tech.GRID
+        return low - before, high + extra - before
+
+    x0, x1 = grown(x0, x1)
+    y0, y1 = grown(y0, y1)
     ox0, oy0, ox1, oy1 = x0 - width, y0 - width, x1 + width, y1 + width
 
     # Draw the four sides
@@ -34,7 +46,6 @@ def draw_ring(layout, inner, tap="p", width=tech.RING_WIDTH):
 
     # Contact each side away from the corners
     inset = (width - tech.LICON_SIZE) // 2 // tech.GRID * tech.GRID
-    stop = tech.RING_CORNER_GAP
     strips = [
         (x0 + stop, oy0 + inset, x1 - stop, oy0 + inset + tech.LICON_SIZE),
         (x0 + stop, oy1 - inset - tech.LICON_SIZE, x1 - stop, oy1 - inset),
@@ -44,4 +55,4 @@ def draw_ring(layout, inner, tap="p", width=tech.RING_WIDTH):
     for strip in strips:
         layout.add(contact, *strip)
         layout.add("viali", *strip)
-    return ox0, oy0, ox1, oy1
+    return (ox0, oy0, ox1, oy1), (x0, y0, x1, y1)

@@ -1,0 +1,114 @@
+# Project files
+
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# Build the forbidden paths from pieces so that this file does not name them.
+FORBIDDEN = [".." + "/shared", "/work" + "/shared"]
+
+IGNORED_EXAMPLES = [
+    "build/gds/matched_inverter.gds",
+    "inverter.spef",
+    "inverter.def",
+    "magic.log",
+    "inverter.gds",
+    "inverter.gds2",
+    "inverter.oas",
+    "tran.raw",
+    "ilistack/__pycache__/tech.cpython-311.pyc",
+    "ilistack.egg-info/PKG-INFO",
+    ".pytest_cache/README.md",
+]
+
+KEPT_EXAMPLES = [
+    "ilistack/tech.py",
+    "ilistack/templates/matrix.tcl.j2",
+    "signoff/pending",
+    "tests/faults/missing_dummies.patch",
+    "xschem/matched_inverter.sch",
+]
+
+
+def git(*arguments):
+    result = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+    return result
+
+
+def project_files():
+    if git("rev-parse", "--git-dir").returncode != 0:
+        pytest.fail("the project is not a git work tree, so its files cannot be listed")
+
+    # List the tracked files, or the files git would add when nothing is committed yet.
+    if git("rev-parse", "--verify", "--quiet", "HEAD").returncode == 0:
+        listing = git("ls-files")
+    else:
+        listing = git("ls-files", "--cached", "--others", "--exclude-standard")
+    assert listing.returncode == 0, listing.stderr
+    files = [ROOT / name for name in listing.stdout.splitlines() if name]
+    assert files, "git lists no project files"
+    return files
+
+
+def files_naming(files, needles):
+    found = []
+    for path in files:
+        if not path.is_file():
+            continue
+        text = path.read_bytes()
+        for needle in needles:
+            if needle.encode() in text:
+                found.append(f"{path.name}: {needle}")
+    return found
+
+
+def is_ignored(path):
+    result = git("check-ignore", "--quiet", "--no-index", path)
+    assert result.returncode in (0, 1), result.stderr
+    return result.returncode == 0
+
+
+def test_readme_names_the_two_commands_and_signoff():
+    print("checking README.md for make, make test and signoff")
+    text = (ROOT / "README.md").read_text()
+    assert "`make`" in text
+    assert "`make test`" in text
+    assert "signoff run" in text
+    assert "SIGNOFF PASS" in text
+
+
+@pytest.mark.parametrize("path", IGNORED_EXAMPLES)
+def test_gitignore_hides_build_outputs(path):
+    print(f"checking that git ignores {path}")
+    assert is_ignored(path), f"{path} is not ignored"
+
+
+@pytest.mark.parametrize("path", KEPT_EXAMPLES)
+def test_gitignore_keeps_sources(path):
+    print(f"checking that git keeps {path}")
+    assert not is_ignored(path), f"{path} is ignored"
+
+
+def test_no_project_file_names_the_shared_folder():
+    files = project_files()
+    print(f"searching {len(files)} project files for the shared folder")
+    found = files_naming(files, FORBIDDEN)
+    assert not found, "files name the shared folder: " + ", ".join(found)
+
+
+def test_search_finds_a_planted_name(tmp_path):
+    print("planting each forbidden path in a scratch file")
+    for needle in FORBIDDEN:
+        planted = tmp_path / "planted.md"
+        planted.write_text(f"rsync -rl {needle}/lock/ .\n")
+        assert files_naming([planted], FORBIDDEN) == [f"planted.md: {needle}"]
+
+
+def test_search_passes_a_clean_file(tmp_path):
+    print("searching a scratch file that names no shared folder")
+    clean = tmp_path / "clean.md"
+    clean.write_text("signoff run signoff/primitives.toml\nsignoff/primitives.limits.toml is a locked copy\n")
+    assert files_naming([clean], FORBIDDEN) == []

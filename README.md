@@ -1,0 +1,127 @@
+# ilistack
+
+ilistack draws SKY130 layout primitives for inverter-based analog circuits that run from supplies under 0.5 V. You describe a cell by its parameters in Python, and one build gives you its Magic layout, its GDS, its schematic netlist and its testbenches. `signoff` then judges the result.
+
+## The design
+
+The first primitive is the matrix transistor. It places m columns in parallel, and each column holds p units of W x L in series that share their diffusion. A dummy column at each end has its gates and diffusion tied to the bulk, and the whole matrix sits inside its guard ring. Units in series give a long effective length, and so a high output resistance.
+
+The second primitive is the matched inverter. It joins one `nfet_01v8_lvt` matrix and one `pfet_01v8_lvt` matrix, with a p-tap ring around the nfet and an n-tap ring in n-well around the pfet. The two matrices are sized so that the inverter's self-biased switching point sits at VDD/2, and no pfet gate is shorter than 0.35 um.
+
+| Cell | Contents | Ports (SPICE order) |
+|---|---|---|
+| `inverter_nmatrix` | `nfet_01v8_lvt` matrix inside its p-tap guard ring | `d g s b` |
+| `inverter_pmatrix` | `pfet_01v8_lvt` matrix inside its n-tap ring in n-well | `d g s b` |
+| `matched_inverter` | one `inverter_nmatrix` and one `inverter_pmatrix`, wired | `a y vdd vss` |
+
+In the inverter, the nfet matrix connects `d` to `y`, `g` to `a`, and `s` and `b` to `vss`. The pfet matrix connects `d` to `y`, `g` to `a`, and `s` and `b` to `vdd`.
+
+A Nauta OTA at 0.3 V follows, built from six identical matched inverters. It is the Gm-C integrator of a continuous-time delta-sigma modulator, and the later primitives (the common-centroid inverter pair, the guard ring on its own, the `cap_mim_m3_1` unit array and the `res_xhigh_po` segment) are drawn for it.
+
+## How a cell is made
+
+Data moves in one direction. The layout writer turns a cell's parameters into rectangles on named layers on the 5 nm grid, and renders them through a jinja2 template into a Magic Tcl script. Magic runs the script in batch and writes `build/mag/CELL.mag` and `build/gds/CELL.gds`.
+
+The schematic is written apart from the layout. `ilistack.schematic` writes each matrix transistor as a SPICE subcircuit from its parameters, never from the geometry. The matched inverter and every testbench are xschem schematics under `xschem/`, netlisted in batch into `build/netlist/` and `build/benches/`.
+
+## Building and signing off
+
+Two commands do everything, from the repository's root.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and netlist from source, then runs `signoff run` on each configuration under `signoff/` |
+| `make test` | runs the tests |
+
+On a fresh machine you need nothing more. Each command installs the project's Python packages (`python3 -m pip install -e .`) before it runs, and leaves a stamp under `build/stamp/` so that the next run skips the step. Edit `pyproject.toml` or delete `build/` and the packages are installed again.
+
+You can also run the steps on their own.
+
+| Target | What it does |
+|---|---|
+| `make layout` | runs `python3 -m ilistack.build`, which writes `build/mag/`, `build/gds/` and the matrix subcircuits in `build/netlist/` |
+| `make netlist` | runs `xschem/netlist.sh`, which netlists the schematics into `build/netlist/` and the testbenches into `build/benches/` |
+| `make signoff` | runs `signoff run` on each configuration and prints the last line of each |
+| `make check-layout` | builds the layout and runs the project's checks of dummies and rings on every built GDS |
+| `make clean` | removes `build/` |
+
+## Sign-off
+
+`signoff` is a tool the project needs. It is not part of this repository, and the machine image carries it. Run `signoff help` to read how it works. It builds nothing. It runs the kit's DRC, LVS, extraction and the project's testbenches over the corners, and compares the figures with the locked limits.
+
+`make signoff` runs `signoff run signoff/NAME.toml` for every configuration that is not a limits file. Each run's output goes to your terminal and to `build/log/signoff_NAME.log`, and its report to `build/signoff/NAME/`. The last line of each run is its verdict.
+
+| Last line | Exit status | Meaning |
+|---|---|---|
+| `SIGNOFF PASS` | 0 | every check passed; this alone is signed off |
+| `SIGNOFF OPEN` | 0 | everything that failed is on the pending list; `make` passes, but nothing is signed off |
+| `SIGNOFF FAIL` | 1 | a check failed that is not on the pending list; `make` fails |
+| `SIGNOFF ERROR` | 2 | the configuration can't be read; `make` fails |
+
+Only a last line of `SIGNOFF PASS` is signed off.
+
+The limits files `signoff/primitives.limits.toml` and `signoff/nauta_ota.limits.toml` are exact copies of the locked specification. You never edit them, and `signoff run` checks that they are unchanged.
+
+## What else you need
+
+The machine image carries these tools. `.ci/run` checks for each of them and stops with a message that names any one that is missing.
+
+| Tool | Used for |
+|---|---|
+| Magic | drawing the layout in batch, DRC and extraction |
+| Netgen | LVS |
+| KLayout, with its Python module | reading the built GDS in the tests and layout checks |
+| xschem | netlisting schematics and testbenches |
+| ngspice | the testbenches and the project's own studies |
+| `signoff` | sign-off |
+| `sky130A` under `$PDK_ROOT` | the kit's rules, decks and device models |
+
+You also need `make`, `git` and Python 3.11 or later with `pip`. xschem exits without writing a netlist when `$HOME/.xschem` is missing, so create that folder before you netlist on a new account.
+
+## Repository layout
+
+| Path | Contents |
+|---|---|
+| `ilistack/` | the library: the kit's rule values (`tech.py`), rectangles on the grid (`geometry.py`), template rendering and the Magic batch run (`magic.py`), the matrix subcircuit writer (`schematic.py`), the ngspice runner (`spice.py`), the layout checks (`check_layout.py`) and the build (`build.py`) |
+| `ilistack/primitives/` | one module for each primitive |
+| `ilistack/templates/` | jinja2 templates of Magic Tcl |
+| `xschem/` | schematics, symbols and testbenches, the `xschemrc` that sources the kit's, and `netlist.sh` |
+| `signoff/` | the sign-off configurations, the locked limits files and the pending list |
+| `docs/` | this project's documents, among them the review table `docs/review.md` |
+| `tests/` | the pytest tests |
+| `tests/cases/` | test inputs that the project wrote |
+| `tests/fixtures/` | files taken from elsewhere, each with its source |
+| `tests/faults/` | the planted-fault patches |
+| `Makefile` | the two commands and the steps behind them |
+| `.ci/run` | the CI script |
+| `build/` | everything built; never committed |
+
+No GDS, waveform, `.spef`, `.def`, `.log` or extraction output is committed. `.gitignore` hides them.
+
+## Tests
+
+`make test` runs `python3 -m pytest -q tests`. A run that collects no test fails. When you add a test input, put it in `tests/cases/` if the project wrote it, or in `tests/fixtures/` if you took it from elsewhere, and say where it came from.
+
+A planted fault is a patch in `tests/faults/` whose first lines say it is a deliberate test bug. A `[[fault]]` entry in a configuration names it, and `signoff` applies it to a copy of the project and requires a check that passes on the clean project to fail on the copy. The patch never touches the real design.
+
+## Continuous integration
+
+CI runs `bash .ci/run` on a fresh clone. The script installs what is missing of `make`, `git`, `python3` and `pip`, checks for the tools above and for `sky130A` under `$PDK_ROOT`, installs the Python packages, creates `$HOME/.xschem`, and runs `make test` and then `make`. It prints `signoff/pending` at the end, and fails when the tests fail or any `signoff run` ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`. It passes with an empty home folder.
+
+## The pending list
+
+`signoff/pending` lists every open item, one row each, as a key followed by its reason. `signoff` still runs and prints a pending item, and a run in which everything that fails is listed ends in `SIGNOFF OPEN`. CI passes such a run, but it is not signed off, and no release is cut while the list holds a row. These are the main kinds of key.
+
+| Key | Open item |
+|---|---|
+| `nauta_ota:spec:ROW` | a row of the OTA's specification |
+| `nauta_ota:faults:NAME` | a planted fault of the OTA |
+| `ilistack:primitive:NAME` | a primitive with its geometry test |
+| `ilistack:equation:NAME` | a design equation compared with ngspice |
+| `ilistack:study:NAME` | a study and its report |
+| `ilistack:view:NAME` | a committed view, such as the LEF or the datasheet |
+| `ilistack:release2:NAME` | a part of the modulator of the next release |
+| `ilistack:miss:NAME` | a test case that fails and stays in |
+| `ilistack:crossing:NAME` | a block that misses a row at a corner crossing |
+
+Remove a row once nothing under it fails. A test case that fails stays in the tests and gets an `ilistack:miss:NAME` row. It is never replaced by one that passes.
