@@ -16,6 +16,15 @@ The second primitive is the matched inverter. It joins one `nfet_01v8_lvt` matri
 
 In the inverter, the nfet matrix connects `d` to `y`, `g` to `a`, and `s` and `b` to `vss`. The pfet matrix connects `d` to `y`, `g` to `a`, and `s` and `b` to `vdd`.
 
+The first sizing, in `ilistack/cells.py`, centres the switching point at VDD/2 at tt and 27 C. The OTA's final sizing comes from the sizing report of the next issue, and the cell is redrawn then.
+
+| Matrix | Columns x series | Unit W / L (um) | Gate area (um2) |
+|---|---|---|---|
+| `inverter_nmatrix` | 8 x 4 | 1.03 / 0.5 | 16.5 |
+| `inverter_pmatrix` | 2 x 4 | 1.0 / 2.0 | 16.0 |
+
+`python3 study/first_sizing.py` chose it on the schematic. At 0.3 V, tt and 27 C it reads a switching point 0.011 mV above VDD/2, 37.4 dB of inverter gain and 66 pA of short-circuit current. After extraction, `signoff run signoff/primitives.toml` reads the same 0.011 mV on its `switching_point` row.
+
 A Nauta OTA at 0.3 V follows, built from six identical matched inverters. It is the Gm-C integrator of a continuous-time delta-sigma modulator, and the later primitives (the common-centroid inverter pair, the guard ring on its own, the `cap_mim_m3_1` unit array and the `res_xhigh_po` segment) are drawn for it.
 
 ## How a cell is made
@@ -33,7 +42,7 @@ Two commands do everything, from the repository's root.
 | `make` | builds every layout and netlist from source, then runs `signoff run` on each configuration under `signoff/` |
 | `make test` | runs the tests |
 
-On a fresh machine you need nothing more. Each command installs the project's Python packages (`python3 -m pip install -e .`) before it runs, and leaves a stamp under `build/stamp/` so that the next run skips the step. Edit `pyproject.toml` or delete `build/` and the packages are installed again.
+On a fresh machine you need nothing more. Each command first installs the Python packages that `pyproject.toml` lists, and leaves a stamp under `build/stamp/` so that the next run skips the step. Edit `pyproject.toml` or delete `build/` and the packages are installed again. ilistack itself is not installed. Every command runs from the repository's root and imports the library from the tree, so a copy of the project, such as the one `signoff` makes to plant a fault, always runs its own code.
 
 You can also run the steps on their own.
 
@@ -88,6 +97,7 @@ You also need `make`, `git` and Python 3.11 or later with `pip`. xschem exits wi
 | `xschem/` | schematics, symbols and testbenches, the `xschemrc` that sources the kit's, and `netlist.sh` |
 | `signoff/` | the sign-off configurations, the locked limits files and the pending list |
 | `docs/` | this project's documents, among them the review table `docs/review.md` |
+| `study/` | the project's own studies, each a script with a short report where it has one |
 | `tests/` | the pytest tests |
 | `tests/cases/` | test inputs that the project wrote |
 | `tests/fixtures/` | files taken from elsewhere, each with its source |
@@ -106,7 +116,7 @@ A planted fault is a patch in `tests/faults/` whose first lines say it is a deli
 
 ## Continuous integration
 
-CI runs `bash .ci/run` on a fresh clone. The script installs what is missing of `make`, `git`, `python3` and `pip`, checks for the tools above and for `sky130A` under `$PDK_ROOT`, installs the Python packages, creates `$HOME/.xschem`, and runs `make test` and then `make`. It prints `signoff/pending` at the end, and fails when the tests fail or any `signoff run` ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`. It passes with an empty home folder.
+CI runs `bash .ci/run` on a fresh clone. The script installs what is missing of `make`, `git`, `python3` and `pip`, checks for the tools above and for `sky130A` under `$PDK_ROOT`, installs the Python packages with `make install`, creates `$HOME/.xschem`, and runs `make test` and then `make`. It prints `signoff/pending` at the end, and fails when the tests fail or any `signoff run` ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`. It passes with an empty home folder.
 
 ## The pending list
 

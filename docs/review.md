@@ -24,7 +24,7 @@ This table follows each finding of the plan's design review to the test or run o
 
 ## Cases of the second review
 
-A second review of the plan found three more cases by reading the plan and the specification. Nothing was simulated for them, here or in that review. Each falls on a part that is not built yet, so its rule goes into that part's description, and a row of `signoff/pending` keeps it open until a test or run shows it.
+A second review of the plan found three more cases by reading the plan and the specification. Each falls on a part that is not built yet, so its rule goes into that part's description, and a row of `signoff/pending` keeps it open until a test or run shows it. Cases 1 and 2 need the bias and the OTA, so nothing was simulated for them. Case 3 was checked on a lone reference device, as its section says.
 
 ### Case 1: bias start-up
 
@@ -41,5 +41,7 @@ Each offset sample therefore repeats its operating point with the servo's output
 ### Case 3: reference range
 
 A beta multiplier of fixed devices may not work at both ss and -20 C and ff and 85 C. Its diode-connected device needs a gate voltage of a few kT/q and must leave headroom for the mirror, yet at the fast and hot end the same device may carry more than the reference current with no gate voltage at all. Scaling the width moves both ends alike, and the well bias that could help is set by a loop that itself needs this reference.
+
+`study/review_cases.py` runs the shortest simulation that shows this case, one nfet_01v8_lvt of 4/0.5 um at both ends, and writes `study/review_cases.md`. Its figures differ from the case's, since the case borrowed the self-biased inverter's currents. At VGS = 0 the device carries 87 pA at ff and 85 C, under the PTAP target of 104 pA that follows from 74 pA at ss and -20 C with VGS = 235 mV. With three thermal voltages across the diode, 92.6 mV at 85 C, it carries 724 pA, about seven times the target, so the case's conclusion holds.
 
 The reference therefore enters the range budget of the corner study's first step, at both extremes, beside the replica inverter. Its devices share the replica's well bias and column selection, and the bias has a defined power-up setting. The row `ilistack:miss:reference_range` stays in `signoff/pending` until the range budget shows the reference working at both ends.
