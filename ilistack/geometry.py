@@ -48,8 +48,9 @@ class Rect:
     def moved(self, dx, dy):
         return Rect(self.layer, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
 
-    def flipped(self, axis_y):
-        return Rect(self.layer, self.x0, 2 * axis_y - self.y1, self.x1, 2 * axis_y - self.y0)
+    def flipped(self, axis2):
+        # Mirror about the line y = axis2 / 2, which keeps odd sums on the grid.
+        return Rect(self.layer, self.x0, axis2 - self.y1, self.x1, axis2 - self.y0)
 
 
 @dataclass(frozen=True)
@@ -62,12 +63,6 @@ class Label:
     y1: int
     port: int = 0
 
-    def moved(self, dx, dy):
-        return Label(self.text, self.layer, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy, self.port)
-
-    def flipped(self, axis_y):
-        return Label(self.text, self.layer, self.x0, 2 * axis_y - self.y1, self.x1, 2 * axis_y - self.y0, self.port)
-
 
 @dataclass
 class Layout:
@@ -75,6 +70,10 @@ class Layout:
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     ports: list = field(default_factory=list)
+
+    # Metal 1 stripes by net, and the ring's outer and inner boxes, for the cell that places this one
+    stripes: dict = field(default_factory=dict)
+    ring: tuple = ()
 
     def add(self, layer, x0, y0, x1, y1):
         rect = Rect(layer, x0, y0, x1, y1)
@@ -95,12 +94,12 @@ class Layout:
                 max(r.x1 for r in rects), max(r.y1 for r in rects))
 
     def place(self, other, dx=0, dy=0, flip=False):
-        # Copy another layout's shapes in, flipped about its own bbox centre line first.
-        rects, labels = other.rects, other.labels
+        """Copy another layout's shapes in, flipped about its own bbox centre line first.
+
+        The other layout's labels are left out, since its ports are nets of this cell.
+        """
+        rects = other.rects
         if flip:
             x0, y0, x1, y1 = other.bbox()
-            axis2 = y0 + y1
-            rects = [Rect(r.layer, r.x0, axis2 - r.y1, r.x1, axis2 - r.y0) for r in rects]
-            labels = [Label(l.text, l.layer, l.x0, axis2 - l.y1, l.x1, axis2 - l.y0, 0) for l in labels]
+            rects = [r.flipped(y0 + y1) for r in rects]
         self.rects.extend(r.moved(dx, dy) for r in rects)
-        return [l.moved(dx, dy) for l in labels]

@@ -77,6 +77,13 @@ STRIPE_HEIGHT = VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1_END
 # Poly contact pads below the diffusion take a licon with licon.8a on all sides.
 POLY_PAD = LICON_SIZE + 2 * POLY_ENCLOSE_LICON_END
 
+# The pad row sits this far under the diffusion, above licon.14, so that the
+# gate bus keeps m1.2 from the widened source stripe.
+PAD_TO_DIFFUSION = 300
+
+# Space between an nfet's p-tap ring and the n-well of the pfet above it
+WELL_GAP = 300
+
 # Guard ring
 RING_WIDTH = 340  # two licon widths, room for one row of cuts with margin
 RING_CLEARANCE = 200  # keeps licon.9 with psdm.5a (235 nm) from a pad cut to the tap

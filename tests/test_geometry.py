@@ -24,6 +24,14 @@ def gds(built, cell):
     return path
 
 
+def run_checks(path):
+    results = list(check_layout.check_file(path))
+    for passed, message in results:
+        print(("PASS " if passed else "FAIL ") + message)
+    assert all(passed for passed, _ in results)
+    return results
+
+
 def check_matrix_columns(columns, matrix):
     active = [c for c in columns if not c.dummy]
     dummies = [c for c in columns if c.dummy]
@@ -49,10 +57,7 @@ def test_matrix_transistor(built, matrix):
     check_matrix_columns(columns, matrix)
 
     # Run every layout check on the cell
-    results = list(check_layout.check_file(path))
-    for passed, message in results:
-        print(("PASS " if passed else "FAIL ") + message)
-    assert all(passed for passed, _ in results)
+    results = run_checks(path)
     assert any("guard ring closed" in message for _, message in results)
     assert any("contacts on 4 sides" in message for _, message in results)
 
@@ -71,9 +76,6 @@ def test_matched_inverter(built):
     assert min(pfet_lengths) >= 350
 
     # Run every layout check, one ring of each kind
-    results = list(check_layout.check_file(path))
-    for passed, message in results:
-        print(("PASS " if passed else "FAIL ") + message)
-    assert all(passed for passed, _ in results)
+    results = run_checks(path)
     assert any("guard ring closed, p-tap" in message for _, message in results)
     assert any("guard ring closed, n-tap" in message for _, message in results)

@@ -121,7 +121,7 @@ def test_pfet_matrix_sits_in_nwell():
     layout = pmatrix().draw()
     wells = [r for r in layout.rects if r.layer == "nwell"]
     assert len(wells) == 1
-    x0, y0, x1, y1 = layout.bbox(set(layout.rects[i].layer for i in range(1, len(layout.rects))))
+    x0, y0, x1, y1 = layout.bbox({r.layer for r in layout.rects} - {"nwell"})
     assert wells[0].x0 <= x0 - tech.NWELL_ENCLOSE_NTAP and wells[0].y1 >= y1 + tech.NWELL_ENCLOSE_NTAP
 
 

@@ -6,9 +6,6 @@ from ilistack import tech
 from ilistack.geometry import Layout
 from ilistack.primitives.matrix import MatrixTransistor
 
-# Space between the nfet's p-tap ring and the pfet's n-well
-WELL_GAP = 300
-
 
 @dataclass(frozen=True)
 class MatchedInverter:
@@ -64,7 +61,7 @@ def draw_inverter(inverter):
     nbox, pbox = nmos.bbox(), pmos.bbox()
     ndx = -snap((nbox[0] + nbox[2]) // 2)
     pdx = -snap((pbox[0] + pbox[2]) // 2)
-    pdy = nbox[3] + WELL_GAP - pbox[1]
+    pdy = nbox[3] + tech.WELL_GAP - pbox[1]
     layout.place(nmos, ndx, 0)
     layout.place(pmos, pdx, pdy, flip=True)
 

@@ -86,7 +86,7 @@ def draw_matrix(matrix):
     pad_y1 = pad_y0 + pad
     contact_y0 = pad_y0 + tech.POLY_ENCLOSE_LICON_END
     contact_y1 = contact_y0 + tech.LICON_SIZE
-    diff_y0 = pad_y1 + 300
+    diff_y0 = pad_y1 + tech.PAD_TO_DIFFUSION
     height = 2 * tech.SOURCE_DRAIN_LENGTH + p * l + (p - 1) * tech.SERIES_GATE_SPACING
     diff_y1 = diff_y0 + height
     gates = [diff_y0 + tech.SOURCE_DRAIN_LENGTH + k * (l + tech.SERIES_GATE_SPACING) for k in range(p)]
@@ -194,8 +194,7 @@ def draw_matrix(matrix):
     # Wrap a p-type matrix in its n-well
     if not n:
         grow = tech.NWELL_ENCLOSE_NTAP
-        layout.rects.insert(0, layout.add("nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow))
-        layout.rects.pop()
+        layout.add("nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
 
     # Label the ports on metal 1
     for net in ("d", "g", "s"):
