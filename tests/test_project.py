@@ -26,7 +26,7 @@ IGNORED_EXAMPLES = [
 
 KEPT_EXAMPLES = [
     "ilistack/tech.py",
-    "ilistack/templates/matrix.tcl.j2",
+    "ilistack/templates/cell.tcl.j2",
     "signoff/pending",
     "tests/faults/missing_dummies.patch",
     "xschem/matched_inverter.sch",
