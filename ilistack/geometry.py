@@ -1,5 +1,6 @@
 # Layout geometry
 
+import re
 from dataclasses import dataclass, field
 
 from ilistack import tech
@@ -11,8 +12,18 @@ LAYERS = (
 )
 
 
+# A cell name must serve as a SPICE subcircuit name and a Magic cell name.
+CELL_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
+
+
 class GridError(ValueError):
     pass
+
+
+def check_name(name):
+    if not isinstance(name, str) or not CELL_NAME.match(name):
+        raise ValueError(f"cell name {name!r} is not a SPICE identifier (a letter or _, then letters, digits or _)")
+    return name
 
 
 def check_grid(value, what):

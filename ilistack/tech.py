@@ -6,12 +6,13 @@
 
 GRID = 5
 
+
+def round_up(value, pitch):
+    return -(-value // pitch) * pitch
+
+
 # Diffusion and tap
-DIFF_WIDTH = 150  # difftap.1
 DIFF_SPACING = 270  # difftap.3
-TAP_WIDTH = 150  # difftap.1
-NWELL_ENCLOSE_PDIFF = 180  # difftap.8
-NWELL_TO_NDIFF = 340  # difftap.9
 NWELL_ENCLOSE_NTAP = 180  # difftap.10
 PTAP_TO_NWELL = 130  # difftap.11
 
@@ -19,80 +20,80 @@ PTAP_TO_NWELL = 130  # difftap.11
 POLY_WIDTH = 150  # poly.1a
 POLY_SPACING = 210  # poly.2
 POLY_TO_DIFF = 75  # poly.4
-DIFF_PAST_GATE = 250  # poly.7
+POLY_TO_TAP = 55  # poly.5
 POLY_ENDCAP = 130  # poly.8
 
 # Local interconnect contact
 LICON_SIZE = 170  # licon.1
 LICON_SPACING = 170  # licon.2
-DIFF_ENCLOSE_LICON = 40  # licon.5a
 DIFF_ENCLOSE_LICON_END = 60  # licon.5c
-POLY_ENCLOSE_LICON = 50  # licon.8
+TAP_ENCLOSE_LICON_END = 120  # licon.7
 POLY_ENCLOSE_LICON_END = 80  # licon.8a
+POLY_LICON_TO_PDIFF = 235  # licon.9 with psdm.5a
 LICON_TO_GATE = 55  # licon.11
-POLY_LICON_TO_DIFF = 190  # licon.14
 LICON_PITCH = LICON_SIZE + LICON_SPACING
 
 # Local interconnect
-LI_WIDTH = 170  # li.1
-LI_SPACING = 170  # li.3
 LI_ENCLOSE_LICON_END = 80  # li.5
 
 # Metal 1 contact
-MCON_SIZE = 170  # ct.1
-MCON_SPACING = 190  # ct.2
+MET1_ENCLOSE_MCON_END = 60  # m1.5
 
 # Metal 1 and via 1
-MET1_WIDTH = 140  # m1.1
 MET1_SPACING = 140  # m1.2
-MET1_ENCLOSE_MCON = 30  # m1.4
-MET1_ENCLOSE_MCON_END = 60  # m1.5
 VIA1_SIZE = 150  # via.1a
 MET1_ENCLOSE_VIA1 = 55  # via.4a
 MET1_ENCLOSE_VIA1_END = 85  # via.5a
 
 # Metal 2
-MET2_WIDTH = 140  # m2.1
 MET2_SPACING = 140  # m2.2
-MET2_ENCLOSE_VIA1_END = 85  # m2.5
+MET2_ENCLOSE_VIA1 = 55  # m2.4
 
-# N-well
-NWELL_WIDTH = 840  # nwell.1
-NWELL_SPACING = 1270  # nwell.2a
+# Latch-up
+# The layout keeps every diffusion within 14 um of a tap contact, 1 um inside
+# LU.2 (nfet) and LU.3 (pfet), since Magic's check grows the contacts by only
+# 14.915 um, in steps that stop at an n-well edge.
+LATCHUP_DISTANCE = 15000  # LU.2, LU.3
+LATCHUP_MARGIN = 1000
+TAP_REACH = LATCHUP_DISTANCE - LATCHUP_MARGIN
 
 # Matrix transistor
 # Each end of a column holds one contact row: licon.11 to the gate, the cut,
-# and licon.5c to the diffusion end (55 + 170 + 60 nm), rounded up to the
-# 10 nm pitch that the kit's own device generator uses.
-SOURCE_DRAIN_LENGTH = 290
+# and licon.5c to the diffusion end (55 + 170 + 60 nm), rounded up to 10 nm,
+# which gives the 0.29 um diffusion extension of the kit's Magic device generator.
+SOURCE_DRAIN_LENGTH = round_up(LICON_TO_GATE + LICON_SIZE + DIFF_ENCLOSE_LICON_END, 10)
 SERIES_GATE_SPACING = POLY_SPACING
 ACTIVE_COLUMN_GAP = DIFF_SPACING
 
 # Column contacts are inset licon.5c from the diffusion on every side.
 CONTACT_INSET = DIFF_ENCLOSE_LICON_END
 
-# Metal 1 over a contact row is drawn wide enough for a via 1 anywhere along it.
-STRIPE_HEIGHT = VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1_END
+# Metal 1 over a contact row or the gate pads takes a via 1 anywhere along it,
+# with via.4a across the stripe and via.5a along it.
+STRIPE_HEIGHT = VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1
 
 # Poly contact pads below the diffusion take a licon with licon.8a on all sides.
 POLY_PAD = LICON_SIZE + 2 * POLY_ENCLOSE_LICON_END
 
-# The pad row sits this far under the diffusion, above licon.14, so that the
-# gate bus keeps m1.2 from the widened source stripe.
-PAD_TO_DIFFUSION = 300
+# The pad row sits under the diffusion so that its cuts keep licon.9 with
+# psdm.5a from a pfet's diffusion and from an nfet's tap strips, which also
+# holds licon.14 for an nfet.
+PAD_TO_DIFFUSION = POLY_LICON_TO_PDIFF - POLY_ENCLOSE_LICON_END
 
 # Space between an nfet's p-tap ring and the n-well of the pfet above it
-WELL_GAP = 300
+WELL_GAP = PTAP_TO_NWELL
 
 # Guard ring
 RING_WIDTH = 340  # two licon widths, room for one row of cuts with margin
-RING_CLEARANCE = 200  # keeps licon.9 with psdm.5a (235 nm) from a pad cut to the tap
+RING_CLEARANCE = 200  # puts a pad cut more than licon.9 with psdm.5a from the tap
 # Contact strips stop this far short of the inner corner, so that the cuts of
 # two sides keep ct.2 (190 nm) across the corner in x and in y.
 RING_CORNER_GAP = 110
 
-# Via 1 landing, drawn square with via.5a and m2.5 on every side
+# Via 1 landing, drawn along a metal 1 stripe and across a metal 2 trunk,
+# with via.5a and m2.5 along and via.4a and m2.4 across
 VIA1_LANDING = VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1_END
+TRUNK_WIDTH = VIA1_SIZE + 2 * MET2_ENCLOSE_VIA1
 
 # Device models
 # Edges of the lvt devices' bins in the kit's models.

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ilistack import tech
-from ilistack.geometry import Layout
+from ilistack.geometry import Layout, check_name
 from ilistack.primitives.matrix import MatrixTransistor
 
 
@@ -16,6 +16,11 @@ class MatchedInverter:
     pmos: MatrixTransistor
 
     def __post_init__(self):
+        check_name(self.name)
+        if not (isinstance(self.nmos, MatrixTransistor) and isinstance(self.pmos, MatrixTransistor)):
+            raise ValueError("a matched inverter takes two MatrixTransistor objects")
+        if len({self.name, self.nmos.name, self.pmos.name}) < 3:
+            raise ValueError(f"{self.name}: the inverter and its two matrices need three different names")
         if self.nmos.polarity != "n" or self.pmos.polarity != "p":
             raise ValueError("a matched inverter takes an nfet matrix as nmos and a pfet matrix as pmos")
         if not (self.nmos.dummies and self.pmos.dummies):
@@ -30,27 +35,27 @@ def snap(value):
 
 
 def via(layout, x, y):
-    # Drop a via 1 landing centred on (x, y).
-    half = tech.VIA1_LANDING // 2
-    x0, y0 = snap(x - half), snap(y - half)
-    box = (x0, y0, x0 + tech.VIA1_LANDING, y0 + tech.VIA1_LANDING)
-    layout.add("m1", *box)
-    layout.add("m2", *box)
-    inset = tech.MET1_ENCLOSE_VIA1_END - tech.MET1_ENCLOSE_VIA1
-    layout.add("via1", box[0] + inset, box[1] + inset, box[2] - inset, box[3] - inset)
-    return box
+    # Drop a via 1 centred on (x, y), its landing along a metal 1 stripe and across a metal 2 trunk.
+    half, across = tech.VIA1_LANDING // 2, tech.STRIPE_HEIGHT // 2
+    layout.add("m1", x - half, y - across, x + half, y + across)
+    layout.add("m2", x - across, y - half, x + across, y + half)
+    layout.add("via1", x - across, y - across, x + across, y + across)
 
 
 def trunk(layout, x, y0, y1):
-    half = tech.VIA1_LANDING // 2
-    x0 = snap(x - half)
-    box = (x0, min(y0, y1) - half, x0 + tech.VIA1_LANDING, max(y0, y1) + half)
+    half = tech.TRUNK_WIDTH // 2
+    box = (x - half, min(y0, y1) - tech.VIA1_LANDING // 2, x + half, max(y0, y1) + tech.VIA1_LANDING // 2)
     layout.add("m2", *box)
     return box
 
 
-def middle(box):
-    return snap((box[0] + box[2]) // 2), snap((box[1] + box[3]) // 2)
+def reach(layout, stripe, x):
+    # Lengthen a metal 1 stripe on its own row so that it holds a landing at x.
+    half = tech.VIA1_LANDING // 2
+    x0, y0, x1, y1 = stripe
+    if x - half < x0 or x + half > x1:
+        layout.add("m1", min(x0, x - half), y0, max(x1, x + half), y1)
+    return (y0 + y1) // 2
 
 
 def draw_inverter(inverter):
@@ -79,38 +84,37 @@ def draw_inverter(inverter):
     pring = flipped(pmos.ring[0])
     pinner = flipped(pmos.ring[1])
 
-    # Pick trunk positions inside the narrower drain stripe
-    left = max(n["d"][0], p["d"][0]) + tech.VIA1_LANDING
-    right = min(n["d"][2], p["d"][2]) - tech.VIA1_LANDING
-    centre = 0
-    if right - left < 2 * tech.VIA1_LANDING + 2 * tech.MET2_SPACING:
-        raise ValueError(f"{inverter.name}: the drain stripes are too narrow for the input and output trunks")
+    # Place the trunks one m2.2 apart about the centre line, ground and supply on it.
+    # Every stripe of the narrowest legal matrix reaches these after lengthening
+    # within its ring, so no pair of matrices is refused here.
+    pitch = tech.TRUNK_WIDTH + tech.MET2_SPACING
+    gate_x, rail_x, output_x = -pitch, 0, pitch
 
     # Join the outputs
-    _, ny = middle(n["d"])
-    _, py = middle(p["d"])
-    via(layout, right, ny)
-    via(layout, right, py)
-    output = trunk(layout, right, ny, py)
+    ny = reach(layout, n["d"], output_x)
+    py = reach(layout, p["d"], output_x)
+    via(layout, output_x, ny)
+    via(layout, output_x, py)
+    output = trunk(layout, output_x, ny, py)
 
     # Join the inputs
-    _, ngy = middle(n["g"])
-    _, pgy = middle(p["g"])
-    via(layout, left, ngy)
-    via(layout, left, pgy)
-    gate = trunk(layout, left, ngy, pgy)
+    ngy = reach(layout, n["g"], gate_x)
+    pgy = reach(layout, p["g"], gate_x)
+    via(layout, gate_x, ngy)
+    via(layout, gate_x, pgy)
+    gate = trunk(layout, gate_x, ngy, pgy)
 
     # Tie each source to its ring
-    _, nsy = middle(n["s"])
-    _, psy = middle(p["s"])
+    nsy = reach(layout, n["s"], rail_x)
+    psy = reach(layout, p["s"], rail_x)
     ground_ring_y = (nring[1] + ninner[1]) // 2
     supply_ring_y = (pinner[3] + pring[3]) // 2
     for y in (nsy, ground_ring_y):
-        via(layout, centre, y)
-    ground = trunk(layout, centre, nsy, ground_ring_y)
+        via(layout, rail_x, y)
+    ground = trunk(layout, rail_x, nsy, ground_ring_y)
     for y in (psy, supply_ring_y):
-        via(layout, centre, y)
-    supply = trunk(layout, centre, psy, supply_ring_y)
+        via(layout, rail_x, y)
+    supply = trunk(layout, rail_x, psy, supply_ring_y)
 
     # Label the ports on metal 2
     layout.label("a", "m2", *gate)

@@ -3,8 +3,28 @@
 from dataclasses import dataclass
 
 from ilistack import tech
-from ilistack.geometry import Layout
-from ilistack.primitives.ring import draw_ring
+from ilistack.geometry import Layout, check_name
+from ilistack.primitives.ring import GROWTH_LIMIT, contact_inset, draw_ring
+
+# Spacings in x from a column's diffusion edge
+STRAP = tech.POLY_TO_DIFF + tech.POLY_WIDTH
+END_GAP = tech.POLY_ENDCAP + tech.POLY_SPACING + STRAP
+PAD_HALF = tech.POLY_PAD // 2 // tech.GRID * tech.GRID
+PAD_OVERHANG = STRAP - tech.POLY_WIDTH // 2 + PAD_HALF
+
+# Tap strips between groups of columns
+# A strip keeps poly.5 from the gate straps and difftap.3 from the diffusion,
+# and the two groups' pads keep poly.2 across it.
+STRIP_WIDTH = tech.RING_WIDTH
+STRIP_GAP = max(2 * max(tech.DIFF_SPACING, STRAP + tech.POLY_TO_TAP) + STRIP_WIDTH,
+                2 * PAD_OVERHANG + tech.POLY_SPACING)
+STRIP_EDGE = (STRIP_GAP - STRIP_WIDTH) // 2 // tech.GRID * tech.GRID
+STRIP_INSET = contact_inset(STRIP_WIDTH)
+
+# Longest distance from the outermost diffusion edge to the ring's contacts,
+# after the ring grows to hold whole cuts
+RING_CONTACT = tech.RING_WIDTH - contact_inset() - tech.LICON_SIZE
+RING_REACH = max(PAD_OVERHANG + tech.RING_CLEARANCE, tech.DIFF_SPACING) + GROWTH_LIMIT + RING_CONTACT
 
 
 def to_nm(value_um, what):
@@ -12,6 +32,10 @@ def to_nm(value_um, what):
     if abs(nm - round(nm)) > 1e-6 or round(nm) % tech.GRID:
         raise ValueError(f"{what} = {value_um} um is off the {tech.GRID} nm grid")
     return int(round(nm))
+
+
+def um(nm):
+    return f"{nm / 1000:g}"
 
 
 @dataclass(frozen=True)
@@ -27,6 +51,7 @@ class MatrixTransistor:
     dummies: bool = True
 
     def __post_init__(self):
+        check_name(self.name)
         if self.device not in tech.DEVICES:
             raise ValueError(f"device must be one of {', '.join(tech.DEVICES)}, not {self.device!r}")
         for what in ("columns", "series"):
@@ -42,6 +67,8 @@ class MatrixTransistor:
             raise ValueError(f"W = {self.w} um is under the smallest {self.device} model bin (0.42 um)")
         if w > tech.MAX_WIDTH:
             raise ValueError(f"W = {self.w} um is over the largest {self.device} model bin")
+        if self.group_sizes() is None:
+            raise ValueError(self.latchup_refusal())
 
     @property
     def w_nm(self):
@@ -59,105 +86,226 @@ class MatrixTransistor:
     def gate_area_um2(self):
         return self.columns * self.series * self.w * self.l
 
+    def group_sizes(self):
+        """Return the number of columns in each group between tap strips, or None if none will do."""
+        if ring_reaches(stack_rows(self.l_nm, self.series)):
+            return [self.columns]
+        for count in range(1, self.columns + 1):
+            sizes = balanced(self.columns, count)
+            if reached(self.w_nm, sizes, self.dummies):
+                return sizes
+        return None
+
+    def latchup_refusal(self):
+        # Find the widest unit that a tap strip beside every column still reaches.
+        rows = stack_rows(self.l_nm, self.series)
+        low, high = tech.MIN_WIDTH[self.device], self.w_nm
+        while high - low > tech.GRID:
+            middle = (low + high) // 2 // tech.GRID * tech.GRID
+            if reached(middle, [1] * self.columns, self.dummies):
+                low = middle
+            else:
+                high = middle
+        height = rows.diff_y1 - rows.diff_y0
+        tallest = height + 2 * tech.TAP_REACH - column_span(rows)
+        rule = "LU.2" if self.polarity == "n" else "LU.3"
+        return (f"{self.name}: W = {self.w} um is too wide for latch-up ({rule}). Its columns are "
+                f"{um(height)} um tall, too tall for the ring's top and bottom to reach, and no tap strip "
+                f"between columns brings every point of the diffusion within {um(tech.TAP_REACH)} um of a "
+                f"tap contact ({rule}'s {um(tech.LATCHUP_DISTANCE)} um less a {um(tech.LATCHUP_MARGIN)} um "
+                f"margin). Take W at most {um(low)} um, or columns at most {um(tallest)} um tall.")
+
     def draw(self):
         return draw_matrix(self)
 
 
+@dataclass(frozen=True)
+class Rows:
+    pad_y0: int
+    pad_y1: int
+    cut: tuple
+    diff_y0: int
+    diff_y1: int
+    gates: list
+    gate_y1: int
+    source: tuple
+    drain: tuple
+
+
+def stack_rows(l, series):
+    """Return the rows of a column in y, from its gate pads up to its drain contacts."""
+    pad_y0 = 0
+    pad_y1 = pad_y0 + tech.POLY_PAD
+    cut_y0 = pad_y0 + tech.POLY_ENCLOSE_LICON_END
+    diff_y0 = pad_y1 + tech.PAD_TO_DIFFUSION
+    height = 2 * tech.SOURCE_DRAIN_LENGTH + series * l + (series - 1) * tech.SERIES_GATE_SPACING
+    diff_y1 = diff_y0 + height
+    gates = [diff_y0 + tech.SOURCE_DRAIN_LENGTH + k * (l + tech.SERIES_GATE_SPACING) for k in range(series)]
+    inset = tech.CONTACT_INSET
+    return Rows(
+        pad_y0=pad_y0, pad_y1=pad_y1, cut=(cut_y0, cut_y0 + tech.LICON_SIZE),
+        diff_y0=diff_y0, diff_y1=diff_y1, gates=gates, gate_y1=gates[-1] + l,
+        source=(diff_y0 + inset, diff_y0 + inset + tech.LICON_SIZE),
+        drain=(diff_y1 - inset - tech.LICON_SIZE, diff_y1 - inset),
+    )
+
+
+def stripe(row):
+    # Centre a metal 1 stripe on a contact row.
+    middle = (row[0] + row[1]) // 2
+    return middle - tech.STRIPE_HEIGHT // 2, middle - tech.STRIPE_HEIGHT // 2 + tech.STRIPE_HEIGHT
+
+
+# Tap reach
+
+def column_span(rows):
+    """Return the longest distance in y between the ring's bottom and top contacts."""
+    below = max(rows.diff_y0 - rows.pad_y0 + tech.RING_CLEARANCE, tech.DIFF_SPACING)
+    above = max(stripe(rows.drain)[1] - rows.diff_y1 + tech.RING_CLEARANCE, tech.DIFF_SPACING)
+    return below + rows.diff_y1 - rows.diff_y0 + above + 2 * (GROWTH_LIMIT + RING_CONTACT)
+
+
+def ring_reaches(rows):
+    return column_span(rows) <= 2 * tech.TAP_REACH
+
+
+def balanced(columns, count):
+    # Split the columns into groups of nearly equal size, the larger ones in the middle.
+    sizes = [columns // count] * count
+    order = sorted(range(count), key=lambda index: abs(2 * index - (count - 1)))
+    for index in order[:columns % count]:
+        sizes[index] += 1
+    return sizes
+
+
+def place_columns(w, sizes):
+    """Return the x of each group's columns and of each tap strip, the first column at 0."""
+    groups, strips = [], []
+    right = None
+    for size in sizes:
+        left = 0
+        if right is not None:
+            strips.append(right + STRIP_EDGE)
+            left = right + STRIP_GAP
+        group = [left + index * (w + tech.ACTIVE_COLUMN_GAP) for index in range(size)]
+        groups.append(group)
+        right = group[-1] + w
+    return groups, strips
+
+
+def reached(w, sizes, dummies):
+    """Whether every diffusion in x lies within the tap reach of a ring side or strip contact."""
+    groups, strips = place_columns(w, sizes)
+    spans = [(x, x + w) for group in groups for x in group]
+    if dummies:
+        first, last = spans[0][0], spans[-1][1]
+        spans = [(first - END_GAP - w, first - END_GAP)] + spans + [(last + END_GAP, last + END_GAP + w)]
+    contacts = [spans[0][0] - RING_REACH]
+    contacts += [edge for x in strips for edge in (x + STRIP_INSET, x + STRIP_INSET + tech.LICON_SIZE)]
+    contacts.append(spans[-1][1] + RING_REACH)
+    for x0, x1 in spans:
+        before = max(edge for edge in contacts if edge <= x0)
+        after = min(edge for edge in contacts if edge >= x1)
+        if max(before + tech.TAP_REACH, x0) < min(after - tech.TAP_REACH, x1):
+            return False
+    return True
+
+
+# Drawing
+
+def draw_strap(layout, x0, rows):
+    # Run a strap from the top gate down to its contact pad, and return the pad's span.
+    layout.add("poly", x0, rows.pad_y1, x0 + tech.POLY_WIDTH, rows.gate_y1)
+    pad_x0 = x0 + tech.POLY_WIDTH // 2 - PAD_HALF
+    layout.add("poly", pad_x0, rows.pad_y0, pad_x0 + tech.POLY_PAD, rows.pad_y1)
+    return pad_x0, pad_x0 + tech.POLY_PAD
+
+
 def draw_matrix(matrix):
-    """Draw the matrix inside its guard ring, source at the bottom, drain at the top."""
-    w, l, p = matrix.w_nm, matrix.l_nm, matrix.series
+    """Draw the matrix inside its guard ring, source at the bottom, drain at the top.
+
+    Columns too tall for the ring's top and bottom to reach are split into
+    groups, with a contacted tap strip between two groups, tied to the ring on li.
+    """
+    w, l = matrix.w_nm, matrix.l_nm
     n = matrix.polarity == "n"
     diff, gate, contact = ("ndiff", "nfetlvt", "ndc") if n else ("pdiff", "pfetlvt", "pdc")
+    tap, tap_contact = ("psd", "psc") if n else ("nsd", "nsc")
     layout = Layout(matrix.name)
-
-    # Place the columns in x
+    rows = stack_rows(l, matrix.series)
     inset = tech.CONTACT_INSET
-    strap = tech.POLY_TO_DIFF + tech.POLY_WIDTH
-    end_gap = tech.POLY_ENDCAP + tech.POLY_SPACING + strap
-    active = [i * (w + tech.ACTIVE_COLUMN_GAP) for i in range(matrix.columns)]
+    overhang = tech.LI_ENCLOSE_LICON_END
+
+    # Place the columns in x, in groups split by tap strips where the ring cannot reach
+    groups, strips = place_columns(w, matrix.group_sizes())
+    active = [x for group in groups for x in group]
     array_x0, array_x1 = active[0], active[-1] + w
     dummies = []
     if matrix.dummies:
-        dummies = [array_x0 - end_gap - w, array_x1 + end_gap]
-
-    # Stack the rows in y
-    pad = tech.POLY_PAD
-    pad_y0 = 0
-    pad_y1 = pad_y0 + pad
-    contact_y0 = pad_y0 + tech.POLY_ENCLOSE_LICON_END
-    contact_y1 = contact_y0 + tech.LICON_SIZE
-    diff_y0 = pad_y1 + tech.PAD_TO_DIFFUSION
-    height = 2 * tech.SOURCE_DRAIN_LENGTH + p * l + (p - 1) * tech.SERIES_GATE_SPACING
-    diff_y1 = diff_y0 + height
-    gates = [diff_y0 + tech.SOURCE_DRAIN_LENGTH + k * (l + tech.SERIES_GATE_SPACING) for k in range(p)]
-    source_row = (diff_y0 + inset, diff_y0 + inset + tech.LICON_SIZE)
-    drain_row = (diff_y1 - inset - tech.LICON_SIZE, diff_y1 - inset)
+        dummies = [array_x0 - END_GAP - w, array_x1 + END_GAP]
 
     # Draw each column with its two contact rows
     for x in active + dummies:
-        layout.add(diff, x, diff_y0, x + w, diff_y1)
+        layout.add(diff, x, rows.diff_y0, x + w, rows.diff_y1)
     for x in active + dummies:
-        for y in gates:
+        for y in rows.gates:
             layout.add(gate, x, y, x + w, y + l)
-        for y0, y1 in (source_row, drain_row):
+        for y0, y1 in (rows.source, rows.drain):
             layout.add(contact, x + inset, y0, x + w - inset, y1)
 
-    # Join the active gates into a comb with a contact pad at each end
-    comb_x0 = array_x0 - strap
-    comb_x1 = array_x1 + strap
+    # Join each group's gates into a comb with a contact pad at each end
     pads = []
-    for y in gates:
-        layout.add("poly", comb_x0, y, array_x0, y + l)
-        layout.add("poly", array_x1, y, comb_x1, y + l)
-        for i in range(len(active) - 1):
-            layout.add("poly", active[i] + w, y, active[i + 1], y + l)
-    for strap_x0 in (comb_x0, array_x1 + tech.POLY_TO_DIFF):
-        strap_x1 = strap_x0 + tech.POLY_WIDTH
-        centre = (strap_x0 + strap_x1) // 2
-        layout.add("poly", strap_x0, pad_y1, strap_x1, gates[-1] + l)
-        pad_x0 = centre - pad // 2 // tech.GRID * tech.GRID
-        pads.append((pad_x0, pad_x0 + pad))
-    for pad_x0, pad_x1 in pads:
-        layout.add("poly", pad_x0, pad_y0, pad_x1, pad_y1)
+    for group in groups:
+        x0, x1 = group[0], group[-1] + w
+        for y in rows.gates:
+            layout.add("poly", x0 - STRAP, y, x0, y + l)
+            layout.add("poly", x1, y, x1 + STRAP, y + l)
+            for left, right in zip(group, group[1:]):
+                layout.add("poly", left + w, y, right, y + l)
+        for strap_x0 in (x0 - STRAP, x1 + tech.POLY_TO_DIFF):
+            pads.append(draw_strap(layout, strap_x0, rows))
 
     # Tie each dummy's gates to its own outer strap
     ties = []
     for index, x in enumerate(dummies):
         outer_left = index == 0
-        for y in gates:
+        for y in rows.gates:
             if outer_left:
-                layout.add("poly", x - strap, y, x, y + l)
+                layout.add("poly", x - STRAP, y, x, y + l)
                 layout.add("poly", x + w, y, x + w + tech.POLY_ENDCAP, y + l)
             else:
                 layout.add("poly", x - tech.POLY_ENDCAP, y, x, y + l)
-                layout.add("poly", x + w, y, x + w + strap, y + l)
-        strap_x0 = x - strap if outer_left else x + w + tech.POLY_TO_DIFF
-        strap_x1 = strap_x0 + tech.POLY_WIDTH
-        centre = (strap_x0 + strap_x1) // 2
-        layout.add("poly", strap_x0, pad_y1, strap_x1, gates[-1] + l)
-        pad_x0 = centre - pad // 2 // tech.GRID * tech.GRID
-        layout.add("poly", pad_x0, pad_y0, pad_x0 + pad, pad_y1)
-        ties.append((pad_x0, pad_x0 + pad))
+                layout.add("poly", x + w, y, x + w + STRAP, y + l)
+        strap_x0 = x - STRAP if outer_left else x + w + tech.POLY_TO_DIFF
+        ties.append(draw_strap(layout, strap_x0, rows))
 
-    # Run source and drain stripes on li and metal 1 over the active contacts
-    stripe_x0 = array_x0 + inset - tech.LI_ENCLOSE_LICON_END
-    stripe_x1 = array_x1 - inset + tech.LI_ENCLOSE_LICON_END
+    # Draw a contacted tap strip between neighbouring groups
+    tap_cuts = []
+    for x in strips:
+        layout.add(tap, x, rows.diff_y0, x + STRIP_WIDTH, rows.diff_y1)
+        tap_cuts.append((x + STRIP_INSET, rows.diff_y0 + tech.TAP_ENCLOSE_LICON_END,
+                         x + STRIP_INSET + tech.LICON_SIZE, rows.diff_y1 - tech.TAP_ENCLOSE_LICON_END))
+
+    # Run source and drain on li along each group, and on metal 1 across the whole array
+    for group in groups:
+        for y0, y1 in (rows.source, rows.drain):
+            layout.add("li", group[0] + inset - overhang, y0, group[-1] + w - inset + overhang, y1)
+    stripe_x0 = array_x0 + inset - overhang
+    stripe_x1 = array_x1 - inset + overhang
     stripes = {}
-    for net, (y0, y1) in (("s", source_row), ("d", drain_row)):
-        layout.add("li", stripe_x0, y0, stripe_x1, y1)
-        middle = (y0 + y1) // 2
-        half = tech.STRIPE_HEIGHT // 2
-        stripes[net] = (stripe_x0, middle - half, stripe_x1, middle - half + tech.STRIPE_HEIGHT)
+    for net, row in (("s", rows.source), ("d", rows.drain)):
+        y0, y1 = stripe(row)
+        stripes[net] = (stripe_x0, y0, stripe_x1, y1)
         layout.add("m1", *stripes[net])
 
-    # Run the gate bus on metal 1 between the two comb pads
+    # Run the gate bus on metal 1 from the first comb pad to the last
     bus_x0 = pads[0][0] + tech.POLY_ENCLOSE_LICON_END - tech.MET1_ENCLOSE_MCON_END
-    bus_x1 = pads[1][1] - tech.POLY_ENCLOSE_LICON_END + tech.MET1_ENCLOSE_MCON_END
-    bus_y0 = contact_y0 - tech.MET1_ENCLOSE_MCON
-    stripes["g"] = (bus_x0, bus_y0, bus_x1, contact_y1 + tech.MET1_ENCLOSE_MCON)
+    bus_x1 = pads[-1][1] - tech.POLY_ENCLOSE_LICON_END + tech.MET1_ENCLOSE_MCON_END
+    y0, y1 = stripe(rows.cut)
+    stripes["g"] = (bus_x0, y0, bus_x1, y1)
     layout.add("m1", *stripes["g"])
     for pad_x0, pad_x1 in pads:
-        layout.add("li", pad_x0, contact_y0, pad_x1, contact_y1)
+        layout.add("li", pad_x0, rows.cut[0], pad_x1, rows.cut[1])
 
     # Close the ring around everything, difftap.3 away from the diffusion
     shapes = layout.bbox()
@@ -168,27 +316,32 @@ def draw_matrix(matrix):
     outer, inner = draw_ring(layout, inner, tap="p" if n else "n")
 
     # Tie the dummies to the ring on li
-    overhang = tech.LI_ENCLOSE_LICON_END
     for index, x in enumerate(dummies):
         pad_x0, pad_x1 = ties[index]
         left, right = (inner[0], pad_x1) if index == 0 else (pad_x0, inner[2])
-        layout.add("li", left, contact_y0, right, contact_y1)
-        for y0, y1 in (source_row, drain_row):
+        layout.add("li", left, rows.cut[0], right, rows.cut[1])
+        for y0, y1 in (rows.source, rows.drain):
             if index == 0:
                 layout.add("li", inner[0], y0, x + w - inset + overhang, y1)
             else:
                 layout.add("li", x + inset - overhang, y0, inner[2], y1)
 
-    # Place the poly and metal contacts last, over their layers
+    # Tie the tap strips to the ring's top on li, under the drain stripe
+    for x0, y0, x1, y1 in tap_cuts:
+        layout.add("li", x0, y0 - overhang, x1, inner[3])
+
+    # Place the contacts last, over their layers
     for pad_x0, pad_x1 in pads:
-        cut = (pad_x0 + tech.POLY_ENCLOSE_LICON_END, contact_y0, pad_x1 - tech.POLY_ENCLOSE_LICON_END, contact_y1)
+        cut = (pad_x0 + tech.POLY_ENCLOSE_LICON_END, rows.cut[0], pad_x1 - tech.POLY_ENCLOSE_LICON_END, rows.cut[1])
         layout.add("pc", *cut)
         layout.add("viali", *cut)
     for pad_x0, pad_x1 in ties:
-        layout.add("pc", pad_x0 + tech.POLY_ENCLOSE_LICON_END, contact_y0,
-                   pad_x1 - tech.POLY_ENCLOSE_LICON_END, contact_y1)
+        layout.add("pc", pad_x0 + tech.POLY_ENCLOSE_LICON_END, rows.cut[0],
+                   pad_x1 - tech.POLY_ENCLOSE_LICON_END, rows.cut[1])
+    for cut in tap_cuts:
+        layout.add(tap_contact, *cut)
     for x in active:
-        for y0, y1 in (source_row, drain_row):
+        for y0, y1 in (rows.source, rows.drain):
             layout.add("viali", x + inset, y0, x + w - inset, y1)
 
     # Wrap a p-type matrix in its n-well

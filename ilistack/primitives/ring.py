@@ -3,6 +3,14 @@
 from ilistack import tech
 from ilistack.geometry import check_grid
 
+# The box grows by at most half a cut pitch on each side to hold whole cuts.
+GROWTH_LIMIT = tech.LICON_PITCH // 2
+
+
+def contact_inset(width=tech.RING_WIDTH):
+    # Centre the cuts across a side, on the grid.
+    return (width - tech.LICON_SIZE) // 2 // tech.GRID * tech.GRID
+
 
 def draw_ring(layout, inner, tap="p", width=tech.RING_WIDTH):
     """Draw a closed tap ring around the inner box, with li and metal 1 over it.
@@ -45,7 +53,7 @@ def draw_ring(layout, inner, tap="p", width=tech.RING_WIDTH):
         layout.add("m1", *side)
 
     # Contact each side away from the corners
-    inset = (width - tech.LICON_SIZE) // 2 // tech.GRID * tech.GRID
+    inset = contact_inset(width)
     strips = [
         (x0 + stop, oy0 + inset, x1 - stop, oy0 + inset + tech.LICON_SIZE),
         (x0 + stop, oy1 - inset - tech.LICON_SIZE, x1 - stop, oy1 - inset),
