@@ -1,6 +1,7 @@
 """Layout checks on built GDS"""
 
 import argparse
+import math
 import sys
 from dataclasses import dataclass, field
 from functools import cached_property
@@ -39,6 +40,9 @@ RING_BAND = 2000
 # Columns without a ring belong to one matrix when their gap is at most this.
 CLUSTER_GAP = 2000
 
+# Layers that a ring is drawn on
+RING_LAYERS = ("tap", "li", "met1")
+
 # Cuts and the conductors each one joins
 CUTS = {
     "licon": ("poly", "diff", "tap", "li"),
@@ -60,9 +64,12 @@ class Column:
     strip: db.Region
     gates: db.Region
     poly: db.Region
+    segments: db.Region
     lengths: list
     widths: list
     gate_boxes: list
+    places: list
+    width_places: list
     matrix: int = 0
     dummy: bool = False
 
@@ -79,6 +86,7 @@ class Matrix:
     hole: db.Box = None
     ring_problem: str = ""
     dummy_problems: dict = field(default_factory=dict)
+    bulk: dict = None
 
     @property
     def box(self):
@@ -142,14 +150,17 @@ class Flat:
         return value * self.dbu
 
     def where(self, box):
-        return f"({self.um(box.left):.3f}, {self.um(box.bottom):.3f})"
+        return self.at(box.p1)
+
+    def at(self, point):
+        return f"({self.um(point.x):.3f}, {self.um(point.y):.3f})"
 
 
 # Connectivity
 
-def net(flat, layer, seed):
-    """Grow a net from seed shapes on one layer through every cut"""
-    conductors = flat.conductors
+def net(flat, layer, seed, cuts=tuple(CUTS), conductors=None):
+    """Grow a net from seed shapes on one layer through the named cuts"""
+    conductors = conductors or flat.conductors
     selected = {name: db.Region() for name in conductors}
     selected[layer] = conductors[layer].interacting(seed)
 
@@ -159,7 +170,8 @@ def net(flat, layer, seed):
         if grown == size:
             return selected
         size = grown
-        for cut, joined in CUTS.items():
+        for cut in cuts:
+            joined = CUTS[cut]
             touched = db.Region()
             for name in joined:
                 touched += flat[cut].overlapping(selected[name])
@@ -170,25 +182,90 @@ def net(flat, layer, seed):
 
 # Columns and matrices
 
-def gate_lengths(gates, strip, poly):
-    """Return the length, width and box of each gate on one strip, in database units"""
-    strip_edges = strip.edges()
-    poly_edges = poly.edges()
-    lengths, widths, boxes = [], [], []
+def gate_lengths(gates, segments):
+    """Return the length, width, box and narrowest places of each gate on one strip, in database units"""
+    # Measure from the gate's edge on one diffusion segment to its edge on the other, so that a neck
+    # anywhere along the width counts. A gate that does not part two segments has no length or width.
+    lengths, widths, boxes, places, width_places = [], [], [], [], []
     for gate in gates.each():
         edges = db.Region(gate).edges()
-        lengths.append(round((edges & strip_edges).length() / 2))
-        widths.append(round((edges & poly_edges).length() / 2))
+        sides = []
+        touching = segments.interacting(db.Region(gate))
+        for segment in touching.each():
+            shared = edges & db.Region(segment).edges()
+            if shared.length() > 0:
+                sides.append(list(shared.each()))
+        length, width, place, width_place = None, None, gate.bbox().center(), None
+        if len(sides) == 2:
+            length, place = min(closest(first, second) for first in sides[0] for second in sides[1])
+            width, width_place = narrowest(chains(edges - touching.edges()))
+        lengths.append(length)
+        widths.append(width)
         boxes.append(gate.bbox())
-    return lengths, widths, boxes
+        places.append(place)
+        width_places.append(width_place)
+    return lengths, widths, boxes, places, width_places
+
+
+def chains(edges):
+    """Split edges into runs joined end to end"""
+    owner = {}
+
+    def root(point):
+        while owner.setdefault(point, point) != point:
+            point = owner[point]
+        return point
+
+    pieces = list(edges.each())
+    for edge in pieces:
+        owner[root(edge.p1)] = root(edge.p2)
+    runs = {}
+    for edge in pieces:
+        runs.setdefault(root(edge.p1), []).append(edge)
+    return list(runs.values())
+
+
+def narrowest(runs):
+    """Return the shortest distance between two sides of a gate, and the point halfway along it"""
+    # Read the width between the gate's diffusion edges as the length is read between its segment
+    # edges, so that a bite out of one side that stays inside the gate counts. Any side beyond two,
+    # such as a hole in the diffusion, is measured against every other side.
+    if len(runs) < 2:
+        return None, None
+    return min(closest(first, second)
+               for number, run in enumerate(runs) for other in runs[number + 1:]
+               for first in run for second in other)
+
+
+def closest(first, second):
+    """Return the shortest distance between two edges, rounded down, and the point halfway along it"""
+    best = None
+    for point, edge in ((first.p1, second), (first.p2, second), (second.p1, first), (second.p2, first)):
+        x, y = nearest(edge, point)
+        distance = math.floor(math.hypot(point.x - x, point.y - y) + 1e-6)
+        if best is None or distance < best[0]:
+            best = (distance, db.Point(round((point.x + x) / 2), round((point.y + y) / 2)))
+    return best
+
+
+def nearest(edge, point):
+    """Return the point of an edge nearest to a point, unrounded"""
+    dx, dy = edge.dx(), edge.dy()
+    span = dx * dx + dy * dy
+    along = 0.0
+    if span:
+        along = min(1.0, max(0.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / span))
+    return edge.p1.x + along * dx, edge.p1.y + along * dy
 
 
 def device_of(flat, strip):
     in_nwell = (strip - flat["nwell"]).is_empty()
     out_nwell = strip.interacting(flat["nwell"]).is_empty()
-    if (strip - flat["psdm"]).is_empty() and in_nwell:
+    p_only = (strip - flat["psdm"]).is_empty() and strip.overlapping(flat["nsdm"]).is_empty()
+    n_only = (strip - flat["nsdm"]).is_empty() and strip.overlapping(flat["psdm"]).is_empty()
+    if p_only and in_nwell:
         return "pfet"
-    if (strip - flat["nsdm"]).is_empty() and out_nwell:
+    if n_only and out_nwell:
         return "nfet"
     return "unknown"
 
@@ -201,16 +278,20 @@ def find_columns(flat):
         strip_gates = gates.overlapping(strip)
         if strip_gates.is_empty():
             continue
-        lengths, widths, boxes = gate_lengths(strip_gates, strip, flat["poly"])
+        segments = strip - flat["poly"]
+        lengths, widths, boxes, places, width_places = gate_lengths(strip_gates, segments)
         found.append(Column(
             device=device_of(flat, strip),
             box=polygon.bbox(),
             strip=strip,
             gates=strip_gates,
             poly=flat["poly"].overlapping(strip_gates),
+            segments=segments,
             lengths=lengths,
             widths=widths,
             gate_boxes=boxes,
+            places=places,
+            width_places=width_places,
         ))
     return found
 
@@ -220,9 +301,10 @@ class Rings:
 
     def __init__(self, flat):
         self.flat = flat
+        # Take tap under both implants as neither kind, so that such a stretch opens the ring
         self.taps = {
-            "nfet": flat["tap"] & flat["psdm"],
-            "pfet": flat["tap"] & flat["nsdm"],
+            "nfet": (flat["tap"] & flat["psdm"]) - flat["nsdm"],
+            "pfet": (flat["tap"] & flat["nsdm"]) - flat["psdm"],
         }
         self.holes = {device: list(self.each_hole(tap)) for device, tap in self.taps.items()}
 
@@ -319,33 +401,105 @@ def judge_dummies(flat, matrix):
     for column in columns[1:-1]:
         inner += column.gates
 
+    # Cut the ring's own layers out of the nets, so that a join names its own side only
+    local = dict(flat.conductors)
+    if matrix.ring is not None:
+        ring = db.Region(matrix.ring)
+        for name in RING_LAYERS:
+            local[name] = local[name] - ring
+
     for side, column in (("left", columns[0]), ("right", columns[-1])):
-        problem = dummy_problem(flat, matrix, column, inner)
+        problem = dummy_problem(flat, matrix, column, inner, local)
         if problem:
             matrix.dummy_problems[side] = problem
         else:
             column.dummy = True
 
 
-def dummy_problem(flat, matrix, column, inner):
-    if not column.poly.overlapping(inner).is_empty():
-        return "its gate poly is joined to the active gates"
+def dummy_problem(flat, matrix, column, inner, local):
+    path = joined_path(flat, column, inner, local)
+    if path:
+        return f"its gate {path}"
     if matrix.ring is None:
         return ""
-    ring = db.Region(matrix.ring)
-    for polygon in column.poly.each():
-        reached = net(flat, "poly", db.Region(polygon))
-        if reached["tap"].overlapping(ring).is_empty():
-            return "its gate poly is not tied to the guard ring"
-    return ""
+
+    bulk = bulk_net(flat, matrix)
+    problems = []
+    if not column.poly.not_interacting(bulk["poly"]).is_empty():
+        problems.append("its gate poly is not tied to the guard ring")
+
+    # Tie both contacted ends of the diffusion; the series segments between gates float
+    loose = [name for name, end in diffusion_ends(column)
+             if db.Region(end).overlapping(bulk["diff"]).is_empty()]
+    if loose:
+        problems.append(f"its diffusion is not tied to the guard ring at its {' and '.join(loose)} "
+                        f"end{'s' if len(loose) > 1 else ''}")
+    return "; ".join(problems)
+
+
+def bulk_net(flat, matrix):
+    """Return the net of the matrix's ring, grown once"""
+    if matrix.bulk is None:
+        matrix.bulk = net(flat, "tap", db.Region(matrix.ring))
+    return matrix.bulk
+
+
+# Growing a dummy gate's net one kind of cut at a time names the layer that joins it.
+JOIN_PATHS = (
+    ("li", ("licon",)),
+    ("metal 1", ("licon", "mcon")),
+)
+
+
+def joined_path(flat, column, inner, local):
+    """Return how a column's gate net inside its ring reaches the active gates, or "" when it does not"""
+    if not column.poly.overlapping(inner).is_empty():
+        return "poly is joined to the active gates"
+    reached = net(flat, "poly", column.poly, conductors=local)
+    if reached["poly"].overlapping(inner).is_empty():
+        return ""
+    for layer, cuts in JOIN_PATHS:
+        if not net(flat, "poly", column.poly, cuts, local)["poly"].overlapping(inner).is_empty():
+            return f"is joined to the active gates through {layer}"
+    return "is joined to the active gates through metal 2"
+
+
+def active_gates_tied(flat, matrix):
+    """Return whether the net of the gates between the end columns reaches the matrix's ring"""
+    inner = matrix.columns[1:-1] or matrix.columns
+    active = db.Region()
+    for column in inner:
+        active += column.gates
+    return not active.overlapping(bulk_net(flat, matrix)["poly"]).is_empty()
+
+
+def diffusion_ends(column):
+    """Return the end segments of a column's diffusion, named by their side of the strip"""
+    ends = column.segments.not_interacting(column.gates, 2)
+    centre = column.box.center()
+    upright = column.box.height() >= column.box.width()
+    if ends.count() == 2:
+        first, second = (polygon.bbox().center() for polygon in ends.each())
+        upright = abs(second.y - first.y) >= abs(second.x - first.x)
+    named = []
+    for polygon in ends.each():
+        middle = polygon.bbox().center()
+        if upright:
+            name = "bottom" if middle.y < centre.y else "top"
+        else:
+            name = "left" if middle.x < centre.x else "right"
+        named.append((name, polygon))
+    named.sort(key=lambda entry: entry[0])
+    return named
 
 
 # Ring contacts
 
 def side_gaps(flat, ring, hole):
     """Return the largest gap between ring cuts on each side of a hole, in database units"""
+    # Count only cuts under li, since a cut that joins the tap to nothing is no contact
     band = flat.units(RING_BAND)
-    cuts = flat["licon"].inside(db.Region(ring))
+    cuts = flat["licon"].inside(db.Region(ring)).inside(flat["li"])
     centres = [polygon.bbox().center() for polygon in cuts.each()]
 
     sides = {
@@ -383,6 +537,29 @@ def check_matrix(flat, matrix, label):
     else:
         yield False, f"{text}: columns carry unequal series gate counts {counts}"
 
+    # Compare the widths of the active columns only, since dummies may differ
+    active = columns[1:-1] or columns
+    widths = [sorted({width for width in column.widths if width is not None}) for column in active]
+    measured = [(width, place) for column in active
+                for width, place in zip(column.widths, column.width_places) if width is not None]
+    unmeasured = [place for column in active
+                  for length, width, place in zip(column.lengths, column.widths, column.places)
+                  if length is not None and width is None]
+    known = {width for width, _ in measured}
+    if unmeasured:
+        yield False, (f"{text}: {len(unmeasured)} active gate(s) without two diffusion sides to measure "
+                      f"a width across, first at {flat.at(unmeasured[0])}")
+    elif len(known) == 1:
+        yield True, f"{text}: active gates {flat.um(known.pop()):.3f} um wide"
+    elif not measured:
+        yield False, f"{text}: no active gate width measured"
+    else:
+        shown = ", ".join("/".join(f"{flat.um(width):.3f}" for width in column) or "none"
+                          for column in widths)
+        narrow, place = min(measured, key=lambda gate: gate[0])
+        yield False, (f"{text}: active columns carry unequal gate widths, {shown} um from left to right, "
+                      f"narrowest {flat.um(narrow):.3f} um at {flat.at(place)}")
+
     series = flat["licon"].overlapping(series_diffusion(columns))
     if series.is_empty():
         yield True, f"{text}: no contact between series gates"
@@ -395,15 +572,20 @@ def check_matrix(flat, matrix, label):
         if problem:
             yield False, f"{text}: missing dummy column on the {side}: {problem}"
         elif matrix.ring is None:
-            yield False, f"{text}: {side} dummy column isolated, its tie not checked without a guard ring"
+            yield False, f"{text}: {side} dummy column isolated, its ties not checked without a guard ring"
         else:
-            yield True, f"{text}: {side} dummy column isolated and tied to the guard ring"
+            yield True, (f"{text}: {side} dummy column isolated and tied to the guard ring "
+                         f"at its gate and both diffusion ends")
 
     if matrix.ring is None:
         yield False, f"{text}: {matrix.ring_problem}"
     else:
         kind = "p-tap" if matrix.device == "nfet" else "n-tap"
         yield True, f"{text}: guard ring closed, {kind}"
+        if active_gates_tied(flat, matrix):
+            yield False, f"{text}: active gates tied to the guard ring"
+        else:
+            yield True, f"{text}: active gates apart from the guard ring"
         limit = flat.units(RING_CUT_PITCH)
         bad = []
         largest = 0
@@ -420,16 +602,27 @@ def check_matrix(flat, matrix, label):
             yield True, (f"{text}: guard ring contacts on 4 sides, largest gap "
                          f"{flat.um(largest):.3f} um, limit {RING_CUT_PITCH / 1000:.3f} um")
 
+    uncrossed = [place for column in columns
+                 for length, place in zip(column.lengths, column.places) if length is None]
+    if uncrossed:
+        yield False, (f"{text}: {len(uncrossed)} gate(s) do not cross their diffusion, "
+                      f"so source and drain join around them, first at {flat.at(uncrossed[0])}")
+    else:
+        yield True, f"{text}: every gate crosses its diffusion"
+
     if matrix.device == "pfet":
         limit = flat.units(PFET_MIN_LENGTH)
-        gates = [(length, box) for column in columns
-                 for length, box in zip(column.lengths, column.gate_boxes)]
-        shortest = min(gates, key=lambda gate: gate[0])
-        if shortest[0] < limit:
+        gates = [(length, place) for column in columns
+                 for length, place in zip(column.lengths, column.places) if length is not None]
+        if not gates:
+            yield False, f"{text}: no pfet gate length measured"
+            return
+        shortest, place = min(gates, key=lambda gate: gate[0])
+        if shortest < limit:
             yield False, (f"{text}: pfet gate shorter than {PFET_MIN_LENGTH / 1000:.2f} um: "
-                          f"{flat.um(shortest[0]):.3f} um at {flat.where(shortest[1])}")
+                          f"{flat.um(shortest):.3f} um at {flat.at(place)}")
         else:
-            yield True, f"{text}: shortest pfet gate {flat.um(shortest[0]):.3f} um"
+            yield True, f"{text}: shortest pfet gate {flat.um(shortest):.3f} um at {flat.at(place)}"
 
 
 def series_diffusion(columns):

@@ -10,7 +10,10 @@ LAYERS = {
     "poly": (66, 20),
     "licon": (66, 44),
     "li": (67, 20),
+    "mcon": (67, 44),
     "met1": (68, 20),
+    "via": (68, 44),
+    "met2": (69, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
@@ -59,9 +62,10 @@ class Drawing:
 
 
 def matrix(drawing, x0=0.0, y0=0.0, device="nfet", w=1.0, lengths=(0.5, 0.5), m=2,
-           dummies=("left", "right"), dummy_widths=(None, None), joined=(), untied=(),
-           ring="match", ring_gap=None, bare_side=None, cut_pitch=0.34, cut_shift=None,
-           series_contact=False, short_dummy=None, nwell="auto", reverse=False):
+           dummies=("left", "right"), dummy_widths=(None, None), active_widths=None, joined=(), untied=(),
+           unstrapped=(), link=None, ring="match", ring_gap=None, bare_side=None, bare_li=None,
+           cut_pitch=0.34, cut_shift=None, outer_ring=None, series_contact=False, short_dummy=None,
+           neck=None, stagger=None, pullback=None, gate_to_ring=False, nwell="auto", reverse=False, bites=()):
     """Draw one matrix of vertical strips inside its ring and return the ring's outer box"""
     p = len(lengths)
     height = 2 * END + sum(lengths) + (p - 1) * SHARED
@@ -79,30 +83,61 @@ def matrix(drawing, x0=0.0, y0=0.0, device="nfet", w=1.0, lengths=(0.5, 0.5), m=
         width = dummy_widths[0] or w
         columns.append(("left", x, width))
         x += width + DUMMY_SPACE
-    for _ in range(m):
-        columns.append(("active", x, w))
-        x += w + ACTIVE_SPACE
+    for width in active_widths or [w] * m:
+        columns.append(("active", x, width))
+        x += width + ACTIVE_SPACE
     x += DUMMY_SPACE - ACTIVE_SPACE
     if "right" in dummies:
         width = dummy_widths[1] or w
         columns.append(("right", x, width))
 
+    # Find the notches to bite out of each strip's side
+    actives = [index for index, column in enumerate(columns) if column[0] == "active"]
+    bitten = {}
+    for bite in bites:
+        index = bite["column"]
+        index = {"left": 0, "right": len(columns) - 1}[index] if isinstance(index, str) else actives[index]
+        bitten.setdefault(index, []).append(bite_box(columns[index], rows[bite.get("gate", 0)], bite))
+
     # Draw the strips and their end contacts
-    for kind, left, width in (reversed(columns) if reverse else columns):
+    ends = {}
+    order = list(enumerate(columns))
+    for index, (kind, left, width) in (reversed(order) if reverse else order):
         top = y0 + height
         if kind == short_dummy:
             top = rows[-2][1] + END
-        drawing.box("diff", left, y0, left + width, top)
+        strip(drawing, left, y0, left + width, top, bitten.get(index, ()))
         drawing.cut(left + width / 2, y0 + END / 2)
         drawing.cut(left + width / 2, top - END / 2)
+        ends[kind] = {"bottom": y0 + END / 2, "top": top - END / 2}
 
     active = [column for column in columns if column[0] == "active"]
     active_left = active[0][1]
     active_right = active[-1][1] + active[-1][2]
 
+    # Narrow the first gate of the first active column where asked
+    notches = []
+    first = (active_left, active_left + w)
+    halfway = sum(first) / 2
+    if neck:
+        place, length = neck
+        span = {"left": (first[0] - 0.1, first[0] + 0.2), "middle": (halfway - 0.15, halfway + 0.15),
+                "right": (first[1] - 0.2, first[1] + 0.1)}[place]
+        notches.append((*span, 0.0, lengths[0] - length))
+    if stagger:
+        depth, raised = stagger
+        halves = [(first[0] - 0.1, halfway), (halfway, first[1] + 0.1)]
+        if raised == "right":
+            halves.reverse()
+        notches += [(*halves[0], depth, 0.0), (*halves[1], 0.0, depth)]
+
     # Draw the shared gates, their joins and the gate contact below
-    for bottom, top in rows:
-        drawing.box("poly", active_left - 0.5, bottom, active_right + 0.5, top)
+    for row, (bottom, top) in enumerate(rows):
+        start, end = active_left - 0.5, active_right + 0.5
+        if pullback and row == 0:
+            side, distance = pullback
+            start, end = (active_left + distance, end) if side == "left" else (start, active_right - distance)
+        gate_row(drawing, start, end, bottom, top, notches if row == 0 else ())
     drawing.box("poly", active_left - 0.5, y0 - 0.75, active_left - 0.3, row_top)
     drawing.box("poly", active_right + 0.3, row_bottom, active_right + 0.5, row_top)
     drawing.box("poly", active_left - 0.6, y0 - 0.85, active_left - 0.2, y0 - 0.45)
@@ -110,6 +145,23 @@ def matrix(drawing, x0=0.0, y0=0.0, device="nfet", w=1.0, lengths=(0.5, 0.5), m=
 
     if series_contact and p > 1:
         drawing.cut(active_left + w / 2, (rows[0][1] + rows[1][0]) / 2)
+
+    # Join a dummy gate to the active gates through a poly contact at each end of a link
+    if link:
+        side, layer = link
+        bottom, top = rows[0]
+        kind, left, width = columns[0] if side == "left" else columns[-1]
+        if side == "left":
+            pad, comb = (left + width + 0.1, left + width + 0.5), active_left - 0.4
+        else:
+            pad, comb = (left - 0.5, left - 0.1), active_right + 0.4
+        drawing.box("poly", pad[0], bottom + 0.05, pad[1], top - 0.05)
+        centres = sorted((sum(pad) / 2, comb))
+        level = (bottom + top) / 2
+        stack = {"li": ("licon",), "met1": ("licon", "mcon"), "met2": ("licon", "mcon", "met1", "via")}[layer]
+        for x in centres:
+            drawing.cut(x, level, stack)
+        drawing.box(layer, centres[0] - 0.125, level - 0.125, centres[1] + 0.125, level + 0.125)
 
     # Draw the dummy gates, joined on their outer side
     ties = []
@@ -145,15 +197,40 @@ def matrix(drawing, x0=0.0, y0=0.0, device="nfet", w=1.0, lengths=(0.5, 0.5), m=
         inner[high] = inner[low] + (-(-span // pitch) * pitch - nm(RING_WIDTH)) / 1000
     outer = (inner[0] - RING_WIDTH, inner[1] - RING_WIDTH, inner[2] + RING_WIDTH, inner[3] + RING_WIDTH)
 
+    # Draw a second ring three cut pitches outside the first, before or after it
+    if outer_ring:
+        around = 3 * cut_pitch
+        second = (outer[0] - around, outer[1] - around, outer[2] + around, outer[3] + around)
+        if outer_ring["first"]:
+            draw_ring(drawing, second, "ptap", None, outer_ring.get("bare_side"), cut_pitch, None)
+
     if ring == "match":
         ring = "ptap" if device == "nfet" else "ntap"
     if ring:
-        draw_ring(drawing, outer, ring, ring_gap, bare_side, cut_pitch, cut_shift)
+        draw_ring(drawing, outer, ring, ring_gap, bare_side, cut_pitch, cut_shift, bare_li)
         for kind, centre in ties:
             if kind == "left":
                 drawing.box("li", inner[0] - 0.1, middle - 0.165, centre + 0.165, middle + 0.165)
             else:
                 drawing.box("li", centre - 0.165, middle - 0.165, inner[2] + 0.1, middle + 0.165)
+
+        # Tie the active gates to the ring where asked
+        if gate_to_ring:
+            drawing.box("li", active_left - 0.525, inner[1] - 0.1, active_left - 0.275, y0 - 0.65)
+
+        # Strap both ends of each dummy's diffusion to the ring
+        for kind, left, width in columns:
+            if kind == "active":
+                continue
+            for end, y in ends[kind].items():
+                if (kind, end) in unstrapped:
+                    continue
+                centre = left + width / 2
+                x1, x2 = (inner[0] - 0.1, centre) if kind == "left" else (centre, inner[2] + 0.1)
+                drawing.box("li", x1, y - CUT / 2 - 0.04, x2, y + CUT / 2 + 0.04)
+
+    if outer_ring and not outer_ring["first"]:
+        draw_ring(drawing, second, "ptap", None, outer_ring.get("bare_side"), cut_pitch, None)
 
     if nwell == "auto":
         nwell = "all" if device == "pfet" else "none"
@@ -164,7 +241,39 @@ def matrix(drawing, x0=0.0, y0=0.0, device="nfet", w=1.0, lengths=(0.5, 0.5), m=
     return outer
 
 
-def draw_ring(drawing, outer, kind, gap, bare_side, cut_pitch, cut_shift):
+def bite_box(column, row, bite):
+    """Return the box that a bite takes out of one side of a strip inside one gate"""
+    _, left, width = column
+    bottom, top = row
+    depth, extent = bite["depth"], bite["extent"]
+    low = {"bottom": bottom, "middle": (bottom + top - extent) / 2, "top": top - extent}[bite["where"]]
+    x1, x2 = (left, left + depth) if bite["side"] == "left" else (left + width - depth, left + width)
+    return x1, low, x2, low + extent
+
+
+def strip(drawing, x1, y1, x2, y2, notches=()):
+    """Draw one strip of diffusion, in bands, with each notch left out of its band"""
+    steps = sorted({y1, y2, *(y for notch in notches for y in (notch[1], notch[3]))})
+    for bottom, top in zip(steps, steps[1:]):
+        left, right = x1, x2
+        for nx1, ny1, nx2, ny2 in notches:
+            if ny1 <= bottom and top <= ny2:
+                left, right = (nx2, right) if nx1 <= x1 else (left, nx1)
+        drawing.box("diff", left, bottom, right, top)
+
+
+def gate_row(drawing, start, end, bottom, top, notches=()):
+    """Draw one row of gate poly, raised from below or lowered from above over each notch"""
+    steps = sorted({start, end, *(x for notch in notches for x in notch[:2])})
+    for left, right in zip(steps, steps[1:]):
+        low, high = bottom, top
+        for x1, x2, rise, drop in notches:
+            if x1 <= left and right <= x2:
+                low, high = low + rise, high - drop
+        drawing.box("poly", left, low, right, high)
+
+
+def draw_ring(drawing, outer, kind, gap, bare_side, cut_pitch, cut_shift, bare_li=None):
     """Draw a tap ring with li and met1 over it and licon cuts along each side"""
     left, bottom, right, top = outer
     half = RING_WIDTH / 2
@@ -179,22 +288,23 @@ def draw_ring(drawing, outer, kind, gap, bare_side, cut_pitch, cut_shift):
     pieces = []
     for side, box in sides.items():
         if side != gap:
-            pieces.append(box)
+            pieces.append((side, box))
             continue
         x1, y1, x2, y2 = box
         if side in ("bottom", "top"):
             middle = (x1 + x2) / 2
-            pieces += [(x1, y1, middle - GAP / 2, y2), (middle + GAP / 2, y1, x2, y2)]
+            pieces += [(side, (x1, y1, middle - GAP / 2, y2)), (side, (middle + GAP / 2, y1, x2, y2))]
         else:
             middle = (y1 + y2) / 2
-            pieces += [(x1, y1, x2, middle - GAP / 2), (x1, middle + GAP / 2, x2, y2)]
+            pieces += [(side, (x1, y1, x2, middle - GAP / 2)), (side, (x1, middle + GAP / 2, x2, y2))]
 
     implant = "psdm" if kind == "ptap" else "nsdm"
-    for box in pieces:
-        for layer in ("tap", "li", "met1"):
+    for side, box in pieces:
+        for layer in ("tap",) if side == bare_li else ("tap", "li", "met1"):
             drawing.box(layer, *box)
         x1, y1, x2, y2 = box
         drawing.box(implant, x1 - IMPLANT, y1 - IMPLANT, x2 + IMPLANT, y2 + IMPLANT)
+    pieces = [box for _, box in pieces]
 
     # Place the cuts, corners with the bottom and top rows
     count_x = round((right - left - RING_WIDTH) / cut_pitch)
@@ -232,6 +342,14 @@ def write_inverter(path, top="inverter", nfet=None, pfet=None):
     drawing = Drawing(top)
     outer = matrix(drawing, device="nfet", **(nfet or {}))
     matrix(drawing, y0=outer[3] + 3.0, device="pfet", **{"lengths": (0.5,), **(pfet or {})})
+    return drawing.write(path)
+
+
+def write_side_by_side(path, sizes=(3, 1), top="pair", **options):
+    """Write two matrices next to each other, apart by more than the cluster gap"""
+    drawing = Drawing(top)
+    outer = matrix(drawing, m=sizes[0], **options)
+    matrix(drawing, x0=outer[2] + 3.0, m=sizes[1], **options)
     return drawing.write(path)
 
 

@@ -1,5 +1,6 @@
 """Tests of the layout check on synthetic GDS"""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -28,6 +29,12 @@ def run(capsys, *paths):
 
 def failures(lines):
     return [line for line in lines if line.startswith("FAIL")]
+
+
+def place(line):
+    """Return the last (x, y) that a line reports, in um"""
+    x, y = re.findall(r"\((-?[\d.]+), (-?[\d.]+)\)", line)[-1]
+    return float(x), float(y)
 
 
 def only_failure(lines, text):
@@ -115,15 +122,81 @@ def test_one_missing_dummy_fails_on_its_side(tmp_path, capsys, kept, missing):
     only_failure(lines, f"missing dummy column on the {missing}")
 
 
+def test_good_matrix_has_diffusion_straps(tmp_path, capsys):
+    gds = layouts.write_matrix(tmp_path / "good.gds", m=2, lengths=(0.5, 0.5, 0.5))
+    code, lines = run(capsys, gds)
+    assert code == 0, failures(lines)
+    for side in ("left", "right"):
+        assert any(f"{side} dummy column isolated and tied to the guard ring at its gate and both "
+                   f"diffusion ends" in line for line in lines)
+
+
+# The joined dummy is still tied, so the active gates reach the ring through it as well.
 @pytest.mark.parametrize("widths", [(1.5, 0.6), (0.6, 1.5)])
 @pytest.mark.parametrize("side, other", [("left", "right"), ("right", "left")])
 def test_joined_dummy_fails_on_its_side(tmp_path, capsys, side, other, widths):
     gds = layouts.write_matrix(tmp_path / "joined.gds", m=2, joined=(side,), dummy_widths=widths)
     code, lines = run(capsys, gds)
     assert code != 0
-    line = only_failure(lines, f"missing dummy column on the {side}")
-    assert "joined to the active gates" in line
+    failed = failures(lines)
+    assert len(failed) == 2, failed
+    assert f"missing dummy column on the {side}: its gate poly is joined to the active gates" in failed[0]
+    assert "active gates tied to the guard ring" in failed[1]
     assert any(f"{other} dummy column isolated and tied" in text for text in lines)
+
+
+@pytest.mark.parametrize("path, named", [("li", "li"), ("met1", "metal 1"), ("met2", "metal 2")])
+@pytest.mark.parametrize("side, other", [("left", "right"), ("right", "left")])
+def test_dummy_linked_to_active_gates_fails_on_its_side(tmp_path, capsys, side, other, path, named):
+    gds = layouts.write_matrix(tmp_path / "linked.gds", m=2, link=(side, path))
+    code, lines = run(capsys, gds)
+    assert code != 0
+    failed = failures(lines)
+    assert len(failed) == 2, failed
+    assert (f"missing dummy column on the {side}: its gate is joined to the active gates "
+            f"through {named}") in failed[0]
+    assert "active gates tied to the guard ring" in failed[1]
+    assert any(f"{other} dummy column isolated and tied" in text for text in lines)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_untied_dummy_linked_to_active_gates_fails(tmp_path, capsys, side):
+    gds = layouts.write_matrix(tmp_path / "linked.gds", m=2, link=(side, "li"), untied=(side,))
+    code, lines = run(capsys, gds)
+    assert code != 0
+    line = only_failure(lines, f"missing dummy column on the {side}")
+    assert "its gate is joined to the active gates through li" in line
+
+
+def test_active_gates_tied_to_ring_fail(tmp_path, capsys):
+    gds = layouts.write_matrix(tmp_path / "tied.gds", m=2, gate_to_ring=True)
+    code, lines = run(capsys, gds)
+    assert code != 0
+    only_failure(lines, "active gates tied to the guard ring")
+
+
+@pytest.mark.parametrize("ends", [("bottom",), ("top",), ("bottom", "top")])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_unstrapped_dummy_diffusion_fails(tmp_path, capsys, side, ends):
+    unstrapped = [(side, end) for end in ends]
+    gds = layouts.write_matrix(tmp_path / "unstrapped.gds", m=2, lengths=(0.5, 0.5, 0.5),
+                               unstrapped=unstrapped)
+    code, lines = run(capsys, gds)
+    assert code != 0
+    line = only_failure(lines, f"missing dummy column on the {side}")
+    named = " and ".join(ends) + (" ends" if len(ends) > 1 else " end")
+    assert f"its diffusion is not tied to the guard ring at its {named}" in line
+    assert "gate poly" not in line
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+def test_unstrapped_single_gate_dummy_fails(tmp_path, capsys, device):
+    gds = layouts.write_matrix(tmp_path / "unstrapped.gds", device=device, m=1, lengths=(0.5,),
+                               unstrapped=[("right", "top")])
+    code, lines = run(capsys, gds)
+    assert code != 0
+    line = only_failure(lines, "missing dummy column on the right")
+    assert "not tied to the guard ring at its top end" in line
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
@@ -133,6 +206,92 @@ def test_untied_dummy_fails(tmp_path, capsys, side):
     assert code != 0
     line = only_failure(lines, f"missing dummy column on the {side}")
     assert "not tied to the guard ring" in line
+
+
+@pytest.mark.parametrize("widths, shown", [((1.0, 0.8), "1.000, 0.800"), ((0.8, 1.0), "0.800, 1.000")])
+def test_unequal_active_widths_fail(tmp_path, capsys, widths, shown):
+    gds = layouts.write_matrix(tmp_path / "narrow.gds", active_widths=widths)
+    code, lines = run(capsys, gds)
+    assert code != 0
+    line = only_failure(lines, "active columns carry unequal gate widths")
+    assert f"{shown} um from left to right" in line
+
+
+# A bite out of a strip's side inside one gate leaves the gate's box whole. The first active column of the
+# synthetic matrix runs from x = 3.2 to 4.2 um, and its first gate from y = 0.29 to 0.79 um.
+BITES = {"bottom": (0.29, 0.49), "middle": (0.44, 0.64), "top": (0.59, 0.79)}
+
+
+def bite(column, side, where="middle", depth=0.005, extent=0.2):
+    return {"column": column, "side": side, "where": where, "depth": depth, "extent": extent}
+
+
+@pytest.mark.parametrize("depth", [0.005, 0.001, 0.0])
+@pytest.mark.parametrize("where", ["bottom", "middle", "top"])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_bite_out_of_active_diffusion(tmp_path, capsys, side, where, depth):
+    gds = layouts.write_matrix(tmp_path / "bite.gds", m=2, bites=[bite(0, side, where, depth)])
+    code, lines = run(capsys, gds)
+    if depth == 0:
+        assert code == 0, failures(lines)
+        assert any("active gates 1.000 um wide" in line for line in lines)
+        return
+
+    # Expect the narrowest width across the bite, halfway between its floor and the far side
+    width = 1.0 - depth
+    assert code != 0
+    line = only_failure(lines, "active columns carry unequal gate widths")
+    assert f"{width:.3f}/1.000, 1.000 um from left to right, narrowest {width:.3f} um at" in line
+    x, y = place(line)
+    assert x == pytest.approx(3.7 + (depth if side == "left" else -depth) / 2, abs=0.001), line
+    low, high = BITES[where]
+    assert low <= y <= high, line
+
+
+@pytest.mark.parametrize("depths", [(0.005, 0.01), (0.01, 0.005)])
+def test_narrowest_of_two_bites_is_reported(tmp_path, capsys, depths):
+    bites = [bite(0, "left", depth=depths[0]), bite(1, "right", depth=depths[1])]
+    gds = layouts.write_matrix(tmp_path / "bites.gds", m=2, bites=bites)
+    code, lines = run(capsys, gds)
+    assert code != 0
+    line = only_failure(lines, "active columns carry unequal gate widths")
+    shown = ", ".join(f"{1.0 - depth:.3f}/1.000" for depth in depths)
+    assert f"{shown} um from left to right, narrowest 0.990 um at" in line
+    x = place(line)[0]
+    assert (3.2 < x < 4.2) if depths[0] > depths[1] else (4.8 < x < 5.8), line
+
+
+# Dummies may differ in width by design, so a bite out of one is measured but not compared.
+@pytest.mark.parametrize("side", ["left", "right"])
+@pytest.mark.parametrize("dummy", ["left", "right"])
+def test_bite_out_of_dummy_diffusion_passes(tmp_path, capsys, dummy, side):
+    gds = layouts.write_matrix(tmp_path / "bite.gds", m=2, bites=[bite(dummy, side, depth=0.1)])
+    code, lines = run(capsys, gds)
+    assert code == 0, failures(lines)
+    assert any("active gates 1.000 um wide" in line for line in lines)
+    found = columns(gds)
+    assert [column.dummy for column in found] == [True, False, False, True]
+    bitten = 0 if dummy == "left" else -1
+    assert found[bitten].widths == [900, 1000]
+    assert {width for column in found[1:-1] for width in column.widths} == {1000}
+
+
+def test_gate_without_two_sides_fails(tmp_path, capsys, monkeypatch):
+    gds = layouts.write_matrix(tmp_path / "good.gds", m=2)
+    monkeypatch.setattr(check_layout, "chains", lambda edges: [list(edges.each())])
+    code, lines = run(capsys, gds)
+    assert code != 0
+    only_failure(lines, "4 active gate(s) without two diffusion sides to measure a width across")
+
+
+def test_no_active_gate_width_fails(tmp_path, capsys):
+    gds = layouts.write_matrix(tmp_path / "pullback.gds", m=1, lengths=(0.5,), pullback=("left", 0.1))
+    code, lines = run(capsys, gds)
+    assert code != 0
+    failed = failures(lines)
+    assert len(failed) == 2, failed
+    assert "no active gate width measured" in failed[0]
+    assert "1 gate(s) do not cross their diffusion" in failed[1]
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
@@ -191,6 +350,60 @@ def test_ring_cut_pitch_limit(tmp_path, capsys, pitch, passes):
         only_failure(lines, "guard ring contacts")
 
 
+# A cut under no li joins the tap to nothing. Without ring li on the left or right, the dummy ties on that
+# side fail as well.
+@pytest.mark.parametrize("side", layouts.SIDES)
+def test_ring_cuts_without_li_fail(tmp_path, capsys, side):
+    gds = layouts.write_matrix(tmp_path / "bare_li.gds", bare_li=side)
+    code, lines = run(capsys, gds)
+    assert code != 0
+    contacts = [line for line in failures(lines) if "guard ring contacts" in line]
+    assert len(contacts) == 1, failures(lines)
+    assert f"{side} side" in contacts[0]
+    assert not any(f"{other} side" in contacts[0] for other in layouts.SIDES if other != side)
+    if side in ("bottom", "top"):
+        assert len(failures(lines)) == 1
+    else:
+        only = [line for line in failures(lines) if "missing dummy column" in line]
+        assert len(only) == 1 and f"on the {side}: its gate poly is not tied" in only[0]
+
+
+# The inner ring is the one judged. Each ring is drawn first once, so that a pick by drawing order shows.
+@pytest.mark.parametrize("outer_first", [False, True])
+@pytest.mark.parametrize("bare, passes", [("inner", False), ("outer", True)])
+def test_innermost_of_nested_rings_is_judged(tmp_path, capsys, outer_first, bare, passes):
+    outer_ring = {"first": outer_first, "bare_side": "top" if bare == "outer" else None}
+    gds = layouts.write_matrix(tmp_path / "nested.gds", m=2, outer_ring=outer_ring,
+                               bare_side="top" if bare == "inner" else None)
+    code, lines = run(capsys, gds)
+    assert any("1 matrix transistor(s)" in line for line in lines)
+    if passes:
+        assert code == 0, failures(lines)
+    else:
+        assert code != 0
+        line = only_failure(lines, "guard ring contacts: top side")
+        assert "(0 cuts)" in line
+
+
+@pytest.mark.parametrize("sizes", [(3, 1), (1, 3)])
+def test_two_matrices_without_rings_report_apart(tmp_path, capsys, sizes):
+    gds = layouts.write_side_by_side(tmp_path / "pair.gds", sizes=sizes, ring=None)
+    code, lines = run(capsys, gds)
+    assert code != 0
+    assert any("2 matrix transistor(s)" in line for line in lines)
+    for number, size in enumerate(sizes, 1):
+        own = [line for line in lines if f"nfet matrix {number} at" in line]
+        assert any(f"{size + 2} columns" in line for line in own), own
+        assert any("missing guard ring: no p-tap ring around it" in line for line in own), own
+        for side in ("left", "right"):
+            assert any(f"{side} dummy column isolated, its ties not checked" in line for line in own), own
+    assert len(failures(lines)) == 6
+    flags = [column.dummy for column in columns(gds)]
+    expected = [[True] + [False] * size + [True] for size in sizes]
+    assert flags == expected[0] + expected[1]
+    assert [column.matrix for column in columns(gds)] == [1] * (sizes[0] + 2) + [2] * (sizes[1] + 2)
+
+
 # The bottom and top rows carry the corner cuts, so their first cut along the hole is number 1.
 FIRST = {"bottom": 1, "top": 1, "left": 0, "right": 0}
 
@@ -244,6 +457,31 @@ def test_ntap_ring_outside_nwell_fails(tmp_path, capsys):
     assert any("missing guard ring" in line and "not inside nwell" in line for line in failures(lines))
 
 
+# The other implant over part of a strip leaves a device of neither kind.
+@pytest.mark.parametrize("device, stray", [("nfet", "psdm"), ("pfet", "nsdm")])
+def test_strip_under_both_implants_fails(tmp_path, capsys, device, stray):
+    drawing = layouts.Drawing()
+    layouts.matrix(drawing, device=device, m=2)
+    drawing.box(stray, 3.2, 0.3, 3.5, 0.6)
+    gds = drawing.write(tmp_path / "stray.gds")
+    code, lines = run(capsys, gds)
+    assert code != 0
+    assert any("neither nfet" in line for line in failures(lines))
+
+
+# The other implant over part of the ring leaves a stretch of neither tap kind, which opens the ring.
+@pytest.mark.parametrize("device, stray", [("nfet", "nsdm"), ("pfet", "psdm")])
+def test_ring_under_both_implants_fails(tmp_path, capsys, device, stray):
+    drawing = layouts.Drawing()
+    outer = layouts.matrix(drawing, device=device, m=2)
+    middle = (outer[1] + outer[3]) / 2
+    drawing.box(stray, outer[2] - 0.5, middle - 0.3, outer[2] + 0.2, middle + 0.3)
+    gds = drawing.write(tmp_path / "stray.gds")
+    code, lines = run(capsys, gds)
+    assert code != 0
+    assert any("guard ring open" in line for line in failures(lines))
+
+
 def test_nfet_in_nwell_fails(tmp_path, capsys):
     gds = layouts.write_matrix(tmp_path / "nfet.gds", device="nfet", nwell="all")
     code, lines = run(capsys, gds)
@@ -271,6 +509,54 @@ def test_pfet_gate_length(tmp_path, capsys, lengths, passes):
         assert code != 0
         line = only_failure(lines, "pfet gate shorter than 0.35 um")
         assert "0.345 um" in line
+
+
+# Neck spans over the diffusion in x. The synthetic matrix's first active column runs from x = 3.2 to 4.2 um.
+NECKS = {"left": (3.2, 3.4), "middle": (3.55, 3.85), "right": (4.0, 4.2)}
+
+
+@pytest.mark.parametrize("length, passes", [(0.345, False), (0.35, True)])
+@pytest.mark.parametrize("where", ["left", "middle", "right"])
+def test_pfet_gate_neck(tmp_path, capsys, where, length, passes):
+    gds = layouts.write_matrix(tmp_path / "neck.gds", device="pfet", lengths=(2.0,), neck=(where, length))
+    code, lines = run(capsys, gds)
+    if passes:
+        assert code == 0, failures(lines)
+        line = next(line for line in lines if "shortest pfet gate" in line)
+        assert "shortest pfet gate 0.350 um" in line
+    else:
+        assert code != 0
+        line = only_failure(lines, "pfet gate shorter than 0.35 um: 0.345 um")
+    low, high = NECKS[where]
+    assert low <= place(line)[0] <= high, line
+
+
+# Steps on both sides at one x leave a shorter gap than either side's own step.
+@pytest.mark.parametrize("depth, shortest", [(0.08, 0.34), (0.075, 0.35)])
+@pytest.mark.parametrize("raised", ["left", "right"])
+def test_pfet_gate_staggered_steps(tmp_path, capsys, raised, depth, shortest):
+    gds = layouts.write_matrix(tmp_path / "stagger.gds", device="pfet", lengths=(0.5,),
+                               stagger=(depth, raised))
+    code, lines = run(capsys, gds)
+    if shortest < 0.35:
+        assert code != 0
+        line = only_failure(lines, f"pfet gate shorter than 0.35 um: {shortest:.3f} um")
+    else:
+        assert code == 0, failures(lines)
+        line = next(line for line in lines if "shortest pfet gate" in line)
+        assert f"shortest pfet gate {shortest:.3f} um" in line
+    assert place(line)[0] == pytest.approx(3.7, abs=0.001)
+
+
+@pytest.mark.parametrize("device", ["nfet", "pfet"])
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_gate_pulled_back_into_diffusion_fails(tmp_path, capsys, device, side):
+    gds = layouts.write_matrix(tmp_path / "pullback.gds", device=device, lengths=(0.5,), pullback=(side, 0.1))
+    code, lines = run(capsys, gds)
+    assert code != 0
+    line = only_failure(lines, "1 gate(s) do not cross their diffusion")
+    x = place(line)[0]
+    assert (3.2 < x < 4.2) if side == "left" else (4.8 < x < 5.8), line
 
 
 def test_short_nfet_gate_passes(tmp_path, capsys):
