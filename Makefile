@@ -60,7 +60,7 @@ test: $(STAMP)
 
 # Layout checks on the built GDS
 check-layout: layout
-	@echo "== check-layout: dummies and rings of every built cell"
+	@echo "== check-layout: dummies, rings and gates of every built cell"
 	$(PYTHON) -m ilistack.check_layout build/gds/*.gds
 
 clean:

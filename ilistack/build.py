@@ -8,36 +8,42 @@ from pathlib import Path
 from ilistack import cells, magic, schematic
 
 
-def build(build_dir="build", names=None, drc=False):
+def build_cells(chosen, build_dir="build", drc=False, xschem=()):
+    """Write the layout and netlist of each cell, except the netlists named in xschem."""
     build_dir = Path(build_dir)
-    chosen = [cell for cell in cells.CELLS if not names or cell.name in names]
-    unknown = set(names or ()) - {cell.name for cell in cells.CELLS}
-    if unknown:
-        raise SystemExit(f"unknown cell(s): {', '.join(sorted(unknown))}")
 
     # Draw every layout and netlist in memory first, so that bad parameters stop the build before any file
+    chosen = [schematic.validated(cell) for cell in chosen]
     layouts = [(cell, cell.draw()) for cell in chosen]
     netlists = {
-        build_dir / "netlist" / f"{cell.name}.spice": schematic.matrix_subckt(
-            cell.name, cell.device, cell.w, cell.l, cell.columns, cell.series, 1 if cell.dummies else 0)
-        for cell in chosen if cell in cells.MATRICES
+        build_dir / "netlist" / f"{cell.name}.spice": schematic.cell_netlist(cell)
+        for cell in chosen if cell.name not in xschem
     }
 
-    # Write the matrix subcircuits
+    # Write the netlists
     for path, text in netlists.items():
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
-        print(f"netlist  {path}")
+        print(f"netlist  {path}", flush=True)
 
     # Run Magic on each layout
     for cell, layout in layouts:
         start = time.monotonic()
         gds = magic.write_cell(layout, build_dir, drc=drc)
-        print(f"layout   {gds}  ({time.monotonic() - start:.1f} s)")
+        print(f"layout   {gds}  ({time.monotonic() - start:.1f} s)", flush=True)
         if drc:
             report = build_dir / "magic" / f"{cell.name}.drc"
             count = report.read_text().splitlines()[0].split()[1]
-            print(f"drc      {cell.name}: {count} Magic full-rule errors")
+            print(f"drc      {cell.name}: {count} Magic full-rule errors", flush=True)
+
+
+def build(build_dir="build", names=None, drc=False):
+    """Build the configured cells, or those of them named."""
+    chosen = [cell for cell in cells.CELLS if not names or cell.name in names]
+    unknown = set(names or ()) - {cell.name for cell in cells.CELLS}
+    if unknown:
+        raise SystemExit(f"unknown cell(s): {', '.join(sorted(unknown))}")
+    build_cells(chosen, build_dir, drc, cells.XSCHEM_CELLS)
 
 
 def main(argv=None):

@@ -3,11 +3,68 @@
 from ilistack.primitives.inverter import MatchedInverter
 from ilistack.primitives.matrix import MatrixTransistor
 
+NFET = "nfet_01v8_lvt"
+PFET = "pfet_01v8_lvt"
+
 # First sizing of the OTA's matched inverter, centred at VDD/2 at tt and 27 C.
-# The sizing report of the next issue replaces it.
-NMATRIX = MatrixTransistor("inverter_nmatrix", "nfet_01v8_lvt", w=1.03, l=0.5, columns=8, series=4)
-PMATRIX = MatrixTransistor("inverter_pmatrix", "pfet_01v8_lvt", w=1.0, l=2.0, columns=2, series=4)
+# The sizing report replaces it.
+NMATRIX = MatrixTransistor("inverter_nmatrix", NFET, w=1.03, l=0.5, columns=8, series=4)
+PMATRIX = MatrixTransistor("inverter_pmatrix", PFET, w=1.0, l=2.0, columns=2, series=4)
 INVERTER = MatchedInverter("matched_inverter", NMATRIX, PMATRIX)
 
-MATRICES = (NMATRIX, PMATRIX)
-CELLS = (NMATRIX, PMATRIX, INVERTER)
+# Cells netlisted by xschem rather than by ilistack.schematic
+XSCHEM_CELLS = ("matched_inverter",)
+
+
+def size_name(device, w, l, columns, series):
+    def text(value):
+        return f"{value:g}".replace(".", "p")
+
+    return f"{device[0]}_w{text(w)}_l{text(l)}_{columns}x{series}"
+
+
+def matrix(device, w, l, columns, series):
+    return MatrixTransistor(size_name(device, w, l, columns, series), device, w=w, l=l,
+                            columns=columns, series=series)
+
+
+def inverter(name, nmos, pmos):
+    n = MatrixTransistor(f"{name}_n", NFET, **nmos)
+    p = MatrixTransistor(f"{name}_p", PFET, **pmos)
+    return MatchedInverter(name, n, p)
+
+
+# Size list
+# Every landing signs these off beside the OTA's own cells. Together they
+# cover each L bin and each W bin of the kit's lvt models for both devices,
+# one column, one series unit, the shortest and longest L, the narrowest
+# and widest W, an nfet and a pfet array that need inner tap strips, and
+# inverters whose pfet matrix is a single narrow column.
+SIZES = (
+    matrix(NFET, 0.42, 0.15, 1, 1),
+    matrix(NFET, 2.0, 0.15, 3, 1),
+    matrix(NFET, 4.0, 0.2, 2, 2),
+    matrix(NFET, 6.0, 0.35, 2, 3),
+    matrix(NFET, 8.0, 0.8, 1, 2),
+    matrix(NFET, 1.5, 1.5, 4, 2),
+    matrix(NFET, 2.0, 3.0, 20, 10),
+    matrix(NFET, 0.6, 6.0, 2, 1),
+    matrix(NFET, 1.0, 20.2, 1, 1),
+    matrix(NFET, 1010.0, 0.15, 1, 1),
+    matrix(PFET, 0.42, 0.35, 1, 1),
+    matrix(PFET, 0.8, 0.7, 3, 2),
+    matrix(PFET, 2.0, 1.2, 2, 4),
+    matrix(PFET, 4.0, 1.8, 1, 3),
+    matrix(PFET, 2.0, 3.0, 24, 10),
+    matrix(PFET, 6.0, 5.0, 1, 1),
+    matrix(PFET, 20.0, 10.0, 1, 2),
+    inverter("inv_n4x2_p1x1", dict(w=1.0, l=0.5, columns=4, series=2),
+             dict(w=0.42, l=0.35, columns=1, series=1)),
+    inverter("inv_n1x1_p1x3", dict(w=0.42, l=0.15, columns=1, series=1),
+             dict(w=0.42, l=2.0, columns=1, series=3)),
+    inverter("inv_n8x2_p1x4", dict(w=2.0, l=0.5, columns=8, series=2),
+             dict(w=0.42, l=1.0, columns=1, series=4)),
+)
+
+CELLS = (NMATRIX, PMATRIX, INVERTER) + SIZES
+MATRICES = tuple(cell for cell in CELLS if isinstance(cell, MatrixTransistor))

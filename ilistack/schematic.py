@@ -1,75 +1,24 @@
-# Matrix transistor subcircuits
+# Matrix and inverter netlists
 
-"""SPICE subcircuits of the matrix transistor, written from its parameters.
-
-Nothing here reads the layout. The diffusion areas and perimeters follow
-the drawn rules in ilistack.tech: each column ends in a contacted
-diffusion of SOURCE_DRAIN_LENGTH, and neighbouring gates of a column share
-an uncontacted diffusion of SERIES_GATE_SPACING, split evenly between the
-two units on either side of it.
-"""
-
-import math
-import re
-from numbers import Integral, Real
+import dataclasses
 from pathlib import Path
 
-from ilistack.tech import (
-    DEVICES,
-    GRID,
-    MIN_LENGTH,
-    MIN_WIDTH,
-    SERIES_GATE_SPACING,
-    SOURCE_DRAIN_LENGTH,
-)
+from ilistack.primitives.inverter import MatchedInverter
+from ilistack.primitives.matrix import MatrixTransistor
+from ilistack.tech import SERIES_GATE_SPACING, SOURCE_DRAIN_LENGTH
 
 KIT_PREFIX = "sky130_fd_pr__"
 PORTS = ("d", "g", "s", "b")
-NAME_PATTERN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*\Z")
-
-
-def _nanometres(label, value):
-    """Return a length in um as integer nm, refusing anything off the grid."""
-    if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
-        raise ValueError(f"{label} must be a finite number in um, got {value!r}")
-    nm = round(float(value) * 1000)
-    if abs(float(value) * 1000 - nm) > 1e-6 or nm % GRID:
-        raise ValueError(f"{label} = {value} um is off the {GRID} nm grid")
-    return nm
-
-
-def _count(label, value, least):
-    if isinstance(value, bool) or not isinstance(value, Integral):
-        raise ValueError(f"{label} must be an integer, got {value!r}")
-    if value < least:
-        raise ValueError(f"{label} = {value} is below {least}")
-    return int(value)
-
-
-def _validate(name, device, w, l, columns, series, dummies):
-    """Check every parameter and return W and L in nm."""
-    if not isinstance(name, str) or not NAME_PATTERN.match(name):
-        raise ValueError(f"subcircuit name {name!r} is not a SPICE identifier")
-    if device not in DEVICES:
-        raise ValueError(f"unknown device {device!r}, expected one of {', '.join(DEVICES)}")
-    width = _nanometres("W", w)
-    length = _nanometres("L", l)
-    if width < MIN_WIDTH[device]:
-        raise ValueError(
-            f"{device} W = {w} um is below {MIN_WIDTH[device] / 1000} um, the smallest model bin"
-        )
-    if length < MIN_LENGTH[device]:
-        raise ValueError(f"{device} L = {l} um is below {MIN_LENGTH[device] / 1000} um")
-    _count("columns", columns, 1)
-    _count("series", series, 1)
-    _count("dummies", dummies, 0)
-    return width, length
+INVERTER_PORTS = ("a", "y", "vdd", "vss")
 
 
 def _um(nm):
     return f"{nm / 1000:g}"
 
 
+# Each column ends in a contacted diffusion of SOURCE_DRAIN_LENGTH, and two
+# neighbouring gates of a column share an uncontacted diffusion of
+# SERIES_GATE_SPACING, split evenly between the units on either side.
 def _junction(width, length, shared):
     """Area and perimeter of one side of a unit's diffusion, in um2 and um."""
     if shared:
@@ -96,23 +45,40 @@ def _column_nodes(column, series):
     return ["s", *inner, "d"]
 
 
-def matrix_subckt(name, device, w, l, columns, series, dummies=1):
+def validated(cell):
+    """Return a copy of a cell made through its constructor, so that its checks run again.
+
+    A cell built around its constructor, or changed after it, is refused here
+    as the layout writer would refuse it.
+    """
+    if isinstance(cell, MatchedInverter):
+        return dataclasses.replace(cell, nmos=validated(cell.nmos), pmos=validated(cell.pmos))
+    if isinstance(cell, MatrixTransistor):
+        return dataclasses.replace(cell)
+    raise TypeError(f"no netlist writer for {type(cell).__name__}")
+
+
+def matrix_subckt(matrix):
     """Return the subcircuit text of one matrix transistor.
 
-    w and l are the unit's width and length in um. Each of the columns runs
-    from s through series units to d. Each side carries dummies columns
-    whose gates, body and column ends are tied to b.
+    Each active column runs from s through its series units to d. A dummy
+    column at each end has its gates, body and column ends tied to b.
     """
-    width, length = _validate(name, device, w, l, columns, series, dummies)
+    if not isinstance(matrix, MatrixTransistor):
+        raise TypeError(f"matrix_subckt takes a MatrixTransistor, not {type(matrix).__name__}")
+    matrix = validated(matrix)
+    name, device, series = matrix.name, matrix.device, matrix.series
+    width, length = matrix.w_nm, matrix.l_nm
+    dummies = 1 if matrix.dummies else 0
     lines = [
-        f"* {name}: {device} matrix of {columns} x {series} units W={_um(width)} L={_um(length)},"
+        f"* {name}: {device} matrix of {matrix.columns} x {series} units W={_um(width)} L={_um(length)},"
         f" {dummies} dummy column(s) each side",
         "* written by ilistack.schematic from the parameters",
         f".subckt {name} {' '.join(PORTS)}",
     ]
 
     # Active columns
-    for column in range(1, columns + 1):
+    for column in range(1, matrix.columns + 1):
         nodes = _column_nodes(column, series)
         for unit in range(1, series + 1):
             drain, source = nodes[unit], nodes[unit - 1]
@@ -134,9 +100,38 @@ def matrix_subckt(name, device, w, l, columns, series, dummies=1):
     return "\n".join(lines) + "\n"
 
 
-def write_matrix(path, name, device, w, l, columns, series, dummies=1):
-    """Write one matrix subcircuit to path and return the path."""
-    text = matrix_subckt(name, device, w, l, columns, series, dummies)
+def inverter_subckt(inverter):
+    """Return the subcircuits of a matched inverter and of its two matrices.
+
+    The wiring is that of xschem/matched_inverter.sch.
+    """
+    if not isinstance(inverter, MatchedInverter):
+        raise TypeError(f"inverter_subckt takes a MatchedInverter, not {type(inverter).__name__}")
+    inverter = validated(inverter)
+    nmos, pmos = inverter.nmos, inverter.pmos
+    lines = [
+        f"* {inverter.name}: matched inverter of {nmos.name} and {pmos.name}",
+        "* written by ilistack.schematic from the parameters",
+        f".subckt {inverter.name} {' '.join(INVERTER_PORTS)}",
+        f"XP y a vdd vdd {pmos.name}",
+        f"XN y a vss vss {nmos.name}",
+        f".ends {inverter.name}",
+    ]
+    return matrix_subckt(nmos) + matrix_subckt(pmos) + "\n".join(lines) + "\n"
+
+
+def cell_netlist(cell):
+    """Return the netlist text of a matrix transistor or a matched inverter."""
+    if isinstance(cell, MatrixTransistor):
+        return matrix_subckt(cell)
+    if isinstance(cell, MatchedInverter):
+        return inverter_subckt(cell)
+    raise TypeError(f"no netlist writer for {type(cell).__name__}")
+
+
+def write_netlist(path, cell):
+    """Write one cell's netlist to path and return the path."""
+    text = cell_netlist(cell)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text)

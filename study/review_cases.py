@@ -1,29 +1,45 @@
-# Second review, case 3: beta-multiplier range
+# Design review S3: beta-multiplier range
 
+import math
+import re
+import shutil
+import subprocess
 import sys
+import textwrap
+from dataclasses import dataclass
+from numbers import Real
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from ilistack.spice import simulate  # noqa: E402
+from ilistack.spice import SimulationError, simulate  # noqa: E402
 
 RUN = Path("build/study/review_cases")
 REPORT = Path(__file__).with_name("review_cases.md")
+NGSPICE = "ngspice"
+WRAP = 110
 DEVICE = "sky130_fd_pr__nfet_01v8_lvt"
 W, L = 4.0, 0.5
 BOLTZMANN_OVER_Q = 8.617333e-5
+ZERO_CELSIUS = 273.15
+
+COLD = ("ss", -20.0)
+HOT = ("ff", 85.0)
 
 # Keep three thermal voltages across the diode at the hot end, as the case asks.
-HOT_FLOOR = round(3 * BOLTZMANN_OVER_Q * (273.15 + 85), 4)
+HOT_FLOOR = round(3 * BOLTZMANN_OVER_Q * (ZERO_CELSIUS + HOT[1]), 4)
 
-# Bias points of the case as (corner, temperature, VGS, VDS)
+# Bias points of the case as name, corner, temperature, VGS and VDS
 POINTS = [
-    ("ss", -20.0, 0.15, 0.15),
-    ("ss", -20.0, 0.235, 0.235),
-    ("ff", 85.0, 0.0, 0.15),
-    ("ff", 85.0, HOT_FLOOR, HOT_FLOOR),
-    ("ff", 85.0, 0.15, 0.15),
+    ("cold 150 mV", *COLD, 0.15, 0.15),
+    ("cold diode", *COLD, 0.235, 0.235),
+    ("hot zero gate", *HOT, 0.0, 0.15),
+    ("hot floor", *HOT, HOT_FLOOR, HOT_FLOOR),
+    ("hot 150 mV", *HOT, 0.15, 0.15),
 ]
+
+# Exit status of the study
+HOLDS, DOES_NOT_HOLD, UNDECIDED = 0, 1, 2
 
 DECK = """
 Vd d 0 {vds}
@@ -37,53 +53,134 @@ print drain_pa
 """
 
 
+class Undecided(RuntimeError):
+    """Figures that cannot decide the case."""
+
+
+@dataclass(frozen=True)
+class Decision:
+    cold: float
+    target: float
+    at_zero: float
+    floor: float
+
+    @property
+    def holds(self):
+        return self.floor > self.target
+
+    @property
+    def zero_gate_under_target(self):
+        return self.at_zero < self.target
+
+
 def drain_current(corner, temperature, vgs, vds):
     body = DECK.format(vds=vds, vgs=vgs, device=DEVICE, w=W, l=L)
     folder = RUN / f"{corner}_{temperature:g}C_{vgs * 1000:g}mV_{vds * 1000:g}mV"
-    return simulate(f"reference device at {corner}", body, ["drain_pa"], folder, corner, temperature)["drain_pa"]
+    return simulate(f"reference device at {corner}", body, ["drain_pa"], folder, corner, temperature,
+                    ngspice=NGSPICE)["drain_pa"]
 
 
-def main():
-    rows = []
-    for corner, temperature, vgs, vds in POINTS:
-        current = drain_current(corner, temperature, vgs, vds)
-        print(f"{corner} {temperature:g} C  VGS {vgs * 1000:.1f} mV  VDS {vds * 1000:.1f} mV  Id {current:.4g} pA")
-        rows.append((corner, temperature, vgs, vds, current))
+def ptat(current, from_celsius, to_celsius):
+    """Scale a current proportional to absolute temperature."""
+    return current * (ZERO_CELSIUS + to_celsius) / (ZERO_CELSIUS + from_celsius)
 
-    # Scale the slow, cold current as PTAP to 85 C and compare with the hot diode at its floor
-    cold = rows[1][4]
-    target = cold * (273.15 + 85) / (273.15 - 20)
-    at_zero = rows[2][4]
-    floor = rows[3][4]
-    holds = floor > target
-    print(f"PTAP target at ff, 85 C: {target:.4g} pA; VGS = 0: {at_zero:.4g} pA; "
-          f"VGS = VDS = {HOT_FLOOR * 1000:.1f} mV: {floor:.4g} pA; case holds: {holds}")
 
-    lines = [
-        "# Second review, case 3: the reference's range",
-        "",
-        "Written by `study/review_cases.py`. Each figure comes from one ngspice 45 operating point of a single",
-        f"nfet_01v8_lvt of W/L = {W:g}/{L:g} um, with the kit's models in include form.",
-        "",
+def decide(currents):
+    """Decide the case from the drain current in pA at each named point.
+
+    The case holds when the hot device at the floor VGS carries more than
+    the PTAT target. The floor is then the least current that an allowed
+    VGS gives, so each end must show its current rising with VGS.
+    """
+    for name, *_ in POINTS:
+        value = currents.get(name)
+        if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+            raise Undecided(f"the drain current at '{name}' is missing or not a finite number: {value!r}")
+        if value <= 0:
+            raise Undecided(f"the drain current at '{name}' is {value} pA, not a current into the drain")
+    for names in (["cold 150 mV", "cold diode"], ["hot zero gate", "hot floor", "hot 150 mV"]):
+        values = [currents[name] for name in names]
+        if values != sorted(set(values)):
+            raise Undecided(f"the drain current does not rise with VGS across {', '.join(names)}")
+    cold = currents["cold diode"]
+    return Decision(cold=cold, target=ptat(cold, COLD[1], HOT[1]), at_zero=currents["hot zero gate"],
+                    floor=currents["hot floor"])
+
+
+def ngspice_version():
+    output = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True, timeout=60).stdout
+    match = re.search(r"ngspice-(\S+)", output)
+    if match is None:
+        raise SimulationError(f"{NGSPICE} -v names no version")
+    return match.group(1)
+
+
+def write_report(rows, decision, version):
+    diode_vgs = next(vgs for name, _, _, vgs, _ in POINTS if name == "cold diode")
+
+    # Phrase each finding from the figures
+    if decision.zero_gate_under_target:
+        zero_gate = (f"With VGS = 0 at {HOT[0]} and {HOT[1]:g} C it carries {decision.at_zero:.4g} pA, under the"
+                     " target, so the case overstates the spread of a lone device.")
+    else:
+        zero_gate = (f"With VGS = 0 at {HOT[0]} and {HOT[1]:g} C it already carries {decision.at_zero:.4g} pA, at"
+                     " or over the target, as the case says.")
+    if decision.holds:
+        verdict = "No allowed VGS gives the target, so the conclusion of the case holds."
+    else:
+        verdict = "An allowed VGS still gives the target, so the conclusion of the case does not hold."
+
+    table = [
         "| Corner | Temperature (C) | VGS (mV) | VDS (mV) | Drain current (pA) |",
         "|---|---|---|---|---|",
     ]
-    for corner, temperature, vgs, vds, current in rows:
-        lines.append(f"| {corner} | {temperature:g} | {vgs * 1000:.1f} | {vds * 1000:.1f} | {current:.4g} |")
-    lines += [
-        "",
-        f"A diode-connected reference device that carries {cold:.4g} pA at ss and -20 C with VGS = 235 mV must",
-        f"carry {target:.4g} pA at ff and 85 C if its current is PTAP. At VGS = 0 the device carries {at_zero:.4g} pA",
-        "there, so the figures in the case overstate the spread of a lone device. The case also asks for at least",
-        f"three thermal voltages across the diode, {HOT_FLOOR * 1000:.1f} mV at 85 C, where the device carries",
-        f"{floor:.4g} pA, {floor / target:.3g} times the target. "
-        + ("No allowed VGS gives the target, so the conclusion of the case holds." if holds
-           else "An allowed VGS still gives the target, so the case does not hold."),
-        "",
+    for _, corner, temperature, vgs, vds, current in rows:
+        table.append(f"| {corner} | {temperature:g} | {vgs * 1000:.1f} | {vds * 1000:.1f} | {current:.4g} |")
+    paragraphs = [
+        "# Design review S3: the reference's range",
+        "This file is generated. `python3 study/review_cases.py`, run from the repository's root, writes it"
+        f" from ngspice-{version} runs in `{RUN}/`. Change the script and run it again rather than edit this file.",
+        f"Each figure comes from one operating point of a single nfet_01v8_lvt of W/L = {W:g}/{L:g} um, with"
+        " the kit's models in include form.",
+        "\n".join(table),
+        f"A diode-connected reference device that carries {decision.cold:.4g} pA at {COLD[0]} and {COLD[1]:g} C"
+        f" with VGS = {diode_vgs * 1000:g} mV must carry {decision.target:.4g} pA at {HOT[0]} and {HOT[1]:g} C if"
+        f" its current is PTAT, proportional to absolute temperature. {zero_gate} The case also asks for at least"
+        f" three thermal voltages across the diode, {HOT_FLOOR * 1000:.1f} mV at {HOT[1]:g} C, where the device"
+        f" carries {decision.floor:.4g} pA, {decision.floor / decision.target:.3g} times the target. {verdict}",
+        "The script exits with 0 when the case holds, 1 when it does not, and 2 when the runs give no usable"
+        " figure.",
     ]
-    REPORT.write_text("\n".join(lines))
+    wrapped = [text if text.startswith(("#", "|")) else textwrap.fill(text, WRAP) for text in paragraphs]
+    REPORT.write_text("\n\n".join(wrapped) + "\n")
+
+
+def main():
+    if RUN.exists():
+        shutil.rmtree(RUN)
+
+    # Simulate each point
+    try:
+        version = ngspice_version()
+        rows, currents = [], {}
+        for name, corner, temperature, vgs, vds in POINTS:
+            current = drain_current(corner, temperature, vgs, vds)
+            print(f"{corner} {temperature:g} C  VGS {vgs * 1000:.1f} mV  VDS {vds * 1000:.1f} mV  Id {current:.4g} pA")
+            rows.append((name, corner, temperature, vgs, vds, current))
+            currents[name] = current
+        decision = decide(currents)
+    except (SimulationError, Undecided, OSError, subprocess.TimeoutExpired) as failure:
+        print(f"FAIL the case is undecided, {REPORT.name} is not written: {failure}")
+        return UNDECIDED
+
+    # Scale the cold diode current as PTAT and compare with the hot diode at its floor
+    print(f"PTAT target at ff, 85 C: {decision.target:.4g} pA; VGS = 0: {decision.at_zero:.4g} pA; "
+          f"VGS = VDS = {HOT_FLOOR * 1000:.1f} mV: {decision.floor:.4g} pA, {decision.floor / decision.target:.3g}"
+          " times the target")
+    write_report(rows, decision, version)
     print(f"wrote {REPORT}")
-    return 0
+    print("case holds" if decision.holds else "case does not hold")
+    return HOLDS if decision.holds else DOES_NOT_HOLD
 
 
 if __name__ == "__main__":

@@ -12,24 +12,23 @@ import first_sizing  # noqa: E402
 from ilistack import cells  # noqa: E402
 
 
-def chosen():
-    matrix = cells.NMATRIX
-    return {"device": matrix.device, "w": matrix.w, "l": matrix.l, "columns": matrix.columns,
-            "series": matrix.series}
-
-
-@pytest.fixture
-def figures(tmp_path, monkeypatch):
-    monkeypatch.setattr(first_sizing, "RUN_ROOT", tmp_path)
-    assert first_sizing.PMATRIX == {"device": cells.PMATRIX.device, "w": cells.PMATRIX.w, "l": cells.PMATRIX.l,
-                                    "columns": cells.PMATRIX.columns, "series": cells.PMATRIX.series}
-    print("characterising the sizing of ilistack.cells")
-    return first_sizing.characterise(first_sizing.Runs(), chosen())
+@pytest.fixture(scope="module")
+def figures(tmp_path_factory):
+    assert first_sizing.PMATRIX == cells.PMATRIX
+    print("characterising the sizing of ilistack.cells at tt, 27 C")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(first_sizing, "RUN_ROOT", tmp_path_factory.mktemp("first_sizing"))
+        return first_sizing.characterise(first_sizing.Runner(), cells.NMATRIX)
 
 
 def test_sizing_is_centred(figures):
     print(f"switching point {figures['vsp_error_mv']:+.3f} mV from VDD/2")
     assert abs(figures["vsp_error_mv"]) <= first_sizing.TARGET_MV
+
+
+def test_sizing_meets_the_gain_budget(figures):
+    print(f"gain {figures['gain_tf_db']:.2f} dB against the budget of {first_sizing.MIN_GAIN_DB:g} dB")
+    assert figures["gain_tf_db"] >= first_sizing.MIN_GAIN_DB
 
 
 def test_gain_agrees_with_a_dc_step(figures):
@@ -40,7 +39,13 @@ def test_gain_agrees_with_a_dc_step(figures):
 
 
 def test_current_agrees_with_the_column_figure(figures):
-    matrix = chosen()
-    estimate = first_sizing.NFET_COLUMN_PA_PER_UM * matrix["columns"] * matrix["w"]
+    matrix = cells.NMATRIX
+    estimate = first_sizing.NFET_COLUMN_PA_PER_UM * matrix.columns * matrix.w
     print(f"short-circuit current {figures['short_circuit_pa']:.3g} pA, column estimate {estimate:.3g} pA")
     assert figures["short_circuit_pa"] == pytest.approx(estimate, rel=first_sizing.CURRENT_TOLERANCE)
+
+
+def test_sizing_passes_every_check(figures):
+    checks = first_sizing.sizing_checks(cells.NMATRIX, figures)
+    print(f"{sum(checks.values())} of {len(checks)} checks pass on the sizing of ilistack.cells")
+    assert all(checks.values()), [label for label, passed in checks.items() if not passed]

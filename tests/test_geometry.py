@@ -5,6 +5,7 @@ import shutil
 import pytest
 
 from ilistack import build, cells, check_layout
+from ilistack.primitives.inverter import MatchedInverter
 
 
 @pytest.fixture(scope="module")
@@ -62,8 +63,11 @@ def test_matrix_transistor(built, matrix):
     assert any("contacts on 4 sides" in message for _, message in results)
 
 
-def test_matched_inverter(built):
-    inverter = cells.INVERTER
+INVERTERS = [cell for cell in cells.CELLS if isinstance(cell, MatchedInverter)]
+
+
+@pytest.mark.parametrize("inverter", INVERTERS, ids=lambda i: i.name)
+def test_matched_inverter(built, inverter):
     path = gds(built, inverter)
     columns = check_layout.columns(path)
 

@@ -1,4 +1,4 @@
-# Matrix subcircuit writer
+# Matrix and inverter netlists
 
 import os
 import shutil
@@ -7,11 +7,18 @@ from pathlib import Path
 
 import pytest
 
-from ilistack.schematic import matrix_subckt, write_matrix
+from ilistack import build, cells
+from ilistack.primitives.inverter import MatchedInverter
+from ilistack.primitives.matrix import MatrixTransistor
+from ilistack.schematic import cell_netlist, inverter_subckt, matrix_subckt, write_netlist
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 XSCHEM = Path(__file__).resolve().parents[1] / "xschem"
+
+
+def matrix(name="m", device=NFET, w=1.0, l=0.5, columns=2, series=2, dummies=True):
+    return MatrixTransistor(name, device, w=w, l=l, columns=columns, series=series, dummies=dummies)
 
 
 def devices(text):
@@ -27,7 +34,7 @@ def devices(text):
 
 def test_device_count_and_port_order():
     print("schematic: 3 columns x 4 series with one dummy column each side")
-    text = matrix_subckt("inverter_nmatrix", NFET, 1.0, 0.5, 3, 4)
+    text = matrix_subckt(matrix("inverter_nmatrix", columns=3, series=4))
     lines = text.splitlines()
     assert ".subckt inverter_nmatrix d g s b" in lines
     assert lines[-1] == ".ends inverter_nmatrix"
@@ -39,7 +46,7 @@ def test_device_count_and_port_order():
 
 def test_series_nodes_run_from_source_to_drain():
     print("schematic: each column chains s, c{c}_1 .. c{c}_{p-1}, d")
-    found = devices(matrix_subckt("m", PFET, 0.42, 0.35, 2, 3))
+    found = devices(matrix_subckt(matrix(device=PFET, w=0.42, l=0.35, columns=2, series=3)))
     for column in (1, 2):
         chain = ["s", f"c{column}_1", f"c{column}_2", "d"]
         for unit in (1, 2, 3):
@@ -49,24 +56,24 @@ def test_series_nodes_run_from_source_to_drain():
 
 
 def test_dummy_columns_tie_gates_and_ends_to_body():
-    print("schematic: dummy columns XDL and XDR, gates and column ends on b")
-    found = devices(matrix_subckt("m", NFET, 1.0, 0.5, 2, 3, dummies=2))
+    print("schematic: dummy columns XDL1 and XDR1, gates and column ends on b")
+    found = devices(matrix_subckt(matrix(columns=2, series=3)))
     names = sorted(name for name in found if name.startswith("XD"))
-    assert len(names) == 2 * 2 * 3
+    assert len(names) == 2 * 3
     for side in ("l", "r"):
-        for index in (1, 2):
-            chain = ["b", f"d{side}{index}_1", f"d{side}{index}_2", "b"]
-            for unit in (1, 2, 3):
-                (drain, gate, source, body), _, _ = found[f"XD{side.upper()}{index}U{unit}"]
-                assert (source, drain) == (chain[unit - 1], chain[unit])
-                assert (gate, body) == ("b", "b")
-    assert len(devices(matrix_subckt("m", NFET, 1.0, 0.5, 2, 2, dummies=0))) == 4
+        chain = ["b", f"d{side}1_1", f"d{side}1_2", "b"]
+        for unit in (1, 2, 3):
+            (drain, gate, source, body), _, _ = found[f"XD{side.upper()}1U{unit}"]
+            assert (source, drain) == (chain[unit - 1], chain[unit])
+            assert (gate, body) == ("b", "b")
+    assert len(devices(matrix_subckt(matrix(dummies=False)))) == 4
 
 
 def test_diffusion_areas_by_hand():
     print("schematic: ad, as, pd, ps of end and shared diffusion, W = 2 um")
-    found = devices(matrix_subckt("m", NFET, 2.0, 0.5, 1, 2))
+    found = devices(matrix_subckt(matrix(w=2.0, columns=1, series=2)))
     first, last = found["XC1U1"][2], found["XC1U2"][2]
+
     # End diffusion 2 x 0.29 um, shared diffusion 2 x 0.21 um split in half
     assert float(first["as"]) == pytest.approx(0.58)
     assert float(first["ps"]) == pytest.approx(4.58)
@@ -74,49 +81,114 @@ def test_diffusion_areas_by_hand():
     assert float(first["pd"]) == pytest.approx(2.21)
     assert float(last["ad"]) == pytest.approx(0.58)
     assert float(last["as"]) == pytest.approx(0.21)
-    single = devices(matrix_subckt("m", NFET, 2.0, 0.5, 1, 1))["XC1U1"][2]
+    single = devices(matrix_subckt(matrix(w=2.0, columns=1, series=1)))["XC1U1"][2]
     assert float(single["ad"]) == float(single["as"]) == pytest.approx(0.58)
 
 
 def test_limits_pass_at_the_edge():
-    print("schematic: pfet L 0.35, W 0.42, nfet L 0.15, one column of one unit")
-    assert ".subckt" in matrix_subckt("m", PFET, 0.42, 0.35, 1, 1)
-    assert ".subckt" in matrix_subckt("m", NFET, 0.42, 0.15, 1, 1)
+    print("schematic: pfet L 0.35, W 0.42, nfet L 0.15 and 20.2, one column of one unit")
+    assert ".subckt" in matrix_subckt(matrix(device=PFET, w=0.42, l=0.35, columns=1, series=1))
+    assert ".subckt" in matrix_subckt(matrix(w=0.42, l=0.15, columns=1, series=1))
+    assert ".subckt" in matrix_subckt(matrix(l=20.2, columns=1, series=1))
 
 
-BAD_INPUTS = [
-    ("unknown device", {"device": "nokit_nfet"}),
+# The probe's case: the loose-size writer took L = 25 um, which the layout refuses.
+BAD_SIZES = [
+    ("L past the longest model bin", {"l": 25.0}),
+    ("L just past the longest model bin", {"l": 20.205}),
     ("pfet L just under 0.35 um", {"device": PFET, "l": 0.345}),
-    ("nfet L just under 0.15 um", {"l": 0.145}),
     ("W just under 0.42 um", {"w": 0.415}),
+    ("unknown device", {"device": "nokit_nfet"}),
     ("zero columns", {"columns": 0}),
-    ("zero series", {"series": 0}),
-    ("negative dummies", {"dummies": -1}),
-    ("fractional columns", {"columns": 1.5}),
-    ("boolean series", {"series": True}),
     ("W off the 5 nm grid", {"w": 1.002}),
-    ("L off the 5 nm grid", {"l": 0.5001}),
-    ("W not a number", {"w": "1"}),
-    ("W not finite", {"w": float("nan")}),
-    ("name with a space", {"name": "inverter nmatrix"}),
 ]
 
 
-@pytest.mark.parametrize("label,change", BAD_INPUTS, ids=[label for label, _ in BAD_INPUTS])
-def test_bad_input_raises_before_writing(tmp_path, label, change):
-    print(f"schematic: {label} is refused and nothing is written")
-    arguments = {"name": "m", "device": NFET, "w": 1.0, "l": 0.5, "columns": 2, "series": 2,
-                 "dummies": 1, **change}
-    path = tmp_path / "out" / "m.spice"
+@pytest.mark.parametrize("label,change", BAD_SIZES, ids=[label for label, _ in BAD_SIZES])
+def test_bad_sizes_are_refused_for_both_views(label, change):
+    print(f"schematic: {label} is refused by the MatrixTransistor that both views take")
     with pytest.raises(ValueError):
-        write_matrix(path, **arguments)
+        matrix(**change)
+
+
+@pytest.mark.parametrize("loose", [
+    ("m", NFET, 1.0, 25.0, 2, 2),
+    {"name": "m", "device": NFET, "w": 1.0, "l": 0.5, "columns": 2, "series": 2},
+    None,
+], ids=["tuple", "dict", "none"])
+def test_loose_sizes_are_refused_and_nothing_is_written(tmp_path, loose):
+    print(f"schematic: {type(loose).__name__} in place of a cell is refused")
+    path = tmp_path / "out" / "m.spice"
+    with pytest.raises(TypeError):
+        matrix_subckt(loose)
+    with pytest.raises(TypeError):
+        inverter_subckt(loose)
+    with pytest.raises(TypeError):
+        write_netlist(path, loose)
     assert not path.parent.exists()
 
 
-def test_write_matrix_writes_the_text(tmp_path):
-    print("schematic: write_matrix writes what matrix_subckt returns")
-    path = write_matrix(tmp_path / "netlist" / "m.spice", "m", PFET, 1.0, 2.0, 2, 4)
-    assert path.read_text() == matrix_subckt("m", PFET, 1.0, 2.0, 2, 4)
+@pytest.mark.parametrize("field, value", [("l", 25.0), ("w", 0.415), ("device", "nokit_nfet")])
+def test_cell_changed_after_construction_is_refused(tmp_path, field, value):
+    print(f"schematic: a matrix whose {field} became {value} after construction is refused")
+    cell = matrix()
+    object.__setattr__(cell, field, value)
+    with pytest.raises(ValueError):
+        matrix_subckt(cell)
+    inverter = MatchedInverter("inv", cell, matrix("p", device=PFET, l=0.35))
+    with pytest.raises(ValueError):
+        inverter_subckt(inverter)
+    with pytest.raises(ValueError):
+        build.build_cells([inverter], tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_write_netlist_writes_the_text(tmp_path):
+    print("schematic: write_netlist writes what cell_netlist returns")
+    cell = matrix(device=PFET, l=2.0, series=4)
+    path = write_netlist(tmp_path / "netlist" / "m.spice", cell)
+    assert path.read_text() == matrix_subckt(cell) == cell_netlist(cell)
+
+
+# Inverter netlists
+
+def test_inverter_netlist_holds_both_matrices_and_the_wiring():
+    print("schematic: an inverter of any cell names, with its matrices")
+    inverter = MatchedInverter("my_inverter", matrix("my_n", columns=3),
+                               matrix("my_p", device=PFET, w=0.42, l=0.35, columns=1, series=1))
+    text = inverter_subckt(inverter)
+    lines = text.splitlines()
+    assert ".subckt my_n d g s b" in lines
+    assert ".subckt my_p d g s b" in lines
+    start = lines.index(".subckt my_inverter a y vdd vss")
+    assert lines[start + 1:start + 4] == ["XP y a vdd vdd my_p", "XN y a vss vss my_n", ".ends my_inverter"]
+    instances = [line for line in lines if line.startswith("X")]
+    assert len(instances) == (3 + 2) * 2 + (1 + 2) * 1 + 2
+
+
+@pytest.mark.parametrize("names", [("same", "same", "p"), ("same", "n", "same"), ("inv", "same", "same")])
+def test_inverter_with_clashing_names_is_refused(names):
+    print(f"schematic: inverter {names[0]} of {names[1]} and {names[2]} is refused")
+    with pytest.raises(ValueError, match="three different names"):
+        MatchedInverter(names[0], matrix(names[1]), matrix(names[2], device=PFET, l=0.35))
+
+
+@pytest.mark.parametrize("name", ["inverter nmatrix", "1matrix", "m-1", "", None])
+def test_names_that_are_no_spice_identifier_are_refused(name):
+    print(f"schematic: cell name {name!r} is refused by both cells")
+    with pytest.raises(ValueError, match="SPICE identifier"):
+        matrix(name)
+    with pytest.raises(ValueError, match="SPICE identifier"):
+        MatchedInverter(name, matrix("n"), matrix("p", device=PFET, l=0.35))
+
+
+def test_every_configured_cell_has_a_netlist_writer_or_a_schematic():
+    print(f"schematic: {len(cells.CELLS)} configured cells")
+    for cell in cells.CELLS:
+        if cell.name in cells.XSCHEM_CELLS:
+            assert (XSCHEM / f"{cell.name}.sch").is_file()
+        else:
+            assert f".subckt {cell.name} " in cell_netlist(cell)
 
 
 # xschem netlisting
@@ -151,6 +223,12 @@ def test_netlist_script_writes_cell_and_bench(tmp_path, xschem_present):
     assert ".subckt matched_inverter a y vdd vss" in cell
     assert "XP y a vdd vdd inverter_pmatrix" in cell
     assert "XN y a vss vss inverter_nmatrix" in cell
+
+    # Compare with the inverter netlist that ilistack.schematic writes
+    python = inverter_subckt(cells.INVERTER).splitlines()
+    start = python.index(".subckt matched_inverter a y vdd vss")
+    wiring = [line for line in cell if line.startswith(("XP ", "XN "))]
+    assert sorted(wiring) == sorted(python[start + 1:start + 3])
     bench = (project / "build" / "benches" / "vsp.spice").read_text().splitlines()
     assert bench[0].startswith("*")
     assert bench[-1] == ".end"

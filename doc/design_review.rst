@@ -1,0 +1,179 @@
+Design review
+=============
+
+This table follows each finding of the plan's design review to the test or
+run of this project that shows it. The reviewers' figures came from their own
+ngspice runs on schematic decks, without layout or extraction. Most findings
+concern the Nauta OTA, its sizing and its bias, which are not built yet. For
+those, the last column names the part that will cover the finding, and a row
+of ``signoff/pending`` keeps it open until then.
+
+A finding is high where it would leave a binding row or a planted fault unmet,
+and medium where it costs run time or margin.
+
+.. list-table:: Findings and what covers them
+   :header-rows: 1
+   :widths: 5 8 30 30 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - O1
+     - high
+     - An nfet matrix of 250 x 4/0.5 um with a 2 x 1/0.35 um pfet gave 21.6 dB of
+       inverter gain and 12.0 dB for the OTA. Four and eight units in series gave
+       19 and 22 dB.
+     - Sizing starts from a table of inverter gain against effective length and
+       series count for both devices, and the inverter gain budget is 34 dB.
+     - Not covered yet. The sizing report ``doc/sizing.md`` will give that table.
+       Open under ``nauta_ota:spec:gain_typical``.
+   * - O2
+     - medium
+     - Run time grows faster than the device count. 1,512 instances took 3.5 s an
+       operating point and 35 s a sweep, and 7,536 took 54 to 85 s an operating
+       point.
+     - The extracted OTA holds at most 1,500 transistors, offset comes from one
+       servo operating point, and the whole run is timed on the first extraction.
+     - Not covered yet. The timed whole sign-off of the first extracted OTA, per
+       bench, will cover it. Open under ``ilistack:layout:nauta_ota``.
+   * - O3
+     - high
+     - The fixed-bias core read -6.1 dB at sf and 6.1 dB at ff and 85 C, so a fault
+       aimed at the every-corner ``gain`` row is caught on the clean design too.
+     - The locked rows ``gain_typical`` and ``phase_margin_typical`` are read at tt
+       and 27 C, and the fault aims at ``gain_typical``.
+     - Not covered yet. The ``oversized_inv3_inv6`` fault in
+       ``signoff/nauta_ota.toml`` will. Open under
+       ``nauta_ota:faults:oversized_inv3_inv6``.
+   * - O4
+     - high
+     - Inv3 and Inv6 at 1.36 times gave 27.1 dB and 86 deg with the phase at 0.1 Hz
+       at -180 deg, so the open-loop method passed a latched OTA.
+     - The output polarity is fixed (Inv1 drives ``outn``), the DC gain keeps its
+       sign, the phase is unwrapped from DC, and a case just inside the latch point
+       is listed beside the fault.
+     - Not covered yet. The ``ac`` bench with the same fault and its listed case
+       will. Open under ``nauta_ota:faults:oversized_inv3_inv6``.
+   * - O5
+     - high
+     - 276 nV/rtHz at 1.77 uS, and 711 nV/rtHz at ss and -20 C, so the noise row and
+       not the ``gm`` row sets the lower edge of the Gm window.
+     - The bias holds Gm between the noise edge and 8 uS, with noise reported
+       against Gm and tt centred in the window.
+     - Not covered yet. The corner study's table of noise against Gm will. Open
+       under ``nauta_ota:spec:noise``.
+   * - L1
+     - high
+     - An nfet of 1000/0.5 um with a pfet of 1.5/0.35 um gave 15.6 mV of offset
+       sigma over 40 samples.
+     - Each matrix has a gate area budget from the kit's mismatch coefficients
+       (10.89 mV um for the pfet, 5.46 mV um for the nfet): at least 15 um2 of pfet
+       and 5 um2 of nfet.
+     - Partly covered. The first sizing in ``ilistack/cells.py`` holds 16.0 um2 of
+       pfet and 16.5 um2 of nfet, and ``study/first_sizing.py`` fails when either
+       budget is missed. The ``offset_sigma`` row at 40 samples, beside the sizing
+       report's mismatch estimate, will cover it. Open under
+       ``nauta_ota:spec:offset_sigma``.
+   * - L2
+     - high
+     - Oversizing Inv3 and Inv6 by 1.03 to 1.15 raised the gain to 24.9 to 34.8 dB,
+       and the phase margin stayed at 88 deg or more, so the fault as first written
+       was not caught.
+     - The patch doubles the columns of Inv3 and Inv6, the bench fails a gain of the
+       wrong sign, and the fault names the one row ``gain_typical``.
+     - Not covered yet. The ``oversized_inv3_inv6`` fault will. Open under
+       ``nauta_ota:faults:oversized_inv3_inv6``.
+   * - L3
+     - high
+     - An analog configuration with no binding row measured by a bench gave
+       ``ERROR spec``.
+     - The locked row ``switching_point`` holds the matched inverter within 5 mV
+       of VDD/2 at tt and 27 C, read by the ``vsp`` testbench.
+     - Covered. ``signoff run signoff/primitives.toml`` meets the
+       ``switching_point`` row after extraction on every landing.
+   * - L4
+     - medium
+     - An operating point with a search of +-30 mV took 11.7 s at 1,512 devices,
+       and a sample with 35 mV of offset falls outside the window.
+     - The ``offset`` bench runs one operating point with a high-gain servo for
+       each sample.
+     - Not covered yet. The ``offset`` bench, timed in the OTA's whole sign-off,
+       will. Open under ``nauta_ota:spec:offset_sigma``.
+   * - L5
+     - high
+     - Full forward well bias raised the current 51, 8.4 and 4.2 times at ss and
+       -20 C, tt, and ff and 85 C, while about 280 to 1 must be corrected.
+     - The range budget is computed and simulated on a replica inverter first, and
+       column switching with an automatic coarse loop is one of the recorded
+       attempts.
+     - Not covered yet. The corner study's range budget on a replica will. Open
+       under ``nauta_ota:spec:gm``.
+   * - B1
+     - medium
+     - One operating point took 1.45 s at 672 devices, 13.8 s at 2,400 and over
+       100 s and 2.9 GB at 7,008.
+     - As O2, with each bench run on the extracted OTA held to 4 s at tt.
+     - Not covered yet. The OTA's timed whole sign-off will. Open under
+       ``ilistack:layout:nauta_ota``.
+   * - B2
+     - high
+     - Four 2 um units in series gave 32.2 dB and 2.35 uS, but needed 5,900 um of
+       nfet width and put 430 pF on each output.
+     - The sizing budgets ask for a unity-gain frequency of at least 10 kHz and a
+       feedthrough zero of at least 100 kHz, report the node capacitance, and allow
+       a forward-biased p-well in deep n-well to raise the nfet's current density.
+     - Not covered yet. The sizing report's gain table with the capacitance of each
+       output will. Open under ``nauta_ota:spec:gain_typical``.
+   * - B3
+     - high
+     - A large core read 312 nV/rtHz at 10 kHz against a 170 nV/rtHz floor, from
+       gate-drain feedthrough above unity gain.
+     - As B2.
+     - Not covered yet. The corner study's table of noise against Gm will. Open
+       under ``nauta_ota:spec:noise``.
+   * - B4
+     - high
+     - Well bias gave 11 and 10 times, supply tuning can only weaken the core, and
+       tt alone spreads 420 to 1 from -20 to 85 C.
+     - As L5. The tt rows at 85 C are among the corner rows expected to fail until
+       the study closes.
+     - Not covered yet. The corner study's range budget on a replica will. Open
+       under ``nauta_ota:spec:gm``.
+   * - B5
+     - medium
+     - 170 nV/rtHz at 1.56 uS needs Gm of at least 0.72 uS at 27 C and 0.86 uS at
+       85 C, while a smaller core needs about 2.2 uS.
+     - As O5. Both measured edges are kept, since they came from different sizings.
+     - Not covered yet. The corner study's table of noise against Gm, on the
+       project's own sizing, will. Open under ``nauta_ota:spec:noise``.
+   * - S1
+     - high
+     - A stored column code, a stuck reference or an oscillating servo each have a
+       normal operating point, so every row can pass with the wrong Gm.
+     - Every bias loop gets a start-up transient from vdd = 0 at all 15 points,
+       which must settle without hunting at the code and bias the other benches
+       use.
+     - Not covered yet, since no bias exists. Listed as
+       ``ilistack:miss:bias_startup_transient``.
+   * - S2
+     - high
+     - A pfet of 15 um2 and an nfet of 5 um2 give about 5.5% of Gm sigma per
+       inverter against a 6.3% latch margin at 24 dB, so about one sample in eight
+       latches while the offset sigma reads 4.6 mV.
+     - Each offset sample repeats its operating point with the servo's output
+       target moved by a few mV and fails when the input moves the wrong way. The
+       matrix areas are sized for the latch margin too.
+     - Not covered yet, since no OTA exists. Listed as
+       ``ilistack:miss:offset_latch_detect``.
+   * - S3
+     - high
+     - A lone 4/0.5 um nfet_01v8_lvt carries 724 pA at ff and 85 C with three
+       thermal voltages across it, about seven times its PTAT target.
+     - The reference enters the range budget of the corner study's first step at
+       both extremes, sharing the replica's well bias and column selection, with a
+       defined power-up setting.
+     - Partly covered. ``study/review_cases.py`` simulates the lone device at both
+       extremes and writes ``study/review_cases.md``. The range budget will cover
+       the reference itself. Listed as ``ilistack:miss:reference_range``.

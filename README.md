@@ -6,6 +6,8 @@ ilistack draws SKY130 layout primitives for inverter-based analog circuits that 
 
 The first primitive is the matrix transistor. It places m columns in parallel, and each column holds p units of W x L in series that share their diffusion. A dummy column at each end has its gates and diffusion tied to the bulk, and the whole matrix sits inside its guard ring. Units in series give a long effective length, and so a high output resistance.
 
+Every point of a matrix's diffusion lies within 14 um of a tap contact, 1 um inside the kit's latch-up rules LU.2 and LU.3. Where the columns are too tall for the ring's top and bottom sides to reach their middle, the matrix splits its columns into groups and draws a contacted tap strip between each two groups, tied to the ring on li. Each group has its own gate comb, and the metal 1 gate bus and the source and drain stripes run across the strips. The ring stays one closed ring, with one dummy column at each end of the whole array. The columns beside a strip see other neighbours than the rest, but every copy of one size is drawn alike, so two matrices of the same size still match. A unit too wide for any strip to reach its middle, in a column too tall for the ring to reach it, is refused, and the error gives the widest W and the tallest column that would do.
+
 The second primitive is the matched inverter. It joins one `nfet_01v8_lvt` matrix and one `pfet_01v8_lvt` matrix, with a p-tap ring around the nfet and an n-tap ring in n-well around the pfet. The two matrices are sized so that the inverter's self-biased switching point sits at VDD/2, and no pfet gate is shorter than 0.35 um.
 
 | Cell | Contents | Ports (SPICE order) |
@@ -25,13 +27,55 @@ The first sizing, in `ilistack/cells.py`, centres the switching point at VDD/2 a
 
 `python3 study/first_sizing.py` chose it on the schematic. At 0.3 V, tt and 27 C it reads a switching point 0.011 mV above VDD/2, 37.4 dB of inverter gain and 66 pA of short-circuit current. After extraction, `signoff run signoff/primitives.toml` reads the same 0.011 mV on its `switching_point` row.
 
+Beside the OTA's own cells, `ilistack/cells.py` holds a size list of 20 cells that every landing signs off. It covers each L bin and each W bin of the kit's `nfet_01v8_lvt` and `pfet_01v8_lvt` models, one column, one series unit, the shortest and longest L, the narrowest and widest W, an nfet and a pfet array with inner tap strips, and inverters whose pfet matrix is a single column of W = 0.42 um.
+
 A Nauta OTA at 0.3 V follows, built from six identical matched inverters. It is the Gm-C integrator of a continuous-time delta-sigma modulator, and the later primitives (the common-centroid inverter pair, the guard ring on its own, the `cap_mim_m3_1` unit array and the `res_xhigh_po` segment) are drawn for it.
 
 ## How a cell is made
 
 Data moves in one direction. The layout writer turns a cell's parameters into rectangles on named layers on the 5 nm grid, and renders them through a jinja2 template into a Magic Tcl script. Magic runs the script in batch and writes `build/mag/CELL.mag` and `build/gds/CELL.gds`.
 
-The schematic is written apart from the layout. `ilistack.schematic` writes each matrix transistor as a SPICE subcircuit from its parameters, never from the geometry. The matched inverter and every testbench are xschem schematics under `xschem/`, netlisted in batch into `build/netlist/` and `build/benches/`.
+The schematic is written apart from the layout. `ilistack.schematic` writes each matrix transistor as a SPICE subcircuit from its parameters, never from the geometry, and writes any matched inverter with its two matrices the same way. Both views take the same `MatrixTransistor` object, so a size that the layout writer refuses never reaches a netlist either. The OTA's own inverter, `matched_inverter`, and every testbench are xschem schematics under `xschem/`, netlisted in batch into `build/netlist/` and `build/benches/`.
+
+## Drawing your own cells
+
+You can draw a matrix transistor or a matched inverter of any legal size from Python. Save this as `my_cells.py` in the repository's root, so that it imports the library from the tree.
+
+```python
+from ilistack.build import build_cells
+from ilistack.primitives.inverter import MatchedInverter
+from ilistack.primitives.matrix import MatrixTransistor
+
+nmos = MatrixTransistor("my_n", "nfet_01v8_lvt", w=2.0, l=0.5, columns=6, series=2)
+pmos = MatrixTransistor("my_p", "pfet_01v8_lvt", w=1.0, l=2.0, columns=2, series=4)
+inverter = MatchedInverter("my_inverter", nmos, pmos)
+
+build_cells([nmos, inverter], "build/mine")
+```
+
+`python3 my_cells.py` writes `build/mine/gds/CELL.gds`, `build/mine/mag/CELL.mag` and `build/mine/netlist/CELL.spice` for each cell. The inverter's netlist holds the subcircuits of its two matrices. A size outside the rules below raises a `ValueError` that names the rule, before any file is written.
+
+| Parameter | Legal values |
+|---|---|
+| `device` | `nfet_01v8_lvt` or `pfet_01v8_lvt` |
+| `w` | 0.42 to 1010 um, on the 5 nm grid |
+| `l` | 0.15 um (nfet) or 0.35 um (pfet) to 20.2 um, on the 5 nm grid |
+| `columns`, `series` | whole numbers of at least 1 |
+| `w` of a tall column | small enough for a tap strip beside the column to reach its middle, about 13 um, where the column is more than 26.5 um tall |
+| cell names | SPICE identifiers, and an inverter's name differs from its matrices' names |
+
+To sign the cells off, write a configuration beside them, for example `build/mine/mine.toml`.
+
+```toml
+include = "signoff/primitives.limits.toml"
+
+[library]
+cells = ["my_n", "my_inverter"]
+layout = "build/mine/gds/{cell}.gds"
+schematic = "build/mine/netlist/{cell}.spice"
+```
+
+Then `signoff run build/mine/mine.toml --only drc,lvs,pex` runs the kit's DRC, LVS and extraction on them and ends in `SIGNOFF PARTIAL`, since the other checks are left out. Every check that it ran must say `PASS`. To have every landing sign off a size, add it to `SIZES` in `ilistack/cells.py` and its name to the cells of `signoff/primitives.toml`.
 
 ## Building and signing off
 
@@ -48,10 +92,10 @@ You can also run the steps on their own.
 
 | Target | What it does |
 |---|---|
-| `make layout` | runs `python3 -m ilistack.build`, which writes `build/mag/`, `build/gds/` and the matrix subcircuits in `build/netlist/` |
+| `make layout` | runs `python3 -m ilistack.build`, which writes `build/mag/`, `build/gds/` and the netlists of every cell that xschem does not netlist into `build/netlist/` |
 | `make netlist` | runs `xschem/netlist.sh`, which netlists the schematics into `build/netlist/` and the testbenches into `build/benches/` |
 | `make signoff` | runs `signoff run` on each configuration and prints the last line of each |
-| `make check-layout` | builds the layout and runs the project's checks of dummies and rings on every built GDS |
+| `make check-layout` | builds the layout and runs the project's layout check on every built GDS, which looks at the dummy columns and their ties, the guard rings and their contacts, and the gates of each matrix |
 | `make clean` | removes `build/` |
 
 ## Sign-off
@@ -91,16 +135,14 @@ You also need `make`, `git` and Python 3.11 or later with `pip`. xschem exits wi
 
 | Path | Contents |
 |---|---|
-| `ilistack/` | the library: the kit's rule values (`tech.py`), rectangles on the grid (`geometry.py`), template rendering and the Magic batch run (`magic.py`), the matrix subcircuit writer (`schematic.py`), the ngspice runner (`spice.py`), the layout checks (`check_layout.py`) and the build (`build.py`) |
+| `ilistack/` | the library: the kit's rule values (`tech.py`), rectangles on the grid (`geometry.py`), template rendering and the Magic batch run (`magic.py`), the netlist writer (`schematic.py`), the ngspice runner (`spice.py`), the layout checks (`check_layout.py`), the configured cells (`cells.py`) and the build (`build.py`) |
 | `ilistack/primitives/` | one module for each primitive |
 | `ilistack/templates/` | jinja2 templates of Magic Tcl |
 | `xschem/` | schematics, symbols and testbenches, the `xschemrc` that sources the kit's, and `netlist.sh` |
 | `signoff/` | the sign-off configurations, the locked limits files and the pending list |
-| `docs/` | this project's documents, among them the review table `docs/review.md` |
+| `doc/` | this project's documents, among them the design review table `doc/design_review.rst` |
 | `study/` | the project's own studies, each a script with a short report where it has one |
 | `tests/` | the pytest tests |
-| `tests/cases/` | test inputs that the project wrote |
-| `tests/fixtures/` | files taken from elsewhere, each with its source |
 | `tests/faults/` | the planted-fault patches |
 | `Makefile` | the two commands and the steps behind them |
 | `.ci/run` | the CI script |
@@ -110,7 +152,7 @@ No GDS, waveform, `.spef`, `.def`, `.log` or extraction output is committed. `.g
 
 ## Tests
 
-`make test` runs `python3 -m pytest -q tests`. A run that collects no test fails. When you add a test input, put it in `tests/cases/` if the project wrote it, or in `tests/fixtures/` if you took it from elsewhere, and say where it came from.
+`make test` runs `python3 -m pytest -q tests`. A run that collects no test fails. The tests draw their own inputs, so the repository holds no test data yet. When you add a test input, put it in a folder `tests/cases/` if the project wrote it, or `tests/fixtures/` if you took it from elsewhere, and say where it came from.
 
 A planted fault is a patch in `tests/faults/` whose first lines say it is a deliberate test bug. A `[[fault]]` entry in a configuration names it, and `signoff` applies it to a copy of the project and requires a check that passes on the clean project to fail on the copy. The patch never touches the real design.
 
