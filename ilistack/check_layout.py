@@ -67,7 +67,6 @@ class Column:
     segments: db.Region
     lengths: list
     widths: list
-    gate_boxes: list
     places: list
     width_places: list
     matrix: int = 0
@@ -183,10 +182,10 @@ def net(flat, layer, seed, cuts=tuple(CUTS), conductors=None):
 # Columns and matrices
 
 def gate_lengths(gates, segments):
-    """Return the length, width, box and narrowest places of each gate on one strip, in database units"""
+    """Return the length, width and narrowest places of each gate on one strip, in database units"""
     # Measure from the gate's edge on one diffusion segment to its edge on the other, so that a neck
     # anywhere along the width counts. A gate that does not part two segments has no length or width.
-    lengths, widths, boxes, places, width_places = [], [], [], [], []
+    lengths, widths, places, width_places = [], [], [], []
     for gate in gates.each():
         edges = db.Region(gate).edges()
         sides = []
@@ -201,10 +200,9 @@ def gate_lengths(gates, segments):
             width, width_place = narrowest(chains(edges - touching.edges()))
         lengths.append(length)
         widths.append(width)
-        boxes.append(gate.bbox())
         places.append(place)
         width_places.append(width_place)
-    return lengths, widths, boxes, places, width_places
+    return lengths, widths, places, width_places
 
 
 def chains(edges):
@@ -279,7 +277,7 @@ def find_columns(flat):
         if strip_gates.is_empty():
             continue
         segments = strip - flat["poly"]
-        lengths, widths, boxes, places, width_places = gate_lengths(strip_gates, segments)
+        lengths, widths, places, width_places = gate_lengths(strip_gates, segments)
         found.append(Column(
             device=device_of(flat, strip),
             box=polygon.bbox(),
@@ -289,7 +287,6 @@ def find_columns(flat):
             segments=segments,
             lengths=lengths,
             widths=widths,
-            gate_boxes=boxes,
             places=places,
             width_places=width_places,
         ))

@@ -4,16 +4,12 @@ import dataclasses
 from pathlib import Path
 
 from ilistack.primitives.inverter import MatchedInverter
-from ilistack.primitives.matrix import MatrixTransistor
+from ilistack.primitives.matrix import MatrixTransistor, um
 from ilistack.tech import SERIES_GATE_SPACING, SOURCE_DRAIN_LENGTH
 
 KIT_PREFIX = "sky130_fd_pr__"
 PORTS = ("d", "g", "s", "b")
 INVERTER_PORTS = ("a", "y", "vdd", "vss")
-
-
-def _um(nm):
-    return f"{nm / 1000:g}"
 
 
 # Each column ends in a contacted diffusion of SOURCE_DRAIN_LENGTH, and two
@@ -34,7 +30,7 @@ def _device(label, nodes, device, width, length, unit, series):
     as_, ps = _junction(width, SERIES_GATE_SPACING if source_shared else SOURCE_DRAIN_LENGTH,
                         source_shared)
     return (
-        f"{label} {' '.join(nodes)} {KIT_PREFIX}{device} W={_um(width)} L={_um(length)} nf=1"
+        f"{label} {' '.join(nodes)} {KIT_PREFIX}{device} W={um(width)} L={um(length)} nf=1"
         f" ad={ad:.6g} as={as_:.6g} pd={pd:.6g} ps={ps:.6g}"
     )
 
@@ -71,7 +67,7 @@ def matrix_subckt(matrix):
     width, length = matrix.w_nm, matrix.l_nm
     dummies = 1 if matrix.dummies else 0
     lines = [
-        f"* {name}: {device} matrix of {matrix.columns} x {series} units W={_um(width)} L={_um(length)},"
+        f"* {name}: {device} matrix of {matrix.columns} x {series} units W={um(width)} L={um(length)},"
         f" {dummies} dummy column(s) each side",
         "* written by ilistack.schematic from the parameters",
         f".subckt {name} {' '.join(PORTS)}",

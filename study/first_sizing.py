@@ -10,8 +10,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from ilistack.primitives.inverter import MatchedInverter  # noqa: E402
 from ilistack.primitives.matrix import MatrixTransistor  # noqa: E402
-from ilistack.schematic import matrix_subckt  # noqa: E402
+from ilistack.schematic import inverter_subckt  # noqa: E402
 from ilistack.spice import SimulationError, simulate  # noqa: E402
 
 VDD = 0.3
@@ -58,15 +59,7 @@ def nfet_matrix(columns, width=START_W):
 
 def cells(nmatrix):
     """Subcircuits of both matrices and the matched inverter."""
-    # Wire as xschem/matched_inverter.sch does
-    return (
-        matrix_subckt(nmatrix)
-        + matrix_subckt(PMATRIX)
-        + ".subckt matched_inverter a y vdd vss\n"
-        + "XP y a vdd vdd inverter_pmatrix\n"
-        + "XN y a vss vss inverter_nmatrix\n"
-        + ".ends matched_inverter\n"
-    )
+    return inverter_subckt(MatchedInverter("matched_inverter", nmatrix, PMATRIX))
 
 
 class Runner:
