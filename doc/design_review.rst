@@ -27,8 +27,13 @@ and medium where it costs run time or margin.
        19 and 22 dB.
      - Sizing starts from a table of inverter gain against effective length and
        series count for both devices, and the inverter gain budget is 34 dB.
-     - Not covered yet. The sizing report ``doc/sizing.md`` will give that table.
-       Open under ``nauta_ota:spec:gain_typical``.
+     - Covered on the schematic. The sizing report ``doc/sizing.md`` gives the
+       gain against unit L, series count and body bias, from
+       ``python3 study/sizing.py``. The chosen inverter reads 37.12 dB, and
+       ``test_gain_from_the_columns_matches_an_inverter_run`` in
+       ``tests/test_sizing_study.py`` holds the sweep's gain to a run of a drawn
+       inverter. The OTA's ``gain_typical`` row after extraction stays open under
+       ``nauta_ota:spec:gain_typical``.
    * - O2
      - medium
      - Run time grows faster than the device count. 1,512 instances took 3.5 s an
@@ -71,11 +76,12 @@ and medium where it costs run time or margin.
      - Each matrix has a gate area budget from the kit's mismatch coefficients
        (10.89 mV um for the pfet, 5.46 mV um for the nfet): at least 15 um2 of pfet
        and 5 um2 of nfet.
-     - Partly covered. The first sizing in ``ilistack/cells.py`` holds 16.0 um2 of
-       pfet and 16.5 um2 of nfet, and ``study/first_sizing.py`` fails when either
-       budget is missed. The ``offset_sigma`` row at 40 samples, beside the sizing
-       report's mismatch estimate, will cover it. Open under
-       ``nauta_ota:spec:offset_sigma``.
+     - Partly covered. The sizing report ``doc/sizing.md`` holds the chosen
+       inverter to both area budgets (2544 um2 of nfet, 1704 um2 of pfet) and
+       estimates 0.315 mV of OTA offset sigma.
+       ``test_mismatch_estimate_matches_monte_carlo`` holds the estimate to 40
+       mismatch samples. The ``offset_sigma`` row at 40 samples will cover the
+       OTA. Open under ``nauta_ota:spec:offset_sigma``.
    * - L2
      - high
      - Oversizing Inv3 and Inv6 by 1.03 to 1.15 raised the gain to 24.9 to 34.8 dB,
@@ -124,8 +130,13 @@ and medium where it costs run time or margin.
      - The sizing budgets ask for a unity-gain frequency of at least 10 kHz and a
        feedthrough zero of at least 100 kHz, report the node capacitance, and allow
        a forward-biased p-well in deep n-well to raise the nfet's current density.
-     - Not covered yet. The sizing report's gain table with the capacitance of each
-       output will. Open under ``nauta_ota:spec:gain_typical``.
+     - Covered on the schematic. The sizing report ``doc/sizing.md`` gives each
+       sweep point's gate and drain capacitance and unity-gain frequency. The
+       chosen inverter, with both wells forward-biased by 0.2 V, puts 26.2 pF on
+       each output and reaches 13.22 kHz, and the six-inverter OTA run reads
+       13.27 kHz. ``test_capacitance_per_um_matches_the_charge_of_a_step`` holds
+       the capacitance per um to a transient charge. The extracted OTA stays
+       open under ``nauta_ota:spec:gain_typical``.
    * - B3
      - high
      - A large core read 312 nV/rtHz at 10 kHz against a 170 nV/rtHz floor, from

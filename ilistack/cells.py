@@ -6,11 +6,12 @@ from ilistack.primitives.matrix import MatrixTransistor
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 
-# First sizing of the OTA's matched inverter, centred at VDD/2 at tt and 27 C.
-# The sizing report replaces it.
-NMATRIX = MatrixTransistor("inverter_nmatrix", NFET, w=1.03, l=0.5, columns=8, series=4)
-PMATRIX = MatrixTransistor("inverter_pmatrix", PFET, w=1.0, l=2.0, columns=2, series=4)
-INVERTER = MatchedInverter("matched_inverter", NMATRIX, PMATRIX)
+# OTA's matched inverter
+# Chosen by the sizing report (doc/sizing.md) for gmn + gmp = 3 uS at tt and
+# 27 C, with both wells forward-biased by 0.2 V.
+NMATRIX = MatrixTransistor("inverter_nmatrix", NFET, w=6.0, l=4.0, columns=106, series=1)
+PMATRIX = MatrixTransistor("inverter_pmatrix", PFET, w=6.0, l=4.0, columns=71, series=1)
+INVERTER = MatchedInverter("matched_inverter", NMATRIX, PMATRIX, body_bias=True)
 
 # Cells netlisted by xschem rather than by ilistack.schematic
 XSCHEM_CELLS = ("matched_inverter",)
@@ -28,18 +29,20 @@ def matrix(device, w, l, columns, series):
                             columns=columns, series=series)
 
 
-def inverter(name, nmos, pmos):
+def inverter(name, nmos, pmos, body_bias=False):
     n = MatrixTransistor(f"{name}_n", NFET, **nmos)
     p = MatrixTransistor(f"{name}_p", PFET, **pmos)
-    return MatchedInverter(name, n, p)
+    return MatchedInverter(name, n, p, body_bias=body_bias)
 
 
 # Size list
 # Every landing signs these off beside the OTA's own cells. Together they
 # cover each L bin and each W bin of the kit's lvt models for both devices,
 # one column, one series unit, the shortest and longest L, the narrowest
-# and widest W, an nfet and a pfet array that need inner tap strips, and
-# inverters whose pfet matrix is a single narrow column.
+# and widest W, an nfet and a pfet array that need inner tap strips,
+# inverters whose pfet matrix is a single narrow column, and a body-biased
+# inverter whose tap strips sit in deep n-well, where Magic's tap reach is
+# shortest.
 SIZES = (
     matrix(NFET, 0.42, 0.15, 1, 1),
     matrix(NFET, 2.0, 0.15, 3, 1),
@@ -64,6 +67,8 @@ SIZES = (
              dict(w=0.42, l=2.0, columns=1, series=3)),
     inverter("inv_n8x2_p1x4", dict(w=2.0, l=0.5, columns=8, series=2),
              dict(w=0.42, l=1.0, columns=1, series=4)),
+    inverter("inv_bias_n20x10_p24x10", dict(w=2.0, l=3.0, columns=20, series=10),
+             dict(w=2.0, l=3.0, columns=24, series=10), body_bias=True),
 )
 
 CELLS = (NMATRIX, PMATRIX, INVERTER) + SIZES

@@ -331,6 +331,10 @@ class Rings:
             number, polygon, hole = found
             if column.device == "pfet" and not (db.Region(polygon) - flat["nwell"]).is_empty():
                 return None, "missing guard ring: the n-tap ring around it is not inside nwell"
+
+            # Refuse a p-tap ring that holds n-well, such as a substrate ring around a whole cell
+            if column.device == "nfet" and not (db.Region(hole) & flat["nwell"]).is_empty():
+                return None, "missing guard ring: the p-tap ring around it also holds n-well"
             return (number, polygon, hole.bbox()), ""
 
         wrong = "pfet" if column.device == "nfet" else "nfet"

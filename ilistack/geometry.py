@@ -7,7 +7,7 @@ from ilistack import tech
 
 # Magic layer names the writers paint with
 LAYERS = (
-    "nwell", "ndiff", "pdiff", "nfetlvt", "pfetlvt", "ndc", "pdc",
+    "dnwell", "nwell", "ndiff", "pdiff", "nfetlvt", "pfetlvt", "ndc", "pdc",
     "psd", "nsd", "psc", "nsc", "poly", "pc", "li", "viali", "m1", "via1", "m2",
 )
 

@@ -9,7 +9,6 @@ from ilistack.tech import SERIES_GATE_SPACING, SOURCE_DRAIN_LENGTH
 
 KIT_PREFIX = "sky130_fd_pr__"
 PORTS = ("d", "g", "s", "b")
-INVERTER_PORTS = ("a", "y", "vdd", "vss")
 
 
 # Each column ends in a contacted diffusion of SOURCE_DRAIN_LENGTH, and two
@@ -99,18 +98,21 @@ def matrix_subckt(matrix):
 def inverter_subckt(inverter):
     """Return the subcircuits of a matched inverter and of its two matrices.
 
-    The wiring is that of xschem/matched_inverter.sch.
+    A body-biased inverter takes its pfet body from vnw and its nfet body
+    from vpw, as xschem/matched_inverter.sch does. A plain inverter ties
+    each body to its source's rail.
     """
     if not isinstance(inverter, MatchedInverter):
         raise TypeError(f"inverter_subckt takes a MatchedInverter, not {type(inverter).__name__}")
     inverter = validated(inverter)
     nmos, pmos = inverter.nmos, inverter.pmos
+    pbody, nbody = ("vnw", "vpw") if inverter.body_bias else ("vdd", "vss")
     lines = [
         f"* {inverter.name}: matched inverter of {nmos.name} and {pmos.name}",
         "* written by ilistack.schematic from the parameters",
-        f".subckt {inverter.name} {' '.join(INVERTER_PORTS)}",
-        f"XP y a vdd vdd {pmos.name}",
-        f"XN y a vss vss {nmos.name}",
+        f".subckt {inverter.name} {' '.join(inverter.ports)}",
+        f"XP y a vdd {pbody} {pmos.name}",
+        f"XN y a vss {nbody} {nmos.name}",
         f".ends {inverter.name}",
     ]
     return matrix_subckt(nmos) + matrix_subckt(pmos) + "\n".join(lines) + "\n"

@@ -44,12 +44,13 @@ def model_dir():
     return folder
 
 
-def model_header(corner="tt"):
+def model_header(corner="tt", mismatch=False):
     """Return the include form of the kit's fet models at one corner.
 
     These are the lines of the kit's `.lib tt` section that the fets need.
     The global model file also reads the resistor and capacitor parameters,
-    so their nominal sets are included too.
+    so their nominal sets are included too. With mismatch, every device
+    instance draws its own threshold offset from the kit's coefficients.
     """
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
@@ -61,8 +62,8 @@ def model_header(corner="tt"):
         "models_global.spice",
         "models_fet.spice",
     ]
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1"
-             " mismatch_factor=1"]
+    lines = [f".param MC_MM_SWITCH={int(bool(mismatch))} MC_PR_SWITCH=0 corner_factor=1"
+             " process_mc_factor=1 mismatch_factor=1"]
     for name in files:
         path = folder / name
         if not path.is_file():
@@ -71,15 +72,17 @@ def model_header(corner="tt"):
     return "\n".join(lines) + "\n"
 
 
-def write_deck(run_dir, title, body, corner="tt", temperature=27.0):
+def write_deck(run_dir, title, body, corner="tt", temperature=27.0, mismatch=False, seed=1):
     """Write deck.spice and .spiceinit into run_dir and return the deck's path."""
+    if not isinstance(seed, int) or isinstance(seed, bool) or seed < 1:
+        raise SimulationError(f"seed must be a whole number of at least 1, not {seed!r}")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     title = title.splitlines()[0] if title else "ilistack run"
     deck = (
         f"* {title}\n"
-        f"{model_header(corner)}"
-        ".option seed=1\n"
+        f"{model_header(corner, mismatch)}"
+        f".option seed={seed}\n"
         f".temp {temperature:g}\n"
         f"{body.rstrip()}\n"
         ".end\n"
@@ -152,7 +155,7 @@ def run_deck(deck, figures, timeout=TIMEOUT_SECONDS, ngspice="ngspice"):
 
 
 def simulate(title, body, figures, run_dir=None, corner="tt", temperature=27.0,
-             timeout=TIMEOUT_SECONDS, ngspice="ngspice"):
+             timeout=TIMEOUT_SECONDS, ngspice="ngspice", mismatch=False, seed=1):
     """Write a deck from body, run it and return its figures.
 
     body holds the circuit and a .control block that prints each figure as
@@ -160,5 +163,5 @@ def simulate(title, body, figures, run_dir=None, corner="tt", temperature=27.0,
     """
     if run_dir is None:
         run_dir = tempfile.mkdtemp(prefix="ilistack-spice-")
-    deck = write_deck(run_dir, title, body, corner, temperature)
+    deck = write_deck(run_dir, title, body, corner, temperature, mismatch, seed)
     return run_deck(deck, figures, timeout, ngspice)

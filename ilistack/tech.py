@@ -83,6 +83,23 @@ PAD_TO_DIFFUSION = POLY_LICON_TO_PDIFF - POLY_ENCLOSE_LICON_END
 # Space between an nfet's p-tap ring and the n-well of the pfet above it
 WELL_GAP = PTAP_TO_NWELL
 
+# Deep n-well
+# An n-well ring over the deep n-well's edge closes the isolated p-well. Magic
+# grows a p-tap contact in deep n-well by 14.075 um only, which TAP_REACH keeps.
+DNWELL_WIDTH = 3000  # dnwell.2
+DNWELL_SPACING = 6300  # dnwell.3
+NWELL_WIDTH = 840  # nwell.1
+NWELL_SPACING = 1270  # nwell.2a
+NWELL_ENCLOSE_DNWELL = 400  # nwell.5
+DNWELL_ENCLOSE_NWELL_HOLE = 1030  # nwell.6
+NWELL_TO_DNWELL = 4500  # nwell.7
+
+# A body-biased inverter keeps half of dnwell.3 from its deep n-well to the
+# inner edge of its substrate ring, and the rest of nwell.7 from its other
+# n-well, so that two such cells can share a side of that ring in any orientation.
+DNWELL_TO_SUBSTRATE_RING = DNWELL_SPACING // 2
+NWELL_TO_SUBSTRATE_RING = NWELL_TO_DNWELL - DNWELL_TO_SUBSTRATE_RING
+
 # Guard ring
 RING_WIDTH = 340  # two licon widths, room for one row of cuts with margin
 RING_CLEARANCE = 200  # puts a pad cut more than licon.9 with psdm.5a from the tap

@@ -57,6 +57,10 @@ def nfet_matrix(columns, width=START_W):
                             series=NFET_SERIES)
 
 
+# Result of this study, the OTA's inverter until the sizing report replaced it
+RESULT_NMATRIX = nfet_matrix(8, 1.03)
+
+
 def cells(nmatrix):
     """Subcircuits of both matrices and the matched inverter."""
     return inverter_subckt(MatchedInverter("matched_inverter", nmatrix, PMATRIX))

@@ -4,6 +4,7 @@ import klayout.db as db
 
 # Kit layers, drawn apart from the checker's own table
 LAYERS = {
+    "dnwell": (64, 18),
     "nwell": (64, 20),
     "diff": (65, 20),
     "tap": (65, 44),
@@ -30,6 +31,10 @@ RING_WIDTH = 0.41
 IMPLANT = 0.125
 NWELL = 0.18
 GAP = 0.5
+PTAP_TO_NWELL = 0.13
+DNWELL_INSIDE = 1.03
+DNWELL_OUTSIDE = 0.4
+NWELL_TO_DNWELL = 4.5
 
 SIDES = ("bottom", "top", "left", "right")
 
@@ -342,6 +347,42 @@ def write_inverter(path, top="inverter", nfet=None, pfet=None):
     drawing = Drawing(top)
     outer = matrix(drawing, device="nfet", **(nfet or {}))
     matrix(drawing, y0=outer[3] + 3.0, device="pfet", **{"lengths": (0.5,), **(pfet or {})})
+    return drawing.write(path)
+
+
+def grown(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+def write_biased_inverter(path, top="biased", nfet_ring="match"):
+    """Write an nfet matrix in deep n-well under a pfet matrix, with a substrate ring around both"""
+    drawing = Drawing(top)
+    outer = matrix(drawing, device="nfet", m=3, ring=nfet_ring)
+
+    # Wrap the nfet in deep n-well, its edge under an n-well ring with an n-tap ring in it
+    hole = grown(outer, PTAP_TO_NWELL)
+    deep = grown(hole, DNWELL_INSIDE)
+    well = grown(deep, DNWELL_OUTSIDE)
+    drawing.box("dnwell", *deep)
+    for box in ((well[0], well[1], well[2], hole[1]), (well[0], hole[3], well[2], well[3]),
+                (well[0], hole[1], hole[0], hole[3]), (hole[2], hole[1], well[2], hole[3])):
+        drawing.box("nwell", *box)
+    draw_ring(drawing, grown(hole, NWELL + RING_WIDTH), "ntap", None, None, 0.34, None)
+
+    # Place the pfet nwell.7 above the deep n-well, and a p-tap ring around everything
+    pfet = matrix(drawing, y0=deep[3] + NWELL_TO_DNWELL + 2.0, device="pfet", m=2, lengths=(0.5,))
+    around = (min(well[0], pfet[0]), well[1], max(well[2], pfet[2]), pfet[3])
+    draw_ring(drawing, grown(around, 1.0), "ptap", None, None, 0.34, None)
+    return drawing.write(path)
+
+
+def write_nwell_near_ring(path, overlap, top="near"):
+    """Write an nfet matrix with an n-well box over its ring's left side, reaching overlap into the hole"""
+    drawing = Drawing(top)
+    outer = matrix(drawing, device="nfet", m=2)
+    inner_left = outer[0] + RING_WIDTH
+    middle = (outer[1] + outer[3]) / 2
+    drawing.box("nwell", outer[0], middle - 0.5, inner_left + overlap, middle + 0.5)
     return drawing.write(path)
 
 

@@ -94,6 +94,41 @@ def test_inverter_with_two_rings_passes(tmp_path, capsys):
     assert gate_count(gds, device="pfet", dummy=True) == 2
 
 
+# Body-biased inverter
+# The nfet sits in deep n-well, inside an n-tap ring, and a substrate p-tap ring closes around the whole cell.
+
+def test_biased_inverter_passes(tmp_path, capsys):
+    gds = layouts.write_biased_inverter(tmp_path / "biased.gds")
+    code, lines = run(capsys, gds)
+    assert code == 0, failures(lines)
+    assert any("2 matrix transistor(s)" in line for line in lines)
+    assert any("nfet matrix 1" in line and "guard ring closed, p-tap" in line for line in lines)
+    assert any("pfet matrix 2" in line and "guard ring closed, n-tap" in line for line in lines)
+    assert gate_count(gds, device="nfet", dummy=False) == 6
+    assert gate_count(gds, device="pfet", dummy=False) == 2
+
+
+def test_biased_inverter_without_nfet_ring_fails(tmp_path, capsys):
+    gds = layouts.write_biased_inverter(tmp_path / "biased.gds", nfet_ring=None)
+    code, lines = run(capsys, gds)
+    assert code != 0
+    nfet = [line for line in failures(lines) if "nfet matrix" in line]
+    assert any("missing guard ring: the p-tap ring around it also holds n-well" in line for line in nfet), nfet
+    assert not any("nfet matrix" in line and "guard ring closed" in line for line in lines)
+    assert not any("pfet matrix" in line for line in failures(lines))
+
+
+@pytest.mark.parametrize("overlap, passes", [(0.0, True), (0.005, False)])
+def test_nwell_in_ptap_ring_hole(tmp_path, capsys, overlap, passes):
+    gds = layouts.write_nwell_near_ring(tmp_path / "near.gds", overlap)
+    code, lines = run(capsys, gds)
+    if passes:
+        assert code == 0, failures(lines)
+    else:
+        assert code != 0
+        assert any("also holds n-well" in line for line in failures(lines))
+
+
 # Dummy columns
 
 def test_missing_dummies_fail(tmp_path, capsys):

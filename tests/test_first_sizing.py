@@ -9,16 +9,16 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "study"))
 
 import first_sizing  # noqa: E402
-from ilistack import cells  # noqa: E402
+
+RESULT = first_sizing.RESULT_NMATRIX
 
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
-    assert first_sizing.PMATRIX == cells.PMATRIX
-    print("characterising the sizing of ilistack.cells at tt, 27 C")
+    print("characterising the first sizing's result at tt, 27 C")
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(first_sizing, "RUN_ROOT", tmp_path_factory.mktemp("first_sizing"))
-        return first_sizing.characterise(first_sizing.Runner(), cells.NMATRIX)
+        return first_sizing.characterise(first_sizing.Runner(), RESULT)
 
 
 def test_sizing_is_centred(figures):
@@ -39,13 +39,13 @@ def test_gain_agrees_with_a_dc_step(figures):
 
 
 def test_current_agrees_with_the_column_figure(figures):
-    matrix = cells.NMATRIX
+    matrix = RESULT
     estimate = first_sizing.NFET_COLUMN_PA_PER_UM * matrix.columns * matrix.w
     print(f"short-circuit current {figures['short_circuit_pa']:.3g} pA, column estimate {estimate:.3g} pA")
     assert figures["short_circuit_pa"] == pytest.approx(estimate, rel=first_sizing.CURRENT_TOLERANCE)
 
 
 def test_sizing_passes_every_check(figures):
-    checks = first_sizing.sizing_checks(cells.NMATRIX, figures)
-    print(f"{sum(checks.values())} of {len(checks)} checks pass on the sizing of ilistack.cells")
+    checks = first_sizing.sizing_checks(RESULT, figures)
+    print(f"{sum(checks.values())} of {len(checks)} checks pass on the first sizing's result")
     assert all(checks.values()), [label for label, passed in checks.items() if not passed]

@@ -1,12 +1,15 @@
 # Primitive parameters and drawing
 
+import shutil
+
+import klayout.db as db
 import pytest
 
-from ilistack import build, tech
+from ilistack import build, check_layout, tech
 from ilistack.geometry import Layout
 from ilistack.primitives.inverter import MatchedInverter
 from ilistack.primitives.matrix import MatrixTransistor, balanced, reached
-from ilistack.primitives.ring import draw_ring
+from ilistack.primitives.ring import GROWTH_LIMIT, draw_ring
 
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
@@ -312,3 +315,270 @@ def test_inverter_of_a_narrow_matrix_is_drawn(nmos, pmos):
         for layer in ("m1", "m2"):
             assert any(r.layer == layer and r.x0 <= via.x0 and r.x1 >= via.x1 and r.y0 <= via.y0
                        and r.y1 >= via.y1 for r in layout.rects)
+
+
+# Body-biased inverter, drawn
+
+def biased(nmos=None, pmos=None, name="inv"):
+    n = nmatrix(name=f"{name}_n", **(nmos or {}))
+    p = pmatrix(name=f"{name}_p", **(pmos or {}))
+    return MatchedInverter(name, n, p, body_bias=True)
+
+
+def test_plain_inverter_is_drawn_alike_with_body_bias_false():
+    print("drawing the plain inverter with and without body_bias=False")
+    default = MatchedInverter("inv", nmatrix(columns=4), pmatrix(columns=2)).draw()
+    explicit = MatchedInverter("inv", nmatrix(columns=4), pmatrix(columns=2), body_bias=False).draw()
+    assert default.rects == explicit.rects
+    assert default.labels == explicit.labels
+    assert not any(r.layer == "dnwell" for r in explicit.rects)
+    assert explicit.ports == ["a", "y", "vdd", "vss"]
+
+
+def test_biased_inverter_labels_six_ports_on_metal():
+    print("drawing a body-biased inverter")
+    inverter = biased(dict(columns=4), dict(columns=2))
+    layout = inverter.draw()
+    assert layout.ports == ["a", "y", "vdd", "vss", "vpw", "vnw"] == list(inverter.ports)
+    assert {label.layer for label in layout.labels} <= {"m1", "m2"}
+    assert sum(r.layer == "dnwell" for r in layout.rects) == 1
+
+
+@pytest.mark.parametrize("value", [1, 0, "yes", None])
+def test_body_bias_takes_a_bool_only(value):
+    print(f"refusing body_bias={value!r}")
+    with pytest.raises(ValueError, match="body_bias must be True or False"):
+        MatchedInverter("inv", nmatrix(), pmatrix(), body_bias=value)
+
+
+def test_biased_inverter_changed_after_construction_writes_no_file(tmp_path):
+    print("building a body-biased inverter whose body_bias became a string")
+    inverter = biased()
+    object.__setattr__(inverter, "body_bias", "yes")
+    with pytest.raises(ValueError, match="body_bias"):
+        build.build_cells([inverter], tmp_path)
+    assert list(tmp_path.iterdir()) == []
+
+
+# Body-biased inverter, built
+# A wide nfet under a narrow pfet and the other way round, so that each well sets the substrate ring's
+# sides once, and a tall nfet with an inner tap strip.
+
+BUILT = {
+    "bias_wide_n": biased(dict(w=6.0, l=2.0, columns=4, series=1), dict(w=6.0, l=4.0, columns=1, series=1),
+                          "bias_wide_n"),
+    "bias_wide_p": biased(dict(w=0.42, l=0.15, columns=1, series=1), dict(w=6.0, l=2.0, columns=8, series=2),
+                          "bias_wide_p"),
+    "bias_tall": biased(dict(w=2.0, l=3.0, columns=20, series=10), dict(w=1.0, l=0.5, columns=2, series=2),
+                        "bias_tall"),
+    "plain": MatchedInverter("plain", nmatrix(name="plain_n", columns=4), pmatrix(name="plain_p", columns=2)),
+}
+
+# GDS layers of the kit, and the text layers of metal 1 and metal 2 that Magic writes labels on
+GDS = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "licon": (66, 44),
+       "li": (67, 20), "nsdm": (93, 44), "psdm": (94, 20), "met1": (68, 20), "met2": (69, 20)}
+LABEL_LAYERS = {68: "met1", 69: "met2"}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    if shutil.which("magic") is None:
+        pytest.fail("magic is not on PATH, so the built GDS cannot be checked")
+    folder = tmp_path_factory.mktemp("bias")
+    print(f"building {len(BUILT)} inverters into {folder}")
+    build.build_cells(list(BUILT.values()), folder)
+    return folder
+
+
+class Built:
+    """One built GDS, flattened and merged by layer"""
+
+    def __init__(self, folder, name):
+        self.path = folder / "gds" / f"{name}.gds"
+        self.layout = db.Layout()
+        self.layout.read(str(self.path))
+        self.top = self.layout.top_cell()
+        self.regions = {}
+        for layer, (number, datatype) in GDS.items():
+            index = self.layout.find_layer(db.LayerInfo(number, datatype))
+            region = db.Region() if index is None else db.Region(self.top.begin_shapes_rec(index))
+            self.regions[layer] = region.merged()
+
+    def __getitem__(self, layer):
+        return self.regions[layer]
+
+    def nm(self, value):
+        return round(value * self.layout.dbu * 1000)
+
+    def labels(self):
+        """Return each label's text with the metal it sits on, or None where no metal lies under it"""
+        found = {}
+        for info in self.layout.layer_infos():
+            metal = LABEL_LAYERS.get(info.layer)
+            if metal is None or (info.layer, info.datatype) == GDS[metal]:
+                continue
+            index = self.layout.find_layer(info)
+            for shape in self.top.shapes(index).each():
+                if shape.is_text():
+                    point = db.Box(shape.text.trans.disp.x - 1, shape.text.trans.disp.y - 1,
+                                   shape.text.trans.disp.x + 1, shape.text.trans.disp.y + 1)
+                    over = not self[metal].interacting(db.Region(point)).is_empty()
+                    found.setdefault(shape.text.string, set()).add(metal if over else None)
+        return found
+
+    def rings(self, implant):
+        """Return the closed tap rings of one implant as (ring, hole) pairs, smallest hole first"""
+        taps = (self["tap"] & self[implant]).merged()
+        pairs = []
+        for polygon in taps.each():
+            for index in range(polygon.holes()):
+                hole = db.Polygon(list(polygon.each_point_hole(index)))
+                pairs.append((db.Region(polygon), db.Region(hole)))
+        return sorted(pairs, key=lambda pair: pair[1].area())
+
+
+def test_biased_inverter_sits_in_deep_nwell(built):
+    for key in ("bias_wide_n", "bias_wide_p", "bias_tall"):
+        cell = Built(built, key)
+        deep = cell["dnwell"]
+        print(f"{key}: {deep.count()} deep n-well, box {deep.bbox()}")
+        assert deep.count() == 1
+        assert min(deep.bbox().width(), deep.bbox().height()) >= tech.DNWELL_WIDTH
+
+        # Enclose the nfet's own p-tap ring, the innermost around the nfet diffusion
+        nfet = cell["diff"] & cell["nsdm"]
+        ring, hole = next((ring, hole) for ring, hole in cell.rings("psdm") if (nfet - hole).is_empty())
+        assert (ring - deep).is_empty()
+        margin = tech.PTAP_TO_NWELL + tech.DNWELL_ENCLOSE_NWELL_HOLE
+        assert deep.enclosing_check(ring, margin).is_empty()
+        assert not deep.enclosing_check(ring, margin + tech.GRID).is_empty()
+
+
+def test_nwell_ring_overlaps_the_deep_nwell_edge(built):
+    for key in ("bias_wide_n", "bias_wide_p", "bias_tall"):
+        cell = Built(built, key)
+        deep = cell["dnwell"]
+
+        # Cover the edge from 1.03 um inside to 0.4 um outside, and no more
+        inside, outside = tech.DNWELL_ENCLOSE_NWELL_HOLE, tech.NWELL_ENCLOSE_DNWELL
+        band = deep.sized(outside) - deep.sized(-inside)
+        wider = deep.sized(outside + tech.GRID) - deep.sized(-inside - tech.GRID)
+        print(f"{key}: n-well over the deep n-well edge, {outside} nm out and {inside} nm in")
+        assert (band - cell["nwell"]).is_empty()
+        assert not (wider - cell["nwell"]).is_empty()
+
+        # Carry a contacted n-tap ring inside that n-well ring
+        ring_well = cell["nwell"].interacting(deep)
+        taps = [(ring, hole) for ring, hole in cell.rings("nsdm") if (ring - ring_well).is_empty()]
+        assert len(taps) == 1
+        ring, hole = taps[0]
+        assert (deep.sized(-inside) - hole).is_empty()
+        cuts = cell["licon"] & ring
+        print(f"{key}: n-tap ring with {cuts.count()} contacts")
+        assert cuts.count() > 4 and (cuts - cell["li"]).is_empty()
+
+
+def test_pfet_nwell_keeps_its_spacing_from_the_deep_nwell(built):
+    for key in ("bias_wide_n", "bias_wide_p", "bias_tall"):
+        cell = Built(built, key)
+        deep = cell["dnwell"]
+        other = cell["nwell"].not_interacting(deep)
+        print(f"{key}: {other.count()} other n-well, nwell.7 {tech.NWELL_TO_DNWELL} nm")
+        assert other.count() == 1
+        assert deep.separation_check(other, tech.NWELL_TO_DNWELL).is_empty()
+        assert not deep.separation_check(other, tech.NWELL_TO_DNWELL + tech.GRID).is_empty()
+
+
+def test_substrate_ring_closes_around_the_cell(built):
+    for key in ("bias_wide_n", "bias_wide_p", "bias_tall"):
+        cell = Built(built, key)
+        ring, hole = cell.rings("psdm")[-1]
+        everything = db.Region()
+        for layer in ("nwell", "diff", "met1", "met2"):
+            everything += cell[layer]
+        assert (everything - ring - hole).is_empty()
+        assert not (cell["licon"] & ring).is_empty()
+
+        # Keep half of dnwell.3 from the deep n-well and the rest of nwell.7 from the pfet's n-well
+        inner = hole.bbox()
+        deep = cell["dnwell"].bbox()
+        pwell = cell["nwell"].not_interacting(cell["dnwell"]).bbox()
+        to_deep = min(deep.left - inner.left, inner.right - deep.right, deep.bottom - inner.bottom)
+        to_pwell = min(pwell.left - inner.left, inner.right - pwell.right, inner.top - pwell.top)
+        print(f"{key}: ring {to_deep} nm from the deep n-well, {to_pwell} nm from the pfet n-well")
+        assert to_deep >= tech.DNWELL_TO_SUBSTRATE_RING == tech.DNWELL_SPACING / 2
+        assert to_pwell >= tech.NWELL_TO_SUBSTRATE_RING == tech.NWELL_TO_DNWELL - tech.DNWELL_SPACING / 2
+
+
+def test_wells_set_the_substrate_ring_in_both_orders(built):
+    print("the wider nfet sets the ring's sides in one cell, the wider pfet in the other")
+    sides = {}
+    for key in ("bias_wide_n", "bias_wide_p"):
+        cell = Built(built, key)
+        inner = cell.rings("psdm")[-1][1].bbox()
+        deep = cell["dnwell"].bbox()
+        pwell = cell["nwell"].not_interacting(cell["dnwell"]).bbox()
+        sides[key] = (deep.left - inner.left, pwell.left - inner.left)
+        print(f"{key}: left side {sides[key][0]} nm from the deep n-well, {sides[key][1]} nm from the pfet n-well")
+    deep, well = tech.DNWELL_TO_SUBSTRATE_RING, tech.NWELL_TO_SUBSTRATE_RING
+    assert deep <= sides["bias_wide_n"][0] <= deep + GROWTH_LIMIT < sides["bias_wide_p"][0]
+    assert well <= sides["bias_wide_p"][1] <= well + GROWTH_LIMIT < sides["bias_wide_n"][1]
+
+
+# Two cells that share a side of their substrate ring, side by side, mirrored bottom to bottom or top to
+# top, or stacked
+def pair(region, box, arrangement):
+    shared = tech.RING_WIDTH
+    moves = {
+        "side": db.Trans(box.width() - shared, 0),
+        "bottom": db.Trans(db.Trans.M0, 0, 2 * box.bottom + shared),
+        "top": db.Trans(db.Trans.M0, 0, 2 * box.top - shared),
+        "stack": db.Trans(0, box.height() - shared),
+    }
+    return region + region.transformed(moves[arrangement])
+
+
+@pytest.mark.parametrize("arrangement", ["side", "bottom", "top", "stack"])
+def test_cells_sharing_a_ring_side_keep_the_well_rules(built, arrangement):
+    cell = Built(built, "bias_wide_n")
+    box = cell.rings("psdm")[-1][0].bbox()
+    deep = pair(cell["dnwell"], box, arrangement).merged()
+    wells = pair(cell["nwell"], box, arrangement).merged()
+    print(f"{arrangement}: {deep.count()} deep n-wells, {wells.count()} n-wells")
+    assert deep.count() == 2 and wells.count() == 4
+    assert deep.space_check(tech.DNWELL_SPACING).is_empty()
+    assert wells.space_check(tech.NWELL_SPACING).is_empty()
+    assert deep.separation_check(wells.not_interacting(deep), tech.NWELL_TO_DNWELL).is_empty()
+    assert wells.width_check(tech.NWELL_WIDTH).is_empty()
+
+
+def test_port_labels_sit_on_metal(built):
+    for key, cell in BUILT.items():
+        labels = Built(built, key).labels()
+        print(f"{key}: {sorted(labels)}")
+        assert sorted(labels) == sorted(cell.ports)
+        assert all(None not in metals for metals in labels.values()), labels
+
+
+def test_plain_inverter_has_no_deep_nwell(built):
+    cell = Built(built, "plain")
+    print(f"plain: {cell['dnwell'].count()} deep n-well")
+    assert cell["dnwell"].is_empty()
+    assert BUILT["plain"].ports == ("a", "y", "vdd", "vss")
+
+
+def test_layout_check_judges_each_matrix_by_its_own_ring(built):
+    for key in ("bias_wide_n", "bias_wide_p", "bias_tall"):
+        results = list(check_layout.check_file(built / "gds" / f"{key}.gds"))
+        for passed, message in results:
+            print(("PASS " if passed else "FAIL ") + message)
+        assert all(passed for passed, _ in results)
+        assert any("nfet matrix 1" in message and "guard ring closed, p-tap" in message for _, message in results)
+        assert any("pfet matrix 2" in message and "guard ring closed, n-tap" in message for _, message in results)
+
+        # Find the nfet's ring inside the deep n-well, and no third matrix
+        flat = check_layout.Flat(built / "gds" / f"{key}.gds")
+        matrices = check_layout.find_matrices(flat)
+        assert [matrix.device for matrix in matrices] == ["nfet", "pfet"]
+        deep = Built(built, key)["dnwell"]
+        assert (db.Region(matrices[0].ring) - deep).is_empty()

@@ -10,7 +10,7 @@ import pytest
 from ilistack import build, cells
 from ilistack.primitives.inverter import MatchedInverter
 from ilistack.primitives.matrix import MatrixTransistor
-from ilistack.schematic import cell_netlist, inverter_subckt, matrix_subckt, write_netlist
+from ilistack.schematic import cell_netlist, inverter_subckt, matrix_subckt, validated, write_netlist
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -166,11 +166,59 @@ def test_inverter_netlist_holds_both_matrices_and_the_wiring():
     assert len(instances) == (3 + 2) * 2 + (1 + 2) * 1 + 2
 
 
+# The plain inverter's subcircuit as it was written before the body-biased one existed
+PLAIN_WIRING = """* my_inverter: matched inverter of my_n and my_p
+* written by ilistack.schematic from the parameters
+.subckt my_inverter a y vdd vss
+XP y a vdd vdd my_p
+XN y a vss vss my_n
+.ends my_inverter
+"""
+
+
+def small_inverter(**options):
+    return MatchedInverter("my_inverter", matrix("my_n", columns=3),
+                           matrix("my_p", device=PFET, w=0.42, l=0.35, columns=1, series=1), **options)
+
+
+def test_plain_inverter_text_is_unchanged():
+    print("schematic: the plain inverter's text, with body_bias left out and given as False")
+    inverter = small_inverter()
+    matrices = matrix_subckt(inverter.nmos) + matrix_subckt(inverter.pmos)
+    assert inverter_subckt(inverter) == matrices + PLAIN_WIRING
+    assert inverter_subckt(small_inverter(body_bias=False)) == matrices + PLAIN_WIRING
+
+
+def test_biased_inverter_netlist_has_six_ports():
+    print("schematic: a body-biased inverter, its bodies on vpw and vnw")
+    inverter = small_inverter(body_bias=True)
+    text = inverter_subckt(inverter)
+    lines = text.splitlines()
+    start = lines.index(".subckt my_inverter a y vdd vss vpw vnw")
+    assert lines[start + 1:start + 4] == ["XP y a vdd vnw my_p", "XN y a vss vpw my_n", ".ends my_inverter"]
+    assert ".subckt my_n d g s b" in lines and ".subckt my_p d g s b" in lines
+    assert text.startswith(matrix_subckt(inverter.nmos) + matrix_subckt(inverter.pmos))
+    assert cell_netlist(inverter) == text
+
+
+def test_validated_keeps_body_bias():
+    print("schematic: validated() keeps body_bias and refuses it changed to a string")
+    assert validated(small_inverter(body_bias=True)).body_bias is True
+    assert validated(small_inverter()).body_bias is False
+    inverter = small_inverter(body_bias=True)
+    object.__setattr__(inverter, "body_bias", "yes")
+    with pytest.raises(ValueError, match="body_bias"):
+        validated(inverter)
+    with pytest.raises(ValueError, match="body_bias"):
+        inverter_subckt(inverter)
+
+
+@pytest.mark.parametrize("body_bias", [False, True])
 @pytest.mark.parametrize("names", [("same", "same", "p"), ("same", "n", "same"), ("inv", "same", "same")])
-def test_inverter_with_clashing_names_is_refused(names):
-    print(f"schematic: inverter {names[0]} of {names[1]} and {names[2]} is refused")
+def test_inverter_with_clashing_names_is_refused(names, body_bias):
+    print(f"schematic: inverter {names[0]} of {names[1]} and {names[2]}, body_bias={body_bias}, is refused")
     with pytest.raises(ValueError, match="three different names"):
-        MatchedInverter(names[0], matrix(names[1]), matrix(names[2], device=PFET, l=0.35))
+        MatchedInverter(names[0], matrix(names[1]), matrix(names[2], device=PFET, l=0.35), body_bias=body_bias)
 
 
 @pytest.mark.parametrize("name", ["inverter nmatrix", "1matrix", "m-1", "", None])
@@ -215,24 +263,24 @@ def xschem_present():
 
 
 def test_netlist_script_writes_cell_and_bench(tmp_path, xschem_present):
-    print("netlist: matched_inverter as a subcircuit a y vdd vss, vsp as a deck")
+    ports = " ".join(cells.INVERTER.ports)
+    print(f"netlist: matched_inverter as a subcircuit {ports}, vsp as a deck")
     project = copy_project(tmp_path)
     result = netlist(project)
     assert result.returncode == 0, result.stdout + result.stderr
     cell = (project / "build" / "netlist" / "matched_inverter.spice").read_text().splitlines()
-    assert ".subckt matched_inverter a y vdd vss" in cell
-    assert "XP y a vdd vdd inverter_pmatrix" in cell
-    assert "XN y a vss vss inverter_nmatrix" in cell
+    assert f".subckt matched_inverter {ports}" in cell
 
     # Compare with the inverter netlist that ilistack.schematic writes
     python = inverter_subckt(cells.INVERTER).splitlines()
-    start = python.index(".subckt matched_inverter a y vdd vss")
+    start = python.index(f".subckt matched_inverter {ports}")
     wiring = [line for line in cell if line.startswith(("XP ", "XN "))]
     assert sorted(wiring) == sorted(python[start + 1:start + 3])
     bench = (project / "build" / "benches" / "vsp.spice").read_text().splitlines()
     assert bench[0].startswith("*")
     assert bench[-1] == ".end"
-    assert "xdut y y vdd 0 matched_inverter" in bench
+    bodies = " vpw vnw" if cells.INVERTER.body_bias else ""
+    assert f"xdut y y vdd 0{bodies} matched_inverter" in bench
     assert "Vdd vdd 0 {vdd}" in bench
     assert "print vsp_error_mv" in bench
 

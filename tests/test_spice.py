@@ -63,6 +63,38 @@ print drain_pa
     assert 15 < figures["drain_pa"] < 65
 
 
+PAIR = """Vd d 0 0.15
+Vd2 d2 0 0.15
+Vg g 0 0.15
+X1 d g 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1
+X2 d2 g 0 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1
+.control
+op
+let ratio = i(vd2) / i(vd)
+print ratio
+.endc
+"""
+
+
+def test_mismatch_draws_apart_and_repeats_with_its_seed(tmp_path):
+    print("spice: two equal nfets differ under mismatch, alike without it, and a seed repeats its draw")
+    plain = simulate("pair", PAIR, ["ratio"], tmp_path / "plain")["ratio"]
+    first = simulate("pair", PAIR, ["ratio"], tmp_path / "first", mismatch=True, seed=3)["ratio"]
+    again = simulate("pair", PAIR, ["ratio"], tmp_path / "again", mismatch=True, seed=3)["ratio"]
+    other = simulate("pair", PAIR, ["ratio"], tmp_path / "other", mismatch=True, seed=4)["ratio"]
+    print(f"ratio {plain:.6f} without mismatch, {first:.6f} and {again:.6f} with seed 3, {other:.6f} with seed 4")
+    assert plain == pytest.approx(1.0, abs=1e-6)
+    assert abs(first - 1) > 1e-4
+    assert first == again
+    assert first != other
+
+
+@pytest.mark.parametrize("seed", [0, -1, 1.5, True, "1"])
+def test_bad_seed_raises(tmp_path, seed):
+    with pytest.raises(SimulationError):
+        write_deck(tmp_path, "seed", "R1 a 0 1k", seed=seed)
+
+
 def test_missing_figure_raises(tmp_path):
     print("spice: a figure the deck does not print raises")
     with pytest.raises(SimulationError, match="missing"):

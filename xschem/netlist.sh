@@ -57,7 +57,7 @@ netlist() {
 # Cells, each the top-level subcircuit of its schematic
 netlist xschem/matched_inverter.sch build/netlist \
     "set lvs_netlist 1; set top_is_subckt 1" \
-    ".subckt matched_inverter a y vdd vss"
+    ".subckt matched_inverter a y vdd vss vpw vnw"
 
 # Testbenches, plain decks ending in .end
 netlist xschem/vsp.sch build/benches \

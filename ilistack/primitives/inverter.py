@@ -5,18 +5,30 @@ from dataclasses import dataclass
 from ilistack import tech
 from ilistack.geometry import Layout, check_name
 from ilistack.primitives.matrix import MatrixTransistor
+from ilistack.primitives.ring import draw_ring
+
+PORTS = ("a", "y", "vdd", "vss")
+BODY_PORTS = ("vpw", "vnw")
 
 
 @dataclass(frozen=True)
 class MatchedInverter:
-    """An nfet matrix under a pfet matrix, each in its own ring."""
+    """An nfet matrix under a pfet matrix, each in its own ring.
+
+    With body_bias, the nfet's ring is the p-well net vpw in a deep n-well
+    tied to vdd, the pfet's ring is the n-well net vnw, and a p-tap ring
+    ties the substrate to vss around the whole cell.
+    """
 
     name: str
     nmos: MatrixTransistor
     pmos: MatrixTransistor
+    body_bias: bool = False
 
     def __post_init__(self):
         check_name(self.name)
+        if not isinstance(self.body_bias, bool):
+            raise ValueError(f"{self.name}: body_bias must be True or False, not {self.body_bias!r}")
         if not (isinstance(self.nmos, MatrixTransistor) and isinstance(self.pmos, MatrixTransistor)):
             raise ValueError("a matched inverter takes two MatrixTransistor objects")
         if len({self.name, self.nmos.name, self.pmos.name}) < 3:
@@ -25,6 +37,10 @@ class MatchedInverter:
             raise ValueError("a matched inverter takes an nfet matrix as nmos and a pfet matrix as pmos")
         if not (self.nmos.dummies and self.pmos.dummies):
             raise ValueError("both matrices of a matched inverter carry dummy columns")
+
+    @property
+    def ports(self):
+        return PORTS + BODY_PORTS if self.body_bias else PORTS
 
     def draw(self):
         return draw_inverter(self)
@@ -58,15 +74,34 @@ def reach(layout, stripe, x):
     return (y0 + y1) // 2
 
 
+def grown(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
+
+
+def draw_well_ring(layout, hole, outer):
+    """Draw an n-well ring from hole to outer, with a contacted n-tap ring inside it."""
+    x0, y0, x1, y1 = hole
+    ox0, oy0, ox1, oy1 = outer
+    for side in ((ox0, oy0, ox1, y0), (ox0, y1, ox1, oy1), (ox0, y0, x0, y1), (x1, y0, ox1, y1)):
+        layout.add("nwell", *side)
+    return draw_ring(layout, grown(hole, tech.NWELL_ENCLOSE_NTAP), tap="n")
+
+
 def draw_inverter(inverter):
     layout = Layout(inverter.name)
     nmos, pmos = inverter.nmos.draw(), inverter.pmos.draw()
+    bias = inverter.body_bias
 
     # Centre both matrices on x = 0, the pfet flipped above the nfet
+    # A body-biased nfet sits in a deep n-well under an n-well ring, and the
+    # pfet's n-well keeps nwell.7 from that deep n-well.
     nbox, pbox = nmos.bbox(), pmos.bbox()
     ndx = -snap((nbox[0] + nbox[2]) // 2)
     pdx = -snap((pbox[0] + pbox[2]) // 2)
-    pdy = nbox[3] + tech.WELL_GAP - pbox[1]
+    gap = tech.WELL_GAP
+    if bias:
+        gap = tech.PTAP_TO_NWELL + tech.DNWELL_ENCLOSE_NWELL_HOLE + tech.NWELL_TO_DNWELL
+    pdy = nbox[3] + gap - pbox[1]
     layout.place(nmos, ndx, 0)
     layout.place(pmos, pdx, pdy, flip=True)
 
@@ -104,21 +139,59 @@ def draw_inverter(inverter):
     via(layout, gate_x, pgy)
     gate = trunk(layout, gate_x, ngy, pgy)
 
-    # Tie each source to its ring
-    nsy = reach(layout, n["s"], rail_x)
-    psy = reach(layout, p["s"], rail_x)
-    ground_ring_y = (nring[1] + ninner[1]) // 2
-    supply_ring_y = (pinner[3] + pring[3]) // 2
-    for y in (nsy, ground_ring_y):
-        via(layout, rail_x, y)
-    ground = trunk(layout, rail_x, nsy, ground_ring_y)
-    for y in (psy, supply_ring_y):
-        via(layout, rail_x, y)
-    supply = trunk(layout, rail_x, psy, supply_ring_y)
+    if bias:
+        ground, supply = draw_body_bias(layout, n, p, nring, flipped(pbox), rail_x)
+    else:
+        # Tie each source to its ring
+        nsy = reach(layout, n["s"], rail_x)
+        psy = reach(layout, p["s"], rail_x)
+        ground_ring_y = (nring[1] + ninner[1]) // 2
+        supply_ring_y = (pinner[3] + pring[3]) // 2
+        for y in (nsy, ground_ring_y):
+            via(layout, rail_x, y)
+        ground = trunk(layout, rail_x, nsy, ground_ring_y)
+        for y in (psy, supply_ring_y):
+            via(layout, rail_x, y)
+        supply = trunk(layout, rail_x, psy, supply_ring_y)
 
-    # Label the ports on metal 2
+    # Label the ports on metal 2, and the body nets on their rings' metal 1
     layout.label("a", "m2", *gate)
     layout.label("y", "m2", *output)
     layout.label("vdd", "m2", *supply)
     layout.label("vss", "m2", *ground)
+    if bias:
+        layout.label("vpw", "m1", nring[0], nring[1], nring[2], ninner[1])
+        layout.label("vnw", "m1", pring[0], pinner[3], pring[2], pring[3])
     return layout
+
+
+def draw_body_bias(layout, n, p, nring, pwell, rail_x):
+    """Draw the deep n-well, its n-well ring and the substrate ring, and tie the sources.
+
+    Returns the ground and supply trunks.
+    """
+    # Wrap the nfet's ring in deep n-well, its edge under an n-well ring
+    hole = grown(nring, tech.PTAP_TO_NWELL)
+    deep = grown(hole, tech.DNWELL_ENCLOSE_NWELL_HOLE)
+    layout.add("dnwell", *deep)
+    well_outer, well_inner = draw_well_ring(layout, hole, grown(deep, tech.NWELL_ENCLOSE_DNWELL))
+
+    # Close a p-tap ring around both, half of dnwell.3 from the deep n-well
+    around_deep = grown(deep, tech.DNWELL_TO_SUBSTRATE_RING)
+    around_well = grown(pwell, tech.NWELL_TO_SUBSTRATE_RING)
+    inside = (min(around_deep[0], around_well[0]), around_deep[1],
+              max(around_deep[2], around_well[2]), around_well[3])
+    substrate_outer, substrate_inner = draw_ring(layout, inside, tap="p")
+
+    # Tie the nfet sources to the substrate ring below, and the pfet sources to the n-tap ring below them
+    nsy = reach(layout, n["s"], rail_x)
+    ground_ring_y = (substrate_outer[1] + substrate_inner[1]) // 2
+    for y in (nsy, ground_ring_y):
+        via(layout, rail_x, y)
+    ground = trunk(layout, rail_x, nsy, ground_ring_y)
+    psy = reach(layout, p["s"], rail_x)
+    supply_ring_y = (well_inner[3] + well_outer[3]) // 2
+    for y in (psy, supply_ring_y):
+        via(layout, rail_x, y)
+    supply = trunk(layout, rail_x, psy, supply_ring_y)
+    return ground, supply

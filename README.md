@@ -10,24 +10,26 @@ Every point of a matrix's diffusion lies within 14 um of a tap contact, 1 um ins
 
 The second primitive is the matched inverter. It joins one `nfet_01v8_lvt` matrix and one `pfet_01v8_lvt` matrix, with a p-tap ring around the nfet and an n-tap ring in n-well around the pfet. The two matrices are sized so that the inverter's self-biased switching point sits at VDD/2, and no pfet gate is shorter than 0.35 um.
 
+An inverter drawn with `body_bias=True` takes both wells as ports, so that they can be forward-biased. The nfet matrix then sits in a p-well isolated by deep n-well, and its p-tap ring is the net `vpw`. An n-well ring over the deep n-well's edge carries an n-tap ring on `vdd`. The pfet's n-tap ring is the net `vnw`, and its n-well keeps the 4.5 um of nwell.7 from the deep n-well. A p-tap ring on `vss` around the whole cell ties the substrate, and keeps half of dnwell.3 from the deep n-well to the cell's edge, so that two such cells can share one side of it.
+
 | Cell | Contents | Ports (SPICE order) |
 |---|---|---|
 | `inverter_nmatrix` | `nfet_01v8_lvt` matrix inside its p-tap guard ring | `d g s b` |
 | `inverter_pmatrix` | `pfet_01v8_lvt` matrix inside its n-tap ring in n-well | `d g s b` |
-| `matched_inverter` | one `inverter_nmatrix` and one `inverter_pmatrix`, wired | `a y vdd vss` |
+| `matched_inverter` | one `inverter_nmatrix` and one `inverter_pmatrix`, wired, with forward-biased wells | `a y vdd vss vpw vnw` |
 
-In the inverter, the nfet matrix connects `d` to `y`, `g` to `a`, and `s` and `b` to `vss`. The pfet matrix connects `d` to `y`, `g` to `a`, and `s` and `b` to `vdd`.
+In the inverter, both matrices connect `d` to `y` and `g` to `a`. The nfet matrix connects `s` to `vss` and `b` to `vpw`, and the pfet matrix connects `s` to `vdd` and `b` to `vnw`. A plain inverter, drawn with `body_bias=False` as the size list's are, has the ports `a y vdd vss` and ties each matrix's `b` to its `s`.
 
-The first sizing, in `ilistack/cells.py`, centres the switching point at VDD/2 at tt and 27 C. The OTA's final sizing comes from the sizing report of the next issue, and the cell is redrawn then.
+The OTA's inverter comes from the sizing report `doc/sizing.md`, which sizes it for gmn + gmp = 3 uS at tt and 27 C, near the middle of the `gm_typical` row where the plan aims it, and holds it against the plan's budgets. `python3 study/sizing.py` repeats its sweep in about 30 s on four cores and rewrites `study/sizing.md` and `study/sizing.json`.
 
-| Matrix | Columns x series | Unit W / L (um) | Gate area (um2) |
-|---|---|---|---|
-| `inverter_nmatrix` | 8 x 4 | 1.03 / 0.5 | 16.5 |
-| `inverter_pmatrix` | 2 x 4 | 1.0 / 2.0 | 16.0 |
+| Matrix | Columns x series | Unit W / L (um) | Gate area (um2) | Well |
+|---|---|---|---|---|
+| `inverter_nmatrix` | 106 x 1 | 6 / 4 | 2544 | p-well 0.2 V above `vss` |
+| `inverter_pmatrix` | 71 x 1 | 6 / 4 | 1704 | n-well 0.2 V below `vdd` |
 
-`python3 study/first_sizing.py` chose it on the schematic. At 0.3 V, tt and 27 C it reads a switching point 0.011 mV above VDD/2, 37.4 dB of inverter gain and 66 pA of short-circuit current. After extraction, `signoff run signoff/primitives.toml` reads the same 0.011 mV on its `switching_point` row.
+The testbench `xschem/vsp.sch` holds `vpw` at 0.2 V and `vnw` at 0.2 V below `vdd` with ideal sources. In it, the extracted inverter's switching point lies 0.117 mV above VDD/2 at tt and 27 C, which is the `switching_point` row of `signoff run signoff/primitives.toml` on 2026-12-24. Until a bias generator is built, whatever drives the OTA must supply the wells. The six inverters of the OTA draw 1.7 nA from the p-well source through their forward-biased junctions.
 
-Beside the OTA's own cells, `ilistack/cells.py` holds a size list of 20 cells that every landing signs off. It covers each L bin and each W bin of the kit's `nfet_01v8_lvt` and `pfet_01v8_lvt` models, one column, one series unit, the shortest and longest L, the narrowest and widest W, an nfet and a pfet array with inner tap strips, and inverters whose pfet matrix is a single column of W = 0.42 um.
+Beside the OTA's own cells, `ilistack/cells.py` holds a size list of 21 cells that every landing signs off. It covers each L bin and each W bin of the kit's `nfet_01v8_lvt` and `pfet_01v8_lvt` models, one column, one series unit, the shortest and longest L, the narrowest and widest W, an nfet and a pfet array with inner tap strips, inverters whose pfet matrix is a single column of W = 0.42 um, and a body-biased inverter whose inner tap strips lie in deep n-well, where Magic's tap reach is 14.075 um.
 
 A Nauta OTA at 0.3 V follows, built from six identical matched inverters. It is the Gm-C integrator of a continuous-time delta-sigma modulator, and the later primitives (the common-centroid inverter pair, the guard ring on its own, the `cap_mim_m3_1` unit array and the `res_xhigh_po` segment) are drawn for it.
 
@@ -62,6 +64,7 @@ build_cells([nmos, inverter], "build/mine")
 | `l` | 0.15 um (nfet) or 0.35 um (pfet) to 20.2 um, on the 5 nm grid |
 | `columns`, `series` | whole numbers of at least 1 |
 | `w` of a tall column | small enough for a tap strip beside the column to reach its middle, about 13 um, where the column is more than 26.5 um tall |
+| `body_bias` of an inverter | `True` or `False` |
 | cell names | SPICE identifiers, and an inverter's name differs from its matrices' names |
 
 To sign the cells off, write a configuration beside them, for example `build/mine/mine.toml`.

@@ -1,0 +1,107 @@
+# Sizing the OTA's inverter
+
+The Nauta OTA is six copies of one matched inverter, so its gain, Gm, noise, offset and run time all follow from that inverter's size. This report gives the size that `ilistack/cells.py` draws as `matched_inverter`, the budgets of the plan it is held against, and the sweep it was chosen from.
+
+Unless a figure names another run, it comes from the run of `python3 study/sizing.py` on 2026-12-24 with ngspice 45 at tt, 27 C and VDD = 0.3 V, with the kit's models in the include form. That run took 250 ngspice runs. The script writes every table of the sweep to `study/sizing.md` and the chosen inverter's figures to `study/sizing.json`. Both files are generated, and you rerun the script rather than edit them.
+
+## The chosen inverter
+
+Both matrices use single units of W/L = 6/4 um, and both wells are forward-biased by 0.2 V. The p-well of the nfet matrix sits in deep n-well at `vpw`, and the n-well of the pfet matrix is at `vnw`.
+
+| Matrix | Columns x series | Unit W/L (um) | Gate area (um2) | Well |
+|---|---|---|---|---|
+| `inverter_nmatrix` | 106 x 1 | 6 / 4 | 2544 | p-well at `vpw` = 0.2 V |
+| `inverter_pmatrix` | 71 x 1 | 6 / 4 | 1704 | n-well at `vnw` = 0.1 V, 0.2 V below `vdd` |
+
+The inverter has 181 transistors with its dummy columns. At the switching point it carries 55.2 nA of short-circuit current, and its switching point lies 0.117 mV above VDD/2. The nfet unit keeps W = 6 um because the whole columns already centre it within 0.5 mV.
+
+The well voltages sit a third of the way short of the end of their range, so a bias loop can later move them either way. Forward bias costs little here. Raising the nfet's forward bias from 0 to 0.3 V multiplies its current per um by 8 to 11 and lowers the inverter gain by at most 0.5 dB in the sweep.
+
+## Budgets
+
+Each budget is the plan's, checked on the schematic before any layout is drawn. The sizing meets all seven.
+
+| Budget | Limit | This sizing | Verdict |
+|---|---|---|---|
+| Inverter gain | at least 34 dB | 37.12 dB | met |
+| nfet gate area per matrix | at least 5 um2 | 2544 um2 | met |
+| pfet gate area per matrix | at least 15 um2 | 1704 um2 | met |
+| Unity-gain frequency with the 10 pF loads | at least 10 kHz | 13.22 kHz | met |
+| Feedthrough zero gm/(2 pi Cgd) | at least 100 kHz | 1.97 MHz | met |
+| Flicker corner of the input-referred noise | under 3 kHz | 3.4 Hz | met |
+| Transistors per inverter | at most 250 | 181 | met |
+
+The unity-gain frequency lies closest to its limit, 32% above it. Each output of the OTA carries 26.2 pF of device capacitance besides its 10 pF load, almost all of it the gates of two inverters. The gain was given more margin than the unity-gain frequency, since the `gain` row must hold at every corner while the unity-gain budget is judged at tt alone.
+
+## What the inverter gives the OTA
+
+The study also ran the six-inverter OTA as a schematic, wired as the thesis's Figure 9, with ideal 10 pF loads and ideal well sources in its testbench. These figures are a forecast at tt and 27 C. The specification's rows are judged later, after extraction of the OTA's layout.
+
+| Figure | Six-inverter OTA, schematic | Row or budget |
+|---|---|---|
+| Gm | 3.005 uS | `gm_typical`, 1.5 to 4 uS |
+| DC gain | 27.56 dB | `gain_typical`, at least 24 dB |
+| Unity-gain frequency | 13.27 kHz | the plan's budget, at least 10 kHz |
+| Input-referred noise at 10 kHz | 173.2 nV/rtHz | `noise`, at most 250 nV/rtHz |
+| Supply power | 99.4 nW | `power_typical`, at most 200 nW |
+| Offset sigma, Pelgrom estimate over six inverters | 0.315 mV | `offset_sigma`, at most 8 mV |
+| Transistors | 1086 | the plan's budget, at most 1,500 after extraction |
+
+The forward-biased junctions draw 1.69 nA from the p-well source and 0.19 nA from the n-well source of the whole OTA. Whatever generates `vpw` and `vnw` must supply that current.
+
+## How the sweep was run
+
+Every inverter of the sweep is centred by construction. At the switching point VDD/2, the nfet and the pfet each see 0.15 V from gate to source and from drain to source, so the inverter is centred when both columns carry the same current. The study therefore measures one column of each kind at VGS = VDS = 0.15 V, from the library's matrix writer, and takes per um of width its current, gm, gds, and its gate, drain and gate-drain capacitance. The two capacitances come from the imaginary part of the terminal currents at 10 Hz.
+
+From two columns it then works out the inverter without another run.
+
+- The width ratio of a centred inverter is the ratio of the columns' currents per um.
+- The gain is (gmn + gmp) / (gdsn + gdsp) at equal currents, independent of the inverter's size.
+- The size for Gm = gmn + gmp = 3 uS, near the middle of the `gm_typical` row where the plan aims it, gives the columns, the transistor count and the gate areas.
+- The mismatch estimate refers each matrix's threshold sigma, the kit's coefficient over the root of its gate area, to the input through its share of gm. The coefficients are read from the kit's model files, 5.456 mV um for `nfet_01v8_lvt` and 10.89 mV um for `pfet_01v8_lvt`. The OTA's offset sigma is that of one inverter times the root of six, since all six inverters' errors add at the outputs.
+- Each output of the OTA carries two inverter gates and three inverter drains, which with the 10 pF load set the unity-gain frequency.
+
+Each sweep point also runs a small inverter of whole columns whose ratio lies nearest the centred one. That run gives the switching point, the gain from `.tf` and the input-referred noise from 1 Hz to 1 MHz. The flicker corner is where the noise density is the square root of two times its white floor, and the floor is the flattest part of the spectrum, because the gate-drain feedthrough lowers the input-referred density above a few tens of kHz.
+
+## What the sweep shows
+
+The first table of `study/sizing.md` sweeps the unit L (0.5, 1, 2 and 4 um), the series count (1, 2 and 4) and the nfet's forward bias (0, 0.1, 0.2 and 0.3 V), with both devices sharing unit L and series count and the pfet's n-well at `vdd`. None of its 48 points meets every budget. Short effective lengths miss the gain, and long ones need more than 250 transistors and put so much gate capacitance on the outputs that the unity-gain frequency falls under 10 kHz.
+
+- The gain follows the effective length, not how it is split. At 0 V, one 2 um unit gives 33.8 dB and four 0.5 um units in series give 33.3 dB, while one 4 um unit gives 37.4 dB against 37.7 dB for two 2 um units. Series units therefore buy no gain on these devices and cost transistors in proportion.
+- Forward bias of the nfet alone is not enough with the pfet's n-well at `vdd`. At 0.3 V every point still misses the gain, the transistor count or both, and the closest, one 2 um unit, reaches 33.6 dB with 233 transistors.
+- The flicker corner stays under 100 Hz at every point. The white floor of weak inversion at these currents is high and the gates are large, so the flicker noise shows only at the lowest frequencies.
+
+The second table pairs every nfet column with every pfet column at equal forward bias of 0.2 V and of 0.3 V. Of those pairs, 27 meet every budget. At 0.2 V the chosen pair has the most gain, 37.1 dB, and the least unity-gain frequency. The pair of a 2 um nfet unit with a 4 um pfet unit reaches 35.5 dB and 18.1 kHz, with 159 transistors, and was the alternative.
+
+## Against the plan's sweep
+
+The plan's tables in the section "Primitives" of the architecture were rerun with this project's writer as check points. The last table of `study/sizing.md` gives each of the plan's figures beside this run's and beside this run's with the junction areas left out of the netlist. Figures that differ by more than 20% are these.
+
+| Plan's figure | Plan | This run | Why |
+|---|---|---|---|
+| pfet 1/0.5 um, drain current | 4.71 nA | 3.55 nA | not found. A separate ngspice run on 2026-12-24, outside the study, read the same 3.55 nA from the kit's combined models in the `.lib` form and from its ngspice models |
+| pfet 1/0.35 um, drain current | 26.6 nA | 18.5 nA | not found, as above |
+| nfet 2 x 2 um at 0.3 V, current per um (1 um units) | 58.9 pA | 92.2 pA | junction areas, see below |
+| Gain of the three first-sweep rows with the nfet at 0.3 V | 33.5 to 35.3 dB | 35.7 to 39.1 dB | junction areas, see below |
+| pfet 2 x 4 um at 0.2 and 0.3 V, current per um (2 um units) | 84 and 181 pA | 110 and 243 pA | not found. Without junction areas this run gives 110 and 230 pA |
+| pfet columns of those rows at 45 nA | 134 and 62 | 204 and 93 | the plan's rows are not consistent. Its gate areas use 268 and 124 columns, twice its column counts |
+| nfet 2 x 2 um at 0.3 V, current per um (2 um units) | 86.6 pA | 106 pA | junction areas, see below |
+
+The plan's figures match this run's with the junction areas left out of the netlist, as the plan's netlists of bare kit devices had them. Without them, the model's junction current under 0.3 V of forward bias is about eight times that with the drawn areas, 80 against 10 pA per um of body current on a 1 x 2 um nfet, in a separate ngspice run on 2026-12-24 outside the study. A series column changes most, since that current enters its inner node. Left out, the junction areas give back 58.86 pA per um and 33.46 dB for the 2 x 2 um nfet with the 1 x 4 um pfet, against the plan's 58.9 pA and 33.7 dB. A single unit hardly changes, 177.4 against 176.6 pA per um, yet its row with the 1 x 8 um pfet still reads 35.1 dB without junctions against the plan's 33.5 dB, a difference this study leaves unexplained. This study keeps the junction areas, as the layout draws them.
+
+## Second calculations
+
+Each kind of figure that `signoff` does not simulate again is compared at one point with a second calculation, in `tests/test_sizing_study.py`.
+
+| Figure | Second calculation | Bound | Test |
+|---|---|---|---|
+| Gain from the columns | `.tf` on a drawn inverter of whole columns at the chosen unit sizes and biases | 5% | `test_gain_from_the_columns_matches_an_inverter_run` |
+| Current per um | the same inverter's supply current, and the plan's 18.6 pA for a lone 1/2 um nfet | 5% and 15% | `test_current_per_um_matches_the_inverter_current`, `test_current_per_um_matches_the_plan_device_figure` |
+| Capacitance per um | the charge that a 1 mV step of the gate, then of the drain, moves in a transient run | 5% | `test_capacitance_per_um_matches_the_charge_of_a_step` |
+| Mismatch estimate | 40 mismatch samples of the switching point of a two-by-two-column inverter, seeds 1 to 40 | 35% | `test_mismatch_estimate_matches_monte_carlo` |
+
+The study repeats two of them at the chosen size. The 40 mismatch samples of the chosen inverter give a sigma of 0.130 mV against the estimate of 0.129 mV, and the OTA run's unity-gain frequency, 13.27 kHz, puts 26.1 pF on each output against the columns' 26.2 pF.
+
+## What this report leaves open
+
+Every figure here is at tt and 27 C. The other corners and temperatures belong to the bias study, which must also generate `vpw` and `vnw`. In this report and in the testbenches they come from ideal sources.
