@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+from numbers import Real
 from pathlib import Path
 
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -113,6 +114,19 @@ def parse_figures(text, figures):
     if missing:
         raise SimulationError(f"figure(s) missing from the output: {', '.join(missing)}")
     return found
+
+
+def checked(output, names):
+    """Return the named figures of a run, refusing a missing or garbled one."""
+    if not isinstance(output, dict):
+        raise SimulationError(f"the run gave {type(output).__name__}, not a table of figures")
+    figures = {}
+    for name in names:
+        value = output.get(name)
+        if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+            raise SimulationError(f"figure {name} is missing or not a finite number: {value!r}")
+        figures[name] = float(value)
+    return figures
 
 
 def check_output(text):

@@ -5,7 +5,6 @@ import math
 import shutil
 import sys
 import time
-from numbers import Real
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -13,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from ilistack.primitives.inverter import MatchedInverter  # noqa: E402
 from ilistack.primitives.matrix import MatrixTransistor  # noqa: E402
 from ilistack.schematic import inverter_subckt  # noqa: E402
-from ilistack.spice import SimulationError, simulate  # noqa: E402
+from ilistack.spice import checked, simulate  # noqa: E402
 
 VDD = 0.3
 CORNER = "tt"
@@ -127,19 +126,6 @@ print gain_step
 .endc
 """
         return self.run("matched inverter figures", body, INVERTER_FIGURES)
-
-
-def checked(output, names):
-    """Return the named figures of a run, refusing a missing or garbled one."""
-    if not isinstance(output, dict):
-        raise SimulationError(f"the run gave {type(output).__name__}, not a table of figures")
-    figures = {}
-    for name in names:
-        value = output.get(name)
-        if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
-            raise SimulationError(f"figure {name} is missing or not a finite number: {value!r}")
-        figures[name] = float(value)
-    return figures
 
 
 def switching_point(runner, nmatrix):

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT))
 from ilistack.primitives.inverter import MatchedInverter  # noqa: E402
 from ilistack.primitives.matrix import MatrixTransistor  # noqa: E402
 from ilistack.schematic import inverter_subckt, matrix_subckt  # noqa: E402
-from ilistack.spice import SimulationError, model_dir, simulate  # noqa: E402
+from ilistack.spice import SimulationError, checked, model_dir, simulate  # noqa: E402
 
 VDD = 0.3
 HALF = VDD / 2
@@ -182,26 +182,20 @@ def column_matrix(device, l, series, w=UNIT_W):
     return MatrixTransistor(f"column_{device[0]}", device, w=w, l=l, columns=1, series=series)
 
 
-def measure_column(device, l, series, bias, w=UNIT_W, run_dir=None):
-    """Run one column and return its figures per um of width."""
+def measure_column(device, l, series, bias, w=UNIT_W, run_dir=None, bare=False):
+    """Run one column and return its figures per um of width.
+
+    A bare column leaves the junction areas out of its netlist, as the plan's
+    netlists of bare kit devices did.
+    """
     matrix = column_matrix(device, l, series, w)
-    figures = checked(simulate(f"{device} column L={l} x{series} bias {bias}", column_deck(matrix, bias),
-                               COLUMN_FIGURES, run_dir, CORNER, TEMPERATURE), COLUMN_FIGURES)
+    deck = column_deck(matrix, bias)
+    if bare:
+        deck = re.sub(r" ad=\S+ as=\S+ pd=\S+ ps=\S+", "", deck)
+    title = f"{'bare ' if bare else ''}{device} column L={l} x{series} bias {bias}"
+    figures = checked(simulate(title, deck, COLUMN_FIGURES, run_dir, CORNER, TEMPERATURE), COLUMN_FIGURES)
     per_um = {name: value / w for name, value in figures.items()}
     return Column(device, l, series, bias, w, **per_um)
-
-
-def checked(output, names):
-    """Return the named figures of a run, refusing a missing or garbled one."""
-    if not isinstance(output, dict):
-        raise SimulationError(f"the run gave {type(output).__name__}, not a table of figures")
-    figures = {}
-    for name in names:
-        value = output.get(name)
-        if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
-            raise SimulationError(f"figure {name} is missing or not a finite number: {value!r}")
-        figures[name] = float(value)
-    return figures
 
 
 # Centred inverters
@@ -223,28 +217,26 @@ def width_ratio(n, p):
 def whole_columns(ratio, most=SMALL_COLUMNS, limit=MAX_COLUMNS):
     """Return the nfet and pfet column counts whose ratio lies nearest the given one.
 
-    Ties go to the smaller count. A ratio that would need more than limit
-    columns of either device is refused.
+    The smaller count grows from one while the two together stay within
+    most columns, and ties go to the smaller count. A ratio that needs more
+    than limit columns of either device is refused.
     """
-    if not (isinstance(ratio, Real) and math.isfinite(ratio) and ratio > 0):
+    if isinstance(ratio, bool) or not (isinstance(ratio, Real) and math.isfinite(ratio) and ratio > 0):
         raise ValueError(f"width ratio {ratio!r} is not a positive number")
     best = None
-    for total in range(2, most + 1):
-        for nfet in range(1, total):
-            pfet = total - nfet
-            error = abs(math.log(nfet / pfet / ratio))
-            if best is None or error < best[0] - 1e-12:
-                best = (error, nfet, pfet)
-    if ratio > most - 1 or 1 / ratio > most - 1:
-        wide = max(1, round(ratio)), max(1, round(1 / ratio))
-        nfet, pfet = (wide[0], 1) if ratio >= 1 else (1, wide[1])
-        error = abs(math.log(nfet / pfet / ratio))
-        if error < best[0]:
-            best = (error, nfet, pfet)
-    _, nfet, pfet = best
-    if max(nfet, pfet) > limit:
+    for smaller in range(1, most):
+        larger = max(1, round(smaller * max(ratio, 1 / ratio)))
+        if larger > limit:
+            break
+        if best is not None and smaller + larger > most:
+            break
+        counts = (larger, smaller) if ratio >= 1 else (smaller, larger)
+        error = abs(math.log(counts[0] / counts[1] / ratio))
+        if best is None or error < best[0] - 1e-12:
+            best = (error, *counts)
+    if best is None:
         raise ValueError(f"width ratio {ratio:.4g} needs more than {limit} columns")
-    return nfet, pfet
+    return best[1], best[2]
 
 
 def pelgrom_sigma(coefficient, area):
@@ -645,19 +637,6 @@ PLAN_SECOND_SWEEP = [
 PLAN_TOLERANCE = 0.2
 
 
-def bare_column_deck(matrix, bias):
-    """The column deck without junction areas, as a netlist of bare kit devices has it."""
-    deck = column_deck(matrix, bias)
-    return re.sub(r" ad=\S+ as=\S+ pd=\S+ ps=\S+", "", deck)
-
-
-def measure_bare_column(device, l, series, bias, w=UNIT_W, run_dir=None):
-    matrix = column_matrix(device, l, series, w)
-    figures = checked(simulate(f"bare {device} column L={l} x{series} bias {bias}", bare_column_deck(matrix, bias),
-                               COLUMN_FIGURES, run_dir, CORNER, TEMPERATURE), COLUMN_FIGURES)
-    return Column(device, l, series, bias, w, **{name: value / w for name, value in figures.items()})
-
-
 def ratio_flag(ours, theirs, tolerance=PLAN_TOLERANCE):
     """Return this run's figure over the plan's, and whether it differs by more than the tolerance."""
     if not (isinstance(theirs, Real) and theirs > 0 and isinstance(ours, Real) and math.isfinite(ours)):
@@ -683,8 +662,7 @@ class Budget:
 
 def _column_job(job):
     kind, device, l, series, bias, w, run_dir = job
-    measure = measure_bare_column if kind == "bare" else measure_column
-    return measure(device, l, series, bias, w, run_dir)
+    return measure_column(device, l, series, bias, w, run_dir, bare=kind == "bare")
 
 
 def _inverter_job(job):
@@ -706,6 +684,15 @@ def small_inverter(name, n, p):
     """A centred inverter of whole columns, at most SMALL_COLUMNS of them where the ratio allows."""
     nfet_columns, pfet_columns = whole_columns(width_ratio(n, p))
     return inverter(name, n, p, nfet_columns, pfet_columns)
+
+
+def run_points(rows, folder, budget, pool):
+    """Run a small centred inverter for each row and judge the row's budgets with its flicker corner."""
+    jobs = [(small_inverter(f"{folder}_{k}", n, p), n.bias, p.bias, RUN_ROOT / folder / f"point_{k:03d}")
+            for k, (n, p, _) in enumerate(rows)]
+    budget.take(len(jobs))
+    runs = pool.map(_inverter_job, jobs)
+    return [(n, p, sizing, run, budget_checks(sizing, run.corner_hz)) for (n, p, sizing), run in zip(rows, runs)]
 
 
 def sweep_rows(columns, coefficients):
@@ -937,15 +924,8 @@ def main():
 
         # Run a small centred inverter for each sweep point
         print("== sweep: equal unit L and series, nfet body bias, pfet well at vdd")
-        rows = sweep_rows(columns, coefficients)
-        jobs = [(small_inverter(f"sweep_{k}", n, p), n.bias, p.bias, RUN_ROOT / "sweep" / f"point_{k:02d}")
-                for k, (n, p, _) in enumerate(rows)]
-        budget.take(len(jobs))
-        runs = list(pool.map(_inverter_job, jobs))
-        sweep = []
-        for (n, p, sizing), run in zip(rows, runs):
-            checks = budget_checks(sizing, run.corner_hz)
-            sweep.append((n, p, sizing, run, checks))
+        sweep = run_points(sweep_rows(columns, coefficients), "sweep", budget, pool)
+        for n, p, sizing, run, checks in sweep:
             print(f"  L = {n.l:g} x{n.series}, nfet {n.bias:g} V: gain {sizing.gain_db:.1f} dB"
                   f" ({20 * math.log10(abs(run.gain)):.1f} dB run), switching point {run.vsp_error_mv:+.2f} mV,"
                   f" {sizing.devices} devices, {misses(checks)}")
@@ -954,14 +934,7 @@ def main():
         print("== pairs: both wells forward-biased")
         pairs = [row for row in pair_rows(columns, coefficients) if meets_column_budgets(row[2])]
         pairs.sort(key=lambda row: (row[0].bias, -row[2].unity_gain_hz))
-        jobs = [(small_inverter(f"pair_{k}", n, p), n.bias, p.bias, RUN_ROOT / "pairs" / f"pair_{k:03d}")
-                for k, (n, p, _) in enumerate(pairs)]
-        budget.take(len(jobs))
-        pair_runs = list(pool.map(_inverter_job, jobs))
-        candidates = []
-        for (n, p, sizing), run in zip(pairs, pair_runs):
-            checks = budget_checks(sizing, run.corner_hz)
-            candidates.append((n, p, sizing, run, checks))
+        candidates = run_points(pairs, "pairs", budget, pool)
         print(f"  {len(candidates)} pairs meet the column budgets,"
               f" {sum(all(c[4].values()) for c in candidates)} meet every budget")
 

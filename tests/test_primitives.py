@@ -1,6 +1,8 @@
 # Primitive parameters and drawing
 
 import shutil
+import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -10,6 +12,9 @@ from ilistack.geometry import Layout
 from ilistack.primitives.inverter import MatchedInverter
 from ilistack.primitives.matrix import MatrixTransistor, balanced, reached
 from ilistack.primitives.ring import GROWTH_LIMIT, draw_ring
+
+sys.path.insert(0, str(Path(__file__).parent))
+import layouts  # noqa: E402
 
 NFET, PFET = "nfet_01v8_lvt", "pfet_01v8_lvt"
 
@@ -374,9 +379,8 @@ BUILT = {
     "plain": MatchedInverter("plain", nmatrix(name="plain_n", columns=4), pmatrix(name="plain_p", columns=2)),
 }
 
-# GDS layers of the kit, and the text layers of metal 1 and metal 2 that Magic writes labels on
-GDS = {"dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "licon": (66, 44),
-       "li": (67, 20), "nsdm": (93, 44), "psdm": (94, 20), "met1": (68, 20), "met2": (69, 20)}
+# Text layers of metal 1 and metal 2 that Magic writes labels on
+GDS = layouts.LAYERS
 LABEL_LAYERS = {68: "met1", 69: "met2"}
 
 
