@@ -59,9 +59,11 @@ test: $(STAMP)
 	exit $$status
 
 # Layout checks on the built GDS
+# Only the cells that hold transistors are judged here. The passive cells and
+# the lone guard ring have geometry tests of their own.
 check-layout: layout
-	@echo "== check-layout: dummies, rings and gates of every built cell"
-	$(PYTHON) -m ilistack.check_layout build/gds/*.gds
+	@echo "== check-layout: dummies, rings and gates of every built cell with transistors"
+	$(PYTHON) -m ilistack.check_layout $$($(PYTHON) -c 'from ilistack import cells; print(" ".join(f"build/gds/{cell.name}.gds" for cell in cells.TRANSISTOR_CELLS))')
 
 clean:
 	rm -rf build

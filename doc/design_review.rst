@@ -77,11 +77,14 @@ and medium where it costs run time or margin.
        (10.89 mV um for the pfet, 5.46 mV um for the nfet): at least 15 um2 of pfet
        and 5 um2 of nfet.
      - Partly covered. The sizing report ``doc/sizing.md`` holds the chosen
-       inverter to both area budgets (2544 um2 of nfet, 1704 um2 of pfet) and
+       inverter to both area budgets (2544 um2 of nfet, 1680 um2 of pfet) and
        estimates 0.315 mV of OTA offset sigma.
        ``test_mismatch_estimate_matches_monte_carlo`` holds the estimate to 40
-       mismatch samples. The ``offset_sigma`` row at 40 samples will cover the
-       OTA. Open under ``nauta_ota:spec:offset_sigma``.
+       mismatch samples. Inv1 and Inv2 are drawn as ``inverter_pair``, whose
+       gate centroids coincide within 5 nm (``test_centroid_pair``), so a linear
+       gradient across the pair adds no offset to the random part estimated here.
+       The ``offset_sigma`` row at 40 samples will cover the OTA. Open under
+       ``nauta_ota:spec:offset_sigma``.
    * - L2
      - high
      - Oversizing Inv3 and Inv6 by 1.03 to 1.15 raised the gain to 24.9 to 34.8 dB,
@@ -132,10 +135,13 @@ and medium where it costs run time or margin.
        a forward-biased p-well in deep n-well to raise the nfet's current density.
      - Covered on the schematic. The sizing report ``doc/sizing.md`` gives each
        sweep point's gate and drain capacitance and unity-gain frequency. The
-       chosen inverter, with both wells forward-biased by 0.2 V, puts 26.2 pF on
-       each output and reaches 13.22 kHz, and the six-inverter OTA run reads
-       13.27 kHz. ``test_capacitance_per_um_matches_the_charge_of_a_step`` holds
-       the capacitance per um to a transient charge. The extracted OTA stays
+       chosen inverter, with both wells forward-biased by 0.2 V, puts 26.1 pF on
+       each output and reaches 13.18 kHz, and the six-inverter OTA run reads
+       13.23 kHz. ``test_capacitance_per_um_matches_the_charge_of_a_step`` holds
+       the capacitance per um to a transient charge. The 10 pF load is the
+       ``mim_load`` array, whose extracted netlist reads 10.53 pF against 10.03 pF
+       from the kit's model (``study/mim_capacitance.md``), and
+       ``tests/test_mim_capacitance.py`` holds that ratio between 1.0 and 1.08. The extracted OTA stays
        open under ``nauta_ota:spec:gain_typical``.
    * - B3
      - high

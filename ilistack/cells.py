@@ -2,6 +2,11 @@
 
 from ilistack.primitives.inverter import MatchedInverter
 from ilistack.primitives.matrix import MatrixTransistor
+from ilistack.primitives.mim import MimArray
+from ilistack.primitives.pair import CentroidPair
+from ilistack.primitives.resistor import XhighPoSegment
+from ilistack.primitives.resistor import size_name as resistor_name
+from ilistack.primitives.ring import GuardRing
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -10,8 +15,16 @@ PFET = "pfet_01v8_lvt"
 # Chosen by the sizing report (doc/sizing.md) for gmn + gmp = 3 uS at tt and
 # 27 C, with both wells forward-biased by 0.2 V.
 NMATRIX = MatrixTransistor("inverter_nmatrix", NFET, w=6.0, l=4.0, columns=106, series=1)
-PMATRIX = MatrixTransistor("inverter_pmatrix", PFET, w=6.0, l=4.0, columns=71, series=1)
+PMATRIX = MatrixTransistor("inverter_pmatrix", PFET, w=6.0, l=4.0, columns=70, series=1)
 INVERTER = MatchedInverter("matched_inverter", NMATRIX, PMATRIX, body_bias=True)
+
+# OTA's Inv1 and Inv2, their columns interleaved one by one
+PAIR = CentroidPair("inverter_pair", INVERTER, INVERTER)
+
+# OTA's 10 pF load on each output
+# The study study/mim_capacitance.md chose 8 x 8 units, which the kit's model
+# puts at 10.03 pF.
+MIM_LOAD = MimArray("mim_load", w=8.7, l=8.7, rows=8, columns=8)
 
 # Cells netlisted by xschem rather than by ilistack.schematic
 XSCHEM_CELLS = ("matched_inverter",)
@@ -33,6 +46,12 @@ def inverter(name, nmos, pmos, body_bias=False):
     n = MatrixTransistor(f"{name}_n", NFET, **nmos)
     p = MatrixTransistor(f"{name}_p", PFET, **pmos)
     return MatchedInverter(name, n, p, body_bias=body_bias)
+
+
+def pair(name, nmos, pmos, body_bias=False, interleave=1):
+    first = inverter(f"{name}_first", nmos, pmos, body_bias)
+    second = inverter(f"{name}_second", nmos, pmos, body_bias)
+    return CentroidPair(name, first, second, interleave)
 
 
 # Size list
@@ -69,7 +88,40 @@ SIZES = (
              dict(w=0.42, l=1.0, columns=1, series=4)),
     inverter("inv_bias_n20x10_p24x10", dict(w=2.0, l=3.0, columns=20, series=10),
              dict(w=2.0, l=3.0, columns=24, series=10), body_bias=True),
+    pair("pair_n4x2_p2x1", dict(w=1.0, l=0.5, columns=4, series=2), dict(w=0.42, l=0.35, columns=2, series=1)),
+    pair("pair_bias_n20x10_p24x10", dict(w=2.0, l=3.0, columns=20, series=10),
+         dict(w=2.0, l=3.0, columns=24, series=10), body_bias=True, interleave=4),
 )
 
-CELLS = (NMATRIX, PMATRIX, INVERTER) + SIZES
+# MiM arrays
+# The smallest and the largest unit, the tallest unit in a column of three,
+# and a wide unit off the whole um in two rows of five.
+MIM_SIZES = (
+    MimArray("mim_w2_l2_1x1", w=2.0, l=2.0, rows=1, columns=1),
+    MimArray("mim_w30_l30_1x1", w=30.0, l=30.0, rows=1, columns=1),
+    MimArray("mim_w2_l30_3x1", w=2.0, l=30.0, rows=3, columns=1),
+    MimArray("mim_w12p5_l4_2x5", w=12.5, l=4.0, rows=2, columns=5),
+)
+
+# xhigh_po segments
+# Each of the kit's five widths, and the shortest body at the narrowest width.
+RESISTORS = tuple(
+    XhighPoSegment(resistor_name(width, length), width, length)
+    for width, length in ((0.35, 20), (0.69, 10), (1.41, 5), (2.85, 2), (5.73, 50), (0.35, 0.35))
+)
+
+# Lone guard rings
+# A p-tap ring, a wide n-tap ring whose n-well keeps a hole, and a small
+# n-tap ring whose n-well fills its box because a hole would break nwell.2a.
+RINGS = (
+    GuardRing("ring_p_10x5", 10.0, 5.0, "p"),
+    GuardRing("ring_n_20x4_w1", 20.0, 4.0, "n", ring_width=1.0),
+    GuardRing("ring_n_1x1", 1.0, 1.0, "n"),
+)
+
+CELLS = (NMATRIX, PMATRIX, INVERTER, PAIR, MIM_LOAD) + SIZES + MIM_SIZES + RESISTORS + RINGS
 MATRICES = tuple(cell for cell in CELLS if isinstance(cell, MatrixTransistor))
+PAIRS = tuple(cell for cell in CELLS if isinstance(cell, CentroidPair))
+
+# Cells that make check-layout judges, those that hold transistors
+TRANSISTOR_CELLS = tuple(cell for cell in CELLS if isinstance(cell, (MatrixTransistor, MatchedInverter, CentroidPair)))

@@ -9,6 +9,7 @@ from ilistack import tech
 LAYERS = (
     "dnwell", "nwell", "ndiff", "pdiff", "nfetlvt", "pfetlvt", "ndc", "pdc",
     "psd", "nsd", "psc", "nsc", "poly", "pc", "li", "viali", "m1", "via1", "m2",
+    "via2", "m3", "via3", "m4", "mimcap", "mimcc", "uhrpoly", "xpc",
 )
 
 
@@ -85,6 +86,10 @@ class Layout:
     # Metal 1 stripes by net, and the ring's outer and inner boxes, for the cell that places this one
     stripes: dict = field(default_factory=dict)
     ring: tuple = ()
+
+    # Each group's own drain and gate stripes, and the tap strips' centres, of a split matrix
+    groups: list = field(default_factory=list)
+    strips: list = field(default_factory=list)
 
     def add(self, layer, x0, y0, x1, y1):
         rect = Rect(layer, x0, y0, x1, y1)

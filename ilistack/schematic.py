@@ -5,6 +5,7 @@ from pathlib import Path
 
 from ilistack.primitives.inverter import MatchedInverter
 from ilistack.primitives.matrix import MatrixTransistor, um
+from ilistack.primitives.pair import CentroidPair
 from ilistack.tech import SERIES_GATE_SPACING, SOURCE_DRAIN_LENGTH
 
 KIT_PREFIX = "sky130_fd_pr__"
@@ -50,7 +51,29 @@ def validated(cell):
         return dataclasses.replace(cell, nmos=validated(cell.nmos), pmos=validated(cell.pmos))
     if isinstance(cell, MatrixTransistor):
         return dataclasses.replace(cell)
+    if isinstance(cell, CentroidPair):
+        return dataclasses.replace(cell, first=validated(cell.first), second=validated(cell.second))
+    if dataclasses.is_dataclass(cell) and hasattr(cell, "netlist"):
+        return dataclasses.replace(cell)
     raise TypeError(f"no netlist writer for {type(cell).__name__}")
+
+
+def dummy_lines(matrix):
+    """Instance lines of the dummy column at each end, its gates, body and ends on b.
+
+    A dummy column is contacted only at its two ends, so its inner nodes
+    float, as they do in the layout, and the column is not a shorted device.
+    """
+    lines = []
+    if not matrix.dummies:
+        return lines
+    for side in ("L", "R"):
+        inner = [f"d{side.lower()}1_{k}" for k in range(1, matrix.series)]
+        nodes = ["b", *inner, "b"]
+        for unit in range(1, matrix.series + 1):
+            lines.append(_device(f"XD{side}1U{unit}", (nodes[unit], "b", nodes[unit - 1], "b"),
+                                 matrix.device, matrix.w_nm, matrix.l_nm, unit, matrix.series))
+    return lines
 
 
 def matrix_subckt(matrix):
@@ -80,17 +103,7 @@ def matrix_subckt(matrix):
             lines.append(_device(f"XC{column}U{unit}", (drain, "g", source, "b"),
                                  device, width, length, unit, series))
 
-    # Dummy columns
-    # A dummy column is contacted only at its two ends, so its inner nodes
-    # float, as they do in the layout, and the column is not a shorted device.
-    for side in ("L", "R"):
-        for index in range(1, dummies + 1):
-            inner = [f"d{side.lower()}{index}_{k}" for k in range(1, series)]
-            nodes = ["b", *inner, "b"]
-            for unit in range(1, series + 1):
-                lines.append(_device(f"XD{side}{index}U{unit}", (nodes[unit], "b", nodes[unit - 1], "b"),
-                                     device, width, length, unit, series))
-
+    lines += dummy_lines(matrix)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 
@@ -118,12 +131,60 @@ def inverter_subckt(inverter):
     return matrix_subckt(nmos) + matrix_subckt(pmos) + "\n".join(lines) + "\n"
 
 
+def row_subckt(name, matrix):
+    """Return the subcircuit of one row of a common-centroid pair.
+
+    The row holds the matrix's columns twice, once for each inverter, with
+    drains d1 and d2 and gates g1 and g2, and one dummy column at each end
+    of the whole row.
+    """
+    lines = [
+        f"* {name}: {matrix.device} row of 2 x {matrix.columns} x {matrix.series} units"
+        f" W={um(matrix.w_nm)} L={um(matrix.l_nm)}",
+        "* written by ilistack.schematic from the parameters",
+        f".subckt {name} d1 d2 g1 g2 s b",
+    ]
+    for owner in (1, 2):
+        for column in range(1, matrix.columns + 1):
+            inner = [f"c{owner}_{column}_{k}" for k in range(1, matrix.series)]
+            nodes = ["s", *inner, f"d{owner}"]
+            for unit in range(1, matrix.series + 1):
+                lines.append(_device(f"XI{owner}C{column}U{unit}", (nodes[unit], f"g{owner}", nodes[unit - 1], "b"),
+                                     matrix.device, matrix.w_nm, matrix.l_nm, unit, matrix.series))
+    lines += dummy_lines(matrix)
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def pair_subckt(pair):
+    """Return the subcircuits of a common-centroid pair and of its two rows."""
+    if not isinstance(pair, CentroidPair):
+        raise TypeError(f"pair_subckt takes a CentroidPair, not {type(pair).__name__}")
+    pair = validated(pair)
+    nrow, prow = pair.rows()
+    pbody, nbody = ("vnw", "vpw") if pair.body_bias else ("vdd", "vss")
+    lines = [
+        f"* {pair.name}: common-centroid pair of {pair.first.name} and {pair.second.name}",
+        "* written by ilistack.schematic from the parameters",
+        f".subckt {pair.name} {' '.join(pair.ports)}",
+        f"XP y1 y2 a1 a2 vdd {pbody} {prow.name}",
+        f"XN y1 y2 a1 a2 vss {nbody} {nrow.name}",
+        f".ends {pair.name}",
+    ]
+    return (row_subckt(nrow.name, pair.first.nmos) + row_subckt(prow.name, pair.first.pmos)
+            + "\n".join(lines) + "\n")
+
+
 def cell_netlist(cell):
-    """Return the netlist text of a matrix transistor or a matched inverter."""
+    """Return the netlist text of a matrix transistor, a matched inverter or a cell that writes its own."""
     if isinstance(cell, MatrixTransistor):
         return matrix_subckt(cell)
     if isinstance(cell, MatchedInverter):
         return inverter_subckt(cell)
+    if isinstance(cell, CentroidPair):
+        return pair_subckt(cell)
+    if hasattr(cell, "netlist"):
+        return validated(cell).netlist()
     raise TypeError(f"no netlist writer for {type(cell).__name__}")
 
 

@@ -119,3 +119,60 @@ MIN_LENGTH = {"nfet_01v8_lvt": 150, "pfet_01v8_lvt": 350}
 MAX_WIDTH = 1010000
 MAX_LENGTH = 20200
 DEVICES = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+
+
+# MiM capacitor
+# capm rules of the SKY130 periphery rules. Magic draws a via3 or mimcc area
+# whose edge lies via3.4 outside its cuts, so a cut distance of the rules is
+# that much shorter when measured to the drawn area.
+CAPM_WIDTH = 1000  # capm.1
+CAPM_SPACING = 840  # capm.2a
+MET3_ENCLOSE_CAPM = 140  # capm.3
+CAPM_ENCLOSE_VIA3 = 140  # capm.4
+CAPM_TO_VIA3 = 140  # capm.5
+CAPM_MAX_ASPECT = 20  # capm.6
+VIA3_SIZE = 200  # via3.1
+MET3_ENCLOSE_VIA3 = 60  # via3.4
+MET4_ENCLOSE_VIA3 = 65  # met4.3
+MET4_WIDTH = 300  # met4.1
+MET4_WIDE_SPACING = 400  # met4.5b
+VIA3_AREA = VIA3_SIZE + 2 * MET3_ENCLOSE_VIA3
+
+# The kit's models of sky130_fd_pr__cap_mim_m3_1 hold no size bins. These
+# side limits are those of the kit's Magic device generator (wmin, lmin,
+# wmax and lmax), and keep every unit inside capm.1 and capm.6.
+MIM_MIN_SIDE = 2000
+MIM_MAX_SIDE = 30000
+MIM_DEVICE = "sky130_fd_pr__cap_mim_m3_1"
+
+
+# Precision resistor
+# A res_xhigh_po head is an xpc area that reaches 2.16 um past the body, the
+# length of Magic's "extend xpc/a" rule, which holds a 2 um cut (licon.1c)
+# with li.5 at both ends. Magic extracts the body's length plus each head's
+# 0.08 um up to its cut as the model's l.
+XHIGH_PO_DEVICE = "sky130_fd_pr__res_xhigh_po"
+XHIGH_PO_WIDTHS = (350, 690, 1410, 2850, 5730)
+XPC_EXTENSION = 2160  # licon.1c + li.5
+XPC_CUT_INSET = 80  # li.5
+PRECISION_RESISTOR_TO_TAP = 480  # poly.9
+UHRPOLY_WIDTH = 350  # poly.1a in Magic's uhrpoly width rule
+
+# The kit's models state no length range. Its Magic device generator takes
+# l from 0.5 um (lmin), but Magic's width rule refuses the 0.34 um body that
+# gives, so the body starts at 0.35 um. Neither the models nor the generator
+# set a longest length, and ilistack stops at a straight body of 1 mm.
+XHIGH_PO_MIN_L = 500
+XHIGH_PO_MIN_BODY = max(XHIGH_PO_MIN_L - 2 * XPC_CUT_INSET, UHRPOLY_WIDTH)
+XHIGH_PO_MAX_BODY = 1000000
+
+# Via 2 and metal 3
+# Magic draws a via 2 with via2.4 of metal 2 around the cut, so its contact
+# is 0.28 um across. Metal 2 adds via2.4a - via2.4 along the trunk, and metal 3
+# adds met3.4 - via2.4 all round.
+VIA2_SIZE = 280  # via2.1a + 2 * via2.4
+MET2_ENCLOSE_VIA2_END = 45  # via2.4a - via2.4
+MET3_ENCLOSE_VIA2 = 25  # met3.4 - via2.4
+MET3_SPACING = 300  # met3.2
+BUS_WIDTH = VIA2_SIZE + 2 * MET3_ENCLOSE_VIA2
+BUS_PITCH = BUS_WIDTH + MET3_SPACING

@@ -268,11 +268,20 @@ class Sizing:
     zero_hz: float
 
 
+def even_columns(count):
+    """Round a column count to the nearest even number, at least 2.
+
+    The common-centroid pair of Inv1 and Inv2 places each matrix's columns in
+    mirror pairs about its centre, which needs an even count.
+    """
+    return max(2, 2 * round(count / 2))
+
+
 def size_for_gm(n, p, coefficients, target=TARGET_GM, w=UNIT_W):
     """Size a centred inverter of columns n and p for the target Gm, in whole columns of width w."""
     current = target / (n.gm_over_current + p.gm_over_current)
-    nfet_columns = max(1, round(current / (n.current * w)))
-    pfet_columns = max(1, round(current / (p.current * w)))
+    nfet_columns = even_columns(current / (n.current * w))
+    pfet_columns = even_columns(current / (p.current * w))
     nfet_width, pfet_width = nfet_columns * w, pfet_columns * w
     gmn, gmp = n.gm * nfet_width, p.gm * pfet_width
     nfet_area = nfet_width * n.series * n.l

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from ilistack import build, cells, check_layout
+from ilistack import build, centroid, cells, check_layout
 from ilistack.primitives.inverter import MatchedInverter
 
 
@@ -83,3 +83,33 @@ def test_matched_inverter(built, inverter):
     results = run_checks(path)
     assert any("guard ring closed, p-tap" in message for _, message in results)
     assert any("guard ring closed, n-tap" in message for _, message in results)
+
+
+# Common-centroid pairs
+
+@pytest.mark.parametrize("pair", cells.PAIRS, ids=lambda p: p.name)
+def test_centroid_pair(built, pair):
+    path = gds(built, pair)
+
+    # Meet both centroids within a grid step, with equal columns in every row
+    results = list(centroid.check_pair(path))
+    for passed, message in results:
+        print(("PASS " if passed else "FAIL ") + message)
+    assert all(passed for passed, _ in results)
+    gates = centroid.gates_by_label(path, ("a1", "a2"))
+    for label in ("a1", "a2"):
+        expected = pair.first.nmos.columns * pair.first.nmos.series + pair.first.pmos.columns * pair.first.pmos.series
+        assert gates[label].units == expected
+
+    # Find each row's dummies at its two ends only
+    columns = check_layout.columns(path)
+    for matrix in (pair.first.nmos, pair.first.pmos):
+        device = matrix.device.split("_")[0]
+        row = [c for c in columns if c.device == device]
+        print(f"{pair.name} {device}: {len(row)} columns")
+        assert len([c for c in row if not c.dummy]) == 2 * matrix.columns
+        assert [c.dummy for c in row] == [True] + [False] * 2 * matrix.columns + [True]
+
+    # Run every layout check
+    results = run_checks(path)
+    assert any("guard ring closed" in message for _, message in results)

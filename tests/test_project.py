@@ -120,16 +120,18 @@ def test_search_passes_a_clean_file(tmp_path):
 def test_readme_example_builds_its_cells(tmp_path):
     text = (ROOT / "README.md").read_text()
     blocks = re.findall(r"```python\n(.*?)```", text, re.S)
-    assert len(blocks) == 1, f"expected one Python example in README.md, found {len(blocks)}"
-    example = blocks[0]
-    assert '"build/mine"' in example
+    assert len(blocks) == 2, f"expected two Python examples in README.md, found {len(blocks)}"
+
+    # Run the second example as the first one's continuation, as the README reads
+    assert all('"build/mine"' in block for block in blocks)
+    example = "\n".join(blocks)
     script = tmp_path / "my_cells.py"
     script.write_text(example.replace('"build/mine"', repr(str(tmp_path / "mine"))))
     print(f"running the README's example into {tmp_path / 'mine'}")
     result = subprocess.run([sys.executable, str(script)], cwd=ROOT, capture_output=True, text=True,
                             env={**os.environ, "PYTHONPATH": str(ROOT)}, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
-    for name in ("my_n", "my_inverter"):
+    for name in ("my_n", "my_inverter", "my_pair", "my_load", "my_resistor", "my_ring"):
         for folder, suffix in (("gds", "gds"), ("mag", "mag"), ("netlist", "spice")):
             assert (tmp_path / "mine" / folder / f"{name}.{suffix}").is_file()
     netlist = (tmp_path / "mine" / "netlist" / "my_inverter.spice").read_text()

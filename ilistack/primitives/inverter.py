@@ -165,23 +165,32 @@ def draw_inverter(inverter):
     return layout
 
 
-def draw_body_bias(layout, n, p, nring, pwell, rail_x):
-    """Draw the deep n-well, its n-well ring and the substrate ring, and tie the sources.
+def draw_wells(layout, nring, pwell):
+    """Draw the deep n-well under the nfet's ring, its n-well ring and the substrate ring around both.
 
-    Returns the ground and supply trunks.
+    Returns the outer and inner boxes of the n-well's tap ring and of the substrate ring.
     """
     # Wrap the nfet's ring in deep n-well, its edge under an n-well ring
     hole = grown(nring, tech.PTAP_TO_NWELL)
     deep = grown(hole, tech.DNWELL_ENCLOSE_NWELL_HOLE)
     layout.add("dnwell", *deep)
-    well_outer, well_inner = draw_well_ring(layout, hole, grown(deep, tech.NWELL_ENCLOSE_DNWELL))
+    well = draw_well_ring(layout, hole, grown(deep, tech.NWELL_ENCLOSE_DNWELL))
 
     # Close a p-tap ring around both, half of dnwell.3 from the deep n-well
     around_deep = grown(deep, tech.DNWELL_TO_SUBSTRATE_RING)
     around_well = grown(pwell, tech.NWELL_TO_SUBSTRATE_RING)
     inside = (min(around_deep[0], around_well[0]), around_deep[1],
               max(around_deep[2], around_well[2]), around_well[3])
-    substrate_outer, substrate_inner = draw_ring(layout, inside, tap="p")
+    substrate = draw_ring(layout, inside, tap="p")
+    return well, substrate
+
+
+def draw_body_bias(layout, n, p, nring, pwell, rail_x):
+    """Draw the wells and rings of a body-biased inverter, and tie the sources.
+
+    Returns the ground and supply trunks.
+    """
+    (well_outer, well_inner), (substrate_outer, substrate_inner) = draw_wells(layout, nring, pwell)
 
     # Tie the nfet sources to the substrate ring below, and the pfet sources to the n-tap ring below them
     nsy = reach(layout, n["s"], rail_x)

@@ -221,12 +221,18 @@ def draw_strap(layout, x0, rows):
     return pad_x0, pad_x0 + tech.POLY_PAD
 
 
-def draw_matrix(matrix):
+def draw_matrix(matrix, sizes=None, split=False):
     """Draw the matrix inside its guard ring, source at the bottom, drain at the top.
 
     Columns too tall for the ring's top and bottom to reach are split into
     groups, with a contacted tap strip between two groups, tied to the ring on li.
+    Other group sizes may be given. With split, each group keeps its own drain
+    and gate on metal 1, for a cell that joins the groups of two devices apart,
+    and only the source stripe runs across the whole array.
     """
+    sizes = sizes or matrix.group_sizes()
+    if sum(sizes) != matrix.columns or min(sizes) < 1:
+        raise ValueError(f"{matrix.name}: group sizes {sizes} do not split {matrix.columns} columns")
     w, l = matrix.w_nm, matrix.l_nm
     n = matrix.polarity == "n"
     diff, gate, contact = ("ndiff", "nfetlvt", "ndc") if n else ("pdiff", "pfetlvt", "pdc")
@@ -237,7 +243,7 @@ def draw_matrix(matrix):
     overhang = tech.LI_ENCLOSE_LICON_END
 
     # Place the columns in x, in groups split by tap strips where the ring cannot reach
-    groups, strips = place_columns(w, matrix.group_sizes())
+    groups, strips = place_columns(w, sizes)
     active = [x for group in groups for x in group]
     array_x0, array_x1 = active[0], active[-1] + w
     dummies = []
@@ -293,17 +299,33 @@ def draw_matrix(matrix):
     stripe_x0 = array_x0 + inset - overhang
     stripe_x1 = array_x1 - inset + overhang
     stripes = {}
-    for net, row in (("s", rows.source), ("d", rows.drain)):
+    nets = (("s", rows.source),) if split else (("s", rows.source), ("d", rows.drain))
+    for net, row in nets:
         y0, y1 = stripe(row)
         stripes[net] = (stripe_x0, y0, stripe_x1, y1)
         layout.add("m1", *stripes[net])
 
     # Run the gate bus on metal 1 from the first comb pad to the last
-    bus_x0 = pads[0][0] + tech.POLY_ENCLOSE_LICON_END - tech.MET1_ENCLOSE_MCON_END
-    bus_x1 = pads[-1][1] - tech.POLY_ENCLOSE_LICON_END + tech.MET1_ENCLOSE_MCON_END
-    y0, y1 = stripe(rows.cut)
-    stripes["g"] = (bus_x0, y0, bus_x1, y1)
-    layout.add("m1", *stripes["g"])
+    def gate_bus(first, last):
+        x0 = first[0] + tech.POLY_ENCLOSE_LICON_END - tech.MET1_ENCLOSE_MCON_END
+        x1 = last[1] - tech.POLY_ENCLOSE_LICON_END + tech.MET1_ENCLOSE_MCON_END
+        y0, y1 = stripe(rows.cut)
+        return x0, y0, x1, y1
+
+    if split:
+        # Give each group its own drain stripe and gate bus
+        layout.groups = []
+        for index, group in enumerate(groups):
+            y0, y1 = stripe(rows.drain)
+            drain = (group[0] + inset - overhang, y0, group[-1] + w - inset + overhang, y1)
+            gate = gate_bus(pads[2 * index], pads[2 * index + 1])
+            layout.add("m1", *drain)
+            layout.add("m1", *gate)
+            layout.groups.append({"d": drain, "g": gate})
+        layout.strips = [x + STRIP_WIDTH // 2 for x in strips]
+    else:
+        stripes["g"] = gate_bus(pads[0], pads[-1])
+        layout.add("m1", *stripes["g"])
     for pad_x0, pad_x1 in pads:
         layout.add("li", pad_x0, rows.cut[0], pad_x1, rows.cut[1])
 
@@ -313,7 +335,7 @@ def draw_matrix(matrix):
     clear, gap = tech.RING_CLEARANCE, tech.DIFF_SPACING
     inner = (min(shapes[0] - clear, diffusion[0] - gap), min(shapes[1] - clear, diffusion[1] - gap),
              max(shapes[2] + clear, diffusion[2] + gap), max(shapes[3] + clear, diffusion[3] + gap))
-    outer, inner = draw_ring(layout, inner, tap="p" if n else "n")
+    outer, inner = draw_ring(layout, inner, tap="p" if n else "n", well=None if n else "box")
 
     # Tie the dummies to the ring on li
     for index, x in enumerate(dummies):
@@ -344,15 +366,10 @@ def draw_matrix(matrix):
         for y0, y1 in (rows.source, rows.drain):
             layout.add("viali", x + inset, y0, x + w - inset, y1)
 
-    # Wrap a p-type matrix in its n-well
-    if not n:
-        grow = tech.NWELL_ENCLOSE_NTAP
-        layout.add("nwell", outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow)
-
     # Label the ports on metal 1
     for net in ("d", "g", "s"):
-        x0, y0, x1, y1 = stripes[net]
-        layout.label(net, "m1", x0, y0, x1, y1)
+        if net in stripes:
+            layout.label(net, "m1", *stripes[net])
     layout.label("b", "m1", outer[0], outer[1], outer[2], inner[1])
     layout.stripes = stripes
     layout.ring = (outer, inner)

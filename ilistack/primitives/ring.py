@@ -1,10 +1,17 @@
 # Guard ring
 
+from dataclasses import dataclass
+
 from ilistack import tech
-from ilistack.geometry import check_grid
+from ilistack.geometry import Layout, check_grid, check_name
 
 # The box grows by at most half a cut pitch on each side to hold whole cuts.
 GROWTH_LIMIT = tech.LICON_PITCH // 2
+
+# Contact strips keep this margin inside the ring's edges. That centres one
+# row of cuts in a ring of the default width, and Magic fills a wider ring
+# with as many rows as fit.
+CUT_MARGIN = (tech.RING_WIDTH - tech.LICON_SIZE) // 2
 
 
 def contact_inset(width=tech.RING_WIDTH):
@@ -12,22 +19,28 @@ def contact_inset(width=tech.RING_WIDTH):
     return (width - tech.LICON_SIZE) // 2 // tech.GRID * tech.GRID
 
 
-def draw_ring(layout, inner, tap="p", width=tech.RING_WIDTH):
+def draw_ring(layout, inner, tap="p", width=tech.RING_WIDTH, well=None):
     """Draw a closed tap ring around the inner box, with li and metal 1 over it.
 
     Returns the outer and inner boxes. The contact strips stop short of the
     corners, so that the cut arrays of two sides keep ct.2 across them, and
     the inner box grows by less than one cut pitch each way so that every
     strip holds a whole number of cuts from one corner gap to the other.
+    An n-tap ring takes n-well over the ring alone (well="ring") or over the
+    whole box (well="box").
     """
     if tap not in ("p", "n"):
         raise ValueError(f"tap type must be 'p' or 'n', not {tap!r}")
+    if well not in (None, "ring", "box"):
+        raise ValueError(f"well must be None, 'ring' or 'box', not {well!r}")
+    if well and tap != "n":
+        raise ValueError("only an n-tap ring takes an n-well")
     x0, y0, x1, y1 = (check_grid(v, "ring box") for v in inner)
     check_grid(width, "ring width")
     if x1 <= x0 or y1 <= y0:
         raise ValueError(f"ring around an empty box {inner}")
-    if width < tech.LICON_SIZE:
-        raise ValueError(f"ring width {width} nm is under licon.1 ({tech.LICON_SIZE} nm)")
+    if width < tech.RING_WIDTH:
+        raise ValueError(f"ring width {width} nm is under {tech.RING_WIDTH} nm, two licon.1 widths")
     diffusion, contact = ("psd", "psc") if tap == "p" else ("nsd", "nsc")
     stop = tech.RING_CORNER_GAP
 
@@ -53,14 +66,94 @@ def draw_ring(layout, inner, tap="p", width=tech.RING_WIDTH):
         layout.add("m1", *side)
 
     # Contact each side away from the corners
-    inset = contact_inset(width)
+    inset = CUT_MARGIN
     strips = [
-        (x0 + stop, oy0 + inset, x1 - stop, oy0 + inset + tech.LICON_SIZE),
-        (x0 + stop, oy1 - inset - tech.LICON_SIZE, x1 - stop, oy1 - inset),
-        (ox0 + inset, y0 + stop, ox0 + inset + tech.LICON_SIZE, y1 - stop),
-        (ox1 - inset - tech.LICON_SIZE, y0 + stop, ox1 - inset, y1 - stop),
+        (x0 + stop, oy0 + inset, x1 - stop, y0 - inset),
+        (x0 + stop, y1 + inset, x1 - stop, oy1 - inset),
+        (ox0 + inset, y0 + stop, x0 - inset, y1 - stop),
+        (x1 + inset, y0 + stop, ox1 - inset, y1 - stop),
     ]
     for strip in strips:
         layout.add(contact, *strip)
         layout.add("viali", *strip)
+
+    # Wrap an n-tap ring in its n-well
+    if well:
+        grow = tech.NWELL_ENCLOSE_NTAP
+        outer_well = (ox0 - grow, oy0 - grow, ox1 + grow, oy1 + grow)
+        if well == "box":
+            layout.add("nwell", *outer_well)
+        else:
+            hole = (x0 + grow, y0 + grow, x1 - grow, y1 - grow)
+            if hole[2] - hole[0] < tech.NWELL_SPACING or hole[3] - hole[1] < tech.NWELL_SPACING:
+                layout.add("nwell", *outer_well)
+            else:
+                wx0, wy0, wx1, wy1 = outer_well
+                hx0, hy0, hx1, hy1 = hole
+                for side in ((wx0, wy0, wx1, hy0), (wx0, hy1, wx1, wy1), (wx0, hy0, hx0, hy1), (hx1, hy0, wx1, hy1)):
+                    layout.add("nwell", *side)
     return (ox0, oy0, ox1, oy1), (x0, y0, x1, y1)
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    """A closed tap ring around an empty box of the given size, its net the port b."""
+
+    name: str
+    width: float
+    height: float
+    tap: str = "p"
+    ring_width: float = tech.RING_WIDTH / 1000
+
+    def __post_init__(self):
+        check_name(self.name)
+        if self.tap not in ("p", "n"):
+            raise ValueError(f"{self.name}: tap type must be 'p' or 'n', not {self.tap!r}")
+        for what in ("width", "height", "ring_width"):
+            value = getattr(self, what)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+                raise ValueError(f"{self.name}: {what} must be a positive number of um, not {value!r}")
+        box = self.box
+        if box[2] - box[0] < tech.LICON_SIZE or box[3] - box[1] < tech.LICON_SIZE:
+            raise ValueError(f"{self.name}: a ring around an empty box of {self.width} x {self.height} um "
+                             f"encloses nothing; the box must be at least {tech.LICON_SIZE / 1000:g} um each way")
+        draw_ring(Layout(self.name), box, self.tap, self.ring_width_nm, self.well)
+
+    @property
+    def ports(self):
+        return ("b",)
+
+    @property
+    def box(self):
+        return (0, 0, nm(self.width, "width"), nm(self.height, "height"))
+
+    @property
+    def ring_width_nm(self):
+        return nm(self.ring_width, "ring width")
+
+    @property
+    def well(self):
+        return "ring" if self.tap == "n" else None
+
+    def draw(self):
+        layout = Layout(self.name)
+        outer, inner = draw_ring(layout, self.box, self.tap, self.ring_width_nm, self.well)
+        layout.label("b", "m1", outer[0], outer[1], outer[2], inner[1])
+        layout.ring = (outer, inner)
+        return layout
+
+    def netlist(self):
+        kind = "p-tap" if self.tap == "p" else "n-tap in n-well"
+        return "\n".join([
+            f"* {self.name}: {kind} guard ring around {self.width:g} x {self.height:g} um",
+            "* written by ilistack.primitives.ring from the parameters",
+            f".subckt {self.name} b",
+            f".ends {self.name}",
+        ]) + "\n"
+
+
+def nm(value_um, what):
+    value = round(value_um * 1000, 6)
+    if abs(value - round(value)) > 1e-6 or round(value) % tech.GRID:
+        raise ValueError(f"{what} = {value_um} um is off the {tech.GRID} nm grid")
+    return int(round(value))

@@ -1,0 +1,519 @@
+# MiM load capacitance study
+
+import argparse
+import math
+import re
+import subprocess
+import sys
+import textwrap
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from ilistack import build, cells, magic, tech  # noqa: E402
+from ilistack.primitives import mim  # noqa: E402
+from ilistack.primitives.mim import MimArray  # noqa: E402
+from ilistack.spice import SimulationError, model_dir, parse_figures, simulate  # noqa: E402
+
+REPORT = Path(__file__).with_name("mim_capacitance.md")
+RUN = Path("build/study/mim_capacitance")
+LIMITS = "signoff/primitives.limits.toml"
+
+CORNER = "tt"
+TEMPERATURE = 27.0
+FREQUENCY = 1e3
+VOLTS = 1.0
+
+# Each output of the Nauta OTA drives one load to vss.
+TARGET_FF = 10000.0
+TARGET_TOLERANCE = 0.02
+LOAD = cells.MIM_LOAD
+SIZES = cells.MIM_SIZES
+
+# Arrays weighed against mim_load, as rows and columns
+CANDIDATES = ((3, 3), (4, 4), (5, 5), (6, 6), (7, 7), (6, 8), (8, 8), (10, 10), (12, 12))
+
+# A current whose in-phase part exceeds this share of its quadrature part is
+# not a capacitor's. The extracted netlist holds no series resistance.
+LOSS_LIMIT = 1e-3
+
+# Measured over hand-calculated capacitance. The extracted wiring between
+# the plates only adds to the kit's device capacitance, by 5% in mim_load.
+AGREEMENT = (1.0, 1.08)
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class StudyError(RuntimeError):
+    """A figure the study cannot read or trust."""
+
+
+@dataclass(frozen=True)
+class KitModel:
+    """The kit's MiM model: capacitance per um2 of (W + dw) x (L + dw)."""
+
+    area_ff_per_um2: float
+    width_offset_um: float
+
+    @property
+    def perimeter_ff_per_um(self):
+        return self.area_ff_per_um2 * self.width_offset_um / 2
+
+
+# Kit model
+
+def _read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} does not exist")
+    return path.read_text()
+
+
+def read_parameter(text, name):
+    """Return the nominal value of a kit parameter written as {value+corner_factor*0.0}."""
+    pattern = re.compile(
+        rf"^\.param\s+{name}\s*=\s*\{{\s*({NUMBER})\s*\+\s*corner_factor\s*\*\s*0(?:\.0*)?\s*\}}",
+        re.MULTILINE | re.IGNORECASE)
+    values = pattern.findall(text)
+    if len(values) != 1:
+        raise StudyError(f"found {len(values)} nominal values of {name} in the kit's capacitor parameters, not 1")
+    return float(values[0])
+
+
+# The hand calculation holds only while the model keeps this form.
+MODEL_FORM = ("wc={w+sw_cap_mim_dw*1e6}", "lc={l+sw_cap_mim_dw*1e6}", "carea={sw_cap_mim_ca*wc*lc")
+
+
+def check_model_form(text):
+    block = re.search(rf"^\.subckt\s+{tech.MIM_DEVICE}\b(.*?)^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if block is None:
+        raise StudyError(f"the kit's capacitor models hold no subcircuit {tech.MIM_DEVICE}")
+    body = re.sub(r"\s+", "", block.group(1)).lower()
+    for piece in MODEL_FORM:
+        if piece not in body:
+            raise StudyError(f"{tech.MIM_DEVICE} no longer has {piece}, which the hand calculation assumes")
+
+
+def kit_model(folder=None):
+    folder = model_dir() if folder is None else Path(folder)
+    check_model_form(_read(folder / "models_capacitors.spice"))
+    parameters = _read(folder / "parameters_cap_nom.spice")
+
+    # Take F per um2 of w and l in um, and the width offset in m
+    area = read_parameter(parameters, "sw_cap_mim_ca") * 1e15
+    offset = read_parameter(parameters, "sw_cap_mim_dw") * 1e6
+    if not (area > 0 and offset >= 0):
+        raise StudyError(f"kit MiM parameters out of range: {area} fF/um2, {offset} um")
+    return KitModel(area, offset)
+
+
+def magic_overlap_af_per_um2():
+    """Metal 4 to metal 3 overlap capacitance of the kit's Magic extraction rules."""
+    text = _read(magic.magicrc().with_name("sky130A.tech"))
+
+    # Keep the value of the default variant, which the other variants bracket
+    overlap = re.compile(rf"^\s*defaultoverlap\s+allm4\s+metal4\s+allm3\s+metal3\s+({NUMBER})\s*$")
+    variants, values = "*", []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["variants"]:
+            variants = line
+        match = overlap.match(line)
+        if match and ("()" in variants or variants == "*"):
+            values.append(float(match.group(1)))
+    if len(values) != 1:
+        raise StudyError(f"found {len(values)} default metal 4 to metal 3 overlap values in the Magic tech file, not 1")
+    return values[0]
+
+
+# Hand calculation
+
+def hand_ff(array, model):
+    w, l = array.w_nm / 1e3, array.l_nm / 1e3
+    offset = model.width_offset_um
+    return array.units * model.area_ff_per_um2 * (w + offset) * (l + offset)
+
+
+def sheet_um2(array):
+    """Area of the top-plate metal 4 sheet, and the part of it over the units' capm."""
+    inset = 2 * mim.PLATE_INSET / 1e3
+    gap = mim.GAP / 1e3
+    w, l = array.w_nm / 1e3, array.l_nm / 1e3
+    sheet = (array.columns * w + (array.columns - 1) * gap - inset) * (array.rows * l + (array.rows - 1) * gap - inset)
+    return sheet, array.units * (w - inset) * (l - inset)
+
+
+def unit_for(rows, columns, model, target_ff=TARGET_FF):
+    """Square unit side on the 0.05 um grid that brings the array nearest the target, or None."""
+    side = math.sqrt(target_ff / (rows * columns * model.area_ff_per_um2)) - model.width_offset_um
+    side = round(side * 20) / 20
+    if not tech.MIM_MIN_SIDE <= side * 1e3 <= tech.MIM_MAX_SIDE:
+        return None
+    return side
+
+
+# Measurement
+
+def capacitance_ff(current_real, current_imag, frequency=FREQUENCY, volts=VOLTS):
+    """Capacitance from the AC current into the top plate at one frequency."""
+    for name, value in (("current_real", current_real), ("current_imag", current_imag),
+                        ("frequency", frequency), ("volts", volts)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise StudyError(f"{name} is not a finite number: {value!r}")
+    if frequency <= 0 or volts <= 0:
+        raise StudyError(f"frequency {frequency} Hz and drive {volts} V must both be positive")
+    if current_imag <= 0:
+        raise StudyError(f"the current leads by no quarter period ({current_imag} A), so it is not a capacitor's")
+    if abs(current_real) > LOSS_LIMIT * current_imag:
+        raise StudyError(f"the in-phase current {current_real} A exceeds {LOSS_LIMIT:g} of the quadrature "
+                         f"current {current_imag} A")
+    return current_imag / (2 * math.pi * frequency * volts) * 1e15
+
+
+def read_current(text):
+    """Return the in-phase and quadrature current printed by the bench."""
+    try:
+        figures = parse_figures(text, ["current_real", "current_imag"])
+    except SimulationError as error:
+        raise StudyError(str(error)) from None
+    return figures["current_real"], figures["current_imag"]
+
+
+def agreement(measured_ff, hand_ff_value):
+    if not (hand_ff_value > 0 and math.isfinite(measured_ff)):
+        raise StudyError(f"cannot compare {measured_ff} fF with {hand_ff_value} fF")
+    ratio = measured_ff / hand_ff_value
+    low, high = AGREEMENT
+    if not low <= ratio <= high:
+        raise StudyError(f"measured {measured_ff:.1f} fF is {ratio:.4f} of the hand calculation "
+                         f"{hand_ff_value:.1f} fF, outside {low} to {high}")
+    return ratio
+
+
+# Extracted netlist
+
+def _element_value(line):
+    parts = line.split()
+    if len(parts) != 4:
+        raise StudyError(f"unread capacitor line in the extracted netlist: {line.strip()!r}")
+    try:
+        value = float(parts[3])
+    except ValueError:
+        raise StudyError(f"unread capacitor value in the extracted netlist: {line.strip()!r}") from None
+    if not math.isfinite(value) or value < 0:
+        raise StudyError(f"capacitor value out of range in the extracted netlist: {line.strip()!r}")
+    return parts[1], parts[2], value
+
+
+def wiring_ff(text, first="top", second="bot"):
+    """Sum of the extracted wiring capacitors between two nets, in fF."""
+    if not re.search(r"^\.subckt\s", text, re.MULTILINE | re.IGNORECASE):
+        raise StudyError("the extracted netlist holds no subcircuit")
+    total = 0.0
+    for line in text.splitlines():
+        if line[:1] in ("C", "c"):
+            a, b, value = _element_value(line)
+            if {a, b} == {first, second}:
+                total += value
+    return total * 1e15
+
+
+def other_ff(text, net="top", exclude="bot"):
+    """Sum of the extracted capacitors from one net to any net but one, in fF."""
+    total = 0.0
+    for line in text.splitlines():
+        if line[:1] in ("C", "c"):
+            a, b, value = _element_value(line)
+            if net in (a, b) and exclude not in (a, b):
+                total += value
+    return total * 1e15
+
+
+def check_units(text, array):
+    """Refuse an extracted netlist whose active and dummy unit counts differ from the array's."""
+    size = rf"\bl={NUMBER}\s+w={NUMBER}|\bw={NUMBER}\s+l={NUMBER}"
+    active = dummy = 0
+    for line in text.splitlines():
+        parts = line.split()
+        if not parts or not parts[0][:1] in ("X", "x"):
+            continue
+        if len(parts) < 4 or parts[3] != tech.MIM_DEVICE or not re.search(size, line):
+            raise StudyError(f"unread device line in the extracted netlist: {line.strip()!r}")
+        if parts[1:3] == ["top", "bot"]:
+            active += 1
+        elif parts[1:3] == ["bot", "bot"]:
+            dummy += 1
+        else:
+            raise StudyError(f"unit on unexpected nets: {line.strip()!r}")
+    if (active, dummy) != (array.units, array.dummies):
+        raise StudyError(f"{array.name}: extracted {active} active and {dummy} dummy units, "
+                         f"drawn {array.units} and {array.dummies}")
+
+
+# Runs
+
+def write_config(path, cells, build_dir):
+    build_dir = Path(build_dir).resolve()
+    lines = [f'include = "{LIMITS}"', "", "[library]",
+             "cells = [" + ", ".join(f'"{cell.name}"' for cell in cells) + "]",
+             f'layout = "{build_dir}/gds/{{cell}}.gds"',
+             f'schematic = "{build_dir}/netlist/{{cell}}.spice"', ""]
+    for cell in cells:
+        lines += ["[[cell]]", f'name = "{cell.name}"', f'ports = "{" ".join(mim.PORTS)}"', ""]
+
+    # Name the configuration's bench, which signoff asks for and extract does not run
+    lines += ["[[bench]]", 'name = "vsp"', 'deck = "build/benches/vsp.spice"']
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def extract(config, cell):
+    """Run signoff extract on one cell and return the extracted netlist's path."""
+    netlist = ROOT / "build" / "extracted" / f"{cell}.spice"
+    netlist.unlink(missing_ok=True)
+    command = ["signoff", "extract", str(config), cell]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        raise StudyError("signoff is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise StudyError(f"signoff extract of {cell} did not finish in 600 s") from None
+    if result.returncode != 0 or not netlist.is_file():
+        tail = " | ".join((result.stdout + result.stderr).strip().splitlines()[-3:])
+        raise StudyError(f"signoff extract of {cell} failed ({result.returncode}): {tail}")
+    return netlist
+
+
+BENCH = """.include {capacitors}
+.include {netlist}
+Vtop top 0 dc 0 ac {volts}
+X1 top 0 {cell}
+.control
+ac lin 1 {frequency} {frequency}
+let current_real = real(-i(vtop))
+let current_imag = imag(-i(vtop))
+print current_real current_imag
+.endc
+"""
+
+
+def measure(netlist, cell, run_dir):
+    """Top-to-bottom capacitance in fF, with bot and the substrate at ground."""
+    body = BENCH.format(capacitors=model_dir() / "models_capacitors.spice", netlist=Path(netlist).resolve(),
+                        cell=cell, volts=VOLTS, frequency=FREQUENCY)
+    try:
+        simulate(f"{cell} top-plate capacitance", body, ["current_real", "current_imag"], run_dir,
+                 corner=CORNER, temperature=TEMPERATURE)
+    except SimulationError as error:
+        raise StudyError(str(error)) from None
+    return capacitance_ff(*read_current((Path(run_dir) / "run.log").read_text()))
+
+
+@dataclass(frozen=True)
+class Row:
+    cell: MimArray
+    hand_ff: float
+    measured_ff: float
+    wiring_ff: float
+    top_other_ff: float
+    ratio: float
+
+
+def run_cell(cell, config, build_dir, model):
+    print(f"extract  {cell.name}", flush=True)
+    netlist = extract(config, cell.name)
+    text = netlist.read_text()
+    check_units(text, cell)
+    print(f"ngspice  {cell.name}", flush=True)
+    measured = measure(netlist, cell.name, Path(build_dir) / "ngspice" / cell.name)
+    hand = hand_ff(cell, model)
+    row = Row(cell, hand, measured, wiring_ff(text), other_ff(text), measured / hand)
+    print(f"measure  {cell.name}: {measured:.1f} fF against {hand:.1f} fF by hand ({row.ratio:.4f})", flush=True)
+    return row
+
+
+def tool_line(command, pattern):
+    try:
+        output = subprocess.run(command, capture_output=True, text=True, timeout=60).stdout
+    except (FileNotFoundError, subprocess.TimeoutExpired):
+        raise StudyError(f"{command[0]} did not answer") from None
+    match = re.search(pattern, output, re.MULTILINE)
+    if match is None:
+        raise StudyError(f"no version in the output of {' '.join(command)}")
+    return match.group(1)
+
+
+# Report
+
+WRAP = 110
+
+
+def _table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def candidate_rows(model):
+    rows = []
+    for count_rows, count_columns in CANDIDATES:
+        side = unit_for(count_rows, count_columns, model)
+        if side is None:
+            continue
+        array = MimArray("candidate", w=side, l=side, rows=count_rows, columns=count_columns)
+        value = hand_ff(array, model)
+        rows.append([f"{count_rows} x {count_columns}", f"{side:g}", f"{value / 1e3:.3f}",
+                     f"{100 * (value / TARGET_FF - 1):+.2f}%", f"{array.area_um2:,.0f}",
+                     f"{array.units + array.dummies}"])
+    return rows
+
+
+def report_text(rows, model, overlap, context):
+    load = next(row for row in rows if row.cell.name == LOAD.name)
+    sheet, over_capm = sheet_um2(LOAD)
+    over_capm_ff = over_capm * overlap / 1e3
+    over_gaps_ff = (sheet - over_capm) * overlap / 1e3
+    w, l = LOAD.w_nm / 1e3, LOAD.l_nm / 1e3
+    offset = model.width_offset_um
+    unit = lambda cell: f"{cell.w_nm / 1e3:g} x {cell.l_nm / 1e3:g}"
+
+    cells = [[f"`{cell.name}`", f"{cell.rows} x {cell.columns}", unit(cell), f"{cell.units}", f"{cell.dummies}",
+              f"{cell.area_um2:,.0f}"] for cell in (row.cell for row in rows)]
+    measured = [[f"`{row.cell.name}`", f"{row.hand_ff:,.1f}", f"{row.measured_ff:,.1f}", f"{row.ratio:.4f}",
+                 f"{row.wiring_ff:,.1f}", f"{row.top_other_ff:,.2f}",
+                 f"{round(row.measured_ff - row.hand_ff - row.wiring_ff - row.top_other_ff, 2) + 0.0:.2f}"]
+                for row in rows]
+    runs = [
+        ["Study", f"`{context['command']}`"],
+        ["Sign-off", f"`signoff run CONFIG --only drc,lvs,pex` ({context['signoff']}): drc, lvs and pex pass"],
+        ["Extraction", "`signoff extract CONFIG CELL`"],
+        ["Simulator", f"ngspice-{context['ngspice']}, {CORNER}, {TEMPERATURE:g} C, include form of the model header"
+                      " and the kit's capacitor models"],
+        ["Date", context["date"]],
+    ]
+
+    paragraphs = [
+        "# MiM load capacitance",
+        "This file is generated. `python3 study/mim_capacitance.py`, run from the repository's root, builds the"
+        " cells below, signs them off for DRC, LVS and pex, extracts each with `signoff extract` and measures its"
+        " capacitance with ngspice. Change the script and run it again rather than edit this file.",
+        "## The load",
+        f"Each output of the Nauta OTA drives a 10 pF MiM load to vss. `{LOAD.name}` is an `MimArray` of"
+        f" {LOAD.rows} x {LOAD.columns} active `{tech.MIM_DEVICE}` units of {w:g} x {l:g} um inside one ring of"
+        f" {LOAD.dummies} dummy units of the same size, on {LOAD.area_um2:,.0f} um2. The kit's model gives it"
+        f" {load.hand_ff / 1e3:.3f} pF, {100 * (load.hand_ff / TARGET_FF - 1):+.2f}% from 10 pF. Connect the"
+        " output to `top` and vss to `bot`.",
+        _table(["Port", "Plate", "Layer"], [
+            ["`top`", "top plates of the active units", "metal 4 sheet"],
+            ["`bot`", "bottom plates of all units, and both plates of each dummy", "metal 3 sheet"],
+        ]),
+        "The metal 4 ring that ties the dummies' top plates to `bot` closes around the top-plate sheet, so you"
+        " reach `top` from metal 5 through via 4.",
+        "## Sizing",
+        f"The kit's model of `{tech.MIM_DEVICE}` gives each unit sw_cap_mim_ca x (W + dw) x (L + dw), with"
+        f" dw = sw_cap_mim_dw. Both come from the MiM capacitor section of the kit's combined capacitor models and"
+        f" its nominal capacitor parameters, which give sw_cap_mim_ca = {model.area_ff_per_um2:g} fF/um2 and"
+        f" sw_cap_mim_dw = {offset:g} um. As area and perimeter terms, that is {model.area_ff_per_um2:g} fF/um2 of"
+        f" area and {model.perimeter_ff_per_um:g} fF/um of perimeter, plus"
+        f" {model.area_ff_per_um2 * offset ** 2:g} fF per unit. The models give no size range, so units stay"
+        f" inside the {tech.MIM_MIN_SIDE / 1e3:g} to {tech.MIM_MAX_SIDE / 1e3:g} um sides that the kit's Magic"
+        " device generator takes.",
+        f"The dummy ring costs area in proportion to the unit size, while small units lose more of the array to"
+        f" the {mim.GAP / 1e3:g} um gaps between them. These square arrays each take the unit side, on a 0.05 um"
+        " step, that brings them nearest 10 pF.",
+        _table(["Active units", "Unit side (um)", "Model (pF)", "From 10 pF", "Area (um2)", "Units with dummies"],
+               candidate_rows(model)),
+        "Past 8 x 8, the area falls by only 5 to 7% for 44 to 96 more units, and each unit is one more kit"
+        f" device in every simulation of the OTA. `{LOAD.name}` is therefore 8 x 8.",
+        "## Cells",
+        "Besides the load, the size list holds the smallest and the largest unit, the tallest unit in a column of"
+        " three, and a wide unit on an off-integer width in two rows of five.",
+        _table(["Cell", "Rows x columns", "Unit W x L (um)", "Active units", "Dummy units", "Area (um2)"], cells),
+        "## Measured capacitance",
+        f"The testbench drives `top` with {VOLTS:g} V of AC at {FREQUENCY / 1e3:g} kHz and holds `bot` and the"
+        " substrate at ground, as vss holds them in the OTA. It reads the capacitance from the quadrature part"
+        f" of the current into `top`, and refuses a current whose in-phase part exceeds {LOSS_LIMIT:g} of it."
+        " The measurement therefore holds the units, the extracted wiring capacitance between the plates and any"
+        " extracted capacitance from `top` to other nets such as the substrate. The capacitance from `bot` to the"
+        " substrate is shorted, as vss shorts it in the OTA. The hand calculation is the kit's model times the"
+        " number of active units.",
+        _table(["Cell", "Hand (fF)", "Measured (fF)", "Measured / hand", "Top to bot wiring (fF)",
+                "Top to other nets (fF)", "Rest (fF)"], measured),
+        "The rest is the measured value less the hand value and the extracted capacitors at `top`, and shows that"
+        " the testbench measures the extracted netlist in full.",
+        "## Where the difference comes from",
+        f"The difference is the wiring capacitance that Magic extracts between the two plates, {load.wiring_ff:.0f}"
+        f" fF in `{LOAD.name}`. The kit's Magic extraction rules put {overlap:g} aF/um2 between metal 4 and metal"
+        f" 3, so the top-plate sheet's overlap of the bottom-plate sheet comes to {over_gaps_ff:.0f} fF over the"
+        f" gaps between units and {over_capm_ff:.0f} fF over the units themselves. The extracted figure exceeds"
+        f" their sum by only {load.wiring_ff - over_capm_ff - over_gaps_ff:.0f} fF, the fringe of the sheet's"
+        " edges and its coupling to the dummy ring, so Magic counts the overlap over the units too.",
+        f"Of the overlap, only the part over the gaps is real. Over a unit, the capm top plate lies between metal 4"
+        f" and metal 3 at the potential of metal 4, so no field reaches metal 3 from metal 4 there, and the model"
+        f" already holds all of that unit's capacitance. The extracted load therefore reads"
+        f" {100 * over_capm_ff / load.hand_ff:.1f}% high. The kit's Magic device generator also covers its"
+        " top-plate contacts with metal 4, so its cells would read high in the same way, though this study did not"
+        " extract one.",
+        "## Runs",
+        _table(["Item", "Value"], runs),
+    ]
+    wrapped = [text if text.startswith(("#", "|")) else textwrap.fill(text, WRAP) for text in paragraphs]
+    return "\n\n".join(wrapped) + "\n"
+
+
+SIGNOFF_LINE = re.compile(r"^(PASS|FAIL|ERROR|N/A)\s+(drc|lvs|pex)\b", re.MULTILINE)
+
+
+def sign_off(config):
+    """Run DRC, LVS and pex on the configuration, refusing anything but three passes."""
+    command = ["signoff", "run", str(config), "--only", "drc,lvs,pex"]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    except FileNotFoundError:
+        raise StudyError("signoff is not on the PATH") from None
+    except subprocess.TimeoutExpired:
+        raise StudyError("signoff run did not finish in 1800 s") from None
+    output = result.stdout + result.stderr
+    checks = dict((name, verdict) for verdict, name in SIGNOFF_LINE.findall(output))
+    if checks != {"drc": "PASS", "lvs": "PASS", "pex": "PASS"}:
+        raise StudyError(f"signoff run gave {checks or 'no check lines'}, see build/signoff/{Path(config).stem}")
+    print(f"signoff  {output.strip().splitlines()[-1]}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 study/mim_capacitance.py")
+    parser.add_argument("--build", default=str(RUN), help="build folder for the cells, the netlists and the runs")
+    args = parser.parse_args(argv)
+    build_dir = (ROOT / args.build).resolve()
+    cells = (LOAD,) + SIZES
+
+    try:
+        model = kit_model()
+        overlap = magic_overlap_af_per_um2()
+        context = {
+            "command": " ".join(["python3 study/mim_capacitance.py", *(sys.argv[1:] if argv is None else argv)]),
+            "signoff": tool_line(["signoff", "--version"], r"^(signoff \S+)"),
+            "ngspice": tool_line(["ngspice", "--version"], r"ngspice-(\S+)"),
+            "date": tool_line(["date", "+%Y-%m-%d"], r"^(\S+)"),
+        }
+        print(f"build    {len(cells)} cells into {build_dir}", flush=True)
+        build.build_cells(cells, build_dir)
+        config = write_config(build_dir / "mim_capacitance.toml", cells, build_dir)
+        sign_off(config)
+        rows = [run_cell(cell, config, build_dir, model) for cell in cells]
+        agreement(rows[0].measured_ff, rows[0].hand_ff)
+    except StudyError as error:
+        print(f"FAIL {error}; {REPORT.name} is not written")
+        return 1
+    REPORT.write_text(report_text(rows, model, overlap, context))
+    print(f"wrote {REPORT}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,11 +12,23 @@ The second primitive is the matched inverter. It joins one `nfet_01v8_lvt` matri
 
 An inverter drawn with `body_bias=True` takes both wells as ports, so that they can be forward-biased. The nfet matrix then sits in a p-well isolated by deep n-well, and its p-tap ring is the net `vpw`. An n-well ring over the deep n-well's edge carries an n-tap ring on `vdd`. The pfet's n-tap ring is the net `vnw`, and its n-well keeps the 4.5 um of nwell.7 from the deep n-well. A p-tap ring on `vss` around the whole cell ties the substrate, and keeps half of dnwell.3 from the deep n-well to the cell's edge, so that two such cells can share one side of it.
 
+The third primitive is the common-centroid inverter pair, which the OTA uses for Inv1 and Inv2. It takes two equal matched inverters and draws both of their nfet matrices as one row and both of their pfet matrices as another, with one dummy column at each end of each row and the rings around the whole. The columns alternate between the two inverters, in groups of at most `interleave` columns, and the right half of each row mirrors the left. Each inverter's columns therefore come in mirror pairs about the row's axis, and the centroids of the two inverters' gate areas coincide in x and in y. A contacted tap strip separates each two groups. Each group's drain and gate reach their inverter's metal 3 buses on metal 2, and the buses of each net are joined at both ends of the cell, outside the rings. Both inverters need an even number of columns in each matrix, which the sizing report keeps.
+
+The guard ring is a primitive of its own. It draws a closed p-tap ring, or an n-tap ring in n-well, around a box that you give, at a width that you give, with li and metal 1 over the whole ring and contacts on all four sides. The box grows by less than half a contact pitch on each side so that each side holds whole contacts. Every ring of the other primitives comes from it.
+
+The `cap_mim_m3_1` array places rows x columns of equal MiM units at one pitch, with a ring of dummy units of the same size on every edge. The bottom plates share one metal 3 sheet and the active top plates one metal 4 sheet. Both plates of each dummy sit on `bot`. The metal 4 ring that ties the dummies' top plates down closes around the top-plate sheet, so you reach `top` from metal 5 through via 4. The study `study/mim_capacitance.md` sizes `mim_load`, the OTA's 10 pF load.
+
+The `res_xhigh_po` segment draws one straight resistor body of one of the kit's widths (0.35, 0.69, 1.41, 2.85 or 5.73 um) between two contacted heads, inside a p-tap ring that ties its body terminal. The study `study/xhigh_po_resistance.md` compares its resistance with the kit's sheet and head resistance.
+
 | Cell | Contents | Ports (SPICE order) |
 |---|---|---|
 | `inverter_nmatrix` | `nfet_01v8_lvt` matrix inside its p-tap guard ring | `d g s b` |
 | `inverter_pmatrix` | `pfet_01v8_lvt` matrix inside its n-tap ring in n-well | `d g s b` |
 | `matched_inverter` | one `inverter_nmatrix` and one `inverter_pmatrix`, wired, with forward-biased wells | `a y vdd vss vpw vnw` |
+| `inverter_pair` | two copies of `matched_inverter` about a common centroid, Inv1 from `a1` to `y1` and Inv2 from `a2` to `y2` | `a1 y1 a2 y2 vdd vss vpw vnw` |
+| `mim_load` | 8 x 8 `cap_mim_m3_1` units of 8.7 x 8.7 um in a ring of dummies, 10.03 pF by the kit's model | `top bot` |
+| `xhigh_po_wW_lL` | one `res_xhigh_po` segment of width W and body length L | `p n b` |
+| `ring_*` | a lone guard ring | `b` |
 
 In the inverter, both matrices connect `d` to `y` and `g` to `a`. The nfet matrix connects `s` to `vss` and `b` to `vpw`, and the pfet matrix connects `s` to `vdd` and `b` to `vnw`. A plain inverter, drawn with `body_bias=False` as the size list's are, has the ports `a y vdd vss` and ties each matrix's `b` to its `s`.
 
@@ -25,13 +37,13 @@ The OTA's inverter comes from the sizing report `doc/sizing.md`, which sizes it 
 | Matrix | Columns x series | Unit W / L (um) | Gate area (um2) | Well |
 |---|---|---|---|---|
 | `inverter_nmatrix` | 106 x 1 | 6 / 4 | 2544 | p-well 0.2 V above `vss` |
-| `inverter_pmatrix` | 71 x 1 | 6 / 4 | 1704 | n-well 0.2 V below `vdd` |
+| `inverter_pmatrix` | 70 x 1 | 6 / 4 | 1680 | n-well 0.2 V below `vdd` |
 
-The testbench `xschem/vsp.sch` holds `vpw` at 0.2 V and `vnw` at 0.2 V below `vdd` with ideal sources. In it, the extracted inverter's switching point lies 0.117 mV above VDD/2 at tt and 27 C, which is the `switching_point` row of `signoff run signoff/primitives.toml` on 2026-12-24. Until a bias generator is built, whatever drives the OTA must supply the wells. The six inverters of the OTA draw 1.7 nA from the p-well source through their forward-biased junctions.
+The testbench `xschem/vsp.sch` holds `vpw` at 0.2 V and `vnw` at 0.2 V below `vdd` with ideal sources. In it, the extracted inverter's switching point lies 0.139 mV below VDD/2 at tt and 27 C, which is the `switching_point` row of `signoff run signoff/primitives.toml` on 2026-12-24, run by `make` after the pfet matrix went to 70 columns. Until a bias generator is built, whatever drives the OTA must supply the wells. The six inverters of the OTA draw 1.7 nA from the p-well source through their forward-biased junctions.
 
-Beside the OTA's own cells, `ilistack/cells.py` holds a size list of 21 cells that every landing signs off. It covers each L bin and each W bin of the kit's `nfet_01v8_lvt` and `pfet_01v8_lvt` models, one column, one series unit, the shortest and longest L, the narrowest and widest W, an nfet and a pfet array with inner tap strips, inverters whose pfet matrix is a single column of W = 0.42 um, and a body-biased inverter whose inner tap strips lie in deep n-well, where Magic's tap reach is 14.075 um.
+Beside the OTA's own cells, `ilistack/cells.py` holds a size list that every landing signs off. Its 21 matrices and inverters cover each L bin and each W bin of the kit's `nfet_01v8_lvt` and `pfet_01v8_lvt` models, one column, one series unit, the shortest and longest L, the narrowest and widest W, an nfet and a pfet array with inner tap strips, inverters whose pfet matrix is a single column of W = 0.42 um, and a body-biased inverter whose inner tap strips lie in deep n-well, where Magic's tap reach is 14.075 um. Two more pairs draw a plain pair of single-column groups and a body-biased pair of tall columns in groups of up to four. Four MiM arrays take the smallest and the largest unit, a tall unit and a wide one, six segments take each of the kit's resistor widths and the shortest body, and three lone guard rings take both tap types and a ring 1 um wide.
 
-A Nauta OTA at 0.3 V follows, built from six identical matched inverters. It is the Gm-C integrator of a continuous-time delta-sigma modulator, and the later primitives (the common-centroid inverter pair, the guard ring on its own, the `cap_mim_m3_1` unit array and the `res_xhigh_po` segment) are drawn for it.
+A Nauta OTA at 0.3 V follows, built from six identical matched inverters. It is the Gm-C integrator of a continuous-time delta-sigma modulator, with `inverter_pair` as its Inv1 and Inv2 and `mim_load` on each output.
 
 ## How a cell is made
 
@@ -57,6 +69,22 @@ build_cells([nmos, inverter], "build/mine")
 
 `python3 my_cells.py` writes `build/mine/gds/CELL.gds`, `build/mine/mag/CELL.mag` and `build/mine/netlist/CELL.spice` for each cell. The inverter's netlist holds the subcircuits of its two matrices. A size outside the rules below raises a `ValueError` that names the rule, before any file is written.
 
+The other primitives are drawn the same way.
+
+```python
+from ilistack.primitives.mim import MimArray
+from ilistack.primitives.pair import CentroidPair
+from ilistack.primitives.resistor import XhighPoSegment
+from ilistack.primitives.ring import GuardRing
+
+pair = CentroidPair("my_pair", inverter, inverter, interleave=2)
+load = MimArray("my_load", w=8.7, l=8.7, rows=4, columns=4)
+resistor = XhighPoSegment("my_resistor", width=0.69, length=20.0)
+ring = GuardRing("my_ring", width=10.0, height=5.0, tap="n", ring_width=0.68)
+
+build_cells([pair, load, resistor, ring], "build/mine")
+```
+
 | Parameter | Legal values |
 |---|---|
 | `device` | `nfet_01v8_lvt` or `pfet_01v8_lvt` |
@@ -65,7 +93,15 @@ build_cells([nmos, inverter], "build/mine")
 | `columns`, `series` | whole numbers of at least 1 |
 | `w` of a tall column | small enough for a tap strip beside the column to reach its middle, about 13 um, where the column is more than 26.5 um tall |
 | `body_bias` of an inverter | `True` or `False` |
-| cell names | SPICE identifiers, and an inverter's name differs from its matrices' names |
+| inverters of a pair | equal in every matrix parameter and in body bias, with an even number of columns in each matrix |
+| `interleave` of a pair | a whole number of columns, at least 1 |
+| `w`, `l` of a MiM unit | 2 to 30 um, on the 5 nm grid |
+| `rows`, `columns` of a MiM array | whole numbers of at least 1 |
+| `width` of a segment | 0.35, 0.69, 1.41, 2.85 or 5.73 um |
+| `length` of a segment | 0.35 um to 1 mm, on the 5 nm grid |
+| `width`, `height` of a ring | at least 0.17 um, on the 5 nm grid |
+| `tap`, `ring_width` of a ring | `"p"` or `"n"`, and at least 0.34 um on the 5 nm grid |
+| cell names | SPICE identifiers, and an inverter's or a pair's name differs from its parts' names |
 
 To sign the cells off, write a configuration beside them, for example `build/mine/mine.toml`.
 
@@ -98,7 +134,7 @@ You can also run the steps on their own.
 | `make layout` | runs `python3 -m ilistack.build`, which writes `build/mag/`, `build/gds/` and the netlists of every cell that xschem does not netlist into `build/netlist/` |
 | `make netlist` | runs `xschem/netlist.sh`, which netlists the schematics into `build/netlist/` and the testbenches into `build/benches/` |
 | `make signoff` | runs `signoff run` on each configuration and prints the last line of each |
-| `make check-layout` | builds the layout and runs the project's layout check on every built GDS, which looks at the dummy columns and their ties, the guard rings and their contacts, and the gates of each matrix |
+| `make check-layout` | builds the layout and runs the project's layout check on every built cell that holds transistors, which looks at the dummy columns and their ties, the guard rings and their contacts, and the gates of each matrix |
 | `make clean` | removes `build/` |
 
 ## Sign-off
@@ -138,7 +174,7 @@ You also need `make`, `git` and Python 3.11 or later with `pip`. xschem exits wi
 
 | Path | Contents |
 |---|---|
-| `ilistack/` | the library: the kit's rule values (`tech.py`), rectangles on the grid (`geometry.py`), template rendering and the Magic batch run (`magic.py`), the netlist writer (`schematic.py`), the ngspice runner (`spice.py`), the layout checks (`check_layout.py`), the configured cells (`cells.py`) and the build (`build.py`) |
+| `ilistack/` | the library: the kit's rule values (`tech.py`), rectangles on the grid (`geometry.py`), template rendering and the Magic batch run (`magic.py`), the netlist writer (`schematic.py`), the ngspice runner (`spice.py`), the layout checks (`check_layout.py`), the gate centroids of a pair (`centroid.py`), the configured cells (`cells.py`) and the build (`build.py`) |
 | `ilistack/primitives/` | one module for each primitive |
 | `ilistack/templates/` | jinja2 templates of Magic Tcl |
 | `xschem/` | schematics, symbols and testbenches, the `xschemrc` that sources the kit's, and `netlist.sh` |
@@ -171,12 +207,12 @@ CI runs `bash .ci/run` on a fresh clone. The script installs what is missing of 
 |---|---|
 | `nauta_ota:spec:ROW` | a row of the OTA's specification |
 | `nauta_ota:faults:NAME` | a planted fault of the OTA |
-| `ilistack:primitive:NAME` | a primitive with its geometry test |
 | `ilistack:equation:NAME` | a design equation compared with ngspice |
 | `ilistack:study:NAME` | a study and its report |
 | `ilistack:view:NAME` | a committed view, such as the LEF or the datasheet |
 | `ilistack:release2:NAME` | a part of the modulator of the next release |
 | `ilistack:miss:NAME` | a test case that fails and stays in |
 | `ilistack:crossing:NAME` | a block that misses a row at a corner crossing |
+| `CONFIG:CHECK:ITEM` with a reason that starts with `tool:` | a check that `signoff` itself cannot make on a cell, with what was seen and the project's own check that stands in |
 
 Remove a row once nothing under it fails. A test case that fails stays in the tests and gets an `ilistack:miss:NAME` row. It is never replaced by one that passes.

@@ -11,9 +11,11 @@ Both matrices use single units of W/L = 6/4 um, and both wells are forward-biase
 | Matrix | Columns x series | Unit W/L (um) | Gate area (um2) | Well |
 |---|---|---|---|---|
 | `inverter_nmatrix` | 106 x 1 | 6 / 4 | 2544 | p-well at `vpw` = 0.2 V |
-| `inverter_pmatrix` | 71 x 1 | 6 / 4 | 1704 | n-well at `vnw` = 0.1 V, 0.2 V below `vdd` |
+| `inverter_pmatrix` | 70 x 1 | 6 / 4 | 1680 | n-well at `vnw` = 0.1 V, 0.2 V below `vdd` |
 
-The inverter has 181 transistors with its dummy columns. At the switching point it carries 55.2 nA of short-circuit current, and its switching point lies 0.117 mV above VDD/2. The nfet unit keeps W = 6 um because the whole columns already centre it within 0.5 mV.
+The inverter has 180 transistors with its dummy columns. At the switching point it carries 54.8 nA of short-circuit current, and its switching point lies -0.139 mV from VDD/2. The nfet unit keeps W = 6 um because the whole columns already centre it within 0.5 mV.
+
+Both column counts are rounded to even numbers. The common-centroid pair of Inv1 and Inv2 places each matrix's columns in mirror pairs about the centre, and an odd count leaves the two inverters' centroids apart by a fraction of a column pitch that no arrangement on one pitch can close. Rounding to 70 pfet columns rather than the nearest whole 71 moves the switching point by 0.26 mV and Gm by 0.6%.
 
 The well voltages sit a third of the way short of the end of their range, so a bias loop can later move them either way. Forward bias costs little here. Raising the nfet's forward bias from 0 to 0.3 V multiplies its current per um by 8 to 11 and lowers the inverter gain by at most 0.5 dB in the sweep.
 
@@ -25,13 +27,13 @@ Each budget is the plan's, checked on the schematic before any layout is drawn. 
 |---|---|---|---|
 | Inverter gain | at least 34 dB | 37.12 dB | met |
 | nfet gate area per matrix | at least 5 um2 | 2544 um2 | met |
-| pfet gate area per matrix | at least 15 um2 | 1704 um2 | met |
-| Unity-gain frequency with the 10 pF loads | at least 10 kHz | 13.22 kHz | met |
-| Feedthrough zero gm/(2 pi Cgd) | at least 100 kHz | 1.97 MHz | met |
+| pfet gate area per matrix | at least 15 um2 | 1680 um2 | met |
+| Unity-gain frequency with the 10 pF loads | at least 10 kHz | 13.18 kHz | met |
+| Feedthrough zero gm/(2 pi Cgd) | at least 100 kHz | 1.96 MHz | met |
 | Flicker corner of the input-referred noise | under 3 kHz | 3.4 Hz | met |
-| Transistors per inverter | at most 250 | 181 | met |
+| Transistors per inverter | at most 250 | 180 | met |
 
-The unity-gain frequency lies closest to its limit, 32% above it. Each output of the OTA carries 26.2 pF of device capacitance besides its 10 pF load, almost all of it the gates of two inverters. The gain was given more margin than the unity-gain frequency, since the `gain` row must hold at every corner while the unity-gain budget is judged at tt alone.
+The unity-gain frequency lies closest to its limit, 32% above it. Each output of the OTA carries 26.1 pF of device capacitance besides its 10 pF load, almost all of it the gates of two inverters. The gain was given more margin than the unity-gain frequency, since the `gain` row must hold at every corner while the unity-gain budget is judged at tt alone.
 
 ## What the inverter gives the OTA
 
@@ -39,13 +41,13 @@ The study also ran the six-inverter OTA as a schematic, wired as the thesis's Fi
 
 | Figure | Six-inverter OTA, schematic | Row or budget |
 |---|---|---|
-| Gm | 3.005 uS | `gm_typical`, 1.5 to 4 uS |
-| DC gain | 27.56 dB | `gain_typical`, at least 24 dB |
-| Unity-gain frequency | 13.27 kHz | the plan's budget, at least 10 kHz |
-| Input-referred noise at 10 kHz | 173.2 nV/rtHz | `noise`, at most 250 nV/rtHz |
-| Supply power | 99.4 nW | `power_typical`, at most 200 nW |
+| Gm | 2.987 uS | `gm_typical`, 1.5 to 4 uS |
+| DC gain | 27.60 dB | `gain_typical`, at least 24 dB |
+| Unity-gain frequency | 13.23 kHz | the plan's budget, at least 10 kHz |
+| Input-referred noise at 10 kHz | 173.6 nV/rtHz | `noise`, at most 250 nV/rtHz |
+| Supply power | 98.6 nW | `power_typical`, at most 200 nW |
 | Offset sigma, Pelgrom estimate over six inverters | 0.315 mV | `offset_sigma`, at most 8 mV |
-| Transistors | 1086 | the plan's budget, at most 1,500 after extraction |
+| Transistors | 1080 | the plan's budget, at most 1,500 after extraction |
 
 The forward-biased junctions draw 1.69 nA from the p-well source and 0.19 nA from the n-well source of the whole OTA. Whatever generates `vpw` and `vnw` must supply that current.
 
@@ -100,7 +102,7 @@ Each kind of figure that `signoff` does not simulate again is compared at one po
 | Capacitance per um | the charge that a 1 mV step of the gate, then of the drain, moves in a transient run | 5% | `test_capacitance_per_um_matches_the_charge_of_a_step` |
 | Mismatch estimate | 40 mismatch samples of the switching point of a two-by-two-column inverter, seeds 1 to 40 | 35% | `test_mismatch_estimate_matches_monte_carlo` |
 
-The study repeats two of them at the chosen size. The 40 mismatch samples of the chosen inverter give a sigma of 0.130 mV against the estimate of 0.129 mV, and the OTA run's unity-gain frequency, 13.27 kHz, puts 26.1 pF on each output against the columns' 26.2 pF.
+The study repeats two of them at the chosen size. The 40 mismatch samples of the chosen inverter give a sigma of 0.128 mV against the estimate of 0.129 mV, and the OTA run's unity-gain frequency, 13.23 kHz, puts 25.9 pF on each output against the columns' 26.1 pF.
 
 ## What this report leaves open
 
