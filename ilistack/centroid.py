@@ -7,14 +7,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-# Kit layers (GDS layer, datatype)
-POLY = (66, 20)
-DIFF = (65, 20)
-CONDUCTORS = {
-    "poly": (66, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
-}
+from ilistack.check_layout import LAYERS
+
+# Conductors from the gate poly up to metal 3, each joined to the next
 CHAIN = ("poly", "licon", "li", "mcon", "met1", "via", "met2", "via2", "met3")
+CONDUCTORS = {name: LAYERS[name] for name in CHAIN}
 LABEL_DATATYPE = 5
 
 # Both centroids must meet within one 5 nm grid step.
@@ -77,7 +74,7 @@ def gates_by_label(path, labels):
     for lower, upper in zip(CHAIN, CHAIN[1:]):
         extractor.connect(layers[lower], layers[upper])
     extractor.extract_netlist()
-    diffusion = db.Region(top.begin_shapes_rec(layout.layer(*DIFF)))
+    diffusion = db.Region(top.begin_shapes_rec(layout.layer(*LAYERS["diff"])))
     if diffusion.is_empty():
         raise CentroidError(f"{path}: no diffusion in the top cell")
 

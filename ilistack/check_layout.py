@@ -23,6 +23,8 @@ LAYERS = {
     "met1": (68, 20),
     "via": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
+    "met3": (70, 20),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
@@ -496,11 +498,11 @@ def diffusion_ends(column):
 
 # Ring contacts
 
-def side_gaps(flat, ring, hole):
+def side_gaps(flat, ring, hole, cut="licon", cover="li"):
     """Return the largest gap between ring cuts on each side of a hole, in database units"""
-    # Count only cuts under li, since a cut that joins the tap to nothing is no contact
+    # Count only cuts under their cover, since a cut that joins the tap to nothing is no contact
     band = flat.units(RING_BAND)
-    cuts = flat["licon"].inside(db.Region(ring)).inside(flat["li"])
+    cuts = flat[cut].inside(db.Region(ring)).inside(flat[cover])
     centres = [polygon.bbox().center() for polygon in cuts.each()]
 
     sides = {

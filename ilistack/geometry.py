@@ -87,7 +87,7 @@ class Layout:
     stripes: dict = field(default_factory=dict)
     ring: tuple = ()
 
-    # Each group's own drain and gate stripes, and the tap strips' centres, of a split matrix
+    # Each group's own drain and gate stripes, and the tap strips, of a split matrix
     groups: list = field(default_factory=list)
     strips: list = field(default_factory=list)
 

@@ -15,6 +15,9 @@ TIMEOUT_SECONDS = 600
 # One thread, the kit's compatibility mode, ten digits in printed figures
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset numdgt=10\n"
 
+# Fixed-width resistor subcircuits, such as sky130_fd_pr__res_xhigh_po_0p35, beside the continuous models
+PASSIVE_SUBCIRCUITS = "../rescap/sky130_fd_pr__model__res.model.spice"
+
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
 # Lines that void a run. ngspice often exits 0 after them.
@@ -45,13 +48,15 @@ def model_dir():
     return folder
 
 
-def model_header(corner="tt", mismatch=False):
+def model_header(corner="tt", mismatch=False, passives=False):
     """Return the include form of the kit's fet models at one corner.
 
     These are the lines of the kit's `.lib tt` section that the fets need.
     The global model file also reads the resistor and capacitor parameters,
     so their nominal sets are included too. With mismatch, every device
     instance draws its own threshold offset from the kit's coefficients.
+    With passives, the resistor and capacitor models and the fixed-width
+    resistor subcircuits follow, as in the kit's section.
     """
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
@@ -63,6 +68,8 @@ def model_header(corner="tt", mismatch=False):
         "models_global.spice",
         "models_fet.spice",
     ]
+    if passives:
+        files += ["models_resistors.spice", "models_capacitors.spice", PASSIVE_SUBCIRCUITS]
     lines = [f".param MC_MM_SWITCH={int(bool(mismatch))} MC_PR_SWITCH=0 corner_factor=1"
              " process_mc_factor=1 mismatch_factor=1"]
     for name in files:
@@ -73,7 +80,7 @@ def model_header(corner="tt", mismatch=False):
     return "\n".join(lines) + "\n"
 
 
-def write_deck(run_dir, title, body, corner="tt", temperature=27.0, mismatch=False, seed=1):
+def write_deck(run_dir, title, body, corner="tt", temperature=27.0, mismatch=False, seed=1, passives=False):
     """Write deck.spice and .spiceinit into run_dir and return the deck's path."""
     if not isinstance(seed, int) or isinstance(seed, bool) or seed < 1:
         raise SimulationError(f"seed must be a whole number of at least 1, not {seed!r}")
@@ -82,7 +89,7 @@ def write_deck(run_dir, title, body, corner="tt", temperature=27.0, mismatch=Fal
     title = title.splitlines()[0] if title else "ilistack run"
     deck = (
         f"* {title}\n"
-        f"{model_header(corner, mismatch)}"
+        f"{model_header(corner, mismatch, passives)}"
         f".option seed={seed}\n"
         f".temp {temperature:g}\n"
         f"{body.rstrip()}\n"
@@ -169,7 +176,7 @@ def run_deck(deck, figures, timeout=TIMEOUT_SECONDS, ngspice="ngspice"):
 
 
 def simulate(title, body, figures, run_dir=None, corner="tt", temperature=27.0,
-             timeout=TIMEOUT_SECONDS, ngspice="ngspice", mismatch=False, seed=1):
+             timeout=TIMEOUT_SECONDS, ngspice="ngspice", mismatch=False, seed=1, passives=False):
     """Write a deck from body, run it and return its figures.
 
     body holds the circuit and a .control block that prints each figure as
@@ -177,5 +184,5 @@ def simulate(title, body, figures, run_dir=None, corner="tt", temperature=27.0,
     """
     if run_dir is None:
         run_dir = tempfile.mkdtemp(prefix="ilistack-spice-")
-    deck = write_deck(run_dir, title, body, corner, temperature, mismatch, seed)
+    deck = write_deck(run_dir, title, body, corner, temperature, mismatch, seed, passives)
     return run_deck(deck, figures, timeout, ngspice)

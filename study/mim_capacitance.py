@@ -289,8 +289,7 @@ def extract(config, cell):
     return netlist
 
 
-BENCH = """.include {capacitors}
-.include {netlist}
+BENCH = """.include {netlist}
 Vtop top 0 dc 0 ac {volts}
 X1 top 0 {cell}
 .control
@@ -304,11 +303,10 @@ print current_real current_imag
 
 def measure(netlist, cell, run_dir):
     """Top-to-bottom capacitance in fF, with bot and the substrate at ground."""
-    body = BENCH.format(capacitors=model_dir() / "models_capacitors.spice", netlist=Path(netlist).resolve(),
-                        cell=cell, volts=VOLTS, frequency=FREQUENCY)
+    body = BENCH.format(netlist=Path(netlist).resolve(), cell=cell, volts=VOLTS, frequency=FREQUENCY)
     try:
         simulate(f"{cell} top-plate capacitance", body, ["current_real", "current_imag"], run_dir,
-                 corner=CORNER, temperature=TEMPERATURE)
+                 corner=CORNER, temperature=TEMPERATURE, passives=True)
     except SimulationError as error:
         raise StudyError(str(error)) from None
     return capacitance_ff(*read_current((Path(run_dir) / "run.log").read_text()))

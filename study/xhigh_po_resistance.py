@@ -207,11 +207,7 @@ def resistance_from_run(applied, current, voltage=VOLTAGE):
 
 
 def deck(cell_name, extracted, voltage=VOLTAGE):
-    folder, fixed = model_files()
     return "\n".join([
-        f".include {folder / 'models_resistors.spice'}",
-        f".include {folder / 'models_capacitors.spice'}",
-        f".include {fixed}",
         f".include {Path(extracted).resolve()}",
         f"X1 p 0 0 {cell_name}",
         f"Vp p 0 DC {voltage}",
@@ -227,7 +223,7 @@ def deck(cell_name, extracted, voltage=VOLTAGE):
 def measure(cell_name, extracted, run_dir, temperature=TEMPERATURE, ngspice="ngspice"):
     """Run one DC operating point of an extracted segment and return its resistance in ohms."""
     path = spice.write_deck(run_dir, f"{cell_name} DC resistance", deck(cell_name, extracted), CORNER,
-                            temperature)
+                            temperature, passives=True)
     figures = spice.run_deck(path, FIGURES, ngspice=ngspice)
     return resistance_from_run(figures["applied"], figures["current"])
 
@@ -390,10 +386,10 @@ def write_report(rows, model, command, version, when, path=REPORT):
         f" {cold}. A source of {VOLTAGE * 1000:g} mV drives p, with n and the body b at ground, and the resistance"
         " is the source voltage over its current. The extraction keeps wiring capacitance only, so the metal and"
         " li of the heads add no resistance.",
-        "The deck reads the include form of the kit's models from `ilistack.spice`. That form holds only the"
-        " files that the fets need, so the script includes the kit's resistor and capacitor models and its"
-        " fixed-width resistor subcircuits beside it, as the kit's `.lib tt` section does. The area is the"
-        " bounding box of the built GDS, implants included, which is the figure that signoff reports.",
+        "The deck reads the include form of the kit's models from `ilistack.spice`, with the kit's resistor and"
+        " capacitor models and its fixed-width resistor subcircuits, as the kit's `.lib tt` section holds them."
+        " The area is the bounding box of the built GDS, implants included, which is the figure that signoff"
+        " reports.",
         "## Hand calculation",
         "The hand figure follows the equations of the subcircuit sky130_fd_pr__res_xhigh_po in the \"2K Ohm/sq"
         " Poly Resistors\" section of the kit's continuous resistor models, with the nominal resistor parameters"

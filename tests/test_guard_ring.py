@@ -6,13 +6,8 @@ import shutil
 import klayout.db as db
 import pytest
 
-from ilistack import build, cells, tech
+from ilistack import build, cells, check_layout, tech
 from ilistack.primitives.ring import GuardRing
-
-LAYERS = {
-    "nwell": (64, 20), "tap": (65, 44), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
-    "nsdm": (93, 44), "psdm": (94, 20),
-}
 
 # Magic's mcon array pitch, licon's being tech.LICON_PITCH
 MCON_PITCH = 170 + 190
@@ -31,40 +26,11 @@ def built(tmp_path_factory):
     return folder
 
 
-def regions(path):
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    found = {}
-    for name, spec in LAYERS.items():
-        index = layout.find_layer(db.LayerInfo(*spec))
-        found[name] = db.Region(top.begin_shapes_rec(index)).merged() if index is not None else db.Region()
-    return found
-
-
-def largest_gaps(cuts, hole, band):
-    """Return the cut count and the largest step along each side of the hole, its corners included."""
-    centres = [polygon.bbox().center() for polygon in cuts.each()]
-    sides = {
-        "bottom": ([c.x for c in centres if hole.bottom - band <= c.y <= hole.bottom], hole.left, hole.right),
-        "top": ([c.x for c in centres if hole.top <= c.y <= hole.top + band], hole.left, hole.right),
-        "left": ([c.y for c in centres if hole.left - band <= c.x <= hole.left], hole.bottom, hole.top),
-        "right": ([c.y for c in centres if hole.right <= c.x <= hole.right + band], hole.bottom, hole.top),
-    }
-    gaps = {}
-    for side, (positions, start, end) in sides.items():
-        inside = sorted({p for p in positions if start < p < end})
-        points = [start, *inside, end]
-        steps = [after - before for before, after in zip(points, points[1:])]
-        gaps[side] = (len(inside), max(steps))
-    return gaps
-
-
 @pytest.mark.parametrize("ring", cells.RINGS, ids=lambda r: r.name)
 def test_guard_ring(built, ring):
     path = built / "gds" / f"{ring.name}.gds"
     assert path.is_file(), f"{path} was not written"
-    layers = regions(path)
+    layers = check_layout.Flat(path)
     tap = layers["tap"]
 
     # Close the ring around the given box
@@ -80,12 +46,10 @@ def test_guard_ring(built, ring):
     outer = polygons[0].bbox()
     assert outer.left == hole.left - ring.ring_width_nm and outer.top == hole.top + ring.ring_width_nm
 
-    # Contact every side at the licon and the mcon pitch
-    band = ring.ring_width_nm
-    for name, pitch in (("licon", tech.LICON_PITCH), ("mcon", MCON_PITCH)):
-        cuts = layers[name] & tap if name == "licon" else layers[name] & layers["met1"]
-        for side, (count, step) in largest_gaps(cuts, hole, band).items():
-            print(f"{name} {side}: {count} cuts, largest step {step} nm from corner to corner")
+    # Contact every side at the licon and the mcon pitch, from corner to corner
+    for cut, cover, pitch in (("licon", "li", tech.LICON_PITCH), ("mcon", "met1", MCON_PITCH)):
+        for side, (step, _, count) in check_layout.side_gaps(layers, polygons[0], hole, cut, cover).items():
+            print(f"{cut} {side}: {count} cuts, largest step {step} nm from corner to corner")
             assert count >= 1
             assert step <= pitch + PITCH_TOLERANCE
 

@@ -48,6 +48,32 @@ def test_deck_uses_include_form_and_one_thread(tmp_path):
     assert "set num_threads=1" in (tmp_path / ".spiceinit").read_text().splitlines()
 
 
+def test_passive_models_only_when_asked(tmp_path):
+    print("spice: the resistor and capacitor models join the header only with passives")
+    plain = write_deck(tmp_path / "plain", "header", "R1 a 0 1k").read_text()
+    passive = write_deck(tmp_path / "passive", "header", "R1 a 0 1k", passives=True).read_text()
+    for name in ("models_resistors.spice", "models_capacitors.spice", "sky130_fd_pr__model__res.model.spice"):
+        assert name not in plain
+        assert name in passive
+
+
+def test_passive_subcircuit_runs(tmp_path):
+    print("spice: a 0.35 um xhigh_po subcircuit resolves with passives")
+    body = """V1 a 0 0.01
+X1 a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=10.16
+.control
+op
+let ohms = 0.01 / -i(v1)
+print ohms
+.endc"""
+    ohms = simulate("resistor", body, ["ohms"], tmp_path, passives=True)["ohms"]
+    # 2000 ohm/sq over 10.1 / 0.271 squares, and two heads of 112 ohm, make 74.7 kohm by hand
+    print(f"{ohms:.1f} ohm")
+    assert ohms == pytest.approx(74.7e3, rel=0.02)
+    with pytest.raises(SimulationError):
+        simulate("resistor", body, ["ohms"], tmp_path / "plain")
+
+
 def test_kit_device_runs(tmp_path):
     print("spice: an nfet_01v8_lvt 1/0.5 at VGS = VDS = 0.15 V conducts tens of pA")
     body = """Vd d 0 0.15

@@ -10,6 +10,10 @@ from ilistack.primitives.ring import draw_ring
 PORTS = ("a", "y", "vdd", "vss")
 BODY_PORTS = ("vpw", "vnw")
 
+# A body-biased nfet sits in a deep n-well under an n-well ring, and the
+# pfet's n-well keeps nwell.7 from that deep n-well.
+BIAS_GAP = tech.PTAP_TO_NWELL + tech.DNWELL_ENCLOSE_NWELL_HOLE + tech.NWELL_TO_DNWELL
+
 
 @dataclass(frozen=True)
 class MatchedInverter:
@@ -87,37 +91,40 @@ def draw_well_ring(layout, hole, outer):
     return draw_ring(layout, grown(hole, tech.NWELL_ENCLOSE_NTAP), tap="n")
 
 
+def stack(layout, nmos, pmos, gap):
+    """Place an nfet layout centred on x = 0, and a pfet layout flipped gap above it.
+
+    Returns two functions that carry a box of the nfet layout and of the
+    pfet layout to its place in the cell.
+    """
+    nbox, pbox = nmos.bbox(), pmos.bbox()
+    ndx = -snap((nbox[0] + nbox[2]) // 2)
+    pdx = -snap((pbox[0] + pbox[2]) // 2)
+    pdy = nbox[3] + gap - pbox[1]
+    layout.place(nmos, ndx, 0)
+    layout.place(pmos, pdx, pdy, flip=True)
+
+    def lower(box):
+        return (box[0] + ndx, box[1], box[2] + ndx, box[3])
+
+    def upper(box):
+        axis2 = pbox[1] + pbox[3]
+        return (box[0] + pdx, axis2 - box[3] + pdy, box[2] + pdx, axis2 - box[1] + pdy)
+
+    return lower, upper
+
+
 def draw_inverter(inverter):
     layout = Layout(inverter.name)
     nmos, pmos = inverter.nmos.draw(), inverter.pmos.draw()
     bias = inverter.body_bias
 
     # Centre both matrices on x = 0, the pfet flipped above the nfet
-    # A body-biased nfet sits in a deep n-well under an n-well ring, and the
-    # pfet's n-well keeps nwell.7 from that deep n-well.
-    nbox, pbox = nmos.bbox(), pmos.bbox()
-    ndx = -snap((nbox[0] + nbox[2]) // 2)
-    pdx = -snap((pbox[0] + pbox[2]) // 2)
-    gap = tech.WELL_GAP
-    if bias:
-        gap = tech.PTAP_TO_NWELL + tech.DNWELL_ENCLOSE_NWELL_HOLE + tech.NWELL_TO_DNWELL
-    pdy = nbox[3] + gap - pbox[1]
-    layout.place(nmos, ndx, 0)
-    layout.place(pmos, pdx, pdy, flip=True)
-
-    def moved(box, dx, dy):
-        return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
-
-    def flipped(box):
-        axis2 = pbox[1] + pbox[3]
-        return moved((box[0], axis2 - box[3], box[2], axis2 - box[1]), pdx, pdy)
-
-    n = {net: moved(box, ndx, 0) for net, box in nmos.stripes.items()}
-    p = {net: flipped(box) for net, box in pmos.stripes.items()}
-    nring = moved(nmos.ring[0], ndx, 0)
-    ninner = moved(nmos.ring[1], ndx, 0)
-    pring = flipped(pmos.ring[0])
-    pinner = flipped(pmos.ring[1])
+    lower, upper = stack(layout, nmos, pmos, BIAS_GAP if bias else tech.WELL_GAP)
+    n = {net: lower(box) for net, box in nmos.stripes.items()}
+    p = {net: upper(box) for net, box in pmos.stripes.items()}
+    nring, ninner = lower(nmos.ring[0]), lower(nmos.ring[1])
+    pring, pinner = upper(pmos.ring[0]), upper(pmos.ring[1])
 
     # Place the trunks one m2.2 apart about the centre line, ground and supply on it.
     # Every stripe of the narrowest legal matrix reaches these after lengthening
@@ -140,7 +147,7 @@ def draw_inverter(inverter):
     gate = trunk(layout, gate_x, ngy, pgy)
 
     if bias:
-        ground, supply = draw_body_bias(layout, n, p, nring, flipped(pbox), rail_x)
+        ground, supply = draw_body_bias(layout, n, p, nring, upper(pmos.bbox()), rail_x)
     else:
         # Tie each source to its ring
         nsy = reach(layout, n["s"], rail_x)

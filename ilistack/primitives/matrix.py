@@ -322,7 +322,7 @@ def draw_matrix(matrix, sizes=None, split=False):
             layout.add("m1", *drain)
             layout.add("m1", *gate)
             layout.groups.append({"d": drain, "g": gate})
-        layout.strips = [x + STRIP_WIDTH // 2 for x in strips]
+        layout.strips = [(x, rows.diff_y0, x + STRIP_WIDTH, rows.diff_y1) for x in strips]
     else:
         stripes["g"] = gate_bus(pads[0], pads[-1])
         layout.add("m1", *stripes["g"])

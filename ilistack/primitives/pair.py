@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ilistack import tech
 from ilistack.geometry import Layout, check_name
-from ilistack.primitives.inverter import MatchedInverter, draw_wells, snap, trunk, via
+from ilistack.primitives.inverter import BIAS_GAP, MatchedInverter, draw_wells, snap, stack, trunk, via
 from ilistack.primitives.matrix import MatrixTransistor, balanced, draw_matrix, reached, ring_reaches, stack_rows
 
 PORTS = ("a1", "y1", "a2", "y2", "vdd", "vss")
@@ -141,42 +141,30 @@ def draw_pair(pair):
 
     # Leave room between the rows for the drain buses, and the supply jog of a body-biased pair
     count = 5 if bias else 4
-    stack = count * tech.BUS_PITCH - tech.MET3_SPACING + 2 * TRACK_MARGIN
-    nbox, pbox = nmos.bbox(), pmos.bbox()
-    ndx = -snap((nbox[0] + nbox[2]) // 2)
-    pdx = -snap((pbox[0] + pbox[2]) // 2)
-    well_height = 0
+    stack_height = count * tech.BUS_PITCH - tech.MET3_SPACING + 2 * TRACK_MARGIN
     if bias:
         well_height = tech.PTAP_TO_NWELL + tech.DNWELL_ENCLOSE_NWELL_HOLE + tech.NWELL_ENCLOSE_DNWELL
-        gap = max(tech.PTAP_TO_NWELL + tech.DNWELL_ENCLOSE_NWELL_HOLE + tech.NWELL_TO_DNWELL, well_height + stack)
+        gap = max(BIAS_GAP, well_height + stack_height)
     else:
-        gap = max(tech.WELL_GAP, stack)
-    pdy = nbox[3] + gap - pbox[1]
-    layout.place(nmos, ndx, 0)
-    layout.place(pmos, pdx, pdy, flip=True)
+        gap = max(tech.WELL_GAP, stack_height)
+    lower, upper = stack(layout, nmos, pmos, gap)
 
-    def moved(box, dx, dy):
-        return (box[0] + dx, box[1] + dy, box[2] + dx, box[3] + dy)
-
-    def flipped(box):
-        axis2 = pbox[1] + pbox[3]
-        return moved((box[0], axis2 - box[3], box[2], axis2 - box[1]), pdx, pdy)
-
-    nring, ninner = moved(nmos.ring[0], ndx, 0), moved(nmos.ring[1], ndx, 0)
-    pring, pinner = flipped(pmos.ring[0]), flipped(pmos.ring[1])
-    ngroups = [{net: moved(box, ndx, 0) for net, box in group.items()} for group in nmos.groups]
-    pgroups = [{net: flipped(box) for net, box in group.items()} for group in pmos.groups]
-    nstrips = [x + ndx for x in nmos.strips]
-    pstrips = [x + pdx for x in pmos.strips]
-    nsource = moved(nmos.stripes["s"], ndx, 0)
-    psource = flipped(pmos.stripes["s"])
+    nring, ninner = lower(nmos.ring[0]), lower(nmos.ring[1])
+    pring, pinner = upper(pmos.ring[0]), upper(pmos.ring[1])
+    ngroups = [{net: lower(box) for net, box in group.items()} for group in nmos.groups]
+    pgroups = [{net: upper(box) for net, box in group.items()} for group in pmos.groups]
+    nsource = lower(nmos.stripes["s"])
+    psource = upper(pmos.stripes["s"])
 
     # Round every midpoint down to the grid, since two edges on the grid may sum to an odd count of steps
     def middle(box):
         return snap((box[0] + box[2]) // 2), snap((box[1] + box[3]) // 2)
 
+    nstrips = [middle(lower(box))[0] for box in nmos.strips]
+    pstrips = [middle(upper(box))[0] for box in pmos.strips]
+
     if bias:
-        (well_outer, well_inner), substrate = draw_wells(layout, nring, flipped(pbox))
+        (well_outer, well_inner), substrate = draw_wells(layout, nring, upper(pmos.bbox()))
         bottom, top = substrate[0][1], substrate[0][3]
         low, high = well_outer[3], pring[1]
     else:
