@@ -175,6 +175,26 @@ def pair_subckt(pair):
             + "\n".join(lines) + "\n")
 
 
+def nauta_subckt(inverter, name="ota"):
+    """Return the six-inverter Nauta OTA of the thesis's Figure 9 around one matched inverter.
+
+    Inv1 takes inp and drives outn, Inv2 takes inn and drives outp, so the
+    gain from inp - inn to outp - outn is positive. Inv4 and Inv5 load each
+    output with itself, and Inv3 and Inv6 cross-couple the outputs. The
+    subcircuit follows the inverter's, and its ports are inp inn outp outn
+    vdd vss vpw vnw.
+    """
+    inverter = validated(inverter)
+    if not inverter.body_bias:
+        raise ValueError(f"the OTA takes a body-biased inverter, and {inverter.name} is not one")
+    wiring = (("inp", "outn"), ("inn", "outp"), ("outn", "outp"), ("outn", "outn"), ("outp", "outp"),
+              ("outp", "outn"))
+    lines = [f".subckt {name} inp inn outp outn vdd vss vpw vnw"]
+    lines += [f"x{k} {a} {y} vdd vss vpw vnw {inverter.name}" for k, (a, y) in enumerate(wiring, 1)]
+    lines.append(f".ends {name}")
+    return inverter_subckt(inverter) + "\n".join(lines) + "\n"
+
+
 def cell_netlist(cell):
     """Return the netlist text of a matrix transistor, a matched inverter or a cell that writes its own."""
     if isinstance(cell, MatrixTransistor):

@@ -25,6 +25,7 @@ FAILURE_PATTERNS = (
     re.compile(r"\berror\b", re.IGNORECASE),
     re.compile(r"\bfatal\b", re.IGNORECASE),
     re.compile(r"not available", re.IGNORECASE),
+    re.compile(r"no such command", re.IGNORECASE),
     re.compile(r"timestep too small", re.IGNORECASE),
     re.compile(r"simulation\(s\) aborted", re.IGNORECASE),
     re.compile(r"\bmeas\w*\b.*\bfailed\b", re.IGNORECASE),

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 
 from ilistack.primitives.inverter import MatchedInverter  # noqa: E402
 from ilistack.primitives.matrix import MatrixTransistor  # noqa: E402
-from ilistack.schematic import inverter_subckt, matrix_subckt  # noqa: E402
+from ilistack.schematic import inverter_subckt, matrix_subckt, nauta_subckt  # noqa: E402
 from ilistack.spice import SimulationError, checked, model_dir, simulate  # noqa: E402
 
 VDD = 0.3
@@ -458,17 +458,7 @@ OTA_FIGURES = ["gm_ota", "gain_ota", "unity_gain_hz", "noise_10k", "supply_a", "
 def ota_deck(cell, nfet_bias, pfet_bias):
     """Deck of the six-inverter Nauta OTA with ideal 10 pF loads, for the study only."""
     well_p, well_n = bias_voltages(nfet_bias, pfet_bias)
-    name = cell.name
-    return inverter_subckt(cell) + f"""
-.subckt ota inp inn outp outn vdd vss vpw vnw
-x1 inp outn vdd vss vpw vnw {name}
-x2 inn outp vdd vss vpw vnw {name}
-x3 outn outp vdd vss vpw vnw {name}
-x4 outn outn vdd vss vpw vnw {name}
-x5 outp outp vdd vss vpw vnw {name}
-x6 outp outn vdd vss vpw vnw {name}
-.ends ota
-Vdd vdd 0 {VDD}
+    return nauta_subckt(cell) + f"""Vdd vdd 0 {VDD}
 Vpw vpw 0 {well_p}
 Vnw vnw 0 {well_n}
 Vcm cm 0 {HALF}

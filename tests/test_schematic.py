@@ -10,7 +10,7 @@ import pytest
 from ilistack import build, cells
 from ilistack.primitives.inverter import MatchedInverter
 from ilistack.primitives.matrix import MatrixTransistor
-from ilistack.schematic import cell_netlist, inverter_subckt, matrix_subckt, validated, write_netlist
+from ilistack.schematic import cell_netlist, inverter_subckt, matrix_subckt, nauta_subckt, validated, write_netlist
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -199,6 +199,30 @@ def test_biased_inverter_netlist_has_six_ports():
     assert ".subckt my_n d g s b" in lines and ".subckt my_p d g s b" in lines
     assert text.startswith(matrix_subckt(inverter.nmos) + matrix_subckt(inverter.pmos))
     assert cell_netlist(inverter) == text
+
+
+def test_nauta_netlist_wires_six_inverters():
+    print("schematic: the six-inverter OTA around a body-biased inverter")
+    inverter = small_inverter(body_bias=True)
+    text = nauta_subckt(inverter)
+    lines = text.splitlines()
+    start = lines.index(".subckt ota inp inn outp outn vdd vss vpw vnw")
+    assert lines[start + 1:] == [
+        "x1 inp outn vdd vss vpw vnw my_inverter",
+        "x2 inn outp vdd vss vpw vnw my_inverter",
+        "x3 outn outp vdd vss vpw vnw my_inverter",
+        "x4 outn outn vdd vss vpw vnw my_inverter",
+        "x5 outp outp vdd vss vpw vnw my_inverter",
+        "x6 outp outn vdd vss vpw vnw my_inverter",
+        ".ends ota",
+    ]
+    assert text.startswith(inverter_subckt(inverter))
+
+
+def test_nauta_netlist_refuses_a_plain_inverter():
+    print("schematic: the OTA refuses an inverter without well ports")
+    with pytest.raises(ValueError, match="body-biased"):
+        nauta_subckt(small_inverter())
 
 
 def test_validated_keeps_body_bias():

@@ -153,6 +153,12 @@ def test_ngspice_error_raises(tmp_path):
         simulate("divider", divider("let broken = 1/0"), ["current"], tmp_path)
 
 
+def test_unknown_command_raises(tmp_path):
+    print("spice: a misspelt control command raises though ngspice exits 0")
+    with pytest.raises(SimulationError, match="ngspice reported"):
+        simulate("divider", divider("echoo gain = 1"), ["current"], tmp_path)
+
+
 def test_failed_measure_raises(tmp_path):
     print("spice: a failed measurement raises")
     with pytest.raises(SimulationError):

@@ -45,6 +45,30 @@ Beside the OTA's own cells, `ilistack/cells.py` holds a size list that every lan
 
 A Nauta OTA at 0.3 V follows, built from six identical matched inverters. It is the Gm-C integrator of a continuous-time delta-sigma modulator, with `inverter_pair` as its Inv1 and Inv2 and `mim_load` on each output.
 
+## Design equations
+
+`ilistack/equations.py` holds the thesis's weak-inversion models of the inverter and the Nauta OTA, from A Calibration-Less CMOS Nauta OTA Topology at Ultra-Low Voltage and Ultra-Low Power, sections 2.1 and 3.1 and Appendix A. Each function takes slope factors, currents in A, conductances in S, voltages in V and the temperature in degrees C, and none runs a simulator. A value that is not a finite number, or a current, conductance or slope factor that is not positive, raises a `ValueError`.
+
+| Function | Equation | Returns |
+|---|---|---|
+| `slope_factor(current, gm, temperature)` | (B.1) | n = I / (gm kT/q) |
+| `short_circuit_current(zero_gate_current, vsp, n, temperature)` | (2.4) | I_SC from one device's current at no gate-source voltage |
+| `inverter_output_current(vi, vsp, isc, n_p, n_n, temperature)` | (2.5) | I_p - I_n, out of the output |
+| `ota_output_current(vid, isc, n_p, n_n, temperature)` | (3.2) | the differential output current, with the sign of `vid` |
+| `ota_gm(isc, n_p, n_n, temperature)` | (3.4) | Gm at Vid = 0 |
+| `ota_gain(gm_p, gm_n, go_p, go_n)` | (3.6) | the DC gain in V/V, a third of one inverter's |
+| `hd3(peak, n_p, n_n, temperature)` | (3.12b) | the third harmonic of the output current over its fundamental, as a fraction |
+| `cmrr(offset, n_p, n_n, temperature)` | (3.13) | the CMRR in V/V for an input offset |
+| `psrr(offset, n_p, n_n, temperature)` | (3.14) | the PSRR in V/V for an input offset |
+
+```python
+from ilistack import equations
+
+gm = equations.ota_gm(isc=54.7e-9, n_p=1.67, n_n=1.23, temperature=27)
+```
+
+`python3 study/equations.py` compares each equation with ngspice on the OTA's matched inverter and on the six-inverter OTA at tt and 27 C. It reads the slope factors, I_SC and the conductances from one ngspice operating point, runs the same netlists' sweeps and transients in about 40 s, and rewrites `study/equations.md` and `study/equations.json`. The report gives each comparison with its run. `tests/test_equation_comparison.py` repeats the runs and holds each ratio within its bound, and the planted fault `doubled_gm` of `signoff/primitives.toml` checks that the test catches a wrong Gm. Where an equation misses its bound, its test stays in as a listed miss with a row `ilistack:miss:equation_NAME`.
+
 ## How a cell is made
 
 Data moves in one direction. The layout writer turns a cell's parameters into rectangles on named layers on the 5 nm grid, and renders them through a jinja2 template into a Magic Tcl script. Magic runs the script in batch and writes `build/mag/CELL.mag` and `build/gds/CELL.gds`.
@@ -207,7 +231,6 @@ CI runs `bash .ci/run` on a fresh clone. The script installs what is missing of 
 |---|---|
 | `nauta_ota:spec:ROW` | a row of the OTA's specification |
 | `nauta_ota:faults:NAME` | a planted fault of the OTA |
-| `ilistack:equation:NAME` | a design equation compared with ngspice |
 | `ilistack:study:NAME` | a study and its report |
 | `ilistack:view:NAME` | a committed view, such as the LEF or the datasheet |
 | `ilistack:release2:NAME` | a part of the modulator of the next release |
