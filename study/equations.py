@@ -820,7 +820,7 @@ the thesis's own simulations of section 4.2.6 moved them, so the comparisons abo
 
 ## Misses
 
-{misses_text(misses, verdicts)}
+{misses_text(misses, verdicts, miss_reasons(op, extra))}
 """
     return text
 
@@ -863,13 +863,30 @@ def hd3_reading(extra, thesis):
             f" current only near {1000 * thesis_peak_for(THESIS_HD3):.0f} mV peak with the thesis's figures.")
 
 
-def misses_text(misses, verdicts):
+def miss_reasons(op, extra):
+    """Return the known cause of each miss that the runs explain."""
+    return {
+        "short_circuit_current_pfet": (
+            f"(2.4) holds the slope factor constant, while the pfet's grows from {op.zero_gate_n_p:.3f} at no gate"
+            f" voltage to {op.n_p:.3f} at V_SP."),
+        "short_circuit_current_nfet": (
+            f"(2.4) holds the slope factor constant, while the nfet's grows from {op.zero_gate_n_n:.3f} at no gate"
+            f" voltage to {op.n_n:.3f} at V_SP."),
+        "cmrr": (
+            "At a fixed supply the pfet's and the nfet's terms of the common-mode transconductance have opposite"
+            f" signs, and their difference gives {si(extra['common_mode_difference'], 'S')} against ngspice's"
+            f" {si(abs(extra['offset']['common_mode']), 'S')}, while (3.13) adds them."),
+    }
+
+
+def misses_text(misses, verdicts, reasons):
     if not misses:
         return "Every comparison is met."
     lines = []
     for c in misses:
         state = "listed in `signoff/pending`" if verdicts[c.name] == "listed miss" else "not yet listed"
-        lines.append(f"- `{miss_key(c.name)}` ({state}): {message(c)}.")
+        reason = reasons.get(c.name, "The runs do not show the cause.")
+        lines.append(f"- `{miss_key(c.name)}` ({state}): {message(c)}. {reason}")
     return "\n".join(lines)
 
 
