@@ -117,10 +117,22 @@ def test_search_passes_a_clean_file(tmp_path):
     assert files_naming([clean], FORBIDDEN) == []
 
 
+def test_readme_equation_example_gives_the_hand_gm():
+    text = (ROOT / "README.md").read_text()
+    blocks = [block for block in re.findall(r"```python\n(.*?)```", text, re.S) if "equations." in block]
+    assert len(blocks) == 1, f"expected one equation example in README.md, found {len(blocks)}"
+    names = {}
+    exec(blocks[0], names)
+
+    # Take 54.7 nA / 25.865 mV x (1/1.67 + 1/1.23) by hand
+    print(f"README's Gm example gives {names['gm'] * 1e6:.4f} uS")
+    assert names["gm"] == pytest.approx(2.9858e-6, rel=1e-3)
+
+
 def test_readme_example_builds_its_cells(tmp_path):
     text = (ROOT / "README.md").read_text()
-    blocks = re.findall(r"```python\n(.*?)```", text, re.S)
-    assert len(blocks) == 2, f"expected two Python examples in README.md, found {len(blocks)}"
+    blocks = [block for block in re.findall(r"```python\n(.*?)```", text, re.S) if "build_cells" in block]
+    assert len(blocks) == 2, f"expected two drawing examples in README.md, found {len(blocks)}"
 
     # Run the second example as the first one's continuation, as the README reads
     assert all('"build/mine"' in block for block in blocks)
