@@ -720,6 +720,7 @@ def write_report(op, comparisons, extra, keys, run):
     current_18 = extra.get("hd3_current_thesis_peak")
     integrator_18 = extra.get("hd3_integrator_thesis_peak")
     equation_18 = extra["hd3_equation_thesis_peak"]
+    hd3_table = hd3_rows(equation_18, extra, current_18, integrator_18)
     text = f"""# Design equations against ngspice
 
 This file is generated. `python3 study/equations.py`, run from the repository's root, writes it and
@@ -750,8 +751,8 @@ miss, with a row `{MISS_PREFIX}NAME` in `signoff/pending`.
 {table(["Equation", "Figure", "Predicted", "ngspice", "Ratio", "Bound", "Verdict"], rows)}
 
 The two forms of (2.4) extrapolate each device's current from no gate-source voltage to V_SP with
-the slope factor at V_SP. Over those {1000 * op.vsp:.0f} mV the nfet's slope factor goes from {op.zero_gate_n_n:.3f} to {op.n_n:.3f}
-and the pfet's from {op.zero_gate_n_p:.3f} to {op.n_p:.3f}, so the pfet's form carries the larger error. Near the
+the slope factor at V_SP. Over those {1000 * op.vsp:.0f} mV the nfet's slope factor goes from
+{op.zero_gate_n_n:.3f} to {op.n_n:.3f} and the pfet's from {op.zero_gate_n_p:.3f} to {op.n_p:.3f}, so the pfet's form carries the larger error. Near the
 switching point, where the OTA works, the curves below hold closer.
 
 (3.4) follows from (B.1) at the operating point, so its ratio shows that the OTA's Gm with held
@@ -775,18 +776,21 @@ I_p - I_n. Points within {1000 * CENTRE_GAP:g} mV of the switching point are lef
 
 ## Third harmonic
 
-The OTA's outputs are held at VDD/2 and Vid is a sine of {1000 * HD3_PEAK:g} mV peak at {HD3_FREQUENCY / 1e3:g} kHz. The third harmonic of
+The OTA's outputs are held at VDD/2 and Vid is a sine of {1000 * HD3_PEAK:g} mV peak at
+{HD3_FREQUENCY / 1e3:g} kHz. The third harmonic of
 the output current over its fundamental comes from a transient of two periods, its last period sampled
 at {SAMPLES_PER_PERIOD} points. As a second calculation, an odd polynomial of order 7 fitted to a DC sweep of
-the same current from {-1000 * POLYNOMIAL_SPAN:g} to {1000 * POLYNOMIAL_SPAN:g} mV gives {100 * extra['hd3_polynomial']:.4f}% at {1000 * HD3_PEAK:g} mV, against
+the same current from {-1000 * POLYNOMIAL_SPAN:g} to {1000 * POLYNOMIAL_SPAN:g} mV gives
+{100 * extra['hd3_polynomial']:.4f}% at {1000 * HD3_PEAK:g} mV, against
 {100 * hd3.simulated:.4f}% from the transient.
 
 The thesis quotes an HD3 of 0.1% at {1000 * THESIS_PEAK:g} mV peak, while (3.12b) with its own slope factors
-(n_p = {THESIS_N_P}, n_n = {THESIS_N_N}) and its kT/q of {1000 * THESIS_THERMAL:g} mV gives {100 * thesis:.3f}% there. The thesis
+(n_p = {THESIS_N_P}, n_n = {THESIS_N_N}) and its kT/q of {1000 * THESIS_THERMAL:g} mV gives {100 * thesis:.3f}% there.
+The thesis
 measured it at the output voltage of a Gm-C integrator, a 22 nF capacitor driven at 10 Hz, and an
 ideal integrator divides the third harmonic of its current by three. The same was run here:
 
-{table(["Figure at " + f"{1000 * THESIS_PEAK:g} mV peak", "HD3"], hd3_rows(equation_18, extra, current_18, integrator_18))}
+{table([f"Figure at {1000 * THESIS_PEAK:g} mV peak", "HD3"], hd3_table)}
 
 {hd3_reading(extra, thesis)}
 
@@ -794,7 +798,8 @@ ideal integrator divides the third harmonic of its current by three. The same wa
 
 The thesis models mismatch as an offset in series with one input (eq. A.16). Here {1000 * OFFSET:g} mV is placed
 in series with `inp` of an OTA whose outputs are held at VDD/2, and each transconductance is the
-central difference of the output current over {1000 * DERIVATIVE_STEP:g} mV. Each ratio divides the OTA's Gm with no offset
+central difference of the output current over {1000 * DERIVATIVE_STEP:g} mV. Each ratio divides the
+OTA's Gm with no offset
 by that transconductance.
 
 {table(["Figure", "Moved", "Transconductance", "Ratio", "Equation"], [
@@ -813,10 +818,12 @@ The thesis derives (3.13) by setting VDD = 2 V_SP before it differentiates with 
 with the inputs at VDD/2 (Appendix A.7). With a fixed supply, the pfet and nfet terms of the
 common-mode transconductance have opposite signs, and the offset's transconductance goes with
 1/n_n^2 - 1/n_p^2 rather than with the sum that (3.13) holds. That form, I_SC V_OS (1/n_n^2 - 1/n_p^2)
-/ (kT/q)^2, gives {si(extra['common_mode_difference'], 'S')} against ngspice's {si(abs(offset['common_mode']), 'S')}. The last two rows of the table, moved as the
-thesis's derivations move them, read {psrr.predicted / extra['psrr_tracking']:.3f} and {cmrr.predicted / extra['cmrr_tracking']:.3f} times the equations' figures. The
-specification's `cmrr` and `psrr` rows are read with a fixed supply and fixed inputs, which is how
-the thesis's own simulations of section 4.2.6 moved them, so the comparisons above use those.
+/ (kT/q)^2, gives {si(extra['common_mode_difference'], 'S')} against ngspice's
+{si(abs(offset['common_mode']), 'S')}. The last two rows of the table, moved as the thesis's derivations move
+them, read {psrr.predicted / extra['psrr_tracking']:.3f} and {cmrr.predicted / extra['cmrr_tracking']:.3f} times the equations' figures. The
+comparisons above move one source at a time, the common mode at a fixed supply and the supply at
+fixed inputs, as the thesis's own simulations of section 4.2.6 moved them. The bench of the
+specification's `cmrr` and `psrr` rows is not written yet.
 
 ## Misses
 

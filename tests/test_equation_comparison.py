@@ -138,12 +138,44 @@ let current = v(sense)
 
 # Comparison
 
+def comparison(name, ratio):
+    return study.Comparison(name, ratio, 1.0)
+
+
 @pytest.mark.parametrize("predicted, holds", [
     (1.2, True), (1.2001, False), (0.8, True), (0.7999, False), (-1.0, False),
 ])
 def test_within_holds_at_the_bound_and_not_past_it(predicted, holds):
     assert study.within(predicted, 1.0, 0.2) is holds
     assert study.within(-predicted, -1.0, 0.2) is holds
+
+
+@pytest.mark.parametrize("name", [equation.name for equation in study.EQUATIONS])
+def test_each_bound_holds_at_its_edge_and_not_past_it(name):
+    bound = study.BY_NAME[name].bound
+    print(f"{name}: bound {bound:.0%}")
+    assert study.verdict(comparison(name, 1 + bound - 1e-4), set()) == "met"
+    assert study.verdict(comparison(name, 1 - bound + 1e-4), set()) == "met"
+    assert study.verdict(comparison(name, 1 + bound + 1e-4), set()) == "missed"
+    assert study.verdict(comparison(name, 1 - bound - 1e-4), set()) == "missed"
+
+
+def test_swapped_slope_factors_miss_the_inverter_curve(compared):
+    op, _, extra = compared
+    t = study.TEMPERATURE
+    inputs = [vi for vi in study.output_points() if abs(vi - op.vsp) >= study.CENTRE_GAP]
+    assert len(inputs) == len(extra["output_curve"])
+    swapped = [(where, study.equations.inverter_output_current(vi, op.vsp, op.isc, op.n_n, op.n_p, t), simulated)
+               for vi, (where, _, simulated) in zip(inputs, extra["output_curve"])]
+    where, predicted, simulated = study.worst_point(swapped)
+    print(f"(2.5) with n_p and n_n swapped: ratio {predicted / simulated:.3f} at {where}")
+    assert not study.within(predicted, simulated, study.BY_NAME["inverter_output_current"].bound)
+
+
+def test_flipped_sign_misses_the_sinh_curve(compared):
+    _, _, extra = compared
+    where, predicted, simulated = study.worst_point([(w, -p, s) for w, p, s in extra["sinh_curve"]])
+    assert not study.within(predicted, simulated, study.BY_NAME["output_current_sinh"].bound)
 
 
 def test_within_refuses_a_zero_or_a_garbled_figure():
@@ -178,10 +210,6 @@ def test_worst_point_puts_a_wrong_sign_or_zero_first():
     assert study.worst_point([far, zero])[0] == "zero"
     with pytest.raises(ValueError):
         study.worst_point([])
-
-
-def comparison(name, ratio):
-    return study.Comparison(name, ratio, 1.0)
 
 
 @pytest.mark.parametrize("ratio, listed, state", [

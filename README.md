@@ -67,7 +67,7 @@ from ilistack import equations
 gm = equations.ota_gm(isc=54.7e-9, n_p=1.67, n_n=1.23, temperature=27)
 ```
 
-`python3 study/equations.py` compares each equation with ngspice on the OTA's matched inverter and on the six-inverter OTA at tt and 27 C. It reads the slope factors, I_SC and the conductances from one ngspice operating point, runs the same netlists' sweeps and transients in about 40 s, and rewrites `study/equations.md` and `study/equations.json`. The report gives each comparison with its run. `tests/test_equation_comparison.py` repeats the runs and holds each ratio within its bound, and the planted fault `doubled_gm` of `signoff/primitives.toml` checks that the test catches a wrong Gm. Where an equation misses its bound, its test stays in as a listed miss with a row `ilistack:miss:equation_NAME`.
+`python3 study/equations.py` compares each equation with ngspice on the OTA's matched inverter and on the six-inverter OTA at tt and 27 C. It reads the slope factors, I_SC and the conductances from one ngspice operating point, runs the same netlists' sweeps and transients in about 40 s, and rewrites `study/equations.md` and `study/equations.json`. The report gives each comparison with its run. `tests/test_equation_comparison.py` repeats every run but the two at the thesis's 18.8 mV peak, and holds each ratio within its bound. The planted fault `doubled_gm` of `signoff/primitives.toml` checks that the test catches a wrong Gm. Where an equation misses its bound, its test stays in as a listed miss with a row `ilistack:miss:equation_NAME`.
 
 ## How a cell is made
 

@@ -4,7 +4,7 @@ This file is generated. `python3 study/equations.py`, run from the repository's 
 `study/equations.json` from ngspice runs in `build/study/equations/`. Change the script and run it again
 rather than edit this file.
 
-The run of 2026-12-24 at commit 32b18d5 used ngspice 45 at tt, 27 C and
+The run of 2026-12-24 at commit 62a0658 with uncommitted changes used ngspice 45 at tt, 27 C and
 VDD = 0.3 V, with the kit's models in the include form and 7 ngspice runs. Every run
 uses the OTA's matched inverter of `ilistack/cells.py` (106 nfet and 70 pfet columns of 6/4 um units) with the p-well at 0.2 V and
 the n-well at 0.1 V from ideal sources, and the six-inverter OTA is the schematic that
@@ -49,8 +49,8 @@ miss, with a row `ilistack:miss:equation_NAME` in `signoff/pending`.
 | (3.14) | PSRR, supply moved at fixed inputs | 71.77 V/V (37.12 dB) | 80.16 V/V (38.08 dB) | 0.8953 | 20% | met |
 
 The two forms of (2.4) extrapolate each device's current from no gate-source voltage to V_SP with
-the slope factor at V_SP. Over those 150 mV the nfet's slope factor goes from 1.199 to 1.234
-and the pfet's from 1.503 to 1.668, so the pfet's form carries the larger error. Near the
+the slope factor at V_SP. Over those 150 mV the nfet's slope factor goes from
+1.199 to 1.234 and the pfet's from 1.503 to 1.668, so the pfet's form carries the larger error. Near the
 switching point, where the OTA works, the curves below hold closer.
 
 (3.4) follows from (B.1) at the operating point, so its ratio shows that the OTA's Gm with held
@@ -156,14 +156,17 @@ I_p - I_n. Points within 4 mV of the switching point are left out.
 
 ## Third harmonic
 
-The OTA's outputs are held at VDD/2 and Vid is a sine of 15 mV peak at 1 kHz. The third harmonic of
+The OTA's outputs are held at VDD/2 and Vid is a sine of 15 mV peak at
+1 kHz. The third harmonic of
 the output current over its fundamental comes from a transient of two periods, its last period sampled
 at 128 points. As a second calculation, an odd polynomial of order 7 fitted to a DC sweep of
-the same current from -20 to 20 mV gives 0.1698% at 15 mV, against
+the same current from -20 to 20 mV gives
+0.1698% at 15 mV, against
 0.1708% from the transient.
 
 The thesis quotes an HD3 of 0.1% at 18.8 mV peak, while (3.12b) with its own slope factors
-(n_p = 1.36, n_n = 1.16) and its kT/q of 25.9 mV gives 0.357% there. The thesis
+(n_p = 1.36, n_n = 1.16) and its kT/q of 25.9 mV gives 0.357% there.
+The thesis
 measured it at the output voltage of a Gm-C integrator, a 22 nF capacitor driven at 10 Hz, and an
 ideal integrator divides the third harmonic of its current by three. The same was run here:
 
@@ -181,7 +184,8 @@ ngspice supports the reading that (3.12b) gives the HD3 of the output current, h
 
 The thesis models mismatch as an offset in series with one input (eq. A.16). Here 1 mV is placed
 in series with `inp` of an OTA whose outputs are held at VDD/2, and each transconductance is the
-central difference of the output current over 1 mV. Each ratio divides the OTA's Gm with no offset
+central difference of the output current over 1 mV. Each ratio divides the
+OTA's Gm with no offset
 by that transconductance.
 
 | Figure | Moved | Transconductance | Ratio | Equation |
@@ -196,8 +200,9 @@ The thesis derives (3.13) by setting VDD = 2 V_SP before it differentiates with 
 with the inputs at VDD/2 (Appendix A.7). With a fixed supply, the pfet and nfet terms of the
 common-mode transconductance have opposite signs, and the offset's transconductance goes with
 1/n_n^2 - 1/n_p^2 rather than with the sum that (3.13) holds. That form, I_SC V_OS (1/n_n^2 - 1/n_p^2)
-/ (kT/q)^2, gives 24.34 nS against ngspice's 26.44 nS. The last two rows of the table, moved as the
-thesis's derivations move them, read 1.213 and 1.213 times the equations' figures. The
+/ (kT/q)^2, gives 24.34 nS against ngspice's
+26.44 nS. The last two rows of the table, moved as the thesis's derivations move
+them, read 1.213 and 1.213 times the equations' figures. The
 specification's `cmrr` and `psrr` rows are read with a fixed supply and fixed inputs, which is how
 the thesis's own simulations of section 4.2.6 moved them, so the comparisons above use those.
 
