@@ -4,7 +4,7 @@ This file is generated. `python3 study/equations.py`, run from the repository's 
 `study/equations.json` from ngspice runs in `build/study/equations/`. Change the script and run it again
 rather than edit this file.
 
-The run of 2026-12-24 at commit 62a0658 with uncommitted changes used ngspice 45 at tt, 27 C and
+The run of 2026-12-24 at commit 2ba0cff used ngspice 45 at tt, 27 C and
 VDD = 0.3 V, with the kit's models in the include form and 7 ngspice runs. Every run
 uses the OTA's matched inverter of `ilistack/cells.py` (106 nfet and 70 pfet columns of 6/4 um units) with the p-well at 0.2 V and
 the n-well at 0.1 V from ideal sources, and the six-inverter OTA is the schematic that
@@ -203,8 +203,9 @@ common-mode transconductance have opposite signs, and the offset's transconducta
 / (kT/q)^2, gives 24.34 nS against ngspice's
 26.44 nS. The last two rows of the table, moved as the thesis's derivations move
 them, read 1.213 and 1.213 times the equations' figures. The
-specification's `cmrr` and `psrr` rows are read with a fixed supply and fixed inputs, which is how
-the thesis's own simulations of section 4.2.6 moved them, so the comparisons above use those.
+comparisons above move one source at a time, the common mode at a fixed supply and the supply at
+fixed inputs, as the thesis's own simulations of section 4.2.6 moved them. The bench of the
+specification's `cmrr` and `psrr` rows is not written yet.
 
 ## Misses
 
