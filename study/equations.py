@@ -632,17 +632,13 @@ def compare(runs):
 
 def thesis_hd3(peak=THESIS_PEAK):
     """HD3 by (3.12b) with the thesis's slope factors and thermal voltage."""
-    ratio = (THESIS_N_P ** -3 + THESIS_N_N ** -3) / (1 / THESIS_N_P + 1 / THESIS_N_N)
-    return ratio * (peak / THESIS_THERMAL) ** 2 / 96
+    temperature = THESIS_THERMAL * equations.CHARGE / equations.BOLTZMANN - equations.ZERO_CELSIUS
+    return equations.hd3(peak, THESIS_N_P, THESIS_N_N, temperature)
 
 
 def thesis_peak_for(hd3):
     """Peak input at which (3.12b) with the thesis's figures gives this HD3."""
     return THESIS_PEAK * math.sqrt(hd3 / thesis_hd3())
-
-
-def ngspice_version():
-    return sizing.ngspice_version()
 
 
 def commit():
@@ -658,12 +654,6 @@ def commit():
     return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
-
-
 def si(value, unit):
     """Format a figure with an SI prefix and four significant digits."""
     if value == 0:
@@ -675,9 +665,7 @@ def si(value, unit):
 
 
 def show(name, value):
-    if name in ("gain",):
-        return f"{value:.4g} V/V ({20 * math.log10(abs(value)):.2f} dB)"
-    if name in ("cmrr", "psrr"):
+    if name in ("gain", "cmrr", "psrr"):
         return f"{value:.4g} V/V ({20 * math.log10(abs(value)):.2f} dB)"
     if name == "hd3":
         return f"{100 * value:.4f}%"
@@ -740,7 +728,7 @@ Every equation is fed from one operating point, that of the self-biased inverter
 device figures `@m...[id]`, `[gm]` and `[gds]` summed over each matrix. The zero-gate currents
 come from a copy of the inverter with its output held at VDD/2.
 
-{table(["Figure", "Value", "Where from"], op_rows)}
+{sizing.table(["Figure", "Value", "Where from"], op_rows)}
 
 ## Comparisons
 
@@ -748,7 +736,7 @@ Each ratio is the equation's prediction over the figure ngspice gives for the sa
 comparison is met when the ratio lies within its bound of 1. A miss stays in the tests as a listed
 miss, with a row `{MISS_PREFIX}NAME` in `signoff/pending`.
 
-{table(["Equation", "Figure", "Predicted", "ngspice", "Ratio", "Bound", "Verdict"], rows)}
+{sizing.table(["Equation", "Figure", "Predicted", "ngspice", "Ratio", "Bound", "Verdict"], rows)}
 
 The two forms of (2.4) extrapolate each device's current from no gate-source voltage to V_SP with
 the slope factor at V_SP. Over those {1000 * op.vsp:.0f} mV the nfet's slope factor goes from
@@ -765,14 +753,14 @@ The outputs are held at VDD/2 and Vid is split evenly about VDD/2. The current i
 `outp` less the one into `outn`, which has the sign of Vid. The point at Vid = 0, where both
 are zero, is left out.
 
-{table(["Vid", "(3.2)", "ngspice", "Ratio"], sinh_rows)}
+{sizing.table(["Vid", "(3.2)", "ngspice", "Ratio"], sinh_rows)}
 
 ## Output current of the inverter
 
 The output is held at VDD/2 while the input is swept. The current is the one out of the output,
 I_p - I_n. Points within {1000 * CENTRE_GAP:g} mV of the switching point are left out.
 
-{table(["Vi", "(2.5)", "ngspice", "Ratio"], output_rows)}
+{sizing.table(["Vi", "(2.5)", "ngspice", "Ratio"], output_rows)}
 
 ## Third harmonic
 
@@ -790,7 +778,7 @@ The thesis
 measured it at the output voltage of a Gm-C integrator, a 22 nF capacitor driven at 10 Hz, and an
 ideal integrator divides the third harmonic of its current by three. The same was run here:
 
-{table([f"Figure at {1000 * THESIS_PEAK:g} mV peak", "HD3"], hd3_table)}
+{sizing.table([f"Figure at {1000 * THESIS_PEAK:g} mV peak", "HD3"], hd3_table)}
 
 {hd3_reading(extra, thesis)}
 
@@ -802,7 +790,7 @@ central difference of the output current over {1000 * DERIVATIVE_STEP:g} mV. Eac
 OTA's Gm with no offset
 by that transconductance.
 
-{table(["Figure", "Moved", "Transconductance", "Ratio", "Equation"], [
+{sizing.table(["Figure", "Moved", "Transconductance", "Ratio", "Equation"], [
         ["CMRR", "both inputs, supply fixed", si(abs(offset['common_mode']), "S"), show('cmrr', cmrr.simulated),
          show('cmrr', cmrr.predicted)],
         ["PSRR", "supply, inputs fixed", si(abs(offset['supply_fixed']), "S"), show('psrr', psrr.simulated),
@@ -919,7 +907,7 @@ def main():
         runs = run_all(cell, RUN_ROOT)
         op, comparisons, extra = compare(runs)
         keys = pending_keys()
-        run = {"date": date.today().isoformat(), "commit": commit(), "ngspice": ngspice_version(),
+        run = {"date": date.today().isoformat(), "commit": commit(), "ngspice": sizing.ngspice_version(),
                "command": "python3 study/equations.py", "runs": len(runs)}
     except (SimulationError, ValueError, FileNotFoundError) as failure:
         print(f"equations: {failure}", file=sys.stderr)

@@ -102,6 +102,12 @@ def test_short_circuit_current_is_the_same_in_both_devices(compared):
     assert op.vsp == pytest.approx(study.HALF, abs=0.01)
 
 
+def test_thesis_hd3_figures_match_the_hand_values():
+    # Take 0.64995 x (18.8 / 25.9)^2 / 96, and 18.8 mV x sqrt(0.1 / 0.35672)
+    assert study.thesis_hd3() == pytest.approx(3.5672e-3, rel=1e-4)
+    assert study.thesis_peak_for(1e-3) == pytest.approx(9.954e-3, rel=1e-3)
+
+
 def test_integrator_divides_the_third_harmonic_by_three(tmp_path):
     # Drive a capacitor with a cubic current, its pole far below the sine,
     # so that the voltage's third harmonic is a third of the current's
