@@ -176,6 +176,18 @@ def run_deck(deck, figures, timeout=TIMEOUT_SECONDS, ngspice="ngspice"):
     return parse_figures(result.stdout, figures)
 
 
+def ngspice_version(ngspice="ngspice"):
+    """Return the version that ngspice -v names, such as 45."""
+    try:
+        output = subprocess.run([ngspice, "-v"], capture_output=True, text=True, timeout=60).stdout
+    except (OSError, subprocess.TimeoutExpired) as failure:
+        raise SimulationError(f"{ngspice} -v did not run: {failure}") from None
+    match = re.search(r"ngspice-(\S+)", output)
+    if match is None:
+        raise SimulationError(f"{ngspice} -v names no version")
+    return match.group(1)
+
+
 def simulate(title, body, figures, run_dir=None, corner="tt", temperature=27.0,
              timeout=TIMEOUT_SECONDS, ngspice="ngspice", mismatch=False, seed=1, passives=False):
     """Write a deck from body, run it and return its figures.

@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT / "study"))
 import sizing  # noqa: E402
 from ilistack import cells, equations  # noqa: E402
 from ilistack.schematic import KIT_PREFIX, inverter_subckt, nauta_subckt  # noqa: E402
-from ilistack.spice import SimulationError, checked, simulate  # noqa: E402
+from ilistack.spice import SimulationError, checked, ngspice_version, simulate  # noqa: E402
 
 VDD = 0.3
 HALF = VDD / 2
@@ -907,7 +907,7 @@ def main():
         runs = run_all(cell, RUN_ROOT)
         op, comparisons, extra = compare(runs)
         keys = pending_keys()
-        run = {"date": date.today().isoformat(), "commit": commit(), "ngspice": sizing.ngspice_version(),
+        run = {"date": date.today().isoformat(), "commit": commit(), "ngspice": ngspice_version(),
                "command": "python3 study/equations.py", "runs": len(runs)}
     except (SimulationError, ValueError, FileNotFoundError) as failure:
         print(f"equations: {failure}", file=sys.stderr)

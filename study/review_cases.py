@@ -1,7 +1,6 @@
 # Design review S3: beta-multiplier range
 
 import math
-import re
 import shutil
 import subprocess
 import sys
@@ -12,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from ilistack.spice import SimulationError, simulate  # noqa: E402
+from ilistack.spice import SimulationError, ngspice_version, simulate  # noqa: E402
 
 RUN = Path("build/study/review_cases")
 REPORT = Path(__file__).with_name("review_cases.md")
@@ -107,12 +106,7 @@ def decide(currents):
                     floor=currents["hot floor"])
 
 
-def ngspice_version():
-    output = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True, timeout=60).stdout
-    match = re.search(r"ngspice-(\S+)", output)
-    if match is None:
-        raise SimulationError(f"{NGSPICE} -v names no version")
-    return match.group(1)
+
 
 
 def write_report(rows, decision, version):
@@ -161,7 +155,7 @@ def main():
 
     # Simulate each point
     try:
-        version = ngspice_version()
+        version = ngspice_version(NGSPICE)
         rows, currents = [], {}
         for name, corner, temperature, vgs, vds in POINTS:
             current = drain_current(corner, temperature, vgs, vds)

@@ -5,7 +5,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
@@ -20,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 from ilistack.primitives.inverter import MatchedInverter  # noqa: E402
 from ilistack.primitives.matrix import MatrixTransistor  # noqa: E402
 from ilistack.schematic import inverter_subckt, matrix_subckt, nauta_subckt  # noqa: E402
-from ilistack.spice import SimulationError, checked, model_dir, simulate  # noqa: E402
+from ilistack.spice import SimulationError, checked, model_dir, ngspice_version, simulate  # noqa: E402
 
 VDD = 0.3
 HALF = VDD / 2
@@ -765,15 +764,7 @@ def trim_choice(n, p, coefficients, budget):
 
 # Report
 
-def ngspice_version():
-    try:
-        output = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
-    except (OSError, subprocess.TimeoutExpired) as failure:
-        raise SimulationError(f"ngspice -v did not run: {failure}") from None
-    match = re.search(r"ngspice-(\S+)", output)
-    if not match:
-        raise SimulationError("ngspice -v gave no version")
-    return match.group(1)
+
 
 
 def table(header, rows):

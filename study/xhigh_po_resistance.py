@@ -17,7 +17,7 @@ import klayout.db as db  # noqa: E402
 
 from ilistack import build, cells, spice, tech  # noqa: E402
 from ilistack.primitives.resistor import XhighPoSegment  # noqa: E402
-from ilistack.spice import SimulationError  # noqa: E402
+from ilistack.spice import SimulationError, ngspice_version  # noqa: E402
 
 CORNER = "tt"
 TEMPERATURE = 27.0
@@ -296,15 +296,7 @@ def run_cell(cell, extracted, model, build_dir):
 
 # Report
 
-def ngspice_version():
-    try:
-        output = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60).stdout
-    except (OSError, subprocess.TimeoutExpired) as failure:
-        raise SimulationError(f"ngspice -v did not run: {failure}") from None
-    match = re.search(r"ngspice-(\S+)", output)
-    if match is None:
-        raise SimulationError("ngspice -v names no version")
-    return match.group(1)
+
 
 
 def run_date():

@@ -81,7 +81,7 @@ def test_unusable_figures_leave_the_case_undecided(change):
 def fake_study(monkeypatch, tmp_path, figures):
     monkeypatch.setattr(review_cases, "RUN", tmp_path / "run")
     monkeypatch.setattr(review_cases, "REPORT", tmp_path / "review_cases.md")
-    monkeypatch.setattr(review_cases, "ngspice_version", lambda: "45")
+    monkeypatch.setattr(review_cases, "ngspice_version", lambda ngspice: "45")
     by_point = {(corner, temperature, vgs): figures[name] for name, corner, temperature, vgs, _ in review_cases.POINTS}
     monkeypatch.setattr(review_cases, "drain_current",
                         lambda corner, temperature, vgs, vds: by_point[(corner, temperature, vgs)])

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from ilistack.spice import SimulationError, parse_figures, simulate, write_deck
+from ilistack.spice import SimulationError, ngspice_version, parse_figures, simulate, write_deck
 
 DIVIDER = """V1 in 0 1
 R1 in mid 1k
@@ -176,6 +176,24 @@ def test_missing_binary_raises(tmp_path):
     print("spice: a missing ngspice binary raises")
     with pytest.raises(SimulationError, match="not on the PATH"):
         simulate("divider", divider(), ["current"], tmp_path, ngspice="nokit-ngspice")
+
+
+def test_version_is_read_from_ngspice():
+    version = ngspice_version()
+    print(f"spice: ngspice -v names version {version}")
+    assert version and not version.isspace()
+
+
+def test_version_of_a_missing_binary_raises():
+    print("spice: the version of a missing ngspice binary raises")
+    with pytest.raises(SimulationError, match="did not run"):
+        ngspice_version("nokit-ngspice")
+
+
+def test_version_of_a_program_that_names_none_raises():
+    print("spice: a program that prints no ngspice version raises")
+    with pytest.raises(SimulationError, match="names no version"):
+        ngspice_version("true")
 
 
 def test_time_out_raises(tmp_path):
