@@ -199,3 +199,23 @@ def simulate(title, body, figures, run_dir=None, corner="tt", temperature=27.0,
         run_dir = tempfile.mkdtemp(prefix="ilistack-spice-")
     deck = write_deck(run_dir, title, body, corner, temperature, mismatch, seed, passives)
     return run_deck(deck, figures, timeout, ngspice)
+
+
+def echo_loop(prefix, vector):
+    """Control lines that print a vector's length as prefix_count and each element as prefix_k."""
+    return f"""let {prefix}_count = length({vector})
+print {prefix}_count
+let k = 0
+while k < length({vector})
+  let value = {vector}[k]
+  echo {prefix}_$&k = $&value
+  let k = k + 1
+end"""
+
+
+def records(figures, prefix, count):
+    """Return a printed vector, refusing one whose length is not the expected count."""
+    printed = figures[f"{prefix}_count"]
+    if printed != count:
+        raise SimulationError(f"the run printed {printed:g} points of {prefix}, not {count}")
+    return [figures[f"{prefix}_{k}"] for k in range(count)]

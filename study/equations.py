@@ -2,7 +2,6 @@
 
 import json
 import math
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import asdict, dataclass
@@ -19,7 +18,8 @@ sys.path.insert(0, str(ROOT / "study"))
 import sizing  # noqa: E402
 from ilistack import cells, equations  # noqa: E402
 from ilistack.schematic import KIT_PREFIX, inverter_subckt, nauta_subckt  # noqa: E402
-from ilistack.spice import SimulationError, checked, ngspice_version, simulate  # noqa: E402
+from ilistack.record import commit  # noqa: E402
+from ilistack.spice import SimulationError, checked, echo_loop, ngspice_version, records, simulate  # noqa: E402
 
 VDD = 0.3
 HALF = VDD / 2
@@ -138,18 +138,6 @@ def device_sum(figure, instance, side, matrix, parameter):
     for column in range(1, matrix.columns + 1):
         lines.append(f"let {figure} = {figure} + {device_path(instance, side, matrix, column, 1)}[{parameter}]")
     return lines
-
-
-def echo_loop(prefix, vector):
-    """Control lines that print a vector's length as prefix_count and each element as prefix_k."""
-    return f"""let {prefix}_count = length({vector})
-print {prefix}_count
-let k = 0
-while k < length({vector})
-  let value = {vector}[k]
-  echo {prefix}_$&k = $&value
-  let k = k + 1
-end"""
 
 
 OP_FIGURES = ["vsp", "current_n", "current_p", "gm_n", "gm_p", "go_n", "go_p", "zero_gate_n", "zero_gate_p",
@@ -540,14 +528,6 @@ def operating_point(figures):
     )
 
 
-def records(figures, prefix, count):
-    """Return a printed vector, refusing one whose length is not the expected count."""
-    printed = figures[f"{prefix}_count"]
-    if printed != count:
-        raise SimulationError(f"the run printed {printed:g} points of {prefix}, not {count}")
-    return [figures[f"{prefix}_{k}"] for k in range(count)]
-
-
 def curve_pairs(voltages, simulated, predict, centre, label):
     """Pair each simulated point of a curve with its prediction, leaving out those near the centre."""
     return [(f"{label} = {1000 * voltage:g} mV", predict(voltage), value)
@@ -639,19 +619,6 @@ def thesis_hd3(peak=THESIS_PEAK):
 def thesis_peak_for(hd3):
     """Peak input at which (3.12b) with the thesis's figures gives this HD3."""
     return THESIS_PEAK * math.sqrt(hd3 / thesis_hd3())
-
-
-def commit():
-    """Return the short hash of HEAD, marked when the work tree differs from it."""
-    def git(*arguments):
-        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-
-    head = git("rev-parse", "--short", "HEAD")
-    if head.returncode != 0:
-        raise SimulationError("git gives no commit for the report")
-    dirty = git("status", "--porcelain", "--untracked-files=no", "--", ".", ":(exclude)study/equations.md",
-                ":(exclude)study/equations.json").stdout.strip()
-    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
 
 def si(value, unit):
@@ -907,7 +874,7 @@ def main():
         runs = run_all(cell, RUN_ROOT)
         op, comparisons, extra = compare(runs)
         keys = pending_keys()
-        run = {"date": date.today().isoformat(), "commit": commit(), "ngspice": ngspice_version(),
+        run = {"date": date.today().isoformat(), "commit": commit(REPORT, RESULT), "ngspice": ngspice_version(),
                "command": "python3 study/equations.py", "runs": len(runs)}
     except (SimulationError, ValueError, FileNotFoundError) as failure:
         print(f"equations: {failure}", file=sys.stderr)

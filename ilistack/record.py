@@ -1,0 +1,25 @@
+# Run records of the studies
+
+import subprocess
+from pathlib import Path
+
+from ilistack.spice import SimulationError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def commit(*generated):
+    """Return the short hash of HEAD, marked when the work tree differs from it.
+
+    The files that the study itself writes are left out of the comparison,
+    so that a rerun at a clean commit names that commit alone.
+    """
+    def git(*arguments):
+        return subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
+
+    head = git("rev-parse", "--short", "HEAD")
+    if head.returncode != 0:
+        raise SimulationError("git gives no commit for the report")
+    excluded = [f":(exclude){Path(path).resolve().relative_to(ROOT)}" for path in generated]
+    dirty = git("status", "--porcelain", "--untracked-files=no", "--", ".", *excluded).stdout.strip()
+    return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
