@@ -69,6 +69,26 @@ gm = equations.ota_gm(isc=54.7e-9, n_p=1.67, n_n=1.23, temperature=27)
 
 `python3 study/equations.py` compares each equation with ngspice on the OTA's matched inverter and on the six-inverter OTA at tt and 27 C. It reads the slope factors, I_SC and the conductances from one ngspice operating point, runs the same netlists' sweeps and transients in about 40 s, and rewrites `study/equations.md` and `study/equations.json`. The report gives each comparison with its run. `tests/test_equation_comparison.py` repeats every run but the two at the thesis's 18.8 mV peak, and holds each ratio within its bound. The planted fault `doubled_gm` of `signoff/primitives.toml` checks that the test catches a wrong Gm. Where an equation misses its bound, its test stays in as a listed miss with a row `ilistack:miss:equation_NAME`.
 
+## Switching-point study
+
+`python3 study/switching_point.py` repeats the thesis's comparison of matrix transistors with equivalent single devices (A Calibration-Less CMOS Nauta OTA Topology at Ultra-Low Voltage and Ultra-Low Power, section 2.2, Tables 2 to 6) on SKY130 at 0.3 V. Its self-biased inverters hold 1x1 to 8x8 matrices of 2/2.5 um `nfet_01v8_lvt` units, three matrices in parallel, against one matrix of 1.2/2.5 um `pfet_01v8_lvt` units. Each equivalent is one device of m W by m L. The study gives the gain at the switching point and the switching point over 1,000 mismatch samples, the five corners, three supplies and five temperatures. It makes 8,096 ngspice runs, one for each sample, and took about 5 minutes on eight cores. It rewrites `study/switching_point.md` and `study/switching_point.json`. `tests/test_switching_point.py` runs a short form with 40 samples of the 1x1 and 8x8 inverters. It holds their sigma to a Pelgrom calculation from the kit's mismatch coefficients and the 1x1 gain to a second simulation, a step of the input.
+
+The 8x8 inverters of the run at commit 0b514ca on 2026-12-24 read as follows, at tt and 27 C.
+
+| Inverter | Gain at the switching point | Mean switching point | Sigma | Pelgrom sigma |
+|---|---|---|---|---|
+| 8x8 matrix | 86.38 V/V | 148.09 mV | 0.355 mV | 0.360 mV |
+| 8x8 equivalent | 94.47 V/V | 115.81 mV | 0.336 mV | 0.357 mV |
+
+The study bears on the OTA's sizing (`doc/sizing.md`) in these ways. Each row cites the same run.
+
+| What the study shows | What the OTA's inverter takes from it |
+|---|---|
+| A matrix of identical units keeps its mean switching point within 2 mV of VDD/2 from 1x1 to 8x8, while the 8x8 equivalent sits 34.2 mV below it. | The OTA's inverter sets its nfet-to-pfet ratio by counts of one 6/4 um unit (106 and 70 columns). Scale it by changing the counts, never by widening or lengthening the unit of one device alone. |
+| Series units buy no gain. The matrix's gain is largest at 4x4, 91.5 V/V, and the 8x8 equivalent gains 1.094 times as much as the 8x8 matrix. | The OTA's inverter takes its gain from one long unit in each column (series count 1), as the sizing sweep found too. |
+| The sigma of every inverter lies within 0.93 to 0.99 of the Pelgrom figure, and a matrix and its equivalent of the same gate area differ by at most 5.9%. | The gate-area budgets of the sizing report hold whether the area is drawn as a matrix or as one device. |
+| At every size the matrix's switching point sits at 65 to 69 mV at `sf` and at 230.5 to 230.7 mV at `fs`, and from -20 to 85 C the 1x1 inverter's rises by 20.9 mV. | The matrix does not centre the switching point over process or temperature. The bias study must. |
+
 ## How a cell is made
 
 Data moves in one direction. The layout writer turns a cell's parameters into rectangles on named layers on the 5 nm grid, and renders them through a jinja2 template into a Magic Tcl script. Magic runs the script in batch and writes `build/mag/CELL.mag` and `build/gds/CELL.gds`.
