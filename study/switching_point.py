@@ -603,14 +603,14 @@ def pelgrom_figures(figures, sizes):
 
 
 def study(run_root, sizes=SIZES, samples=SAMPLES, worker_count=None):
-    """Run the study and return its figures, the Pelgrom sigmas and the bins used."""
+    """Run the study and return its figures, the Pelgrom sigmas, the bins used and the count of runs."""
     configurations = inverters(sizes)
     used = bins_used(configurations)
     runs = study_runs(run_root, sizes, samples)
     print(f"switching-point study: {len(configurations)} inverters, {len(runs)} ngspice runs in {run_root}",
           flush=True)
     figures = analyse(run_all(runs, worker_count), sizes, samples)
-    return figures, pelgrom_figures(figures, sizes), used
+    return figures, pelgrom_figures(figures, sizes), used, len(runs)
 
 
 def by(figures, size, kind):
@@ -619,14 +619,16 @@ def by(figures, size, kind):
 
 def thesis_steadier_points(sizes=SIZES):
     """Return, for each of the thesis's corner, supply and temperature points, whether its matrix spreads less."""
-    columns = []
-    for tables in (THESIS_CORNERS, THESIS_SUPPLY_VSP, THESIS_TEMPERATURE_VSP):
-        for index in range(len(tables["matrix"][sizes[0]])):
-            columns.append(spread(tables["matrix"][size][index] for size in sizes)
-                           < spread(tables["equivalent"][size][index] for size in sizes))
-
     # Count the typical point, which each of the three tables repeats, once
-    return columns[:5] + [columns[5], columns[7]] + [columns[8], columns[10]]
+    tables = ((THESIS_CORNERS, None), (THESIS_SUPPLY_VSP, THESIS_SUPPLIES.index(THESIS_VDD)),
+              (THESIS_TEMPERATURE_VSP, THESIS_TEMPERATURES.index(TEMPERATURE)))
+    columns = []
+    for values, typical in tables:
+        for index in range(len(values["matrix"][sizes[0]])):
+            if index != typical:
+                columns.append(spread(values["matrix"][size][index] for size in sizes)
+                               < spread(values["equivalent"][size][index] for size in sizes))
+    return columns
 
 
 def trends(figures, sizes=SIZES):
@@ -727,6 +729,13 @@ def write_report(figures, pelgrom, used, run, sizes=SIZES):
 
     def thesis_rows(kind, values):
         return [[f"{size}x{size}"] + [f"{v:.1f}" for v in values[kind][size]] for size in sizes]
+
+    def comparison(header, conditions, thesis_header, thesis_values, thesis_note=""):
+        """Return the matrix's and the equivalent's tables, then the thesis's two."""
+        parts = [f"{kind.capitalize()}:\n\n{table(header, point_rows(kind, conditions))}" for kind in KINDS]
+        parts += [f"Thesis {kind}{thesis_note}:\n\n{table(thesis_header, thesis_rows(kind, thesis_values))}"
+                  for kind in KINDS]
+        return "\n\n".join(parts)
 
     corner_points = [(corner, TEMPERATURE, VDD) for corner in CORNERS]
     supply_points = [("tt", TEMPERATURE, supply) for supply in SUPPLIES]
@@ -829,63 +838,22 @@ This kit's section `fs` makes `nfet_01v8_lvt` slow and `pfet_01v8_lvt` fast, and
 thesis's order by device, so the kit's `sf` stands under the thesis's FS. All at 27 C and 0.3 V, in mV.
 This is Table 4 of the thesis.
 
-Matrix:
-
-{table(corner_header, point_rows("matrix", corner_points))}
-
-Equivalent:
-
-{table(corner_header, point_rows("equivalent", corner_points))}
-
-Thesis matrix, at 0.25 V:
-
-{table(thesis_corner_header, thesis_rows("matrix", THESIS_CORNERS))}
-
-Thesis equivalent, at 0.25 V:
-
-{table(thesis_corner_header, thesis_rows("equivalent", THESIS_CORNERS))}
+{comparison(corner_header, corner_points, thesis_corner_header, THESIS_CORNERS, ", at 0.25 V")}
 
 ## Switching point against the supply
 
 At tt and 27 C, in mV. The thesis moved its 0.25 V supply by 10% each way, and so does this study.
 This is Table 5 of the thesis.
 
-Matrix:
-
-{table(supply_header, point_rows("matrix", supply_points))}
-
-Equivalent:
-
-{table(supply_header, point_rows("equivalent", supply_points))}
-
-Thesis matrix:
-
-{table(thesis_supply_header, thesis_rows("matrix", THESIS_SUPPLY_VSP))}
-
-Thesis equivalent:
-
-{table(thesis_supply_header, thesis_rows("equivalent", THESIS_SUPPLY_VSP))}
+{comparison(supply_header, supply_points, thesis_supply_header, THESIS_SUPPLY_VSP)}
 
 ## Switching point against temperature
 
 At tt and 0.3 V, in mV, at the thesis's temperatures and the specification's ends, -20 and 85 C.
 This is Table 6 of the thesis.
 
-Matrix:
-
-{table(temperature_header, point_rows("matrix", temperature_points))}
-
-Equivalent:
-
-{table(temperature_header, point_rows("equivalent", temperature_points))}
-
-Thesis matrix, at 0.25 V:
-
-{table(thesis_temperature_header, thesis_rows("matrix", THESIS_TEMPERATURE_VSP))}
-
-Thesis equivalent, at 0.25 V:
-
-{table(thesis_temperature_header, thesis_rows("equivalent", THESIS_TEMPERATURE_VSP))}
+{comparison(temperature_header, temperature_points, thesis_temperature_header, THESIS_TEMPERATURE_VSP,
+            ", at 0.25 V")}
 
 ## Trends
 
@@ -941,18 +909,18 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     print(f"switching-point study, runs in {RUN_ROOT}")
     try:
-        figures, pelgrom, used = study(RUN_ROOT, SIZES, SAMPLES, arguments.workers)
-        check_balance(figures)
+        figures, pelgrom, used, run_count = study(RUN_ROOT, SIZES, SAMPLES, arguments.workers)
         run = {"command": COMMAND, "date": date.today().isoformat(), "commit": commit(REPORT, RESULT),
-               "ngspice": ngspice_version(), "runs": len(study_runs(RUN_ROOT, SIZES, SAMPLES)),
+               "ngspice": ngspice_version(), "runs": run_count,
                "workers": arguments.workers or workers(), "samples": SAMPLES}
+        report = write_report(figures, pelgrom, used, run)
     except (SimulationError, ValueError, OSError) as failure:
         print(f"switching point: {failure}", file=sys.stderr)
         return 2
     for name, values in figures.items():
         print(f"  {name}: gain {values['gain']:.2f}, mean {1000 * values['mean']:.2f} mV,"
               f" sigma {1000 * values['sigma']:.3f} mV, Pelgrom {1000 * pelgrom[name]:.3f} mV")
-    REPORT.write_text(write_report(figures, pelgrom, used, run))
+    REPORT.write_text(report)
     RESULT.write_text(json.dumps(result_json(figures, pelgrom, used, run), indent=2) + "\n")
     print(f"wrote {REPORT.relative_to(ROOT)} and {RESULT.relative_to(ROOT)}")
     return 0

@@ -29,7 +29,8 @@ MATRIX_8 = study.Inverter(8, "matrix").name
 def short(tmp_path_factory):
     folder = tmp_path_factory.mktemp("switching_point")
     print(f"running the short form of the study, {study.SHORT_SAMPLES} samples of 1x1 and 8x8, in {folder}")
-    return study.study(folder, study.SHORT_SIZES, study.SHORT_SAMPLES)
+    figures, pelgrom, used, _ = study.study(folder, study.SHORT_SIZES, study.SHORT_SAMPLES)
+    return figures, pelgrom, used
 
 
 # Short form
@@ -123,6 +124,17 @@ def test_balance_at_the_bound_passes():
 def test_balance_past_the_bound_fails(vsp):
     with pytest.raises((SimulationError, TypeError)):
         study.check_balance(fake_figures(vsp))
+
+
+def test_main_writes_no_report_for_units_past_the_bound(monkeypatch, tmp_path, capsys):
+    figures = fake_figures(study.HALF + study.BALANCE + 1e-6)
+    monkeypatch.setattr(study, "study", lambda *arguments: (figures, {}, {}, 1))
+    monkeypatch.setattr(study, "commit", lambda *generated: "0000000")
+    monkeypatch.setattr(study, "REPORT", tmp_path / "switching_point.md")
+    monkeypatch.setattr(study, "RESULT", tmp_path / "switching_point.json")
+    assert study.main(["--workers", "1"]) == 2
+    assert f"past the {1000 * study.BALANCE:g} mV" in capsys.readouterr().err
+    assert not study.REPORT.exists() and not study.RESULT.exists()
 
 
 # Mean and sigma
