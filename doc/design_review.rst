@@ -117,8 +117,13 @@ and medium where it costs run time or margin.
      - The range budget is computed and simulated on a replica inverter first, and
        column switching with an automatic coarse loop is one of the recorded
        attempts.
-     - Not covered yet. The corner study's range budget on a replica will. Open
-       under ``nauta_ota:spec:gm``.
+     - Partly covered on the schematic. ``python3 study/bias_range.py`` writes
+       ``study/bias_range.md``, which searches the replica's wells at each of the
+       15 points in three ranges and runs the OTA at the wells found. Forward bias
+       up to 0.45 V restores the current at 3 points, and reverse bias from pumped
+       rails at 7. ``tests/test_bias_range.py`` reruns two points and holds them
+       to the report's figures. Column switching is estimated in the study of the
+       gain at the hot points. Open under ``nauta_ota:spec:gm``.
    * - B1
      - medium
      - One operating point took 1.45 s at 672 devices, 13.8 s at 2,400 and over
@@ -156,8 +161,10 @@ and medium where it costs run time or margin.
        tt alone spreads 420 to 1 from -20 to 85 C.
      - As L5. The tt rows at 85 C are among the corner rows expected to fail until
        the study closes.
-     - Not covered yet. The corner study's range budget on a replica will. Open
-       under ``nauta_ota:spec:gm``.
+     - Partly covered on the schematic, as L5. With the sizing's wells the
+       replica's current spreads 3199 to 1 over the 15 points and 157 to 1 at tt
+       from -20 to 85 C, in the run that ``study/bias_range.md`` names. Open under
+       ``nauta_ota:spec:gm``.
    * - B5
      - medium
      - 170 nV/rtHz at 1.56 uS needs Gm of at least 0.72 uS at 27 C and 0.86 uS at
@@ -192,5 +199,92 @@ and medium where it costs run time or margin.
        both extremes, sharing the replica's well bias and column selection, with a
        defined power-up setting.
      - Partly covered. ``study/review_cases.py`` simulates the lone device at both
-       extremes and writes ``study/review_cases.md``. The range budget will cover
-       the reference itself. Listed as ``ilistack:miss:reference_range``.
+       extremes and writes ``study/review_cases.md``. The range budget in
+       ``study/bias_range.md`` runs a beta multiplier with a ``res_xhigh_po``
+       resistor on the replica's wells at all 15 points, with its power-up from
+       0 V. No well range follows it at every point, and the pumped range follows
+       it at 8. Listed as ``ilistack:miss:reference_range``.
+   * - T1
+     - high
+     - The OTA's cells are single rows. ``matched_inverter`` is 689 by 26 um and
+       ``inverter_pair`` 1,487 by 28 um, so the matched units spread over 1.5 mm.
+     - Matrices are folded into rows, the pair is common-centroid in x and y, and
+       each cell and the block have an aspect ratio of at most 2 to 1.
+     - Not covered yet. The folding of the matrices will. Open under
+       ``ilistack:layout:nauta_ota``.
+   * - T2
+     - high
+     - The centroid check runs on no configured cell. One nfet column of each
+       inverter trading trunks in a pair splits the centroids by 885 nm, and drc,
+       lvs and the layout check pass it.
+     - The centroid check runs on every configured pair.
+     - Not covered yet. The folding of the matrices will check the centroids in x
+       and y on the built GDS.
+   * - T3
+     - medium
+     - A lone ring's lvs row is called a tool fault, while ``signoff`` refuses a
+       cell with no device as it documents, and a ring around a one-unit device
+       passes.
+     - Ring variants are signed off around a device and the ``tool:`` row is
+       dropped.
+     - Not covered yet. The repairs of the third review will. The row stands as
+       ``primitives:lvs:ring_*``.
+   * - T4
+     - high
+     - Fixed wells do not hold the corners. With the wells at the sizing's
+       voltages, Gm leaves 0.5 to 8 uS at the cold slow points and the hot
+       points, and the gain falls when hot even at the right current.
+     - The range budget measures three well ranges, longer units and
+       output-conductance cancellation by bias before a loop is drawn.
+     - Partly covered on the schematic. ``study/bias_range.md`` gives the OTA's
+       rows at the sizing's wells and at each range's wells. The sizing's wells
+       meet all five every-point rows at 1 of 15 points, the rails range at 6,
+       the forward range at 8 and the pumped range at 9, and no range meets them
+       at ss or sf at -20 C. Longer units and cancellation come with the study of
+       the gain at the hot points. Open under ``nauta_ota:spec:gm`` and
+       ``nauta_ota:spec:gain``.
+   * - U1
+     - high
+     - Layout work was fixed to today's inverter, while the range budget may
+       change the unit or split the wells.
+     - The order is range budget, repairs, folding and OTA layout, each built from
+       the inverter and wells that the range budget leaves.
+     - Followed in the order of the open issues. The range budget changes no
+       unit or well, and the study of the gain at the hot points may.
+   * - U2
+     - high
+     - A longer unit alone cannot buy the hot gain. At 2.99 uS, 10 kHz allows
+       about 37.5 pF of devices on each output, so L can reach about 4.8 um and
+       buys about 1 dB.
+     - A longer unit counts only within the 10 kHz and 1,500-device budgets, and
+       the L where each binds is reported.
+     - Not covered yet. The study of the gain at the hot points will. Open under
+       ``nauta_ota:spec:gain``.
+   * - U3
+     - high
+     - Output-conductance cancellation sized when hot latches when cold, since
+       the same well offset in volts cancels more at -20 C.
+     - The margin to the latch point is given at all 15 points over 40 mismatch
+       samples, and the study says whether the offset must track temperature.
+     - Not covered yet. The study of the gain at the hot points will. Open under
+       ``ilistack:miss:offset_latch_detect``.
+   * - U4
+     - high
+     - The pumped-rail range was too narrow and its extremes assumed. The pfet's
+       threshold moves 0.15 V between the skewed sections against 0.027 V for
+       the nfet.
+     - The n-well is searched to 1.2 V, the stopping bound and needed voltage are
+       reported, and the extreme points are read from the table.
+     - Covered on the schematic. ``study/bias_range.md`` searches ``vnw`` to 1.2 V
+       and ``vpw`` down to -0.3 V, reports each bound that stops a search with the
+       voltage it would need, and reads the extreme points sf at -20 C and fs at
+       85 C from its table. ``tests/test_bias_range.py`` checks the search just
+       past a bound and the extrapolation by hand.
+   * - U5
+     - medium
+     - Switched columns may break the device budget, since 1,080 transistors and
+       the folding's dummies leave about 300 for segments and switches.
+     - Segments are counted within 1,500 devices, and the unity-gain frequency is
+       given with the drain capacitance of the segments that are off.
+     - Not covered yet. The study of the gain at the hot points will. Open under
+       ``nauta_ota:spec:gm``.

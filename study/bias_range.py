@@ -9,7 +9,7 @@ import subprocess
 import sys
 import tomllib
 from concurrent.futures import ProcessPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from datetime import date
 from numbers import Real
 from pathlib import Path
@@ -1228,7 +1228,7 @@ def table(header, rows):
 
 def label(point):
     corner, temperature = point
-    return f"{corner}, {temperature:g} C"
+    return f"{corner} at {temperature:g} C"
 
 
 def number(value, digits=3, scale=1.0):
@@ -1543,7 +1543,9 @@ def reference_verdict(result):
     """Whether one range follows the reference at every point, or else the range that follows it at most.
 
     For that range the worst point is the one with no current at which both
-    matrices meet, or else the one farthest outside what it can follow.
+    matrices meet, or else the one farthest outside what it can follow. Of two
+    ranges that follow it at as many points, the one with the nearer worst is
+    taken.
     """
     best = None
     for window in RANGES:
@@ -1559,7 +1561,7 @@ def reference_verdict(result):
         if worst_point is None:
             return {"followed": True, "range": window.name, "count": followed,
                     "text": f"The {window.name} range follows the reference at every point.\n"}
-        if best is None or followed > best[0]:
+        if best is None or (followed, -worst_value) > (best[0], -best[2]):
             best = (followed, worst_point, worst_value, window.name)
     followed, where, outside, name = best
     worst_text = ("where no current lets both matrices meet at VDD/2" if math.isinf(outside)
@@ -1643,9 +1645,9 @@ def conclusion_text(result, rows, points, by_point, weakest, strongest):
                      if all(by_point[point]["settings"][setting]["rows"].values())] for point in points}
     met_points = [label(point) + f" ({', '.join(settings)})" for point, settings in whole.items() if settings]
     unmet_points = [label(point) for point, settings in whole.items() if not settings]
-    out.append("Some range meets all five rows at " + (", ".join(met_points) if met_points else "no point") + ".\n")
+    out.append("Some range meets all five rows at " + (spoken(met_points) if met_points else "no point") + ".\n")
     if unmet_points:
-        out.append("No range meets all five rows at " + ", ".join(unmet_points) + ".\n")
+        out.append("No range meets all five rows at " + spoken(unmet_points) + ".\n")
 
     miss_rows = []
     for point in points:
@@ -1689,7 +1691,7 @@ def conclusion_text(result, rows, points, by_point, weakest, strongest):
     out.append(f"With both the forward and the pumped range, `vpw` from {volts(PUMPED_P_WELL, 2)} to "
                f"{volts(FORWARD_LIMIT, 2)} V and `vnw` from {volts(VDD - FORWARD_LIMIT, 2)} to "
                f"{volts(PUMPED_N_WELL, 2)} V, the unit sweeps meet the target at {len(union)} of {len(points)} points"
-               + (f", all but {', '.join(label(point) for point in points if point not in union)}"
+               + (f", all but {spoken([label(point) for point in points if point not in union])}"
                   if 0 < len(union) < len(points) else "")
                + ". The replica and the OTA were not run at that union's wells.\n")
 

@@ -385,6 +385,66 @@ def test_ranges_hold_the_rails_range():
     assert not study.holds(rails, forward) and not study.holds(forward, pumped)
 
 
+def test_contained_losses_name_what_the_wider_range_misses():
+    values = {setting: (figures(), figures()) for setting in study.SETTINGS}
+    values["pumped"] = (figures(), figures(gm=0.2, noise=600.0))
+    result, _ = synthetic(values)
+    losses = study.contained_losses(result)
+    print(losses)
+    assert losses == [{"point": ("ss", -20.0), "wide": "pumped", "narrow": "rails", "rows": ["gm", "noise"]}]
+    values["pumped"], values["rails"] = values["rails"], values["pumped"]
+    assert study.contained_losses(synthetic(values)[0]) == []
+
+
+def reference_result(follows):
+    """Two points whose reference each range follows, or misses by a factor, as follows[range] gives."""
+    points = []
+    for index, point in enumerate((("tt", 27.0), ("ss", -20.0))):
+        settings = {}
+        for name, outcomes in follows.items():
+            outside = outcomes[index]
+            settings[name] = {"reference": {"followed": outside == 1.0, "outside": outside}}
+        points.append({"corner": point[0], "temperature": point[1], "settings": settings})
+    return {"points": points}
+
+
+def test_reference_verdict_takes_the_range_that_follows_most_in_both_orders():
+    for first, second in ((2.0, 5.0), (5.0, 2.0)):
+        verdict = study.reference_verdict(reference_result(
+            {"rails": (first, second), "forward": (1.0, 3.0), "pumped": (second, first)}))
+        print(verdict["text"].strip())
+        assert not verdict["followed"] and verdict["range"] == "forward" and verdict["count"] == 1
+        assert verdict["point"] == ["ss", -20.0] and verdict["outside"] == 3.0
+
+
+def test_reference_verdict_names_a_point_with_no_current_as_worst():
+    verdict = study.reference_verdict(reference_result(
+        {"rails": (2.0, 2.0), "forward": (None, 40.0), "pumped": (3.0, 3.0)}))
+    assert verdict["range"] == "rails" and verdict["outside"] == 2.0
+    verdict = study.reference_verdict(reference_result(
+        {"rails": (1.0, None), "forward": (2.0, 2.0), "pumped": (40.0, 3.0)}))
+    assert verdict["range"] == "rails" and math.isinf(verdict["outside"]) and verdict["point"] == ["ss", -20.0]
+
+
+def test_reference_verdict_breaks_a_tie_by_the_nearer_worst_in_both_orders():
+    for near, far in (("rails", "pumped"), ("pumped", "rails")):
+        follows = {"forward": (None, None), near: (3.0, 3.0), far: (2.0, 5.0)}
+        verdict = study.reference_verdict(reference_result(follows))
+        assert verdict["range"] == near and verdict["outside"] == 3.0
+
+
+def test_reference_verdict_met_where_a_range_follows_every_point():
+    verdict = study.reference_verdict(reference_result(
+        {"rails": (2.0, 1.0), "forward": (1.0, 1.0), "pumped": (1.0, 1.0)}))
+    assert verdict["followed"] and verdict["range"] == "forward"
+
+
+def test_spoken_lists():
+    assert study.spoken(["a"]) == "a"
+    assert study.spoken(["a", "b"]) == "a and b"
+    assert study.spoken(["a", "b", "c"], "or") == "a, b or c"
+
+
 # Second calculations
 
 def passing_checks():
