@@ -89,6 +89,21 @@ The study bears on the OTA's sizing (`doc/sizing.md`) in these ways. Each row ci
 | The sigma of every inverter lies within 0.93 to 0.99 of the Pelgrom figure, and a matrix and its equivalent of the same gate area differ by at most 5.9%. | The gate-area budgets of the sizing report hold whether the area is drawn as a matrix or as one device. |
 | At every size the matrix's switching point sits at 65 to 69 mV at `sf` and at 230.5 to 230.7 mV at `fs`, and from -20 to 85 C the 1x1 inverter's rises by 20.9 mV. | The matrix does not centre the switching point over process or temperature. The bias study must. |
 
+## Bias range study
+
+`python3 study/bias_range.py` measures what the wells of the OTA's inverter can give at each of the 15 points of the binding rows, before any bias circuit is drawn. It extracts `matched_inverter` with `signoff extract`, sweeps one unit of each device against its well, and searches the wells that bring the replica's channel current back to its value at tt and 27 C with its switching point at VDD/2. It searches three ranges and then runs the replica, the six-inverter OTA and a beta-multiplier reference at each range's wells. The run makes 135 ngspice runs and took about 2.5 minutes on eight cores. It rewrites `study/bias_range.md`, `study/bias_range.json` and the reference's netlist `study/beta_reference.spice`, and `python3 study/bias_range.py --report-only` writes the report again from the JSON file. `tests/test_bias_range.py` reruns tt at 27 C and fs at 85 C and holds them to the committed figures.
+
+The run at commit 95a9ca2 on 2026-12-24 reads as follows. Each count is of 15 points, on the schematic OTA with ideal 10 pF loads.
+
+| Wells | `vpw` (V) | `vnw` (V) | Points where the current is restored | Points that meet all five every-point rows |
+|---|---|---|---|---|
+| the sizing's | 0.2 | 0.1 | not searched | 1 |
+| within the rails | 0 to 0.3 | 0 to 0.3 | 1 | 6 |
+| forward bias | 0 to 0.45 | -0.15 to 0.3 | 3 | 8 |
+| pumped rails | -0.3 to 0.3 | 0 to 1.2 | 7 | 9 |
+
+The replica's current spreads 3199 to 1 between sf at -20 C and fs at 85 C with the sizing's wells. To restore it at every point, `vpw` must span -0.255 to 0.513 V and `vnw` -0.470 to 1.190 V, so the wells alone cannot close the corners within the ranges searched. No range meets all five rows at ss or sf at -20 C, and no range follows the reference at every point.
+
 ## How a cell is made
 
 Data moves in one direction. The layout writer turns a cell's parameters into rectangles on named layers on the 5 nm grid, and renders them through a jinja2 template into a Magic Tcl script. Magic runs the script in batch and writes `build/mag/CELL.mag` and `build/gds/CELL.gds`.
