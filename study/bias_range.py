@@ -807,7 +807,11 @@ def reference_figures_of(figures, target):
     """Reference current against the replica's target, and its power-up from zero."""
     current = figures["reference"]
     samples = records(figures, "power_up", POWER_UP_COUNT)
-    start = next((k * POWER_UP_STEP for k, value in enumerate(samples) if value >= STARTED * current), None)
+    start = None
+    for k in range(len(samples) - 1, -1, -1):
+        if samples[k] < STARTED * current:
+            break
+        start = k * POWER_UP_STEP
     return {
         "current": current,
         "m1": figures["reference_m1"],
@@ -817,7 +821,7 @@ def reference_figures_of(figures, target):
         "power_up_final": samples[-1],
         "power_up_ratio": samples[-1] / current,
         "start_seconds": start,
-        "started": start is not None and samples[-1] >= STARTED * current,
+        "started": start is not None,
     }
 
 
@@ -942,7 +946,8 @@ def study(run_root, chosen=None, extracted=None, worker_count=None):
             setting["closed"] = closed(setting)
             span = setting["span"]
             current = MIRROR_RATIO * setting["reference"]["current"]
-            setting["reference"]["followed"] = span is not None and span[0] <= current <= span[1]
+            setting["reference"]["followed"] = (setting["reference"]["started"] and span is not None
+                                                and span[0] <= current <= span[1])
             setting["reference"]["outside"] = (None if span is None else
                                                max(span[0] / current, current / span[1], 1.0))
             entry["settings"][window.name] = setting
@@ -1515,8 +1520,12 @@ def reference_text(result, points, by_point):
                 follow.append("yes")
             elif reference["outside"] is None:
                 follow.append("no centred current")
-            else:
+            elif reference["outside"] > 1:
                 follow.append(f"{reference['outside']:.2f} times outside")
+            else:
+                follow.append("inside")
+            if not reference["started"]:
+                follow[-1] += ", does not start"
         cells += follow
         rows.append(cells)
     header = (["Point", "10 I_ref / target, sizing's wells"] + [f"{window.name}" for window in RANGES]
@@ -1524,8 +1533,32 @@ def reference_text(result, points, by_point):
               + [f"Followed, {window.name}" for window in RANGES])
     out.append(table(header, rows) + "\n")
     out.append("The middle columns give ten times the reference's current over the target with the reference on each "
-               "range's wells. A range follows the reference at a point where some well bias inside it lets both "
-               "matrices meet at VDD/2 at ten times the reference's current.\n")
+               "range's wells. A range follows the reference at a point where the reference starts and some well "
+               "bias inside the range lets both matrices meet at VDD/2 at ten times the reference's current.\n")
+
+    # Power-up at every bias
+    stuck = []
+    for point in points:
+        for setting in SETTINGS:
+            reference = by_point[point]["settings"][setting]["reference"]
+            if not reference["started"]:
+                stuck.append((point, setting, reference["power_up_ratio"]))
+    slowest = max(((by_point[point]["settings"][setting]["reference"]["start_seconds"], point, setting)
+                   for point in points for setting in SETTINGS
+                   if by_point[point]["settings"][setting]["reference"]["started"]),
+                  key=lambda item: item[0], default=None)
+    sentences = []
+    if slowest:
+        sentences.append(f"Over the {len(points)} points and {len(SETTINGS)} biases, the reference's slowest start "
+                         f"takes {1e6 * slowest[0]:.0f} us, on {bias_name(slowest[2])} at {label(slowest[1])}.")
+    if stuck:
+        sentences.append("It does not start " + spoken([
+            f"on {bias_name(setting)} at {label(point)}, where its current is {ratio:.3f} of the DC value at "
+            f"{1e3 * POWER_UP_STOP:g} ms" for point, setting, ratio in stuck]) + ", so the bias needs a start-up "
+            "circuit.")
+    else:
+        sentences.append("It starts at every point on every bias.")
+    out.append(" ".join(sentences) + "\n")
     currents = {point: by_point[point]["settings"]["fixed"]["replica"]["channel_n"] for point in points}
     weakest, strongest = min(currents, key=currents.get), max(currents, key=currents.get)
     for name, point in (("weakest", weakest), ("strongest", strongest)):
@@ -1537,6 +1570,10 @@ def reference_text(result, points, by_point):
     verdict = reference_verdict(result)
     out.append(verdict["text"])
     return "\n".join(out)
+
+
+def bias_name(setting):
+    return "the sizing's wells" if setting == "fixed" else f"the {setting} range's wells"
 
 
 def reference_verdict(result):

@@ -439,6 +439,38 @@ def test_reference_verdict_met_where_a_range_follows_every_point():
     assert verdict["followed"] and verdict["range"] == "forward"
 
 
+def power_up_figures(samples, current=5e-9):
+    figures = {"reference": current, "reference_m1": current, "reference_supply": 2 * current,
+               "reference_vr": 0.034, "power_up_count": len(samples)}
+    figures.update({f"power_up_{k}": value for k, value in enumerate(samples)})
+    return figures
+
+
+def test_power_up_starts_where_the_current_reaches_and_stays_at_its_bound():
+    count = study.POWER_UP_COUNT
+    step = study.POWER_UP_STEP
+    rising = [5e-9 * min(1.0, k / 10) for k in range(count)]
+    found = study.reference_figures_of(power_up_figures(rising), 54.7e-9)
+    print(f"started at {found['start_seconds'] * 1e6:.0f} us")
+    assert found["started"] and found["start_seconds"] == pytest.approx(9 * step)
+    assert found["ratio"] == pytest.approx(10 * 5e-9 / 54.7e-9)
+
+    # Just under the bound at the end, and a current that reaches it and falls back
+    short = [5e-9 * study.STARTED * 0.999] * count
+    assert not study.reference_figures_of(power_up_figures(short), 54.7e-9)["started"]
+    dropping = rising[:-1] + [5e-9 * 0.5]
+    assert not study.reference_figures_of(power_up_figures(dropping), 54.7e-9)["started"]
+    relapse = list(rising)
+    relapse[count // 2] = 0.0
+    found = study.reference_figures_of(power_up_figures(relapse), 54.7e-9)
+    assert found["start_seconds"] == pytest.approx((count // 2 + 1) * step)
+
+
+def test_power_up_refuses_a_short_record():
+    with pytest.raises(SimulationError):
+        study.reference_figures_of(power_up_figures([5e-9] * (study.POWER_UP_COUNT - 1)), 54.7e-9)
+
+
 def test_spoken_lists():
     assert study.spoken(["a"]) == "a"
     assert study.spoken(["a", "b"]) == "a and b"

@@ -244,13 +244,15 @@ The power-up bench ramps the supply and both wells from 0 in 10 us with every no
 | ff at 27 C | 1.034 | 0.976 | 0.976 | 0.961 | 37.23 | 50 us | 1.69 times outside | 1.69 times outside | yes |
 | ff at 85 C | 1.859 | 0.565 | 0.565 | 1.326 | 69.82 | 50 us | 34.82 times outside | 34.82 times outside | yes |
 | sf at -20 C | 0.043 | 0.114 | 0.386 | 0.114 | 1.77 | 50 us | no centred current | no centred current | no centred current |
-| sf at 27 C | 0.502 | 0.735 | 0.929 | 0.706 | 18.29 | 50 us | no centred current | no centred current | 8.47 times outside |
+| sf at 27 C | 0.502 | 0.735 | 0.929 | 0.706 | 18.29 | 50 us | no centred current | no centred current | 8.47 times outside, does not start |
 | sf at 85 C | 0.813 | 1.346 | 1.563 | 1.325 | 47.10 | 50 us | no centred current | 2.73 times outside | yes |
 | fs at -20 C | 0.689 | 0.695 | 0.588 | 0.646 | 27.74 | 200 us | no centred current | 1.05 times outside | 6.43 times outside |
 | fs at 27 C | 1.190 | 0.932 | 0.932 | 0.850 | 42.79 | 50 us | no centred current | no centred current | yes |
 | fs at 85 C | 2.565 | 2.081 | 2.081 | 1.309 | 87.26 | 50 us | no centred current | no centred current | yes |
 
-The middle columns give ten times the reference's current over the target with the reference on each range's wells. A range follows the reference at a point where some well bias inside it lets both matrices meet at VDD/2 at ten times the reference's current.
+The middle columns give ten times the reference's current over the target with the reference on each range's wells. A range follows the reference at a point where the reference starts and some well bias inside the range lets both matrices meet at VDD/2 at ten times the reference's current.
+
+Over the 15 points and 4 biases, the reference's slowest start takes 3400 us, on the rails range's wells at ss at -20 C. It does not start on the pumped range's wells at sf at 27 C, where its current is 0.009 of the DC value at 5 ms, so the bias needs a start-up circuit.
 
 At the weakest point, sf at -20 C, ten times the reference carries 0.043 of the target on the sizing's wells and 0.114 on the rails range's, 0.386 on the forward range's, 0.114 on the pumped range's.
 
