@@ -93,7 +93,7 @@ The study bears on the OTA's sizing (`doc/sizing.md`) in these ways. Each row ci
 
 `python3 study/bias_range.py` measures what the wells of the OTA's inverter can give at each of the 15 points of the binding rows, before any bias circuit is drawn. It extracts `matched_inverter` with `signoff extract`, sweeps one unit of each device against its well, and searches the wells that bring the replica's channel current back to its value at tt and 27 C with its switching point at VDD/2. It searches three ranges and then runs the replica, the six-inverter OTA and a beta-multiplier reference at each range's wells. The run makes 135 ngspice runs and took about 2.5 minutes on eight cores. It rewrites `study/bias_range.md`, `study/bias_range.json` and the reference's netlist `study/beta_reference.spice`, and `python3 study/bias_range.py --report-only` writes the report again from the JSON file. `tests/test_bias_range.py` reruns tt at 27 C and fs at 85 C and holds them to the committed figures.
 
-The run at commit 95a9ca2 on 2026-12-24 reads as follows. Each count is of 15 points, on the schematic OTA with ideal 10 pF loads.
+The run at commit 0ba3357 on 2026-12-24 reads as follows. Each count is of 15 points, on the schematic OTA with ideal 10 pF loads.
 
 | Wells | `vpw` (V) | `vnw` (V) | Points where the current is restored | Points that meet all five every-point rows |
 |---|---|---|---|---|

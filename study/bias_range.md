@@ -2,7 +2,7 @@
 
 This file is generated. `python3 study/bias_range.py`, run from the repository's root, writes it and `study/bias_range.json` from ngspice runs in `build/study/bias_range/`, and writes the reference's netlist `study/beta_reference.spice`. Change the script and run it again rather than edit these files.
 
-Every figure here comes from one run: `python3 study/bias_range.py` on 2026-12-24 at commit 95a9ca2, ngspice 45, 135 ngspice runs with one thread each, one point per run, spread over 8 workers, with no random draw. The kit's models are loaded in the include form of their sections.
+Every figure here comes from one run: `python3 study/bias_range.py` on 2026-12-24 at commit 0ba3357, ngspice 45, 135 ngspice runs with one thread each, one point per run, spread over 8 workers, with no random draw. The kit's models are loaded in the include form of their sections.
 
 The study measures what the wells of the OTA's inverter can give at each of the 15 points of the binding rows before any bias circuit is drawn. It is the first recorded attempt at the corners.
 
