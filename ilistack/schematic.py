@@ -195,6 +195,49 @@ def nauta_subckt(inverter, name="ota"):
     return inverter_subckt(inverter) + "\n".join(lines) + "\n"
 
 
+def nauta_testbench(vdd, well_p, well_n, load, name="ota"):
+    """Return the study testbench of the Nauta OTA: an open copy with ideal loads and a copy with held outputs.
+
+    Both copies take the same input, differential on vid and vhid about
+    VDD/2. The open copy drives load to ground from each output and gives
+    the gain and noise. The held copy's outputs sit on vhp and vhn at VDD/2,
+    so their current difference against vhid gives Gm. Each copy has its
+    own ideal supply and well sources.
+    """
+    half = vdd / 2
+    return f"""Vdd vdd 0 {vdd}
+Vpw vpw 0 {well_p}
+Vnw vnw 0 {well_n}
+Vcm cm 0 {half}
+Vid id 0 0 ac 1
+Ep inp cm id 0 0.5
+En inn cm id 0 -0.5
+xopen inp inn outp outn vdd 0 vpw vnw {name}
+Cp outp 0 {load}
+Cn outn 0 {load}
+Vhdd hdd 0 {vdd}
+Vhpw hpw 0 {well_p}
+Vhnw hnw 0 {well_n}
+Vhp hp 0 {half}
+Vhn hn 0 {half}
+Vhid hid 0 0
+Ehp hinp cm hid 0 0.5
+Ehn hinn cm hid 0 -0.5
+xheld hinp hinn hp hn hdd 0 hpw hnw {name}
+"""
+
+
+# Control lines of the testbench above that print its signed DC gain as gain_ota and its Gm as gm_ota
+NAUTA_GAIN_AND_GM = """tf v(outp, outn) vid
+let gain_ota = transfer_function
+print gain_ota
+dc vhid -0.0005 0.0005 0.0005
+let iod = i(vhp) - i(vhn)
+let gm_ota = (iod[2] - iod[0]) / 0.001
+print gm_ota
+"""
+
+
 def cell_netlist(cell):
     """Return the netlist text of a matrix transistor, a matched inverter or a cell that writes its own."""
     if isinstance(cell, MatrixTransistor):

@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import tempfile
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from numbers import Real
 from pathlib import Path
 
@@ -219,3 +220,42 @@ def records(figures, prefix, count):
     if printed != count:
         raise SimulationError(f"the run printed {printed:g} points of {prefix}, not {count}")
     return [figures[f"{prefix}_{k}"] for k in range(count)]
+
+
+def capacitor_element(line):
+    """Nets and value in farads of one capacitor line of an extracted netlist."""
+    parts = line.split()
+    if len(parts) != 4:
+        raise ValueError(f"unread capacitor line: {line.strip()!r}")
+    try:
+        value = float(parts[3])
+    except ValueError:
+        raise ValueError(f"unread capacitor value: {line.strip()!r}") from None
+    if not math.isfinite(value) or value < 0:
+        raise ValueError(f"capacitor value out of range: {line.strip()!r}")
+    return parts[1], parts[2], value
+
+
+def workers():
+    """Cores this process may run on."""
+    return max(1, len(os.sched_getaffinity(0)))
+
+
+def run_parallel(function, runs, worker_count=None, reports=10):
+    """Run function on every run in its own process and return the figures by key.
+
+    function takes one run and returns its key and figures, and must be a
+    module-level function so that the workers can find it. Progress is
+    printed about reports times.
+    """
+    worker_count = worker_count or workers()
+    results = {}
+    report_every = max(1, len(runs) // reports)
+    with ProcessPoolExecutor(max_workers=min(worker_count, len(runs))) as pool:
+        futures = [pool.submit(function, run) for run in runs]
+        for done, future in enumerate(as_completed(futures), 1):
+            key, figures = future.result()
+            results[key] = figures
+            if done % report_every == 0 or done == len(runs):
+                print(f"  {done} of {len(runs)} runs done", flush=True)
+    return results

@@ -8,7 +8,6 @@ import re
 import subprocess
 import sys
 import tomllib
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from datetime import date
 from numbers import Real
@@ -24,9 +23,10 @@ from ilistack import cells  # noqa: E402
 from ilistack.equations import thermal_voltage  # noqa: E402
 from ilistack.primitives.matrix import MatrixTransistor  # noqa: E402
 from ilistack.record import commit  # noqa: E402
-from ilistack.schematic import KIT_PREFIX, matrix_subckt, nauta_subckt  # noqa: E402
-from ilistack.spice import (SimulationError, checked, echo_loop, model_dir, ngspice_version,  # noqa: E402
-                            records, simulate)
+from ilistack.schematic import (KIT_PREFIX, NAUTA_GAIN_AND_GM, matrix_subckt, nauta_subckt,  # noqa: E402
+                                nauta_testbench)
+from ilistack.spice import (SimulationError, capacitor_element, checked, echo_loop, model_dir,  # noqa: E402
+                            ngspice_version, records, run_parallel, simulate, workers)
 
 VDD = 0.3
 HALF = VDD / 2
@@ -573,27 +573,7 @@ def bias_deck(wells, extracted=None):
                                       extracted.nfet_count, extracted.pfet_count, wells)
         circuits.append(lines)
         control.append(probes)
-    circuits.append(f"""
-Vdd vdd 0 {VDD}
-Vpw vpw 0 {vpw}
-Vnw vnw 0 {vnw}
-Vcm cm 0 {HALF}
-Vid id 0 0 ac 1
-Ep inp cm id 0 0.5
-En inn cm id 0 -0.5
-xopen inp inn outp outn vdd 0 vpw vnw ota
-Cp outp 0 {LOAD}
-Cn outn 0 {LOAD}
-Vhdd hdd 0 {VDD}
-Vhpw hpw 0 {vpw}
-Vhnw hnw 0 {vnw}
-Vhp hp 0 {HALF}
-Vhn hn 0 {HALF}
-Vhid hid 0 0
-Ehp hinp cm hid 0 0.5
-Ehn hinn cm hid 0 -0.5
-xheld hinp hinn hp hn hdd 0 hpw hnw ota
-""")
+    circuits.append(nauta_testbench(VDD, vpw, vnw, LOAD))
     return "\n".join(circuits) + f"""
 .control
 op
@@ -602,14 +582,7 @@ let supply_a = -i(vdd)
 let well_p_a = -i(vpw)
 let well_n_a = -i(vnw)
 print supply_a well_p_a well_n_a
-tf v(outp, outn) vid
-let gain_ota = transfer_function
-print gain_ota
-dc vhid -0.0005 0.0005 0.0005
-let iod = i(vhp) - i(vhn)
-let gm_ota = (iod[2] - iod[0]) / 0.001
-print gm_ota
-ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}
+{NAUTA_GAIN_AND_GM}ac dec {AC_POINTS_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}
 let ac_frequency = real(frequency)
 let ac_magnitude = abs(v(outp) - v(outn))
 let ac_phase = 180 / pi * cph(v(outp) - v(outn))
@@ -701,25 +674,6 @@ def run_one(run):
     output = simulate(run.title, run.deck, list(run.figures), run.folder, run.corner, run.temperature,
                       passives=run.passives)
     return run.key, checked(output, run.figures)
-
-
-def workers():
-    return max(1, len(os.sched_getaffinity(0)))
-
-
-def run_all(runs, worker_count=None):
-    """Run every deck, one ngspice process with one thread each, and return the figures by key."""
-    worker_count = worker_count or workers()
-    results = {}
-    report_every = max(1, len(runs) // 10)
-    with ProcessPoolExecutor(max_workers=min(worker_count, len(runs))) as pool:
-        futures = [pool.submit(run_one, run) for run in runs]
-        for done, future in enumerate(as_completed(futures), 1):
-            key, figures = future.result()
-            results[key] = figures
-            if done % report_every == 0 or done == len(runs):
-                print(f"  {done} of {len(runs)} runs done", flush=True)
-    return results
 
 
 def first_runs(run_root, chosen, wells, extracted, model):
@@ -901,7 +855,7 @@ def study(run_root, chosen=None, extracted=None, worker_count=None):
 
     print(f"first pass: unit sweeps, replica, OTA and reference at the sizing's wells, {len(chosen)} points",
           flush=True)
-    first = run_all(first_runs(run_root, chosen, wells, extracted, model), worker_count)
+    first = run_parallel(run_one, first_runs(run_root, chosen, wells, extracted, model), worker_count)
     target = first[("bias", *TYPICAL, "fixed")]["rep_channel_n"]
     print(f"target: the replica's channel current at tt and 27 C, {target * 1e9:.3f} nA", flush=True)
 
@@ -918,7 +872,7 @@ def study(run_root, chosen=None, extracted=None, worker_count=None):
             second += bias_runs(folder, corner, temperature, window.name, (found["p_well"], found["n_well"]),
                                 extracted, model)
     print(f"second pass: replica, OTA and reference at each range's wells, {len(second)} runs", flush=True)
-    later = run_all(second, worker_count)
+    later = run_parallel(run_one, second, worker_count)
 
     result = {"target": target, "wells": list(wells), "points": []}
     for corner, temperature in chosen:
@@ -1786,12 +1740,10 @@ def capacitance(extracted):
     for line in extracted.text.splitlines():
         fields = line.split()
         if fields and fields[0].upper().startswith("C"):
-            if len(fields) != 4:
-                raise StudyError(f"unread capacitor line: {line.strip()!r}")
             try:
-                value = float(fields[3])
-            except ValueError:
-                raise StudyError(f"unread capacitor value: {line.strip()!r}") from None
+                _, _, value = capacitor_element(line)
+            except ValueError as failure:
+                raise StudyError(str(failure)) from None
             count, total = count + 1, total + value * 1e15
     return count, total
 

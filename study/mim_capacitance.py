@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from ilistack import build, cells, magic, tech  # noqa: E402
 from ilistack.primitives import mim  # noqa: E402
 from ilistack.primitives.mim import MimArray  # noqa: E402
-from ilistack.spice import SimulationError, model_dir, parse_figures, simulate  # noqa: E402
+from ilistack.spice import SimulationError, capacitor_element, model_dir, parse_figures, simulate  # noqa: E402
 
 REPORT = Path(__file__).with_name("mim_capacitance.md")
 RUN = Path("build/study/mim_capacitance")
@@ -196,16 +196,10 @@ def agreement(measured_ff, hand_ff_value):
 # Extracted netlist
 
 def _element_value(line):
-    parts = line.split()
-    if len(parts) != 4:
-        raise StudyError(f"unread capacitor line in the extracted netlist: {line.strip()!r}")
     try:
-        value = float(parts[3])
-    except ValueError:
-        raise StudyError(f"unread capacitor value in the extracted netlist: {line.strip()!r}") from None
-    if not math.isfinite(value) or value < 0:
-        raise StudyError(f"capacitor value out of range in the extracted netlist: {line.strip()!r}")
-    return parts[1], parts[2], value
+        return capacitor_element(line)
+    except ValueError as failure:
+        raise StudyError(f"{failure}, in the extracted netlist") from None
 
 
 def wiring_ff(text, first="top", second="bot"):

@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT))
 
 from ilistack.primitives.inverter import MatchedInverter  # noqa: E402
 from ilistack.primitives.matrix import MatrixTransistor  # noqa: E402
-from ilistack.schematic import inverter_subckt, matrix_subckt, nauta_subckt  # noqa: E402
+from ilistack.schematic import (NAUTA_GAIN_AND_GM, inverter_subckt, matrix_subckt, nauta_subckt,  # noqa: E402
+                               nauta_testbench)
 from ilistack.spice import SimulationError, checked, model_dir, ngspice_version, simulate  # noqa: E402
 
 VDD = 0.3
@@ -457,39 +458,13 @@ OTA_FIGURES = ["gm_ota", "gain_ota", "unity_gain_hz", "noise_10k", "supply_a", "
 def ota_deck(cell, nfet_bias, pfet_bias):
     """Deck of the six-inverter Nauta OTA with ideal 10 pF loads, for the study only."""
     well_p, well_n = bias_voltages(nfet_bias, pfet_bias)
-    return nauta_subckt(cell) + f"""Vdd vdd 0 {VDD}
-Vpw vpw 0 {well_p}
-Vnw vnw 0 {well_n}
-Vcm cm 0 {HALF}
-Vid id 0 0 ac 1
-Ep inp cm id 0 0.5
-En inn cm id 0 -0.5
-xopen inp inn outp outn vdd 0 vpw vnw ota
-Cp outp 0 {LOAD}
-Cn outn 0 {LOAD}
-Vhdd hdd 0 {VDD}
-Vhpw hpw 0 {well_p}
-Vhnw hnw 0 {well_n}
-Vhp hp 0 {HALF}
-Vhn hn 0 {HALF}
-Vhid hid 0 0
-Ehp hinp cm hid 0 0.5
-Ehn hinn cm hid 0 -0.5
-xheld hinp hinn hp hn hdd 0 hpw hnw ota
-.control
+    return nauta_subckt(cell) + nauta_testbench(VDD, well_p, well_n, LOAD) + f""".control
 op
 let supply_a = -i(vdd)
 let well_p_a = abs(i(vpw))
 let well_n_a = abs(i(vnw))
 print supply_a well_p_a well_n_a
-tf v(outp, outn) vid
-let gain_ota = transfer_function
-print gain_ota
-dc vhid -0.0005 0.0005 0.0005
-let iod = i(vhp) - i(vhn)
-let gm_ota = (iod[2] - iod[0]) / 0.001
-print gm_ota
-ac dec 20 1 10meg
+{NAUTA_GAIN_AND_GM}ac dec 20 1 10meg
 let magnitude = abs(v(outp) - v(outn))
 meas ac unity_gain_hz when magnitude = 1 fall = 1
 noise v(outp, outn) vid dec 10 1 1meg

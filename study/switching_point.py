@@ -3,10 +3,8 @@
 import argparse
 import json
 import math
-import os
 import re
 import sys
-from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from datetime import date
 from numbers import Real
@@ -20,7 +18,7 @@ from ilistack.primitives.matrix import MatrixTransistor  # noqa: E402
 from ilistack.record import commit  # noqa: E402
 from ilistack.schematic import KIT_PREFIX, matrix_subckt  # noqa: E402
 from ilistack.spice import (SimulationError, checked, echo_loop, model_dir, ngspice_version,  # noqa: E402
-                            records, simulate)
+                            records, run_parallel, simulate, workers)
 
 VDD = 0.3
 HALF = VDD / 2
@@ -407,25 +405,6 @@ def run_one(run):
     return run.key, checked(output, run.figures)
 
 
-def workers():
-    return max(1, len(os.sched_getaffinity(0)))
-
-
-def run_all(runs, worker_count=None):
-    """Run every deck, one ngspice process with one thread each, and return the figures by key."""
-    worker_count = worker_count or workers()
-    results = {}
-    report_every = max(1, len(runs) // 20)
-    with ProcessPoolExecutor(max_workers=min(worker_count, len(runs))) as pool:
-        futures = [pool.submit(run_one, run) for run in runs]
-        for done, future in enumerate(as_completed(futures), 1):
-            key, figures = future.result()
-            results[key] = figures
-            if done % report_every == 0 or done == len(runs):
-                print(f"  {done} of {len(runs)} runs done", flush=True)
-    return results
-
-
 # Measurements
 
 def mean_sigma(values):
@@ -609,7 +588,7 @@ def study(run_root, sizes=SIZES, samples=SAMPLES, worker_count=None):
     runs = study_runs(run_root, sizes, samples)
     print(f"switching-point study: {len(configurations)} inverters, {len(runs)} ngspice runs in {run_root}",
           flush=True)
-    figures = analyse(run_all(runs, worker_count), sizes, samples)
+    figures = analyse(run_parallel(run_one, runs, worker_count, reports=20), sizes, samples)
     return figures, pelgrom_figures(figures, sizes), used, len(runs)
 
 

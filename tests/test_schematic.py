@@ -10,7 +10,8 @@ import pytest
 from ilistack import build, cells
 from ilistack.primitives.inverter import MatchedInverter
 from ilistack.primitives.matrix import MatrixTransistor
-from ilistack.schematic import cell_netlist, inverter_subckt, matrix_subckt, nauta_subckt, validated, write_netlist
+from ilistack.schematic import (cell_netlist, inverter_subckt, matrix_subckt, nauta_subckt, nauta_testbench, validated,
+                                write_netlist)
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -326,3 +327,12 @@ def test_netlist_script_fails_on_a_missing_schematic(tmp_path, xschem_present):
     result = netlist(project)
     assert result.returncode != 0
     assert not (project / "build" / "benches" / "vsp.spice").exists()
+
+
+def test_nauta_testbench_loads_the_open_copy_and_holds_the_other():
+    text = nauta_testbench(0.3, 0.2, 0.1, 1e-11)
+    lines = text.splitlines()
+    assert "xopen inp inn outp outn vdd 0 vpw vnw ota" in lines
+    assert "xheld hinp hinn hp hn hdd 0 hpw hnw ota" in lines
+    assert {"Cp outp 0 1e-11", "Cn outn 0 1e-11", "Vhp hp 0 0.15", "Vhn hn 0 0.15"} <= set(lines)
+    assert {"Vpw vpw 0 0.2", "Vnw vnw 0 0.1", "Vhpw hpw 0 0.2", "Vhnw hnw 0 0.1"} <= set(lines)

@@ -4,7 +4,8 @@ import shutil
 
 import pytest
 
-from ilistack.spice import SimulationError, ngspice_version, parse_figures, simulate, write_deck
+from ilistack.spice import (SimulationError, capacitor_element, checked, ngspice_version, parse_figures,
+                            run_parallel, simulate, write_deck)
 
 DIVIDER = """V1 in 0 1
 R1 in mid 1k
@@ -216,3 +217,37 @@ def test_missing_models_raise(tmp_path, monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(SimulationError, match="PDK_ROOT"):
         write_deck(tmp_path, "x", "")
+
+
+# Capacitor lines of an extracted netlist
+
+def test_capacitor_element_reads_nets_and_value():
+    assert capacitor_element("C12 outp vss 2.5e-15") == ("outp", "vss", 2.5e-15)
+
+
+@pytest.mark.parametrize("line", ["C1 a b", "C1 a b 1f", "C1 a b nan", "C1 a b -1e-15", "C1 a b 1e-15 m=2"])
+def test_capacitor_element_refuses_a_garbled_line(line):
+    with pytest.raises(ValueError):
+        capacitor_element(line)
+
+
+# Runs in parallel
+
+def divider_run(run):
+    folder, extra = run
+    output = simulate("parallel divider", divider(extra), ["current", "middle"], folder)
+    return extra, checked(output, ["current", "middle"])
+
+
+def test_run_parallel_returns_every_run_by_key(tmp_path):
+    runs = [(tmp_path / f"run_{k}", f"* run {k}") for k in range(3)]
+    results = run_parallel(divider_run, runs, worker_count=2)
+    print(f"{len(results)} runs: {sorted(results)}")
+    assert sorted(results) == [f"* run {k}" for k in range(3)]
+    assert all(figures["middle"] == pytest.approx(0.75) for figures in results.values())
+
+
+def test_run_parallel_passes_a_failed_run_on(tmp_path):
+    runs = [(tmp_path / "good", "* good"), (tmp_path / "bad", "nokitcommand")]
+    with pytest.raises(SimulationError):
+        run_parallel(divider_run, runs, worker_count=2)
