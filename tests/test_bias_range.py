@@ -4,19 +4,16 @@ import copy
 import importlib.util
 import json
 import math
-import sys
 from pathlib import Path
 
 import pytest
 
+from ilistack import bias
 from ilistack.spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = importlib.util.spec_from_file_location("bias_range", ROOT / "study" / "bias_range.py")
 study = importlib.util.module_from_spec(SPEC)
-
-# Register the study under its own name, since the run's workers look it up there
-sys.modules[SPEC.name] = study
 SPEC.loader.exec_module(study)
 
 StudyError = study.StudyError
@@ -37,7 +34,7 @@ def test_solve_well_finds_the_crossing_by_hand():
     voltages = grid(0.0, 0.3)
     currents = exponential(voltages, 1e-9, 20.0)
     target = 1e-9 * math.exp(20.0 * 0.123)
-    found = study.solve_well(voltages, currents, target, 0.0, 0.3, 0.2)
+    found = bias.solve_well(voltages, currents, target, 0.0, 0.3, 0.2)
     print(f"crossing at {found.voltage:.6f} V, by hand 0.123 V")
     assert found.reached and found.voltage == pytest.approx(0.123, abs=1e-9)
 
@@ -45,9 +42,9 @@ def test_solve_well_finds_the_crossing_by_hand():
 def test_solve_well_reaches_a_target_at_the_bound_and_stops_just_past_it():
     voltages = grid(0.0, 0.3)
     currents = exponential(voltages, 1e-9, 20.0)
-    at_bound = study.solve_well(voltages, currents, currents[-1], 0.0, 0.3, 0.2)
+    at_bound = bias.solve_well(voltages, currents, currents[-1], 0.0, 0.3, 0.2)
     assert at_bound.reached and at_bound.voltage == pytest.approx(0.3)
-    past = study.solve_well(voltages, currents, currents[-1] * 1.001, 0.0, 0.3, 0.2)
+    past = bias.solve_well(voltages, currents, currents[-1] * 1.001, 0.0, 0.3, 0.2)
     print(f"just past the upper bound: stopped at {past.bound} V, needs {past.needed:.6f} V")
     assert not past.reached and past.bound == pytest.approx(0.3)
     assert past.needed == pytest.approx(0.3 + math.log(1.001) / 20.0, abs=1e-9)
@@ -56,7 +53,7 @@ def test_solve_well_reaches_a_target_at_the_bound_and_stops_just_past_it():
 def test_solve_well_stops_at_the_lower_bound_for_a_small_target():
     voltages = grid(-0.3, 0.3)
     currents = exponential(voltages, 1e-9, 20.0)
-    found = study.solve_well(voltages, currents, currents[0] / 2, -0.3, 0.3, 0.2)
+    found = bias.solve_well(voltages, currents, currents[0] / 2, -0.3, 0.3, 0.2)
     assert not found.reached and found.bound == pytest.approx(-0.3)
     assert found.needed == pytest.approx(-0.3 - math.log(2) / 20.0, abs=1e-9)
 
@@ -65,8 +62,8 @@ def test_solve_well_takes_the_same_crossing_in_both_orders():
     voltages = grid(0.0, 0.3)
     currents = exponential(voltages, 1e-9, 20.0)
     target = 1e-9 * math.exp(20.0 * 0.2)
-    forward = study.solve_well(voltages, currents, target, 0.0, 0.3, 0.1)
-    backward = study.solve_well(voltages[::-1], currents[::-1], target, 0.0, 0.3, 0.1)
+    forward = bias.solve_well(voltages, currents, target, 0.0, 0.3, 0.1)
+    backward = bias.solve_well(voltages[::-1], currents[::-1], target, 0.0, 0.3, 0.1)
     assert forward == backward
 
 
@@ -77,7 +74,7 @@ def test_solve_well_takes_the_crossing_nearest_the_preferred_voltage(preferred, 
     # A current that rises, peaks at 0.15 V and falls back through the target at 0.1 and 0.2 V
     currents = [1e-9 * math.exp(-200 * (voltage - 0.15) ** 2) for voltage in voltages]
     target = 1e-9 * math.exp(-200 * 0.05 ** 2)
-    found = study.solve_well(voltages, currents, target, 0.0, 0.3, preferred)
+    found = bias.solve_well(voltages, currents, target, 0.0, 0.3, preferred)
     print(f"preferred {preferred} V: crossing at {found.voltage:.4f} V")
     assert found.reached and found.voltage == pytest.approx(expected, abs=2e-3)
 
@@ -102,7 +99,7 @@ def test_solve_well_refuses_a_garbled_sweep(change):
     elif change == "narrow":
         low, high = -0.1, 0.3
     with pytest.raises(StudyError):
-        study.solve_well(voltages, currents, 2e-9, low, high, 0.2)
+        bias.solve_well(voltages, currents, 2e-9, low, high, 0.2)
 
 
 @pytest.mark.parametrize("target, low, high", [(0.0, 0.0, 0.3), (-1e-9, 0.0, 0.3), (math.nan, 0.0, 0.3),
@@ -110,44 +107,44 @@ def test_solve_well_refuses_a_garbled_sweep(change):
 def test_solve_well_refuses_a_bad_target_or_range(target, low, high):
     voltages = grid(0.0, 0.3)
     with pytest.raises(StudyError):
-        study.solve_well(voltages, exponential(voltages, 1e-9, 20.0), target, low, high, 0.2)
+        bias.solve_well(voltages, exponential(voltages, 1e-9, 20.0), target, low, high, 0.2)
 
 
 def test_extrapolate_meets_an_exponential_past_either_bound():
     voltages = [0.26, 0.27, 0.28, 0.29, 0.30]
     logs = [math.log(1e-9) + 20.0 * voltage for voltage in voltages]
-    upper = study.extrapolate(voltages, logs, math.log(1e-9) + 20.0 * 0.4, True)
+    upper = bias.extrapolate(voltages, logs, math.log(1e-9) + 20.0 * 0.4, True)
     assert upper == pytest.approx(0.4, abs=1e-9)
-    lower = study.extrapolate(voltages, logs, math.log(1e-9) + 20.0 * 0.1, False)
+    lower = bias.extrapolate(voltages, logs, math.log(1e-9) + 20.0 * 0.1, False)
     assert lower == pytest.approx(0.1, abs=1e-9)
 
 
 def test_extrapolate_gives_nothing_where_the_fit_moves_away():
     voltages = [0.26, 0.27, 0.28, 0.29, 0.30]
     logs = [math.log(1e-9) + 20.0 * voltage for voltage in voltages]
-    assert study.extrapolate(voltages, logs, math.log(1e-9) + 20.0 * 0.1, True) is None
-    assert study.extrapolate(voltages, [0.0] * 5, 1.0, True) is None
-    assert study.extrapolate(voltages[:1], logs[:1], 0.0, True) is None
+    assert bias.extrapolate(voltages, logs, math.log(1e-9) + 20.0 * 0.1, True) is None
+    assert bias.extrapolate(voltages, [0.0] * 5, 1.0, True) is None
+    assert bias.extrapolate(voltages[:1], logs[:1], 0.0, True) is None
 
 
 def test_followable_overlap_and_no_overlap():
-    window = study.Range("test", "test", (0.0, 0.3), (0.0, 0.3))
+    window = bias.Range("test", "test", (0.0, 0.3), (0.0, 0.3))
     voltages = grid(0.0, 0.3)
     n = exponential(voltages, 1e-9, 20.0)
     p = exponential(voltages, 4e-9, -5.0)
-    least, greatest = study.followable(voltages, n, voltages, p, window)
+    least, greatest = bias.followable(voltages, n, voltages, p, window)
     assert least == pytest.approx(max(min(n), min(p))) and greatest == pytest.approx(min(max(n), max(p)))
     apart = exponential(voltages, 1e-3, -5.0)
-    assert study.followable(voltages, n, voltages, apart, window) is None
-    assert study.followable(voltages, apart, voltages, n, window) is None
+    assert bias.followable(voltages, n, voltages, apart, window) is None
+    assert bias.followable(voltages, apart, voltages, n, window) is None
 
 
 def test_followable_refuses_a_sweep_outside_the_range():
-    window = study.Range("test", "test", (0.5, 0.6), (0.0, 0.3))
+    window = bias.Range("test", "test", (0.5, 0.6), (0.0, 0.3))
     voltages = grid(0.0, 0.3)
     currents = exponential(voltages, 1e-9, 20.0)
     with pytest.raises(StudyError):
-        study.followable(voltages, currents, voltages, currents, window)
+        bias.followable(voltages, currents, voltages, currents, window)
 
 
 # Phase margin
@@ -165,7 +162,7 @@ def test_phase_margin_of_two_poles_by_hand():
     frequencies = [10 ** (k / 50) for k in range(-50, 351)]
     gain, first, second = 1000.0, 1.0, 1000.0
     magnitudes, phases = two_pole(gain, first, second, frequencies)
-    margin, reason = study.phase_margin(frequencies, magnitudes, phases, gain)
+    margin, reason = bias.phase_margin(frequencies, magnitudes, phases, gain)
 
     # Solve |H| = 1 by bisection for the exact margin
     low, high = 10.0, 1e5
@@ -190,7 +187,7 @@ def test_phase_margin_gives_none_with_a_reason(case):
         magnitudes = [value + 10 for value in magnitudes]
     elif case == "phase_start":
         phases = [value + 180 for value in phases]
-    margin, reason = study.phase_margin(frequencies, magnitudes, phases, gain)
+    margin, reason = bias.phase_margin(frequencies, magnitudes, phases, gain)
     print(f"{case}: {reason}")
     assert margin is None and reason
 
@@ -210,7 +207,7 @@ def test_phase_margin_refuses_a_garbled_sweep(change):
     elif change == "one_point":
         frequencies, magnitudes, phases = frequencies[:1], magnitudes[:1], phases[:1]
     with pytest.raises(StudyError):
-        study.phase_margin(frequencies, magnitudes, phases, 100.0)
+        bias.phase_margin(frequencies, magnitudes, phases, 100.0)
 
 
 def test_single_pole_margin():
@@ -228,12 +225,12 @@ def test_meets_at_and_just_past_each_limit():
         row = rows[name]
         for edge in (row.low, row.high):
             if math.isfinite(edge):
-                assert study.meets(row, edge)
+                assert bias.meets(row, edge)
                 outward = edge - 1e-9 * max(abs(edge), 1) if edge == row.low else edge + 1e-9 * max(abs(edge), 1)
                 print(f"{name}: {edge:g} met, {outward:.12g} not")
-                assert not study.meets(row, outward)
+                assert not bias.meets(row, outward)
     for value in (None, math.nan, math.inf, True, "1"):
-        assert not study.meets(rows["gm"], value)
+        assert not bias.meets(rows["gm"], value)
 
 
 @pytest.mark.parametrize("text", ["", "[[spec]]\nname = 'gm'\nmin = 0.5\n", "[[spec\nname = 'gm'"])
@@ -314,7 +311,7 @@ def synthetic(values):
         settings = {}
         for setting in study.SETTINGS:
             ota = dict(values[setting][index])
-            settings[setting] = {"ota": ota, "rows": study.rows_met(ota, rows)}
+            settings[setting] = {"ota": ota, "rows": bias.rows_met(ota, rows)}
         points.append({"corner": point[0], "temperature": point[1], "settings": settings})
     return {"points": points}, rows
 
@@ -447,28 +444,28 @@ def power_up_figures(samples, current=5e-9):
 
 
 def test_power_up_starts_where_the_current_reaches_and_stays_at_its_bound():
-    count = study.POWER_UP_COUNT
+    count = bias.POWER_UP_COUNT
     step = study.POWER_UP_STEP
     rising = [5e-9 * min(1.0, k / 10) for k in range(count)]
-    found = study.reference_figures_of(power_up_figures(rising), 54.7e-9)
+    found = bias.reference_figures_of(power_up_figures(rising), 54.7e-9)
     print(f"started at {found['start_seconds'] * 1e6:.0f} us")
     assert found["started"] and found["start_seconds"] == pytest.approx(9 * step)
     assert found["ratio"] == pytest.approx(10 * 5e-9 / 54.7e-9)
 
     # Just under the bound at the end, and a current that reaches it and falls back
     short = [5e-9 * study.STARTED * 0.999] * count
-    assert not study.reference_figures_of(power_up_figures(short), 54.7e-9)["started"]
+    assert not bias.reference_figures_of(power_up_figures(short), 54.7e-9)["started"]
     dropping = rising[:-1] + [5e-9 * 0.5]
-    assert not study.reference_figures_of(power_up_figures(dropping), 54.7e-9)["started"]
+    assert not bias.reference_figures_of(power_up_figures(dropping), 54.7e-9)["started"]
     relapse = list(rising)
     relapse[count // 2] = 0.0
-    found = study.reference_figures_of(power_up_figures(relapse), 54.7e-9)
+    found = bias.reference_figures_of(power_up_figures(relapse), 54.7e-9)
     assert found["start_seconds"] == pytest.approx((count // 2 + 1) * step)
 
 
 def test_power_up_refuses_a_short_record():
     with pytest.raises(SimulationError):
-        study.reference_figures_of(power_up_figures([5e-9] * (study.POWER_UP_COUNT - 1)), 54.7e-9)
+        bias.reference_figures_of(power_up_figures([5e-9] * (bias.POWER_UP_COUNT - 1)), 54.7e-9)
 
 
 def test_spoken_lists():
@@ -547,7 +544,7 @@ def extracted_text(nfet_count=study.INVERTER.nmos.columns, pfet_count=study.INVE
 def test_read_extracted_reads_a_whole_inverter(tmp_path):
     path = tmp_path / "inverter.spice"
     path.write_text(extracted_text())
-    extracted = study.read_extracted(path)
+    extracted = bias.read_extracted(path)
     assert (extracted.nfet, extracted.pfet) == ("x0", "xp0")
     assert (extracted.nfet_count, extracted.pfet_count) == (study.INVERTER.nmos.columns, study.INVERTER.pmos.columns)
     assert f"{study.INVERTER.name}_extracted" in extracted.text
@@ -569,20 +566,20 @@ def test_read_extracted_refuses_a_bad_netlist(tmp_path, change):
     if change != "missing":
         path.write_text(text)
     with pytest.raises(StudyError):
-        study.read_extracted(path)
+        bias.read_extracted(path)
 
 
 def test_capacitance_refuses_a_garbled_line(tmp_path):
     path = tmp_path / "inverter.spice"
     path.write_text(extracted_text().replace("C1 a y 1.5e-15", "C1 a y 1.5f"))
     with pytest.raises(StudyError):
-        study.capacitance(study.read_extracted(path))
+        study.capacitance(bias.read_extracted(path))
 
 
 # Committed files
 
 def test_reference_netlist_matches_its_committed_file():
-    assert study.reference_netlist() == study.REFERENCE_NETLIST.read_text()
+    assert study.reference_netlist(command=study.COMMAND) == study.REFERENCE_NETLIST.read_text()
 
 
 def test_report_renders_from_its_committed_figures():

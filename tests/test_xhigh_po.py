@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ilistack import build, tech
+from ilistack import build, tech, xhigh_po
 from ilistack.primitives.resistor import XhighPoSegment, size_name
 from ilistack.spice import SimulationError
 
@@ -264,7 +264,7 @@ def test_ratio_past_the_bound_fails(ratio):
 # Kit model read for the hand calculation
 
 def test_kit_model_is_read():
-    model = study.read_model()
+    model = xhigh_po.read_model()
     print(f"sheet {model.sheet} ohm/sq, head {model.head} ohm um, widths {sorted(model.widths.values())}")
     assert model.sheet == 2000.0
     assert model.head == 188.2
@@ -277,14 +277,14 @@ def test_hand_figure_of_a_narrow_segment():
     width = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
     body = 2000 * (10 - 0.0592) / width
     head = 188.2 / (width + 1.41)
-    hand = study.hand_resistance(study.read_model(), "sky130_fd_pr__res_xhigh_po_0p35", 10, body_tc=False)
+    hand = xhigh_po.hand_resistance(xhigh_po.read_model(), "sky130_fd_pr__res_xhigh_po_0p35", 10, body_tc=False)
     print(f"body {hand.body:.2f} ohm, head {hand.head:.3f} ohm")
     assert hand.body == pytest.approx(body, rel=1e-9)
     assert hand.head == pytest.approx(head * (1 - 4.3e-4 * 2 - 1.3e-5 * 4), rel=1e-9)
 
 
 def copy_models(tmp_path):
-    source, fixed = study.model_files()
+    source, fixed = xhigh_po.model_files()
     folder = tmp_path / "continuous"
     folder.mkdir()
     for name in ("parameters_res_nom.spice", f"parameters_fet_{study.CORNER}.spice", "models_resistors.spice"):
@@ -310,7 +310,7 @@ def test_changed_kit_model_fails(tmp_path, name, old, new):
     assert old in text
     (folder / name).write_text(text.replace(old, new))
     with pytest.raises(study.StudyError):
-        study.read_model(folder)
+        xhigh_po.read_model(folder)
 
 
 def test_missing_kit_file_fails(tmp_path):
@@ -318,7 +318,7 @@ def test_missing_kit_file_fails(tmp_path):
     folder = copy_models(tmp_path)
     shutil.rmtree(tmp_path / "rescap")
     with pytest.raises(study.StudyError, match="cannot read"):
-        study.read_model(folder)
+        xhigh_po.read_model(folder)
 
 
 # Extracted resistance against the hand figure
@@ -329,6 +329,6 @@ def test_extracted_resistance_matches_hand_calculation(tmp_path):
     print(f"building and extracting {cell.name}")
     extracted = study.extract([cell], tmp_path)[cell.name]
     measured = study.measure(cell.name, extracted, tmp_path / "run")
-    hand = study.hand_resistance(study.read_model(), cell.device, cell.model_length_nm / 1000)
+    hand = xhigh_po.hand_resistance(xhigh_po.read_model(), cell.device, cell.model_length_nm / 1000)
     print(f"measured {measured:.2f} ohm, hand {hand.total:.2f} ohm, ratio {measured / hand.total:.5f}")
     study.compare(measured, hand.total)
