@@ -15,6 +15,7 @@ from ilistack import cells, xhigh_po
 from ilistack.primitives.matrix import MatrixTransistor
 from ilistack.schematic import KIT_PREFIX, NAUTA_GAIN_AND_GM, matrix_subckt, nauta_subckt, nauta_testbench
 from ilistack.spice import capacitor_element, checked, echo_loop, model_dir, records, simulate
+from ilistack.wells import junction_probe, wells_subckt
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -467,7 +468,7 @@ def sweep_points(span):
     return [round(low + k * SWEEP_STEP, 6) for k in range(count)]
 
 
-def sweep_deck(wells):
+def sweep_deck(wells, p_span=P_WELL_SWEEP, n_span=N_WELL_SWEEP):
     """Deck of one nfet and one pfet unit at VGS = VDS = VDD/2, each with its well swept."""
     n, p = unit_column(NFET), unit_column(PFET)
     vpw, vnw = wells
@@ -488,12 +489,12 @@ let fixed_n_gmbs = {probe('xn.xc1u1', NFET, 'gmbs')}
 let fixed_p_id = abs({probe('xp.xc1u1', PFET, 'id')})
 let fixed_p_gmbs = abs({probe('xp.xc1u1', PFET, 'gmbs')})
 print fixed_n_id fixed_n_gmbs fixed_p_id fixed_p_gmbs
-dc vbn {P_WELL_SWEEP[0]} {P_WELL_SWEEP[1]} {SWEEP_STEP}
+dc vbn {p_span[0]} {p_span[1]} {SWEEP_STEP}
 let n_channel = {probe('xn.xc1u1', NFET, 'id')}
 let n_junction = {probe('xn.xc1u1', NFET, 'ibs')} + {probe('xn.xc1u1', NFET, 'ibd')}
 {echo_loop('n_channel', 'n_channel')}
 {echo_loop('n_junction', 'n_junction')}
-dc vbp {N_WELL_SWEEP[0]} {N_WELL_SWEEP[1]} {SWEEP_STEP}
+dc vbp {n_span[0]} {n_span[1]} {SWEEP_STEP}
 let p_channel = abs({probe('xp.xc1u1', PFET, 'id')})
 let p_junction = abs({probe('xp.xc1u1', PFET, 'ibs')} + {probe('xp.xc1u1', PFET, 'ibd')})
 {echo_loop('p_channel', 'p_channel')}
@@ -503,10 +504,10 @@ let p_junction = abs({probe('xp.xc1u1', PFET, 'ibs')} + {probe('xp.xc1u1', PFET,
     return "\n".join(lines)
 
 
-def sweep_figures():
+def sweep_figures(p_span=P_WELL_SWEEP, n_span=N_WELL_SWEEP):
     names = list(SWEEP_FIGURES)
-    for prefix, span in (("n_channel", P_WELL_SWEEP), ("n_junction", P_WELL_SWEEP),
-                         ("p_channel", N_WELL_SWEEP), ("p_junction", N_WELL_SWEEP)):
+    for prefix, span in (("n_channel", p_span), ("n_junction", p_span), ("p_channel", n_span),
+                         ("p_junction", n_span)):
         names += [f"{prefix}_count"] + [f"{prefix}_{k}" for k in range(len(sweep_points(span)))]
     return names
 
@@ -532,21 +533,37 @@ print {' '.join(f'{prefix}_{name}' for name in REPLICA_FIGURES)}
 """
 
 
-def bias_deck(wells, extracted=None):
+def bias_deck(wells, extracted=None, junctions=None):
     """Deck of the replica, schematic and extracted, and of the six-inverter OTA at one well bias.
 
     The OTA's testbench is the sizing study's: ideal 10 pF loads, ideal well
     sources, inputs at VDD/2, and a copy with its outputs held at VDD/2 for Gm.
+    With junctions, every inverter carries its well diodes, and the
+    schematic replica reports each diode's current.
     """
     vpw, vnw = wells
-    circuits, control = [nauta_subckt(INVERTER)], []
     nmos, pmos = INVERTER.nmos, INVERTER.pmos
-    lines, probes = replica_lines("rep", INVERTER.name, "xn.xc1u1", "xp.xc1u1", nmos.columns, pmos.columns, wells)
+    cell, inside = INVERTER.name, ""
+    if junctions:
+        cell, inside = f"{INVERTER.name}_wells", "x0."
+    circuits, control = [nauta_subckt(INVERTER, cell=cell)], []
+    if junctions:
+        circuits.append(wells_subckt(INVERTER.name, junctions, cell))
+    lines, probes = replica_lines("rep", cell, f"{inside}xn.xc1u1", f"{inside}xp.xc1u1", nmos.columns, pmos.columns,
+                                  wells)
     circuits.append(lines)
     control.append(probes)
+    if junctions:
+        control.append("".join(f"let rep_{junction.name} = {junction_probe('xrep', junction)}\n"
+                               for junction in junctions)
+                       + f"print {' '.join(f'rep_{junction.name}' for junction in junctions)}\n")
     if extracted is not None:
         circuits.append(extracted.text)
-        lines, probes = replica_lines("ext", f"{INVERTER.name}_extracted", extracted.nfet, extracted.pfet,
+        extracted_cell = f"{INVERTER.name}_extracted"
+        if junctions:
+            circuits.append(wells_subckt(extracted_cell, junctions, f"{extracted_cell}_wells"))
+            extracted_cell += "_wells"
+        lines, probes = replica_lines("ext", extracted_cell, f"{inside}{extracted.nfet}", f"{inside}{extracted.pfet}",
                                       extracted.nfet_count, extracted.pfet_count, wells)
         circuits.append(lines)
         control.append(probes)
@@ -574,8 +591,9 @@ print noise_10k
 """
 
 
-def bias_figures(extracted):
+def bias_figures(extracted, junctions=None):
     names = [f"rep_{name}" for name in REPLICA_FIGURES] + list(OTA_FIGURES)
+    names += [f"rep_{junction.name}" for junction in junctions or ()]
     if extracted:
         names += [f"ext_{name}" for name in REPLICA_FIGURES]
     for prefix in ("ac_frequency", "ac_magnitude", "ac_phase"):
@@ -637,6 +655,9 @@ class Run:
     corner: str
     temperature: float
     passives: bool = False
+    diodes: bool = False
+    mismatch: bool = False
+    seed: int = 1
 
 
 def points():
@@ -649,15 +670,15 @@ def point_name(corner, temperature):
 
 def run_one(run):
     output = simulate(run.title, run.deck, list(run.figures), run.folder, run.corner, run.temperature,
-                      passives=run.passives)
+                      passives=run.passives, diodes=run.diodes, mismatch=run.mismatch, seed=run.seed)
     return run.key, checked(output, run.figures)
 
 
-def bias_runs(folder, corner, temperature, setting, wells, extracted, model):
+def bias_runs(folder, corner, temperature, setting, wells, extracted, model, junctions=None):
     return [
         Run(("bias", corner, temperature, setting), f"replica and OTA {corner} {temperature:g} C {setting}",
-            bias_deck(wells, extracted), tuple(bias_figures(extracted)), folder / f"bias_{setting}", corner,
-            temperature),
+            bias_deck(wells, extracted, junctions), tuple(bias_figures(extracted, junctions)),
+            folder / f"bias_{setting}", corner, temperature, diodes=bool(junctions)),
         Run(("reference", corner, temperature, setting), f"reference {corner} {temperature:g} C {setting}",
             reference_deck(wells, temperature, model), tuple(reference_figures()), folder / f"reference_{setting}",
             corner, temperature, passives=True),
@@ -666,14 +687,14 @@ def bias_runs(folder, corner, temperature, setting, wells, extracted, model):
 
 # Analysis
 
-def read_sweep(figures):
+def read_sweep(figures, p_span=P_WELL_SWEEP, n_span=N_WELL_SWEEP):
     """Unit sweeps of one point as voltages and per-unit currents."""
     sweep = {}
-    for prefix, span in (("n_channel", P_WELL_SWEEP), ("n_junction", P_WELL_SWEEP),
-                         ("p_channel", N_WELL_SWEEP), ("p_junction", N_WELL_SWEEP)):
+    for prefix, span in (("n_channel", p_span), ("n_junction", p_span), ("p_channel", n_span),
+                         ("p_junction", n_span)):
         sweep[prefix] = records(figures, prefix, len(sweep_points(span)))
-    sweep["n_voltage"] = sweep_points(P_WELL_SWEEP)
-    sweep["p_voltage"] = sweep_points(N_WELL_SWEEP)
+    sweep["n_voltage"] = sweep_points(p_span)
+    sweep["p_voltage"] = sweep_points(n_span)
     return sweep
 
 

@@ -175,14 +175,16 @@ def pair_subckt(pair):
             + "\n".join(lines) + "\n")
 
 
-def nauta_subckt(inverter, name="ota"):
+def nauta_subckt(inverter, name="ota", cell=None, probes=False):
     """Return the six-inverter Nauta OTA of the thesis's Figure 9 around one matched inverter.
 
     Inv1 takes inp and drives outn, Inv2 takes inn and drives outp, so the
     gain from inp - inn to outp - outn is positive. Inv4 and Inv5 load each
     output with itself, and Inv3 and Inv6 cross-couple the outputs. The
     subcircuit follows the inverter's, and its ports are inp inn outp outn
-    vdd vss vpw vnw.
+    vdd vss vpw vnw. With cell, the six instances take that subcircuit, with
+    the inverter's ports, and the caller writes it. With probes, Inv3 and
+    Inv6 drive their outputs through zero-volt sources v3 and v6.
     """
     inverter = validated(inverter)
     if not inverter.body_bias:
@@ -190,7 +192,11 @@ def nauta_subckt(inverter, name="ota"):
     wiring = (("inp", "outn"), ("inn", "outp"), ("outn", "outp"), ("outn", "outn"), ("outp", "outp"),
               ("outp", "outn"))
     lines = [f".subckt {name} inp inn outp outn vdd vss vpw vnw"]
-    lines += [f"x{k} {a} {y} vdd vss vpw vnw {inverter.name}" for k, (a, y) in enumerate(wiring, 1)]
+    for k, (a, y) in enumerate(wiring, 1):
+        if probes and k in (3, 6):
+            lines.append(f"v{k} y{k} {y} 0")
+            y = f"y{k}"
+        lines.append(f"x{k} {a} {y} vdd vss vpw vnw {cell or inverter.name}")
     lines.append(f".ends {name}")
     return inverter_subckt(inverter) + "\n".join(lines) + "\n"
 

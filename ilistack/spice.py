@@ -50,7 +50,7 @@ def model_dir():
     return folder
 
 
-def model_header(corner="tt", mismatch=False, passives=False):
+def model_header(corner="tt", mismatch=False, passives=False, diodes=False):
     """Return the include form of the kit's fet models at one corner.
 
     These are the lines of the kit's `.lib tt` section that the fets need.
@@ -58,7 +58,8 @@ def model_header(corner="tt", mismatch=False, passives=False):
     so their nominal sets are included too. With mismatch, every device
     instance draws its own threshold offset from the kit's coefficients.
     With passives, the resistor and capacitor models and the fixed-width
-    resistor subcircuits follow, as in the kit's section.
+    resistor subcircuits follow, as in the kit's section. With diodes, the
+    kit's diode subcircuits follow, the parasitic well diodes among them.
     """
     if corner not in CORNERS:
         raise SimulationError(f"unknown corner {corner!r}, expected one of {', '.join(CORNERS)}")
@@ -72,6 +73,8 @@ def model_header(corner="tt", mismatch=False, passives=False):
     ]
     if passives:
         files += ["models_resistors.spice", "models_capacitors.spice", PASSIVE_SUBCIRCUITS]
+    if diodes:
+        files.append("models_diodes.spice")
     lines = [f".param MC_MM_SWITCH={int(bool(mismatch))} MC_PR_SWITCH=0 corner_factor=1"
              " process_mc_factor=1 mismatch_factor=1"]
     for name in files:
@@ -82,7 +85,8 @@ def model_header(corner="tt", mismatch=False, passives=False):
     return "\n".join(lines) + "\n"
 
 
-def write_deck(run_dir, title, body, corner="tt", temperature=27.0, mismatch=False, seed=1, passives=False):
+def write_deck(run_dir, title, body, corner="tt", temperature=27.0, mismatch=False, seed=1, passives=False,
+               diodes=False):
     """Write deck.spice and .spiceinit into run_dir and return the deck's path."""
     if not isinstance(seed, int) or isinstance(seed, bool) or seed < 1:
         raise SimulationError(f"seed must be a whole number of at least 1, not {seed!r}")
@@ -91,7 +95,7 @@ def write_deck(run_dir, title, body, corner="tt", temperature=27.0, mismatch=Fal
     title = title.splitlines()[0] if title else "ilistack run"
     deck = (
         f"* {title}\n"
-        f"{model_header(corner, mismatch, passives)}"
+        f"{model_header(corner, mismatch, passives, diodes)}"
         f".option seed={seed}\n"
         f".temp {temperature:g}\n"
         f"{body.rstrip()}\n"
@@ -190,7 +194,7 @@ def ngspice_version(ngspice="ngspice"):
 
 
 def simulate(title, body, figures, run_dir=None, corner="tt", temperature=27.0,
-             timeout=TIMEOUT_SECONDS, ngspice="ngspice", mismatch=False, seed=1, passives=False):
+             timeout=TIMEOUT_SECONDS, ngspice="ngspice", mismatch=False, seed=1, passives=False, diodes=False):
     """Write a deck from body, run it and return its figures.
 
     body holds the circuit and a .control block that prints each figure as
@@ -198,7 +202,7 @@ def simulate(title, body, figures, run_dir=None, corner="tt", temperature=27.0,
     """
     if run_dir is None:
         run_dir = tempfile.mkdtemp(prefix="ilistack-spice-")
-    deck = write_deck(run_dir, title, body, corner, temperature, mismatch, seed, passives)
+    deck = write_deck(run_dir, title, body, corner, temperature, mismatch, seed, passives, diodes)
     return run_deck(deck, figures, timeout, ngspice)
 
 
