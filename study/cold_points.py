@@ -1351,6 +1351,7 @@ def main(argv=None):
         closing = [extra for devices, extra in closing if extra is not None]
         if closing:
             largest = max(closing, key=lambda extra: (extra["p"] + extra["n"], extra["p"]))
+            # Key the columns by device, since the p-well's extra columns are nfet columns
             segments["closing"] = {"n": largest["p"], "p": largest["n"]}
         print(f"unity-gain runs at tt and 27 C: {', '.join(segments)}", flush=True)
         unity_done = run_parallel(run_one, unity_runs(RUN_ROOT, segments), arguments.workers)
