@@ -175,7 +175,7 @@ def pair_subckt(pair):
             + "\n".join(lines) + "\n")
 
 
-def nauta_subckt(inverter, name="ota", cell=None, probes=False):
+def nauta_subckt(inverter, name="ota", cell=None, probes=False, cross_wells=False):
     """Return the six-inverter Nauta OTA of the thesis's Figure 9 around one matched inverter.
 
     Inv1 takes inp and drives outn, Inv2 takes inn and drives outp, so the
@@ -184,19 +184,22 @@ def nauta_subckt(inverter, name="ota", cell=None, probes=False):
     subcircuit follows the inverter's, and its ports are inp inn outp outn
     vdd vss vpw vnw. With cell, the six instances take that subcircuit, with
     the inverter's ports, and the caller writes it. With probes, Inv3 and
-    Inv6 drive their outputs through zero-volt sources v3 and v6.
+    Inv6 drive their outputs through zero-volt sources v3 and v6. With
+    cross_wells, Inv3 and Inv6 take wells of their own on two more ports,
+    vpwx and vnwx.
     """
     inverter = validated(inverter)
     if not inverter.body_bias:
         raise ValueError(f"the OTA takes a body-biased inverter, and {inverter.name} is not one")
     wiring = (("inp", "outn"), ("inn", "outp"), ("outn", "outp"), ("outn", "outn"), ("outp", "outp"),
               ("outp", "outn"))
-    lines = [f".subckt {name} inp inn outp outn vdd vss vpw vnw"]
+    lines = [f".subckt {name} inp inn outp outn vdd vss vpw vnw" + (" vpwx vnwx" if cross_wells else "")]
     for k, (a, y) in enumerate(wiring, 1):
         if probes and k in (3, 6):
             lines.append(f"v{k} y{k} {y} 0")
             y = f"y{k}"
-        lines.append(f"x{k} {a} {y} vdd vss vpw vnw {cell or inverter.name}")
+        wells = "vpwx vnwx" if cross_wells and k in (3, 6) else "vpw vnw"
+        lines.append(f"x{k} {a} {y} vdd vss {wells} {cell or inverter.name}")
     lines.append(f".ends {name}")
     return inverter_subckt(inverter) + "\n".join(lines) + "\n"
 

@@ -54,6 +54,11 @@ SAMPLES = 40
 GAIN_MARGIN_DB = 1.0
 HELD_STEP = 0.0005
 
+# Forward offsets of Inv3's and Inv6's wells from the others', in volts
+OFFSETS = (0.0005, 0.001, 0.002)
+OFFSET_POINT = ("sf", 85.0)
+OFFSET_CHECK = 0.001
+
 # Loop gain by finite differences of each well
 WELL_STEP = 0.005
 NET_GAIN_FLOOR = 0.5
@@ -65,7 +70,7 @@ GENERATOR_SHARE = 0.15
 # Second calculations and their bounds, each inside a factor of 2
 DIODE_POINT = ("tt", 27.0)
 DIODE_BIAS = 0.25
-BOUNDS = {"diode": 1.2, "held_gain": 1.1, "unity": 1.3, "limit": 1.25}
+BOUNDS = {"diode": 1.2, "held_gain": 1.1, "unity": 1.3, "limit": 1.25, "offset": 1.25}
 
 
 # Forward limit
@@ -244,22 +249,30 @@ def loop_figures(keys):
     return names
 
 
-def held_deck(wells, extracted):
-    """Deck of the extracted OTA with its outputs held at VDD/2, for Gm, output conductance and the pair's share."""
+def held_deck(wells, extracted, offset=0.0):
+    """Deck of the extracted OTA with its outputs held at VDD/2, for Gm, output conductance and the pair's share.
+
+    With an offset, Inv3 and Inv6 sit on wells of their own, each that
+    many volts further forward than the others'.
+    """
     vpw, vnw = wells
     cell = f"{INVERTER.name}_extracted"
-    return extracted.text + nauta_subckt(INVERTER, name="held_ota", cell=cell, probes=True) + f"""
+    crossed = offset != 0.0
+    cross_wells = f"Vpwx pwx 0 {vpw + offset:.6g}\nVnwx nwx 0 {vnw - offset:.6g}\n" if crossed else ""
+    ports = "pw nw pwx nwx" if crossed else "pw nw"
+    return extracted.text + nauta_subckt(INVERTER, name="held_ota", cell=cell, probes=True,
+                                         cross_wells=crossed) + f"""
 Vdd dd 0 {VDD}
 Vpw pw 0 {vpw}
 Vnw nw 0 {vnw}
-Vcm cm 0 {HALF}
+{cross_wells}Vcm cm 0 {HALF}
 Vid id 0 0
 Ep inp cm id 0 0.5
 En inn cm id 0 -0.5
 Vod od 0 0
 Eop op cm od 0 0.5
 Eon on cm od 0 -0.5
-xota inp inn op on dd 0 pw nw held_ota
+xota inp inn op on dd 0 {ports} held_ota
 .control
 dc vid {-HELD_STEP} {HELD_STEP} {HELD_STEP}
 let iod = i(eop) - i(eon)
@@ -392,6 +405,16 @@ def second_runs(run_root, chosen, searched, extracted, junctions, model):
             runs.append(Run(("held", corner, temperature, seed), f"held OTA {corner} {temperature:g} C seed {seed}",
                             held, tuple(HELD_FIGURES), folder / f"held_{seed}", corner, temperature, mismatch=True,
                             seed=seed))
+
+        # Run the same samples with Inv3's and Inv6's wells offset forward
+        for offset in OFFSETS:
+            millivolts = f"{offset * 1e3:g}mV"
+            text = held_deck(wells, extracted, offset)
+            for seed in range(SAMPLES + 1):
+                runs.append(Run(("offset", corner, temperature, offset, seed),
+                                f"held OTA {corner} {temperature:g} C offset {millivolts} seed {seed}", text,
+                                tuple(HELD_FIGURES), folder / f"offset_{millivolts}_{seed}", corner, temperature,
+                                mismatch=seed > 0, seed=seed or 1))
     return runs
 
 
@@ -530,8 +553,8 @@ def study(run_root, chosen=None, extracted=None, junctions=None, worker_count=No
         searched[(corner, temperature)] = found
 
     runs = second_runs(run_root, chosen, searched, extracted, junctions, model)
-    print(f"second pass: replica, OTA, reference, loop gain and {SAMPLES} mismatch samples a point, {len(runs)} runs",
-          flush=True)
+    print(f"second pass: replica, OTA, reference, loop gain and {SAMPLES} mismatch samples a point at "
+          f"{len(OFFSETS) + 1} offsets, {len(runs)} runs", flush=True)
     later = run_parallel(run_one, runs, worker_count)
 
     result = {"target": target, "wells": list(wells), "share": SHARE, "budget_run": budget_run,
@@ -564,10 +587,18 @@ def study(run_root, chosen=None, extracted=None, junctions=None, worker_count=No
             "held_nominal": held_figures(later[("held", corner, temperature, 0)]),
             "samples": samples,
             "mismatch": sample_summary(samples, rows["gain"].low),
+            "offsets": [offset_figures(later, corner, temperature, offset, rows) for offset in OFFSETS],
             "multiples": None if setting["closed"] else multiples(sweep, target, wells),
         }
         result["points"].append(entry)
     return result, len(first) + len(later)
+
+
+def offset_figures(done, corner, temperature, offset, rows):
+    """The held OTA's nominal figures and mismatch summary with Inv3's and Inv6's wells offset."""
+    samples = [held_figures(done[("offset", corner, temperature, offset, seed)]) for seed in range(1, SAMPLES + 1)]
+    return {"offset": offset, "nominal": held_figures(done[("offset", corner, temperature, offset, 0)]),
+            "mismatch": sample_summary(samples, rows["gain"].low)}
 
 
 def account_junctions(setting, rows):
@@ -734,11 +765,36 @@ def second_calculations(result, checks_input, junctions):
         checks["held_gain"] = {"hand": open_gain, "simulated": held,
                                "ratio": held / open_gain if held and open_gain else None}
 
+    # Gain rise with Inv3's and Inv6's wells offset, from the replica's well slopes
+    entry = by_point.get(OFFSET_POINT)
+    if entry:
+        checks["offset"] = offset_check(entry, OFFSET_CHECK)
+
     # Unity-gain frequency with off segments from the added device capacitance
     unity = checks_input.get("unity")
     if unity:
         checks["unity"] = unity
     return checks
+
+
+def offset_check(entry, offset):
+    """Gain rise in dB from offsetting Inv3's and Inv6's wells, by hand against the held OTA's.
+
+    Inv3's and Inv6's conductance grows by the offset times the replica's
+    slopes of ln(I) with both wells, and it cancels that much more of the
+    net output conductance.
+    """
+    base = entry["held_nominal"]
+    moved = next(item["nominal"] for item in entry["offsets"] if item["offset"] == offset)
+    growth = offset * (abs(entry["loop"]["p"]["replica"]) + abs(entry["loop"]["n"]["replica"]))
+    net = base["gout"] - growth * base["cross"]
+    if net <= 0 or base["gain"] is None or moved["gain"] is None:
+        return {"point": [entry["corner"], entry["temperature"]], "offset": offset, "growth": growth,
+                "hand": None, "simulated": None, "ratio": None}
+    hand = 20 * math.log10(base["gm"] / net) - base["gain"]
+    simulated = moved["gain"] - base["gain"]
+    return {"point": [entry["corner"], entry["temperature"]], "offset": offset, "growth": growth, "hand": hand,
+            "simulated": simulated, "ratio": simulated / hand if hand else None}
 
 
 def within(ratio, bound):
@@ -1031,6 +1087,20 @@ def write_report(saved, rows):
                       "Latched", "Margin, nominal (%)", "Least margin (%)",
                       f"Worst at least {rows['gain'].low + GAIN_MARGIN_DB:g} dB"], table_rows) + "\n")
     out.append(saved["gain_text"] + "\n")
+    out.append(f"The same {SAMPLES} samples run again with Inv3 and Inv6 on wells of their own, each offset forward of "
+               "vpw and vnw by the same amount, vpw raised and vnw lowered. Worst gain of the samples in dB and least "
+               "margin in percent at each offset, with the count of latched samples.\n")
+    header = ["Point"] + [f"Worst, {offset * 1e3:g} mV" for offset in (0.0,) + OFFSETS] \
+        + [f"Least margin, {offset * 1e3:g} mV" for offset in (0.0,) + OFFSETS] + ["Latched"]
+    table_rows = []
+    for entry in points_:
+        summaries = [entry["mismatch"]] + [item["mismatch"] for item in entry["offsets"]]
+        table_rows.append([label((entry["corner"], entry["temperature"]))]
+                          + [fixed(item["worst_gain"], 2) for item in summaries]
+                          + [fixed(item["least_margin"] * 100, 2) for item in summaries]
+                          + [str(sum(item["latched"] for item in summaries))])
+    out.append(table(header, table_rows) + "\n")
+    out.append(saved["offset_text"] + "\n")
 
     # Proposal
     out.append("## Proposal for the bias generator\n")
@@ -1070,10 +1140,12 @@ def write_report(saved, rows):
     names = {"diode": "p-well diode current by the SPICE diode law with the kit's parameters",
              "limit": "junction current at the p-well's forward limit at tt and 27 C by BSIM4's diode law",
              "held_gain": "held OTA's gain at tt and 27 C against the open copy's transfer function",
-             "unity": "unity-gain frequency with off segments from the added device capacitance"}
+             "unity": "unity-gain frequency with off segments from the added device capacitance",
+             "offset": f"gain rise in dB at {label(OFFSET_POINT)} with Inv3's and Inv6's wells "
+                       f"{OFFSET_CHECK * 1e3:g} mV forward, from the replica's well slopes"}
     for name, bound in BOUNDS.items():
         check = checks.get(name)
-        if check is None:
+        if check is None or check["hand"] is None:
             table_rows.append([names[name], "not run", "", "", f"1/{bound:g} to {bound:g}", "no"])
             continue
         table_rows.append([names[name], f"{check['hand']:.4g}", f"{check['simulated']:.4g}",
@@ -1125,8 +1197,15 @@ def best_at_point(entry, settings, rows):
     return best
 
 
-def segments_text(entry, choice, devices, extra, fit):
+def segments_text(entry, choice, devices, extra, fit, limit):
     point = label((entry["corner"], entry["temperature"]))
+    if devices is not None and not extra["p"] and not extra["n"]:
+        setters = sorted({corner for corner in (limit["p_corner"], limit["n_corner"]) if corner})
+        return (f"At {point}, both matrices restore the target at their own columns with their junctions under "
+                f"{SHARE:.0%} of it, at a forward bias past this temperature's limit, which "
+                f"{' and '.join(setters) or 'the sweep end'} set{'s' if len(setters) < 2 else ''}. The point needs no "
+                "segment, only a forward limit of its own corner, which a generator that clamps by temperature "
+                "does not know.")
     names = {"p": "nfet", "n": "pfet"}
     parts = []
     for side in ("p", "n"):
@@ -1172,8 +1251,9 @@ def conclude(result, rows, budget, unity, checks):
         best = best_at_point(entry, settings, rows)
         open_info[point_name(*point)] = {"choice": choice, "devices": devices, "extra": extra, "best": best,
                                          "diodes": diodes,
-                                         "segments_text": segments_text(entry, choice, devices, extra,
-                                                                        fitting_segment())}
+                                         "segments_text": segments_text(
+                                             entry, choice, devices, extra, fitting_segment(),
+                                             result["limits"][f"{entry['temperature']:g}"])}
 
     # Unity-gain frequency
     base = unity.get("none")
@@ -1209,11 +1289,14 @@ def conclude(result, rows, budget, unity, checks):
                       "gain margin.")
     else:
         short = [label((entry["corner"], entry["temperature"])) for entry in entries if not entry["mismatch"]["holds"]]
-        gain_text += (f"{count_text(len(short), 'point')} keep their worst sample under {floor:g} dB: "
-                      f"{', '.join(short)}. "
-                      "Where the point is closed, a well offset of Inv3 and Inv6 apart from Inv4 and Inv5 raises the "
-                      "gain by cancelling output conductance, at the cost of the margin in this table, and a longer "
-                      "unit raises it by lowering each device's output conductance at the cost of Gm per area.")
+        verb = "keeps its" if len(short) == 1 else "keep their"
+        gain_text += (f"{count_text(len(short), 'point')} {verb} worst sample under {floor:g} dB: "
+                      f"{', '.join(short)}. A well offset of Inv3 and Inv6 apart from Inv4 and Inv5 raises the gain by "
+                      "cancelling more of the output conductance, at the cost of the margin, and the next table tries "
+                      "it.")
+
+    # Well offset of Inv3 and Inv6
+    offset_text, chosen_offset = offset_conclusion(entries, floor)
 
     # Proposal
     reach = swing(result)
@@ -1243,6 +1326,7 @@ def conclude(result, rows, budget, unity, checks):
            f"replica's wells leaves the current loop under {NET_GAIN_FLOOR:.0%} of the replica's own gain, so the "
            "proposal puts it on wells of its own at every point. " if own else
            "The reference keeps at least half the loop's gain on the replica's wells at every point. ")
+        + offset_proposal(entries)
         + f"The generator's power at tt and 27 C is estimated at {power['total']:.2f} nW against a budget of "
         f"{power['limit']:.2f} nW, {GENERATOR_SHARE:.0%} of the OTA's {power['ota']:.1f} nW, which "
         f"{'it meets' if power['holds'] else 'it misses'}. Only the reference's share is simulated. The others are "
@@ -1271,8 +1355,59 @@ def conclude(result, rows, budget, unity, checks):
                    "will be the second. Each point the first attempt leaves open enters the record with this study's "
                    "figures.\n\n" + ("\n".join(record_lines) if record_lines else "No point stays open."))
     return {"summary": summary, "budget": closed_by, "open": open_info, "unity_text": unity_text,
-            "gain_text": gain_text, "proposal_text": proposal_text, "power": power, "expected_text": expected_text,
+            "gain_text": gain_text, "offset_text": offset_text, "offset": chosen_offset, "proposal_text": proposal_text, "power": power, "expected_text": expected_text,
             "record_text": record_text}
+
+
+def offset_conclusion(entries, floor):
+    """The least offset of Inv3's and Inv6's wells that holds every point's worst sample at the floor, and its text."""
+    chosen = None
+    for index, offset in enumerate(OFFSETS):
+        if all(entry["offsets"][index]["mismatch"]["holds"] for entry in entries):
+            chosen = index
+            break
+    unit = f"{INVERTER.nmos.w:g}/{INVERTER.nmos.l:g} um"
+    if chosen is None:
+        text = (f"No offset up to {OFFSETS[-1] * 1e3:g} mV keeps the worst sample at or above {floor:g} dB at every "
+                "point without a latched sample, so a longer unit must be weighed against the unity-gain frequency "
+                "at tt.")
+        return text, None
+    offset = OFFSETS[chosen]
+    tightest = least(entries, lambda entry: entry["offsets"][chosen]["mismatch"]["least_margin"])
+    lowest = least(entries, lambda entry: entry["offsets"][chosen]["mismatch"]["worst_gain"])
+    last = least(entries, lambda entry: entry["offsets"][-1]["mismatch"]["least_margin"])
+    latched = sum(entry["offsets"][-1]["mismatch"]["latched"] for entry in entries)
+    text = (f"A forward offset of {offset * 1e3:g} mV on Inv3's and Inv6's wells keeps the worst sample at or above "
+            f"{floor:g} dB at all {len(entries)} points with no sample latched. Its lowest sample is "
+            f"{lowest['offsets'][chosen]['mismatch']['worst_gain']:.2f} dB at "
+            f"{label((lowest['corner'], lowest['temperature']))}, and its least margin is "
+            f"{tightest['offsets'][chosen]['mismatch']['least_margin'] * 100:.2f}% at "
+            f"{label((tightest['corner'], tightest['temperature']))}. The same offset in volts cancels more when cold, "
+            f"since the replica's slopes with the wells are steeper there. At {OFFSETS[-1] * 1e3:g} mV the least "
+            f"margin falls to {last['offsets'][-1]['mismatch']['least_margin'] * 100:.2f}% at "
+            f"{label((last['corner'], last['temperature']))} and {latched} of {SAMPLES * len(entries)} samples latch. "
+            f"A longer unit is therefore not needed for the gain margin, and the unit stays {unit}, so the "
+            "unity-gain frequency at tt above stands. Inv3 and Inv6 take a well pair of their own, which the "
+            "generator gives at the offset from vpw and vnw. The samples hold the outputs at VDD/2, so the shift of "
+            "an open OTA's common-mode output with the offset is not run here.")
+    return text, offset
+
+
+def offset_proposal(entries):
+    window = offset_window(entries)
+    if window is None:
+        return "No well offset of Inv3 and Inv6 tried here holds the gain margin, so the generator gives none. "
+    return (f"Inv3 and Inv6 take a well pair of their own, vpwx and vnwx, forward of vpw and vnw by an offset that "
+            f"the samples allow from {window[0] * 1e3:g} to {window[1] * 1e3:g} mV. How the generator holds so small "
+            "an offset against the wells' junction current and its own mismatch is not settled here, and its "
+            "benches must show it. The offset's driver is not in the allowance or the power below. ")
+
+
+def offset_window(entries):
+    """The least and greatest offsets tried that hold every point's worst sample with no sample latched."""
+    held = [offset for index, offset in enumerate(OFFSETS)
+            if all(entry["offsets"][index]["mismatch"]["holds"] for entry in entries)]
+    return (min(held), max(held)) if held else None
 
 
 def count_text(count, noun):

@@ -220,6 +220,16 @@ def test_nauta_netlist_wires_six_inverters():
     assert text.startswith(inverter_subckt(inverter))
 
 
+def test_nauta_netlist_gives_inv3_and_inv6_wells_of_their_own():
+    print("schematic: Inv3 and Inv6 on the wells vpwx and vnwx, the others on vpw and vnw")
+    text = nauta_subckt(small_inverter(body_bias=True), cross_wells=True)
+    lines = text.splitlines()
+    start = lines.index(".subckt ota inp inn outp outn vdd vss vpw vnw vpwx vnwx")
+    wells = {line.split()[0]: line.split()[5:7] for line in lines[start + 1:start + 7]}
+    assert wells == {"x1": ["vpw", "vnw"], "x2": ["vpw", "vnw"], "x3": ["vpwx", "vnwx"], "x4": ["vpw", "vnw"],
+                     "x5": ["vpw", "vnw"], "x6": ["vpwx", "vnwx"]}
+
+
 def test_nauta_netlist_refuses_a_plain_inverter():
     print("schematic: the OTA refuses an inverter without well ports")
     with pytest.raises(ValueError, match="body-biased"):
