@@ -637,9 +637,8 @@ def segment_choice(rows, diodes, target):
             if not entry["reached"] or entry["junction"] is None:
                 continue
             total = entry["junction"] + abs(diodes.get((row["multiple"], side), 0.0))
-            if total <= SHARE * target:
+            if total <= SHARE * target and (chosen is None or row["multiple"] < chosen):
                 chosen = row["multiple"]
-                break
         choice[side] = chosen
     return choice
 
@@ -815,17 +814,21 @@ def unity_check(base, segmented, columns):
     """
     if base["frequency"] is None or segmented["frequency"] is None:
         return None
+    estimate = segment_frequency(base, segmented, columns)
+    return {**estimate, "simulated": segmented["frequency"], "ratio": segmented["frequency"] / estimate["hand"]}
+
+
+def segment_frequency(base, capacitances, columns):
+    """Unity-gain frequency with off segments, from the base run and one off column's capacitances."""
     gm = base["gm"]
     capacitance = gm / (2 * math.pi * base["frequency"])
     added = 0.0
     for device, side in ((NFET, "n"), (PFET, "p")):
         count = columns[side]
         if count > 0:
-            added += count * (3 * abs(segmented[f"segment_cdd_{device[0]}"])
-                              + 2 * abs(segmented[f"segment_cgg_{device[0]}"]))
-    hand = gm / (2 * math.pi * (capacitance + added))
-    return {"capacitance": capacitance, "added": added, "hand": hand, "simulated": segmented["frequency"],
-            "ratio": segmented["frequency"] / hand}
+            added += count * (3 * abs(capacitances[f"segment_cdd_{device[0]}"])
+                              + 2 * abs(capacitances[f"segment_cgg_{device[0]}"]))
+    return {"capacitance": capacitance, "added": added, "hand": gm / (2 * math.pi * (capacitance + added))}
 
 
 # Proposal
@@ -1260,12 +1263,18 @@ def conclude(result, rows, budget, unity, checks):
     lines = [f"The OTA's unity-gain frequency at tt and 27 C with the 10 pF loads is "
              f"{number(base['frequency'] if base else None, 4, 1e-3)} kHz without segments."]
     for name, figures in unity.items():
-        if name == "none":
+        if name in ("none", "column"):
             continue
+        how = "estimated at " if figures.get("estimated") else ""
         lines.append(f"With {figures['columns']['p']} off pfet and {figures['columns']['n']} off nfet columns on "
-                     f"each inverter ({name}) it is {number(figures['frequency'], 4, 1e-3)} kHz, "
+                     f"each inverter ({name}) it is {how}{number(figures['frequency'], 4, 1e-3)} kHz, "
                      f"{'at or above' if figures['frequency'] and figures['frequency'] >= UNITY_FLOOR_HZ else 'under'}"
                      f" the {UNITY_FLOOR_HZ / 1e3:g} kHz floor.")
+    if any(figures.get("estimated") for figures in unity.values()):
+        lines.append("An estimate adds the drain and gate capacitance of one off column of each device, from a run "
+                     "with one such column on each inverter, to the output capacitance of the run without segments. "
+                     "An OTA with every closing column drawn as a device takes close to the 600 s limit of one "
+                     "ngspice run, and passed it on a loaded machine, so it is estimated instead.")
     lines.append("The segments switch their sources, so their drains stay on the outputs and their gates on the "
                  "inputs of the inverters that the outputs drive.")
     unity_text = " ".join(lines)
@@ -1480,14 +1489,8 @@ def main(argv=None):
                                         result["target"])
                 open_choices[point_name(entry["corner"], entry["temperature"])] = choice
 
-        # Run the unity-gain frequency with the segments that close the worst open point and with the most that fit
-        segments = {"none": {"n": 0, "p": 0}, "fitting": {"n": 0, "p": fitting_segment()}}
-        closing = [segment_devices(choice) for choice in open_choices.values()]
-        closing = [extra for devices, extra in closing if extra is not None]
-        if closing:
-            largest = max(closing, key=lambda extra: (extra["p"] + extra["n"], extra["p"]))
-            # Key the columns by device, since the p-well's extra columns are nfet columns
-            segments["closing"] = {"n": largest["p"], "p": largest["n"]}
+        # Run the unity-gain frequency with the most pfet columns that fit, and one off column of each device
+        segments = {"none": {"n": 0, "p": 0}, "fitting": {"n": 0, "p": fitting_segment()}, "column": {"n": 1, "p": 1}}
         print(f"unity-gain runs at tt and 27 C: {', '.join(segments)}", flush=True)
         unity_done = run_parallel(run_one, unity_runs(RUN_ROOT, segments), arguments.workers)
         unity = {}
@@ -1496,6 +1499,17 @@ def main(argv=None):
             unity[name] = {"columns": columns, "gm": figures["gm_ota"],
                            "frequency": unity_frequency(records(figures, "magnitude", unity_count())),
                            **{key: value for key, value in figures.items() if key.startswith("segment_")}}
+
+        # Estimate the segments that close the largest open point from one column's capacitance
+        closing = [segment_devices(choice) for choice in open_choices.values()]
+        closing = [extra for devices, extra in closing if extra is not None]
+        if closing and unity["none"]["frequency"] is not None:
+            largest = max(closing, key=lambda extra: (extra["p"] + extra["n"], extra["p"]))
+
+            # Key the columns by device, since the p-well's extra columns are nfet columns
+            columns = {"n": largest["p"], "p": largest["n"]}
+            estimate = segment_frequency(unity["none"], unity["column"], columns)
+            unity["closing"] = {"columns": columns, "gm": None, "frequency": estimate["hand"], "estimated": True}
         checks_input = {"diode": done[("diode_check",)]["check_pw2dn"]}
         if "fitting" in unity:
             checks_input["unity"] = unity_check(unity["none"], unity["fitting"], segments["fitting"])
