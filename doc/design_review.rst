@@ -122,8 +122,11 @@ and medium where it costs run time or margin.
        15 points in three ranges and runs the OTA at the wells found. Forward bias
        up to 0.45 V restores the current at 3 points, and reverse bias from pumped
        rails at 7. ``tests/test_bias_range.py`` reruns two points and holds them
-       to the report's figures. Column switching is estimated in the study of the
-       gain at the hot points. Open under ``nauta_ota:spec:gm``.
+       to the report's figures. ``study/cold_points.md`` estimates column
+       switching. The six points that its junction-limited range leaves open need
+       2 to 16 times a matrix's columns, and at sf at -20 C no multiple up to 32
+       keeps the pfet's junctions under 10% of the target. Open under
+       ``nauta_ota:spec:gm``.
    * - B1
      - medium
      - One operating point took 1.45 s at 672 devices, 13.8 s at 2,400 and over
@@ -240,8 +243,11 @@ and medium where it costs run time or margin.
        rows at the sizing's wells and at each range's wells. The sizing's wells
        meet all five every-point rows at 1 of 15 points, the rails range at 6,
        the forward range at 8 and the pumped range at 9, and no range meets them
-       at ss or sf at -20 C. Longer units and cancellation come with the study of
-       the gain at the hot points. Open under ``nauta_ota:spec:gm`` and
+       at ss or sf at -20 C. ``study/cold_points.md`` limits each well's forward
+       bias by its junctions' current and searches again with the pumped rails.
+       That range restores the current at 9 points and meets all five rows at 12.
+       A longer unit is not needed, and a forward offset of 0.5 mV on the wells of
+       Inv3 and Inv6 holds the gain margin. Open under ``nauta_ota:spec:gm`` and
        ``nauta_ota:spec:gain``.
    * - U1
      - high
@@ -249,8 +255,10 @@ and medium where it costs run time or margin.
        change the unit or split the wells.
      - The order is range budget, repairs, folding and OTA layout, each built from
        the inverter and wells that the range budget leaves.
-     - Followed in the order of the open issues. The range budget changes no
-       unit or well, and the study of the gain at the hot points may.
+     - Followed in the order of the open issues. The range budget and the study
+       of the cold points change no unit and no inverter cell. The cold points'
+       study gives Inv3 and Inv6 a well pair of their own, 0.5 mV forward of the
+       others', which the OTA's schematic and layout take as ports.
    * - U2
      - high
      - A longer unit alone cannot buy the hot gain. At 2.99 uS, 10 kHz allows
@@ -258,16 +266,26 @@ and medium where it costs run time or margin.
        buys about 1 dB.
      - A longer unit counts only within the 10 kHz and 1,500-device budgets, and
        the L where each binds is reported.
-     - Not covered yet. The study of the gain at the hot points will. Open under
-       ``nauta_ota:spec:gain``.
+     - Covered on the schematic OTA of extracted inverters. With the current
+       restored, ``study/cold_points.md`` finds the hot points at 25.9 to
+       26.3 dB, and the worst of 40 mismatch samples under 25 dB only at sf and
+       fs at 85 C and sf at -20 C, worst 24.76 dB. A forward offset of 0.5 mV on
+       the wells of Inv3 and Inv6 lifts every point's worst sample to at least
+       25.20 dB, so no longer unit is needed and the unity-gain frequency at tt
+       stays 13.19 kHz. Open under ``nauta_ota:spec:gain`` until the OTA is built.
    * - U3
      - high
      - Output-conductance cancellation sized when hot latches when cold, since
        the same well offset in volts cancels more at -20 C.
      - The margin to the latch point is given at all 15 points over 40 mismatch
        samples, and the study says whether the offset must track temperature.
-     - Not covered yet. The study of the gain at the hot points will. Open under
-       ``ilistack:miss:offset_latch_detect``.
+     - Covered on the schematic OTA of extracted inverters.
+       ``study/cold_points.md`` gives the margin at all 15 points over 40 samples
+       with Inv3's and Inv6's wells at 0, 0.5, 1 and 2 mV forward. No sample
+       latches. The least margin is 3.09% at fs at -20 C without an offset and
+       2.59% there at 0.5 mV, and the same offset in volts cancels more when cold,
+       down to 0.98% at ss at -20 C at 2 mV. The OTA's own offset bench is still
+       to come. Open under ``ilistack:miss:offset_latch_detect``.
    * - U4
      - high
      - The pumped-rail range was too narrow and its extremes assumed. The pfet's
@@ -286,5 +304,74 @@ and medium where it costs run time or margin.
        the folding's dummies leave about 300 for segments and switches.
      - Segments are counted within 1,500 devices, and the unity-gain frequency is
        given with the drain capacitance of the segments that are off.
-     - Not covered yet. The study of the gain at the hot points will. Open under
+     - Covered on the schematic. ``study/cold_points.md`` counts binary segments
+       and their switches within 1,500 devices. One segment of at most 69 pfet
+       columns fits in each inverter, and with it off the unity-gain frequency at
+       tt falls from 13.19 to 10.68 kHz. Four open points would close with
+       segments of 1,506 to 7,404 devices in all, fs at 27 C needs none, and sf at
+       -20 C stays open at 32 times the pfet's columns. Open under
        ``nauta_ota:spec:gm``.
+   * - W1
+     - high
+     - In ``.op`` a clocked pump inside the block sits at its balanced point and
+       pumps nothing, so at fs and 85 C the benches would read the rails range's
+       50.6 uS, -3.7 dB and 1,399 nW instead of the pumped range's 2.72 uS,
+       26.2 dB and 99.8 nW.
+     - The generator is a block of its own with transient benches. The OTA's
+       benches drive its well ports at the generator's settled outputs, and both
+       powers count in the ``power`` rows.
+     - Not covered yet. The generator's issue will. ``study/cold_points.md``
+       gives each point's wells within the junction limit and the pumped rails,
+       and counts the well sources and the well diodes in the OTA's power, which
+       meets the ``power`` row at all 15 points, worst 111.6 nW at sf at 85 C.
+       Open under ``ilistack:block:well_bias``.
+   * - W2
+     - high
+     - Inverter amplifiers at 0.3 V cannot drive a well outside the rails, where
+       the wells lie at 14 of 15 points and reach 1.19 V.
+     - The pumps are the actuators, their clocks gated or starved by 0.3 V
+       comparators of replica against reference.
+     - Proposed in ``study/cold_points.md`` with a device allowance of 190 of 300
+       and an estimated 10.8 nW at tt and 27 C against the 14.8 nW that 15% of the
+       OTA's power allows. Only the reference's share is simulated. Open under
+       ``ilistack:block:well_bias``.
+   * - W3
+     - high
+     - A reference on the replica's wells follows the wells. At sf and -20 C,
+       the forward range's wells raise the replica 3.3 times and the reference
+       3.4 times over the rails range's, so the loop has no net gain there.
+     - The loop's net gain for each well is reported at every point, and the
+       reference gets wells of its own where it falls under half the replica's.
+     - Covered on the schematic. ``study/cold_points.md`` gives the slope of
+       ln(I) with each well for the replica and the reference at every point.
+       At the junction-limited range's wells, the net gain is 0.94 to 1.77 times
+       the replica's own on vpw and 0.66 to 0.96 times on vnw, least at sf at
+       -20 C, so the reference keeps at least half the loop's gain on the
+       replica's wells.
+   * - W4
+     - high
+     - Folded inverters, replica and reference leave about 70 devices for the
+       rest of the bias, and off segments take the unity-gain frequency at tt
+       from 13.2 to about 7.4 kHz.
+     - The generator has its own allowance of 300 devices with a scaled replica.
+       Segments are counted within the OTA's 1,500, and the cold skewed points
+       enter the record of attempts.
+     - Covered on the schematic. ``study/cold_points.md`` gives the generator
+       190 devices with a replica at an eighth of the columns. It counts the
+       segments as under U5 and enters each open point in its record of attempts
+       with its figures. Open under ``nauta_ota:spec:gm`` and
+       ``nauta_ota:spec:noise``.
+   * - W5
+     - high
+     - The forward limit exists only in the study. A loop whose target lies out
+       of reach drives its well to the rail, and at fs and -20 C 0.60 V would
+       draw about 2.8 uA from the p-well alone.
+     - Each well driver is clamped at its temperature's forward limit, and the
+       start-up bench at -20 C shows the wells stop there.
+     - Partly covered on the schematic. ``study/cold_points.md`` sets the limit
+       where a well's junctions carry 10% of the target, 0.4394, 0.2927 and
+       0.1168 V on the p-well and 0.5375, 0.3969 and 0.2224 V on the n-well at
+       -20, 27 and 85 C, and ``tests/test_cold_points.py`` refuses a well just
+       past it. The clamp and its start-up bench come with the generator. Open
+       under ``ilistack:block:well_bias`` and
+       ``ilistack:miss:bias_startup_transient``.

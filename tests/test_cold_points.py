@@ -449,3 +449,18 @@ def test_a_garbled_limit_run_fails():
     figures["p_fet_count"] = count - 1
     with pytest.raises((SimulationError, StudyError, ValueError)):
         study.read_limit(figures, count, TARGET)
+
+
+def test_sizing_guide_quotes_the_offset_figures():
+    run = saved()["run"]
+    entry = by_point(saved()["result"])[study.TYPICAL]
+    offset = next(item for item in entry["offsets"] if item["offset"] == 0.0005)
+    quoted = [f"at commit {run['commit']} on {run['date']}",
+              f"| {entry['held_nominal']['gain']:.2f} dB | {offset['nominal']['gain']:.2f} dB |",
+              f"| {entry['mismatch']['worst_gain']:.2f} dB | {offset['mismatch']['worst_gain']:.2f} dB |",
+              f"| {entry['held_nominal']['margin'] * 100:.2f}% | {offset['nominal']['margin'] * 100:.2f}% |",
+              f"| {entry['mismatch']['least_margin'] * 100:.2f}% | {offset['mismatch']['least_margin'] * 100:.2f}% |"]
+    guide = (ROOT / "doc" / "sizing.md").read_text()
+    missing = [text for text in quoted if text not in guide]
+    print(f"{len(quoted) - len(missing)} of {len(quoted)} figures quoted in doc/sizing.md")
+    assert missing == []

@@ -104,6 +104,24 @@ The run at commit 0ba3357 on 2026-12-24 reads as follows. Each count is of 15 po
 
 The replica's current spreads 3199 to 1 between sf at -20 C and fs at 85 C with the sizing's wells. To restore it at every point, `vpw` must span -0.255 to 0.513 V and `vnw` -0.470 to 1.190 V, so the wells alone cannot close the corners within the ranges searched. No range meets all five rows at ss or sf at -20 C, and no range follows the reference at every point.
 
+## Cold points study
+
+`python3 study/cold_points.py` takes the range budget's search a step further. It adds the wells' own diodes to the replica and the OTA, with areas read from the built `matched_inverter`, and limits each well's forward bias to where its junctions carry 10% of the target current at each temperature. It searches the wells again between that limit and the pumped rails, runs the replica and the OTA of six extracted inverters at every point, and runs the OTA's gain and its margin to the latch point over 40 mismatch samples, also with Inv3's and Inv6's wells offset forward. For each point left open it gives the column multiples that would close it and what they cost, and it ends with the proposal for the bias generator `well_bias`. It builds and extracts the inverter itself, as the range budget does. The run rewrites `study/cold_points.md` and `study/cold_points.json`, and `python3 study/cold_points.py --report-only` writes the report again from the JSON file. `tests/test_cold_points.py` reruns the forward limit and the search at tt and 27 C and at sf and -20 C and holds them to the committed figures.
+
+The run at commit a5b8703 on 2026-12-24 made 2,560 ngspice runs on eight workers. Its main figures are these.
+
+| Figure | Result |
+|---|---|
+| Forward limit of the p-well at -20, 27 and 85 C | 0.4394, 0.2927 and 0.1168 V |
+| Forward limit of the n-well at -20, 27 and 85 C | 0.5375, 0.3969 and 0.2224 V |
+| Points where the current is restored | 9 of 15 |
+| Points that meet all five every-point rows | 12 of 15 |
+| Worst of 40 samples, least over the points | 24.76 dB at sf at 85 C, 25.20 dB with Inv3's and Inv6's wells 0.5 mV forward |
+| Least margin to the latch point | 3.09% at fs at -20 C, 2.59% with the 0.5 mV offset |
+| Generator's estimated power at tt and 27 C | 10.8 nW, against 14.8 nW allowed |
+
+The points left open are ss and sf at -20 C and at 27 C, and fs at -20 C and at 27 C. At sf at -20 C even 32 times the pfet's columns leave its junctions at 25 nA, far over the 5.47 nA limit.
+
 ## How a cell is made
 
 Data moves in one direction. The layout writer turns a cell's parameters into rectangles on named layers on the 5 nm grid, and renders them through a jinja2 template into a Magic Tcl script. Magic runs the script in batch and writes `build/mag/CELL.mag` and `build/gds/CELL.gds`.
@@ -268,6 +286,7 @@ CI runs `bash .ci/run` on a fresh clone. The script installs what is missing of 
 | `nauta_ota:faults:NAME` | a planted fault of the OTA |
 | `ilistack:study:NAME` | a study and its report |
 | `ilistack:view:NAME` | a committed view, such as the LEF or the datasheet |
+| `ilistack:block:NAME` | a block of the design that is not built yet |
 | `ilistack:release2:NAME` | a part of the modulator of the next release |
 | `ilistack:miss:NAME` | a test case that fails and stays in |
 | `ilistack:crossing:NAME` | a block that misses a row at a corner crossing |

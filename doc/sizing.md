@@ -51,6 +51,19 @@ The study also ran the six-inverter OTA as a schematic, wired as the thesis's Fi
 
 The forward-biased junctions draw 1.69 nA from the p-well source and 0.19 nA from the n-well source of the whole OTA. Whatever generates `vpw` and `vnw` must supply that current.
 
+## The wells of Inv3 and Inv6
+
+The study of the cold points (`study/cold_points.md`, run by `python3 study/cold_points.py` at commit a5b8703 on 2026-12-24) keeps this inverter and its unit, and gives Inv3 and Inv6 a well pair of their own, `vpwx` and `vnwx`, 0.5 mV forward of `vpw` and `vnw`. That offset keeps the worst of 40 mismatch samples at least 1 dB above the `gain` row at all 15 points. The OTA in the table below is from those runs, with six extracted inverters and the outputs held at VDD/2, at tt and 27 C.
+
+| Figure | Without the offset | With 0.5 mV |
+|---|---|---|
+| DC gain, no mismatch | 27.58 dB | 28.41 dB |
+| DC gain, worst of 40 samples | 26.09 dB | 26.77 dB |
+| Margin of Inv3 and Inv6 to the latch point, no mismatch | 4.24% | 3.84% |
+| Margin, least of 40 samples | 3.53% | 3.13% |
+
+The sizing study, its testbenches and `cells.py` are unchanged, since the cell is the same and only the OTA's well nets split. The OTA's schematic and layout take the two extra ports.
+
 ## How the sweep was run
 
 Every inverter of the sweep is centred by construction. At the switching point VDD/2, the nfet and the pfet each see 0.15 V from gate to source and from drain to source, so the inverter is centred when both columns carry the same current. The study therefore measures one column of each kind at VGS = VDS = 0.15 V, from the library's matrix writer, and takes per um of width its current, gm, gds, and its gate, drain and gate-drain capacitance. The two capacitances come from the imaginary part of the terminal currents at 10 Hz.
