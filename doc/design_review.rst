@@ -324,7 +324,7 @@ and medium where it costs run time or margin.
        gives each point's wells within the junction limit and the pumped rails,
        and counts the well sources and the well diodes in the OTA's power, which
        meets the ``power`` row at all 15 points, worst 111.6 nW at sf at 85 C.
-       Open under ``ilistack:block:well_bias``.
+       Open under ``nauta_ota:spec:power``.
    * - W2
      - high
      - Inverter amplifiers at 0.3 V cannot drive a well outside the rails, where
@@ -334,7 +334,7 @@ and medium where it costs run time or margin.
      - Proposed in ``study/cold_points.md`` with a device allowance of 190 of 300
        and an estimated 10.8 nW at tt and 27 C against the 14.8 nW that 15% of the
        OTA's power allows. Only the reference's share is simulated. Open under
-       ``ilistack:block:well_bias``.
+       ``nauta_ota:spec:gm``, which no fixed wells meet at every point.
    * - W3
      - high
      - A reference on the replica's wells follows the wells. At sf and -20 C,
@@ -373,5 +373,4 @@ and medium where it costs run time or margin.
        0.1168 V on the p-well and 0.5375, 0.3969 and 0.2224 V on the n-well at
        -20, 27 and 85 C, and ``tests/test_cold_points.py`` refuses a well just
        past it. The clamp and its start-up bench come with the generator. Open
-       under ``ilistack:block:well_bias`` and
-       ``ilistack:miss:bias_startup_transient``.
+       under ``ilistack:miss:bias_startup_transient``.

@@ -286,10 +286,11 @@ CI runs `bash .ci/run` on a fresh clone. The script installs what is missing of 
 | `nauta_ota:faults:NAME` | a planted fault of the OTA |
 | `ilistack:study:NAME` | a study and its report |
 | `ilistack:view:NAME` | a committed view, such as the LEF or the datasheet |
-| `ilistack:block:NAME` | a block of the design that is not built yet |
 | `ilistack:release2:NAME` | a part of the modulator of the next release |
 | `ilistack:miss:NAME` | a test case that fails and stays in |
 | `ilistack:crossing:NAME` | a block that misses a row at a corner crossing |
 | `CONFIG:CHECK:ITEM` with a reason that starts with `tool:` | a check that `signoff` itself cannot make on a cell, with what was seen and the project's own check that stands in |
 
 Remove a row once nothing under it fails. A test case that fails stays in the tests and gets an `ilistack:miss:NAME` row. It is never replaced by one that passes.
+
+The list is locked. Your copy may drop or narrow the locked rows, and may add `tool:` rows and an `ilistack:miss:NAME` row for each failing case. `signoff lock` refuses the miss rows all the same, so the row `primitives:lock:pending` keeps that check open and says which tests tie each miss row to its case.
