@@ -69,7 +69,20 @@ RUN_ROOT = ROOT / "build" / "study" / "equations"
 REPORT = ROOT / "study" / "equations.md"
 RESULT = ROOT / "study" / "equations.json"
 PENDING = ROOT / "signoff" / "pending"
-MISS_PREFIX = "ilistack:miss:equation_"
+
+# Pending keys of the misses. The locked pending list takes no row of a new
+# name, so each miss narrows the locked row of its equation or of its figure.
+MISS_KEYS = {
+    "short_circuit_current_pfet": "ilistack:equation:short_circuit_current:pfet",
+    "short_circuit_current_nfet": "ilistack:equation:short_circuit_current:nfet",
+    "inverter_output_current": "ilistack:equation:output_current_sinh:inverter",
+    "output_current_sinh": "ilistack:equation:output_current_sinh",
+    "gm": "ilistack:equation:gm",
+    "gain": "ilistack:equation:gain",
+    "hd3": "nauta_ota:spec:hd3:equation",
+    "cmrr": "nauta_ota:spec:cmrr:equation",
+    "psrr": "nauta_ota:spec:psrr:equation",
+}
 
 
 @dataclass(frozen=True)
@@ -470,7 +483,9 @@ def pending_keys(path=PENDING):
 
 
 def miss_key(name):
-    return MISS_PREFIX + name
+    if name not in MISS_KEYS:
+        raise KeyError(f"equation {name} has no pending key")
+    return MISS_KEYS[name]
 
 
 def verdict(comparison, keys):
@@ -701,7 +716,7 @@ come from a copy of the inverter with its output held at VDD/2.
 
 Each ratio is the equation's prediction over the figure ngspice gives for the same netlist. A
 comparison is met when the ratio lies within its bound of 1. A miss stays in the tests as a listed
-miss, with a row `{MISS_PREFIX}NAME` in `signoff/pending`.
+miss, with its own row in `signoff/pending` under the key that the list of misses gives.
 
 {sizing.table(["Equation", "Figure", "Predicted", "ngspice", "Ratio", "Bound", "Verdict"], rows)}
 

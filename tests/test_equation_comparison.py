@@ -229,6 +229,14 @@ def test_verdict_reads_the_pending_list(ratio, listed, state):
     assert study.verdict(comparison("cmrr", ratio), keys) == state
 
 
+def test_every_equation_has_a_pending_key_of_its_own():
+    keys = [study.miss_key(equation.name) for equation in study.EQUATIONS]
+    print(f"{len(keys)} pending keys, {len(set(keys))} distinct")
+    assert len(set(keys)) == len(keys)
+    with pytest.raises(KeyError, match="nokit"):
+        study.miss_key("nokit")
+
+
 def test_gm_bound_is_tight_enough_to_catch_a_doubled_gm():
     assert study.verdict(comparison("gm", 2.0), set()) == "missed"
     assert study.verdict(comparison("gm", 0.5), set()) == "missed"
