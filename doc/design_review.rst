@@ -183,7 +183,7 @@ and medium where it costs run time or margin.
        which must settle without hunting at the code and bias the other benches
        use.
      - Not covered yet, since no bias exists. Listed as
-       ``ilistack:miss:bias_startup_transient``.
+       ``nauta_ota:spec:gm:bias_startup``.
    * - S2
      - high
      - A pfet of 15 um2 and an nfet of 5 um2 give about 5.5% of Gm sigma per
@@ -193,7 +193,7 @@ and medium where it costs run time or margin.
        target moved by a few mV and fails when the input moves the wrong way. The
        matrix areas are sized for the latch margin too.
      - Not covered yet, since no OTA exists. Listed as
-       ``ilistack:miss:offset_latch_detect``.
+       ``nauta_ota:spec:offset_sigma:latch_detect``.
    * - S3
      - high
      - A lone 4/0.5 um nfet_01v8_lvt carries 724 pA at ff and 85 C with three
@@ -206,7 +206,7 @@ and medium where it costs run time or margin.
        ``study/bias_range.md`` runs a beta multiplier with a ``res_xhigh_po``
        resistor on the replica's wells at all 15 points, with its power-up from
        0 V. No well range follows it at every point, and the pumped range follows
-       it at 8. Listed as ``ilistack:miss:reference_range``.
+       it at 8. Listed as ``nauta_ota:spec:gm:reference_range``.
    * - T1
      - high
      - The OTA's cells are single rows. ``matched_inverter`` is 689 by 26 um and
@@ -285,7 +285,7 @@ and medium where it costs run time or margin.
        latches. The least margin is 3.09% at fs at -20 C without an offset and
        2.59% there at 0.5 mV, and the same offset in volts cancels more when cold,
        down to 0.98% at ss at -20 C at 2 mV. The OTA's own offset bench is still
-       to come. Open under ``ilistack:miss:offset_latch_detect``.
+       to come. Open under ``nauta_ota:spec:offset_sigma:latch_detect``.
    * - U4
      - high
      - The pumped-rail range was too narrow and its extremes assumed. The pfet's
@@ -373,4 +373,4 @@ and medium where it costs run time or margin.
        0.1168 V on the p-well and 0.5375, 0.3969 and 0.2224 V on the n-well at
        -20, 27 and 85 C, and ``tests/test_cold_points.py`` refuses a well just
        past it. The clamp and its start-up bench come with the generator. Open
-       under ``ilistack:miss:bias_startup_transient``.
+       under ``nauta_ota:spec:gm:bias_startup``.

@@ -67,7 +67,7 @@ from ilistack import equations
 gm = equations.ota_gm(isc=54.7e-9, n_p=1.67, n_n=1.23, temperature=27)
 ```
 
-`python3 study/equations.py` compares each equation with ngspice on the OTA's matched inverter and on the six-inverter OTA at tt and 27 C. It reads the slope factors, I_SC and the conductances from one ngspice operating point, runs the same netlists' sweeps and transients in about 40 s, and rewrites `study/equations.md` and `study/equations.json`. The report gives each comparison with its run. `tests/test_equation_comparison.py` repeats every run but the two at the thesis's 18.8 mV peak, and holds each ratio within its bound. The planted fault `doubled_gm` of `signoff/primitives.toml` checks that the test catches a wrong Gm. Where an equation misses its bound, its test stays in as a listed miss with a row `ilistack:miss:equation_NAME`.
+`python3 study/equations.py` compares each equation with ngspice on the OTA's matched inverter and on the six-inverter OTA at tt and 27 C. It reads the slope factors, I_SC and the conductances from one ngspice operating point, runs the same netlists' sweeps and transients in about 40 s, and rewrites `study/equations.md` and `study/equations.json`. The report gives each comparison with its run. `tests/test_equation_comparison.py` repeats every run but the two at the thesis's 18.8 mV peak, and holds each ratio within its bound. The planted fault `doubled_gm` of `signoff/primitives.toml` checks that the test catches a wrong Gm. Where an equation misses its bound, its test stays in as a listed miss with a row of its own in `signoff/pending`, under the key that `MISS_KEYS` in `study/equations.py` gives it.
 
 ## Switching-point study
 
@@ -287,10 +287,11 @@ CI runs `bash .ci/run` on a fresh clone. The script installs what is missing of 
 | `ilistack:study:NAME` | a study and its report |
 | `ilistack:view:NAME` | a committed view, such as the LEF or the datasheet |
 | `ilistack:release2:NAME` | a part of the modulator of the next release |
-| `ilistack:miss:NAME` | a test case that fails and stays in |
-| `ilistack:crossing:NAME` | a block that misses a row at a corner crossing |
+| `ilistack:equation:NAME` | a design equation not yet compared with ngspice, or one that misses its bound |
+| a locked key narrowed by an item, such as `nauta_ota:spec:cmrr:equation` | a test case that fails and stays in, or a case found by review that has no bench yet |
+| `ilistack:crossings:BLOCK` | the corner crossings of a block, narrowed by the row it misses there |
 | `CONFIG:CHECK:ITEM` with a reason that starts with `tool:` | a check that `signoff` itself cannot make on a cell, with what was seen and the project's own check that stands in |
 
-Remove a row once nothing under it fails. A test case that fails stays in the tests and gets an `ilistack:miss:NAME` row. It is never replaced by one that passes.
+Remove a row once nothing under it fails. A test case that fails stays in the tests and gets a row of its own. It is never replaced by one that passes.
 
-The list is locked. Your copy may drop or narrow the locked rows, and may add `tool:` rows and an `ilistack:miss:NAME` row for each failing case. `signoff lock` refuses the miss rows all the same, so the row `primitives:lock:pending` keeps that check open and says which tests tie each miss row to its case.
+The list is locked. `signoff lock` lets your copy drop a locked row or narrow it by an item, and add only `tool:` rows. The locked list's header also names `ilistack:miss:NAME` rows for failing cases, but no locked row covers that name, so `signoff lock` refuses them. Each failing case therefore narrows the locked row of the figure it concerns, as the last rows of the list show.
