@@ -1,4 +1,4 @@
-# Run records of the studies
+# Run records and report tables of the studies
 
 import subprocess
 from pathlib import Path
@@ -23,3 +23,10 @@ def commit(*generated):
     excluded = [f":(exclude){Path(path).resolve().relative_to(ROOT)}" for path in generated]
     dirty = git("status", "--porcelain", "--untracked-files=no", "--", ".", *excluded).stdout.strip()
     return head.stdout.strip() + (" with uncommitted changes" if dirty else "")
+
+
+def table(header, rows):
+    """A Markdown table of the header and rows, each cell as str() gives it."""
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)

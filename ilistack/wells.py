@@ -80,8 +80,8 @@ def read_junctions(gds, cell_name):
     )
 
 
-def diode_device(model, folder=None):
-    """Name of the diode inside one of the kit's diode subcircuits, as ngspice's device paths give it."""
+def diode_subcircuit(model, folder=None):
+    """Body of one of the kit's diode subcircuits, between its .subckt and .ends lines."""
     folder = Path(folder) if folder else model_dir()
     path = folder / "models_diodes.spice"
     if not path.is_file():
@@ -90,9 +90,15 @@ def diode_device(model, folder=None):
                      path.read_text(), re.M | re.S)
     if body is None:
         raise WellError(f"{path.name} holds no diode subcircuit {model} a c")
-    device = re.search(r"^(D\S+)\s+a\s+c\s+\S+\s+area\s*=\s*\{area\}\s+pj\s*=\s*\{perim\}", body.group(1), re.M)
+    return body.group(1)
+
+
+def diode_device(model, folder=None):
+    """Name of the diode inside one of the kit's diode subcircuits, as ngspice's device paths give it."""
+    body = diode_subcircuit(model, folder)
+    device = re.search(r"^(D\S+)\s+a\s+c\s+\S+\s+area\s*=\s*\{area\}\s+pj\s*=\s*\{perim\}", body, re.M)
     if device is None:
-        raise WellError(f"{model} in {path.name} holds no diode line D... a c model area = {{area}} pj = {{perim}}")
+        raise WellError(f"{model} holds no diode line D... a c model area = {{area}} pj = {{perim}}")
     return device.group(1).lower()
 
 

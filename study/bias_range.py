@@ -22,7 +22,7 @@ from ilistack.bias import (CENTRE_TOLERANCE, CORNERS, CURRENT_TOLERANCE, EXTRAPO
                            reference_resistance, restore, run_one, setting_figures, shown,
                            single_pole_margin, sweep_deck, sweep_figures, swept_need)
 from ilistack.equations import thermal_voltage  # noqa: E402
-from ilistack.record import commit  # noqa: E402
+from ilistack.record import commit, table  # noqa: E402
 from ilistack.spice import SimulationError, ngspice_version, run_parallel, workers  # noqa: E402
 
 StudyError = BiasError
@@ -326,12 +326,6 @@ def union_closes(result):
 
 
 # Report
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
-
 
 def label(point):
     corner, temperature = point

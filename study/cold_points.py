@@ -19,12 +19,13 @@ from ilistack.bias import (HALF, INVERTER, LOAD, MIRROR_RATIO, NFET, PFET, PUMPE
                            points, prepare_extracted, probe, read_limits, read_sweep, reference_netlist, replica_lines,
                            restore, run_one, setting_figures, shown, solve_well, sweep_deck, sweep_figures,
                            unit_parameters)
-from ilistack.record import commit  # noqa: E402
+from ilistack.record import commit, table  # noqa: E402
 from ilistack.schematic import (KIT_PREFIX, NAUTA_GAIN_AND_GM, inverter_subckt, nauta_subckt,  # noqa: E402
                                 nauta_testbench)
-from ilistack.spice import (SimulationError, echo_loop, model_dir, ngspice_version, records,  # noqa: E402
-                            run_parallel, workers)
-from ilistack.wells import WellError, junction_lines, junction_probe, read_junctions, wells_subckt  # noqa: E402
+from ilistack.spice import (SimulationError, echo_loop, ngspice_version, records, run_parallel,  # noqa: E402
+                            workers)
+from ilistack.wells import (WellError, diode_subcircuit, junction_lines, junction_probe, read_junctions,  # noqa: E402
+                            wells_subckt)
 
 StudyError = BiasError
 
@@ -708,19 +709,12 @@ CHARGE = 1.602176634e-19
 
 def diode_parameters(model, folder=None):
     """IV parameters of one of the kit's diode subcircuits."""
-    folder = Path(folder) if folder else model_dir()
-    path = folder / "models_diodes.spice"
-    if not path.is_file():
-        raise StudyError(f"{path} does not exist")
-    body = re.search(rf"^\.subckt\s+{re.escape(model)}\s.*?^\.ends\s+{re.escape(model)}\b", path.read_text(),
-                     re.M | re.S)
-    if body is None:
-        raise StudyError(f"{path.name} holds no diode subcircuit {model}")
+    body = diode_subcircuit(model, folder)
     values = {}
     for name in ("js", "jsw", "n", "xti", "eg", "tref"):
-        match = re.search(rf"^\+\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", body.group(0), re.M)
+        match = re.search(rf"^\+\s*{name}\s*=\s*([-+0-9.eE]+)\s*$", body, re.M)
         if match is None:
-            raise StudyError(f"{model} in {path.name} gives no {name}")
+            raise StudyError(f"{model} gives no {name}")
         values[name] = float(match.group(1))
     return values
 
@@ -854,14 +848,6 @@ RING_FREQUENCY = 10e3
 COMPARATOR_CURRENT = 1e-9
 
 
-def net_gain_table(result):
-    rows = []
-    for entry in result["points"]:
-        loop = entry["loop"]
-        rows.append({"point": [entry["corner"], entry["temperature"]], "p": loop["p"], "n": loop["n"]})
-    return rows
-
-
 def power_budget(result):
     """The generator's power at the typical point, by block, against GENERATOR_SHARE of the OTA's."""
     by_point = {(entry["corner"], entry["temperature"]): entry for entry in result["points"]}
@@ -921,12 +907,6 @@ def expected(entry):
 
 
 # Report
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
-
 
 def label(point):
     corner, temperature = point

@@ -13,19 +13,18 @@ import numpy
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "study"))
 
-import sizing  # noqa: E402
 from ilistack import cells, equations  # noqa: E402
+from ilistack.bias import fixed_wells  # noqa: E402
 from ilistack.schematic import KIT_PREFIX, inverter_subckt, nauta_subckt  # noqa: E402
-from ilistack.record import commit  # noqa: E402
+from ilistack.record import commit, table  # noqa: E402
 from ilistack.spice import SimulationError, checked, echo_loop, ngspice_version, records, simulate  # noqa: E402
 
 VDD = 0.3
 HALF = VDD / 2
 CORNER = "tt"
 TEMPERATURE = 27.0
-WELL_P, WELL_N = sizing.bias_voltages(sizing.CHOICE["nfet"]["bias"], sizing.CHOICE["pfet"]["bias"])
+WELL_P, WELL_N = fixed_wells()
 
 # Sweeps
 OUTPUT_SPAN = 0.1
@@ -710,7 +709,7 @@ Every equation is fed from one operating point, that of the self-biased inverter
 device figures `@m...[id]`, `[gm]` and `[gds]` summed over each matrix. The zero-gate currents
 come from a copy of the inverter with its output held at VDD/2.
 
-{sizing.table(["Figure", "Value", "Where from"], op_rows)}
+{table(["Figure", "Value", "Where from"], op_rows)}
 
 ## Comparisons
 
@@ -718,7 +717,7 @@ Each ratio is the equation's prediction over the figure ngspice gives for the sa
 comparison is met when the ratio lies within its bound of 1. A miss stays in the tests as a listed
 miss, with its own row in `signoff/pending` under the key that the list of misses gives.
 
-{sizing.table(["Equation", "Figure", "Predicted", "ngspice", "Ratio", "Bound", "Verdict"], rows)}
+{table(["Equation", "Figure", "Predicted", "ngspice", "Ratio", "Bound", "Verdict"], rows)}
 
 The two forms of (2.4) extrapolate each device's current from no gate-source voltage to V_SP with
 the slope factor at V_SP. Over those {1000 * op.vsp:.0f} mV the nfet's slope factor goes from
@@ -735,14 +734,14 @@ The outputs are held at VDD/2 and Vid is split evenly about VDD/2. The current i
 `outp` less the one into `outn`, which has the sign of Vid. The point at Vid = 0, where both
 are zero, is left out.
 
-{sizing.table(["Vid", "(3.2)", "ngspice", "Ratio"], sinh_rows)}
+{table(["Vid", "(3.2)", "ngspice", "Ratio"], sinh_rows)}
 
 ## Output current of the inverter
 
 The output is held at VDD/2 while the input is swept. The current is the one out of the output,
 I_p - I_n. Points within {1000 * CENTRE_GAP:g} mV of the switching point are left out.
 
-{sizing.table(["Vi", "(2.5)", "ngspice", "Ratio"], output_rows)}
+{table(["Vi", "(2.5)", "ngspice", "Ratio"], output_rows)}
 
 ## Third harmonic
 
@@ -760,7 +759,7 @@ The thesis
 measured it at the output voltage of a Gm-C integrator, a 22 nF capacitor driven at 10 Hz, and an
 ideal integrator divides the third harmonic of its current by three. The same was run here:
 
-{sizing.table([f"Figure at {1000 * THESIS_PEAK:g} mV peak", "HD3"], hd3_table)}
+{table([f"Figure at {1000 * THESIS_PEAK:g} mV peak", "HD3"], hd3_table)}
 
 {hd3_reading(extra, thesis)}
 
@@ -772,7 +771,7 @@ central difference of the output current over {1000 * DERIVATIVE_STEP:g} mV. Eac
 OTA's Gm with no offset
 by that transconductance.
 
-{sizing.table(["Figure", "Moved", "Transconductance", "Ratio", "Equation"], [
+{table(["Figure", "Moved", "Transconductance", "Ratio", "Equation"], [
         ["CMRR", "both inputs, supply fixed", si(abs(offset['common_mode']), "S"), show('cmrr', cmrr.simulated),
          show('cmrr', cmrr.predicted)],
         ["PSRR", "supply, inputs fixed", si(abs(offset['supply_fixed']), "S"), show('psrr', psrr.simulated),

@@ -21,6 +21,7 @@ from ilistack.primitives.matrix import MatrixTransistor  # noqa: E402
 from ilistack.schematic import (NAUTA_GAIN_AND_GM, inverter_subckt, matrix_subckt, nauta_subckt,  # noqa: E402
                                nauta_testbench)
 from ilistack.spice import SimulationError, checked, model_dir, ngspice_version, simulate  # noqa: E402
+from ilistack.record import table  # noqa: E402
 
 VDD = 0.3
 HALF = VDD / 2
@@ -740,12 +741,6 @@ def trim_choice(n, p, coefficients, budget):
 # Report
 
 
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 def misses(checks):

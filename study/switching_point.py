@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from ilistack import equations  # noqa: E402
 from ilistack.primitives.matrix import MatrixTransistor  # noqa: E402
-from ilistack.record import commit  # noqa: E402
+from ilistack.record import commit, table  # noqa: E402
 from ilistack.schematic import KIT_PREFIX, matrix_subckt  # noqa: E402
 from ilistack.spice import (SimulationError, checked, echo_loop, model_dir, ngspice_version,  # noqa: E402
                             records, run_parallel, simulate, workers)
@@ -676,12 +676,6 @@ def trends(figures, sizes=SIZES):
 
 def commit_text(run):
     return f"`{run['command']}` on {run['date']} at commit {run['commit']}, ngspice {run['ngspice']}"
-
-
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
-    return "\n".join(lines)
 
 
 def mv(value):

@@ -324,7 +324,7 @@ def test_a_missing_diode_model_fails(tmp_path):
                                              ".subckt  sky130_fd_pr__model__parasitic__diode_pwdn a c"))
     with pytest.raises(wells.WellError, match="no diode subcircuit"):
         wells.diode_device(wells.PW2DN, folder)
-    with pytest.raises(StudyError, match="no diode subcircuit"):
+    with pytest.raises(wells.WellError, match="no diode subcircuit"):
         study.diode_parameters(wells.PW2DN, folder)
     with pytest.raises(wells.WellError, match="does not exist"):
         wells.diode_device(wells.PW2DN, tmp_path)
