@@ -7,6 +7,8 @@ from pathlib import Path
 
 from ilistack import cells, magic, schematic
 
+LIMITS = "signoff/primitives.limits.toml"
+
 
 def build_cells(chosen, build_dir="build", drc=False, xschem=()):
     """Write the layout and netlist of each cell, except the netlists named in xschem."""
@@ -35,6 +37,27 @@ def build_cells(chosen, build_dir="build", drc=False, xschem=()):
             report = build_dir / "magic" / f"{cell.name}.drc"
             count = report.read_text().splitlines()[0].split()[1]
             print(f"drc      {cell.name}: {count} Magic full-rule errors", flush=True)
+
+
+def write_config(path, chosen, build_dir, benches=()):
+    """Write a small sign-off configuration of the chosen cells on the primitives' limits.
+
+    Each bench is a (name, deck) pair. signoff asks an analog configuration
+    for its binding bench even where, as in extraction, it runs none.
+    """
+    build_dir = Path(build_dir).resolve()
+    lines = [f'include = "{LIMITS}"', "", "[library]",
+             "cells = [" + ", ".join(f'"{cell.name}"' for cell in chosen) + "]",
+             f'layout = "{build_dir}/gds/{{cell}}.gds"',
+             f'schematic = "{build_dir}/netlist/{{cell}}.spice"', ""]
+    for cell in chosen:
+        lines += ["[[cell]]", f'name = "{cell.name}"', f'ports = "{" ".join(cell.ports)}"', ""]
+    for name, deck in benches:
+        lines += ["[[bench]]", f'name = "{name}"', f'deck = "{deck}"', ""]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines))
+    return path
 
 
 def build(build_dir="build", names=None, drc=False):

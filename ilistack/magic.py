@@ -1,11 +1,12 @@
 # Magic batch writer
 
-import os
 import shutil
 import subprocess
 from pathlib import Path
 
 import jinja2
+
+from ilistack.kit import kit_file
 
 TEMPLATES = Path(__file__).parent / "templates"
 USES = {"vdd": "power", "vss": "ground"}
@@ -16,13 +17,7 @@ class MagicError(RuntimeError):
 
 
 def magicrc():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise MagicError("PDK_ROOT is not set")
-    rc = Path(root) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    if not rc.is_file():
-        raise MagicError(f"no sky130A magicrc at {rc}")
-    return rc
+    return kit_file("libs.tech", "magic", "sky130A.magicrc", error=MagicError)
 
 
 def render(layout, mag_dir, gds_path, drc_report=None):

@@ -10,6 +10,8 @@ from concurrent.futures import ProcessPoolExecutor, as_completed
 from numbers import Real
 from pathlib import Path
 
+from ilistack.kit import kit_file
+
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TIMEOUT_SECONDS = 600
 
@@ -41,13 +43,7 @@ class SimulationError(RuntimeError):
 
 def model_dir():
     """Return the kit's continuous model folder, checking that it exists."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SimulationError("PDK_ROOT is not set")
-    folder = Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous"
-    if not folder.is_dir():
-        raise SimulationError(f"model folder {folder} does not exist")
-    return folder
+    return kit_file("libs.tech", "combined", "continuous", error=SimulationError, folder=True)
 
 
 def model_header(corner="tt", mismatch=False, passives=False, diodes=False):

@@ -19,7 +19,8 @@ from ilistack.spice import SimulationError, capacitor_element, model_dir, parse_
 
 REPORT = Path(__file__).with_name("mim_capacitance.md")
 RUN = Path("build/study/mim_capacitance")
-LIMITS = "signoff/primitives.limits.toml"
+# Name the configuration's bench, which signoff asks for and extract does not run
+BENCHES = (("vsp", "build/benches/vsp.spice"),)
 
 CORNER = "tt"
 TEMPERATURE = 27.0
@@ -248,23 +249,6 @@ def check_units(text, array):
 
 
 # Runs
-
-def write_config(path, cells, build_dir):
-    build_dir = Path(build_dir).resolve()
-    lines = [f'include = "{LIMITS}"', "", "[library]",
-             "cells = [" + ", ".join(f'"{cell.name}"' for cell in cells) + "]",
-             f'layout = "{build_dir}/gds/{{cell}}.gds"',
-             f'schematic = "{build_dir}/netlist/{{cell}}.spice"', ""]
-    for cell in cells:
-        lines += ["[[cell]]", f'name = "{cell.name}"', f'ports = "{" ".join(mim.PORTS)}"', ""]
-
-    # Name the configuration's bench, which signoff asks for and extract does not run
-    lines += ["[[bench]]", 'name = "vsp"', 'deck = "build/benches/vsp.spice"']
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
 
 def extract(config, cell):
     """Run signoff extract on one cell and return the extracted netlist's path."""
@@ -495,7 +479,7 @@ def main(argv=None):
         }
         print(f"build    {len(cells)} cells into {build_dir}", flush=True)
         build.build_cells(cells, build_dir)
-        config = write_config(build_dir / "mim_capacitance.toml", cells, build_dir)
+        config = build.write_config(build_dir / "mim_capacitance.toml", cells, build_dir, BENCHES)
         sign_off(config)
         rows = [run_cell(cell, config, build_dir, model) for cell in cells]
         agreement(rows[0].measured_ff, rows[0].hand_ff)

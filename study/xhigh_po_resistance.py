@@ -27,7 +27,6 @@ VOLTAGE = 0.01
 TOLERANCE = 0.02
 BUILD = Path("build/study/xhigh_po")
 REPORT = ROOT / "study" / "xhigh_po_resistance.md"
-LIMITS = "signoff/primitives.limits.toml"
 WRAP = 110
 
 FIGURES = ["applied", "current"]
@@ -99,24 +98,11 @@ def compare(measured, hand, tolerance=TOLERANCE):
 
 # Extraction
 
-def write_config(segments, build_dir):
-    build_dir = Path(build_dir)
-    lines = [f'include = "{LIMITS}"', "", "[library]",
-             "cells = [" + ", ".join(f'"{cell.name}"' for cell in segments) + "]",
-             f'layout = "{build_dir / "gds" / "{cell}.gds"}"',
-             f'schematic = "{build_dir / "netlist" / "{cell}.spice"}"', ""]
-    for cell in segments:
-        lines += ["[[cell]]", f'name = "{cell.name}"', f'ports = "{" ".join(cell.ports)}"', ""]
-    path = build_dir / "xhigh_po.toml"
-    path.write_text("\n".join(lines))
-    return path
-
-
 def extract(segments, build_dir):
     """Build the segments and extract them with signoff; return each one's extracted netlist."""
     build_dir = Path(build_dir)
     build.build_cells(segments, build_dir)
-    config = write_config(segments, build_dir)
+    config = build.write_config(build_dir / "xhigh_po.toml", segments, build_dir)
     command = ["signoff", "extract", str(config), *(cell.name for cell in segments),
                "--out", str(build_dir / "signoff"), "--to", str(build_dir / "extracted")]
     print("run      " + " ".join(command), flush=True)

@@ -45,7 +45,7 @@ def test_missing_kit_fails(monkeypatch):
     with pytest.raises(magic.MagicError, match="PDK_ROOT"):
         magic.magicrc()
     monkeypatch.setenv("PDK_ROOT", "/nokit")
-    with pytest.raises(magic.MagicError, match="no sky130A magicrc"):
+    with pytest.raises(magic.MagicError, match="sky130A.magicrc does not exist"):
         magic.magicrc()
 
 

@@ -205,7 +205,7 @@ def test_extracted_load_matches_hand_calculation(tmp_path):
                     columns=study.LOAD.columns)
     print(f"building, extracting and measuring {cell.name}, sized as {study.LOAD.name}")
     build.build_cells([cell], tmp_path / "build")
-    config = study.write_config(tmp_path / "mim_test.toml", [cell], tmp_path / "build")
+    config = build.write_config(tmp_path / "mim_test.toml", [cell], tmp_path / "build", study.BENCHES)
     netlist = study.extract(config, cell.name)
     try:
         text = netlist.read_text()
