@@ -6,7 +6,7 @@ from ilistack.primitives.mim import MimArray
 from ilistack.primitives.pair import CentroidPair
 from ilistack.primitives.resistor import XhighPoSegment
 from ilistack.primitives.resistor import size_name as resistor_name
-from ilistack.primitives.ring import GuardRing
+from ilistack.primitives.guard_ring import GuardRing
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -110,13 +110,14 @@ RESISTORS = tuple(
     for width, length in ((0.35, 20), (0.69, 10), (1.41, 5), (2.85, 2), (5.73, 50), (0.35, 0.35))
 )
 
-# Lone guard rings
-# A p-tap ring, a wide n-tap ring whose n-well keeps a hole, and a small
-# n-tap ring whose n-well fills its box because a hole would break nwell.2a.
+# Guard rings, each around one unit transistor
+# A p-tap ring around an nfet, a 1 um n-tap ring with several rows of cuts
+# whose n-well keeps a hole for an nfet in its own p-tap ring, and the
+# smallest n-tap ring, around a pfet in the n-well that fills its box.
 RINGS = (
     GuardRing("ring_p_10x5", 10.0, 5.0, "p"),
-    GuardRing("ring_n_20x4_w1", 20.0, 4.0, "n", ring_width=1.0),
-    GuardRing("ring_n_1x1", 1.0, 1.0, "n"),
+    GuardRing("ring_n_20x4_w1", 20.0, 4.0, "n", ring_width=1.0, device=NFET),
+    GuardRing("ring_n_smallest", 0.0, 0.0, "n"),
 )
 
 CELLS = (NMATRIX, PMATRIX, INVERTER, PAIR, MIM_LOAD) + SIZES + MIM_SIZES + RESISTORS + RINGS
@@ -124,4 +125,5 @@ MATRICES = tuple(cell for cell in CELLS if isinstance(cell, MatrixTransistor))
 PAIRS = tuple(cell for cell in CELLS if isinstance(cell, CentroidPair))
 
 # Cells that make check-layout judges, those that hold transistors
-TRANSISTOR_CELLS = tuple(cell for cell in CELLS if isinstance(cell, (MatrixTransistor, MatchedInverter, CentroidPair)))
+TRANSISTOR_CELLS = tuple(cell for cell in CELLS
+                         if isinstance(cell, (MatrixTransistor, MatchedInverter, CentroidPair, GuardRing)))

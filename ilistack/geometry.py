@@ -1,7 +1,9 @@
 # Layout geometry
 
+import math
 import re
 from dataclasses import dataclass, field
+from numbers import Real
 
 from ilistack import tech
 
@@ -25,6 +27,26 @@ def check_name(name):
     if not isinstance(name, str) or not CELL_NAME.match(name):
         raise ValueError(f"cell name {name!r} is not a SPICE identifier (a letter or _, then letters, digits or _)")
     return name
+
+
+def to_nm(value_um, what):
+    """Return a length in um as whole nm, refusing a value that is not a finite number on the grid."""
+    if isinstance(value_um, bool) or not isinstance(value_um, Real):
+        raise ValueError(f"{what} must be a number of um, not {value_um!r}")
+    if not math.isfinite(value_um):
+        raise ValueError(f"{what} must be a finite number of um, not {value_um!r}")
+    nm = round(value_um * 1000, 6)
+    if abs(nm - round(nm)) > 1e-6 or round(nm) % tech.GRID:
+        raise ValueError(f"{what} = {value_um} um is off the {tech.GRID} nm grid")
+    return int(round(nm))
+
+
+def um(nm):
+    return f"{nm / 1000:g}"
+
+
+def snap(value):
+    return value // tech.GRID * tech.GRID
 
 
 def check_grid(value, what):
@@ -119,3 +141,50 @@ class Layout:
             x0, y0, x1, y1 = other.bbox()
             rects = [r.flipped(y0 + y1) for r in rects]
         self.rects.extend(r.moved(dx, dy) for r in rects)
+
+
+# Routing
+
+def via(layout, x, y):
+    # Drop a via 1 centred on (x, y), its landing along a metal 1 stripe and across a metal 2 trunk.
+    half, across = tech.VIA1_LANDING // 2, tech.STRIPE_HEIGHT // 2
+    layout.add("m1", x - half, y - across, x + half, y + across)
+    layout.add("m2", x - across, y - half, x + across, y + half)
+    layout.add("via1", x - across, y - across, x + across, y + across)
+
+
+def trunk(layout, x, y0, y1):
+    half = tech.TRUNK_WIDTH // 2
+    box = (x - half, min(y0, y1) - tech.VIA1_LANDING // 2, x + half, max(y0, y1) + tech.VIA1_LANDING // 2)
+    layout.add("m2", *box)
+    return box
+
+
+def reach(layout, stripe, x):
+    # Lengthen a metal 1 stripe on its own row so that it holds a landing at x.
+    half = tech.VIA1_LANDING // 2
+    x0, y0, x1, y1 = stripe
+    if x - half < x0 or x + half > x1:
+        layout.add("m1", min(x0, x - half), y0, max(x1, x + half), y1)
+    return (y0 + y1) // 2
+
+
+def via2(layout, x, y):
+    # Drop a via 2 centred on (x, y), on a vertical metal 2 trunk and a horizontal metal 3 bus.
+    half = tech.VIA2_SIZE // 2
+    along = half + tech.MET2_ENCLOSE_VIA2_END
+    bus_half = tech.BUS_WIDTH // 2
+    layout.add("via2", x - half, y - half, x + half, y + half)
+    layout.add("m2", x - half, y - along, x + half, y + along)
+    layout.add("m3", x - bus_half, y - bus_half, x + bus_half, y + bus_half)
+
+
+def bus(layout, y, x0, x1):
+    half = tech.BUS_WIDTH // 2
+    box = (x0 - half, y - half, x1 + half, y + half)
+    layout.add("m3", *box)
+    return box
+
+
+def grown(box, margin):
+    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)

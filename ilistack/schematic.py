@@ -3,13 +3,13 @@
 import dataclasses
 from pathlib import Path
 
+from ilistack.geometry import um
 from ilistack.primitives.inverter import MatchedInverter
-from ilistack.primitives.matrix import MatrixTransistor, um
+from ilistack.primitives.matrix import MatrixTransistor
 from ilistack.primitives.pair import CentroidPair
 from ilistack.tech import SERIES_GATE_SPACING, SOURCE_DRAIN_LENGTH
 
 KIT_PREFIX = "sky130_fd_pr__"
-PORTS = ("d", "g", "s", "b")
 
 
 # Each column ends in a contacted diffusion of SOURCE_DRAIN_LENGTH, and two
@@ -65,8 +65,6 @@ def dummy_lines(matrix):
     float, as they do in the layout, and the column is not a shorted device.
     """
     lines = []
-    if not matrix.dummies:
-        return lines
     for side in ("L", "R"):
         inner = [f"d{side.lower()}1_{k}" for k in range(1, matrix.series)]
         nodes = ["b", *inner, "b"]
@@ -87,12 +85,11 @@ def matrix_subckt(matrix):
     matrix = validated(matrix)
     name, device, series = matrix.name, matrix.device, matrix.series
     width, length = matrix.w_nm, matrix.l_nm
-    dummies = 1 if matrix.dummies else 0
     lines = [
         f"* {name}: {device} matrix of {matrix.columns} x {series} units W={um(width)} L={um(length)},"
-        f" {dummies} dummy column(s) each side",
+        " one dummy column each side",
         "* written by ilistack.schematic from the parameters",
-        f".subckt {name} {' '.join(PORTS)}",
+        f".subckt {name} {' '.join(matrix.ports)}",
     ]
 
     # Active columns

@@ -37,7 +37,10 @@ LICON_PITCH = LICON_SIZE + LICON_SPACING
 LI_ENCLOSE_LICON_END = 80  # li.5
 
 # Metal 1 contact
+MCON_SIZE = 170  # ct.1
+MCON_SPACING = 190  # ct.2
 MET1_ENCLOSE_MCON_END = 60  # m1.5
+MCON_PITCH = MCON_SIZE + MCON_SPACING
 
 # Metal 1 and via 1
 MET1_SPACING = 140  # m1.2
@@ -104,7 +107,7 @@ NWELL_TO_SUBSTRATE_RING = NWELL_TO_DNWELL - DNWELL_TO_SUBSTRATE_RING
 RING_WIDTH = 340  # two licon widths, room for one row of cuts with margin
 RING_CLEARANCE = 200  # puts a pad cut more than licon.9 with psdm.5a from the tap
 # Contact strips stop this far short of the inner corner, so that the cuts of
-# two sides keep ct.2 (190 nm) across the corner in x and in y.
+# two sides keep ct.2 across the corner in x and in y.
 RING_CORNER_GAP = 110
 
 # Via 1 landing, drawn along a metal 1 stripe and across a metal 2 trunk,

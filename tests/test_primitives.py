@@ -34,8 +34,8 @@ def pmatrix(**changes):
 # Bad parameters
 
 @pytest.mark.parametrize("changes, message", [
-    (dict(l=0.345), "under 0.35 um"),
-    (dict(l=0.3), "under 0.35 um"),
+    (dict(l=0.345), "outside the pfet_01v8_lvt model bins"),
+    (dict(l=0.3), "outside the pfet_01v8_lvt model bins"),
     (dict(w=0.415), "smallest"),
     (dict(columns=0), "at least 1"),
     (dict(series=0), "at least 1"),
@@ -88,11 +88,9 @@ def test_bad_cell_writes_no_file(tmp_path, monkeypatch):
 
 
 def test_inverter_takes_one_matrix_of_each_kind():
-    print("refusing swapped and dummy-less inverters")
+    print("refusing swapped inverters")
     with pytest.raises(ValueError, match="nfet matrix as nmos"):
         MatchedInverter("inv", pmatrix(), nmatrix())
-    with pytest.raises(ValueError, match="dummy columns"):
-        MatchedInverter("inv", nmatrix(dummies=False), pmatrix())
 
 
 # Ring parameters
@@ -257,9 +255,9 @@ def test_group_split_is_mirrored():
     assert balanced(7, 3) == [2, 3, 2]
     assert balanced(8, 3) == [3, 3, 2]
     for w in (2000, 6000, 9000):
-        assert reached(w, [1, 4], True) == reached(w, [4, 1], True)
-    assert reached(2000, [10, 10], True)
-    assert not reached(2000, [11, 9], True) and not reached(2000, [9, 11], True)
+        assert reached(w, [1, 4]) == reached(w, [4, 1])
+    assert reached(2000, [10, 10])
+    assert not reached(2000, [11, 9]) and not reached(2000, [9, 11])
 
 
 @pytest.mark.parametrize("device, w, l, columns, bound", [
@@ -286,7 +284,7 @@ def test_matrix_at_each_reach_bound_is_taken():
 def test_unreachable_cell_writes_no_file(tmp_path, monkeypatch):
     print("building with a matrix that no tap strip can reach")
     bad = MatrixTransistor.__new__(MatrixTransistor)
-    for key, value in dict(name="bad", device=NFET, w=20.0, l=15.0, columns=2, series=2, dummies=True).items():
+    for key, value in dict(name="bad", device=NFET, w=20.0, l=15.0, columns=2, series=2).items():
         object.__setattr__(bad, key, value)
     monkeypatch.setattr(build.cells, "CELLS", (nmatrix(), bad))
     monkeypatch.setattr(build.cells, "MATRICES", (nmatrix(), bad))

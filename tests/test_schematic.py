@@ -18,8 +18,8 @@ PFET = "pfet_01v8_lvt"
 XSCHEM = Path(__file__).resolve().parents[1] / "xschem"
 
 
-def matrix(name="m", device=NFET, w=1.0, l=0.5, columns=2, series=2, dummies=True):
-    return MatrixTransistor(name, device, w=w, l=l, columns=columns, series=series, dummies=dummies)
+def matrix(name="m", device=NFET, w=1.0, l=0.5, columns=2, series=2):
+    return MatrixTransistor(name, device, w=w, l=l, columns=columns, series=series)
 
 
 def devices(text):
@@ -67,7 +67,7 @@ def test_dummy_columns_tie_gates_and_ends_to_body():
             (drain, gate, source, body), _, _ = found[f"XD{side.upper()}1U{unit}"]
             assert (source, drain) == (chain[unit - 1], chain[unit])
             assert (gate, body) == ("b", "b")
-    assert len(devices(matrix_subckt(matrix(dummies=False)))) == 4
+    assert len([name for name in devices(matrix_subckt(matrix())) if name.startswith("XC")]) == 4
 
 
 def test_diffusion_areas_by_hand():

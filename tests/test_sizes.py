@@ -64,6 +64,16 @@ def test_configuration_lists_every_cell():
     assert len(set(names)) == len(names)
 
 
+def test_configured_ports_match_the_cells():
+    entries = {entry["name"]: entry["ports"].split() for entry in tomllib.loads(CONFIG.read_text())["cell"]}
+    print(f"  {len(entries)} [[cell]] entries, {len(cells.RINGS)} guard rings among the cells")
+    for cell in cells.CELLS:
+        if cell.name in entries:
+            assert entries[cell.name] == list(cell.ports), cell.name
+    for ring in cells.RINGS:
+        assert ring.name in entries, f"{ring.name} has no [[cell]] ports"
+
+
 @pytest.mark.parametrize("device", sorted(MODELS))
 def test_sizes_cover_every_model_bin(device):
     bins = model_bins(device)

@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from ilistack import tech
-from ilistack.geometry import Layout, check_name
+from ilistack.geometry import Layout, check_name, grown, reach, snap, trunk, via
 from ilistack.primitives.matrix import MatrixTransistor
 from ilistack.primitives.ring import draw_ring
 
@@ -39,8 +39,6 @@ class MatchedInverter:
             raise ValueError(f"{self.name}: the inverter and its two matrices need three different names")
         if self.nmos.polarity != "n" or self.pmos.polarity != "p":
             raise ValueError("a matched inverter takes an nfet matrix as nmos and a pfet matrix as pmos")
-        if not (self.nmos.dummies and self.pmos.dummies):
-            raise ValueError("both matrices of a matched inverter carry dummy columns")
 
     @property
     def ports(self):
@@ -48,38 +46,6 @@ class MatchedInverter:
 
     def draw(self):
         return draw_inverter(self)
-
-
-def snap(value):
-    return value // tech.GRID * tech.GRID
-
-
-def via(layout, x, y):
-    # Drop a via 1 centred on (x, y), its landing along a metal 1 stripe and across a metal 2 trunk.
-    half, across = tech.VIA1_LANDING // 2, tech.STRIPE_HEIGHT // 2
-    layout.add("m1", x - half, y - across, x + half, y + across)
-    layout.add("m2", x - across, y - half, x + across, y + half)
-    layout.add("via1", x - across, y - across, x + across, y + across)
-
-
-def trunk(layout, x, y0, y1):
-    half = tech.TRUNK_WIDTH // 2
-    box = (x - half, min(y0, y1) - tech.VIA1_LANDING // 2, x + half, max(y0, y1) + tech.VIA1_LANDING // 2)
-    layout.add("m2", *box)
-    return box
-
-
-def reach(layout, stripe, x):
-    # Lengthen a metal 1 stripe on its own row so that it holds a landing at x.
-    half = tech.VIA1_LANDING // 2
-    x0, y0, x1, y1 = stripe
-    if x - half < x0 or x + half > x1:
-        layout.add("m1", min(x0, x - half), y0, max(x1, x + half), y1)
-    return (y0 + y1) // 2
-
-
-def grown(box, margin):
-    return (box[0] - margin, box[1] - margin, box[2] + margin, box[3] + margin)
 
 
 def draw_well_ring(layout, hole, outer):

@@ -3,8 +3,10 @@
 from dataclasses import dataclass
 
 from ilistack import tech
-from ilistack.geometry import Layout, check_name
+from ilistack.geometry import Layout, check_name, snap, to_nm, um
 from ilistack.primitives.ring import GROWTH_LIMIT, contact_inset, draw_ring
+
+PORTS = ("d", "g", "s", "b")
 
 # Spacings in x from a column's diffusion edge
 STRAP = tech.POLY_TO_DIFF + tech.POLY_WIDTH
@@ -27,16 +29,6 @@ RING_CONTACT = tech.RING_WIDTH - contact_inset() - tech.LICON_SIZE
 RING_REACH = max(PAD_OVERHANG + tech.RING_CLEARANCE, tech.DIFF_SPACING) + GROWTH_LIMIT + RING_CONTACT
 
 
-def to_nm(value_um, what):
-    nm = round(value_um * 1000, 6)
-    if abs(nm - round(nm)) > 1e-6 or round(nm) % tech.GRID:
-        raise ValueError(f"{what} = {value_um} um is off the {tech.GRID} nm grid")
-    return int(round(nm))
-
-
-def um(nm):
-    return f"{nm / 1000:g}"
-
 
 @dataclass(frozen=True)
 class MatrixTransistor:
@@ -48,35 +40,38 @@ class MatrixTransistor:
     l: float
     columns: int
     series: int
-    dummies: bool = True
 
     def __post_init__(self):
         check_name(self.name)
         if self.device not in tech.DEVICES:
-            raise ValueError(f"device must be one of {', '.join(tech.DEVICES)}, not {self.device!r}")
+            raise ValueError(f"{self.name}: device must be one of {', '.join(tech.DEVICES)}, not {self.device!r}")
         for what in ("columns", "series"):
             value = getattr(self, what)
             if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-                raise ValueError(f"{what} must be a whole number of at least 1, not {value!r}")
+                raise ValueError(f"{self.name}: {what} must be a whole number of at least 1, not {value!r}")
         w, l = self.w_nm, self.l_nm
-        if self.device.startswith("pfet") and l < tech.MIN_LENGTH[self.device]:
-            raise ValueError(f"pfet L = {self.l} um is under 0.35 um, the shortest the OTA allows")
         if l < tech.MIN_LENGTH[self.device] or l > tech.MAX_LENGTH:
-            raise ValueError(f"L = {self.l} um is outside the {self.device} model bins")
+            raise ValueError(f"{self.name}: L = {self.l} um is outside the {self.device} model bins "
+                             f"({um(tech.MIN_LENGTH[self.device])} to {um(tech.MAX_LENGTH)} um)")
         if w < tech.MIN_WIDTH[self.device]:
-            raise ValueError(f"W = {self.w} um is under the smallest {self.device} model bin (0.42 um)")
+            raise ValueError(f"{self.name}: W = {self.w} um is under the smallest {self.device} model bin "
+                             f"({um(tech.MIN_WIDTH[self.device])} um)")
         if w > tech.MAX_WIDTH:
-            raise ValueError(f"W = {self.w} um is over the largest {self.device} model bin")
+            raise ValueError(f"{self.name}: W = {self.w} um is over the largest {self.device} model bin")
         if self.group_sizes() is None:
             raise ValueError(self.latchup_refusal())
 
     @property
     def w_nm(self):
-        return to_nm(self.w, "W")
+        return to_nm(self.w, f"{self.name}: W")
 
     @property
     def l_nm(self):
-        return to_nm(self.l, "L")
+        return to_nm(self.l, f"{self.name}: L")
+
+    @property
+    def ports(self):
+        return PORTS
 
     @property
     def polarity(self):
@@ -92,7 +87,7 @@ class MatrixTransistor:
             return [self.columns]
         for count in range(1, self.columns + 1):
             sizes = balanced(self.columns, count)
-            if reached(self.w_nm, sizes, self.dummies):
+            if reached(self.w_nm, sizes):
                 return sizes
         return None
 
@@ -102,7 +97,7 @@ class MatrixTransistor:
         low, high = tech.MIN_WIDTH[self.device], self.w_nm
         while high - low > tech.GRID:
             middle = (low + high) // 2 // tech.GRID * tech.GRID
-            if reached(middle, [1] * self.columns, self.dummies):
+            if reached(middle, [1] * self.columns):
                 low = middle
             else:
                 high = middle
@@ -193,13 +188,12 @@ def place_columns(w, sizes):
     return groups, strips
 
 
-def reached(w, sizes, dummies):
-    """Whether every diffusion in x lies within the tap reach of a ring side or strip contact."""
+def reached(w, sizes):
+    """Whether every diffusion in x, the dummies' included, lies within the tap reach of a ring side or strip contact."""
     groups, strips = place_columns(w, sizes)
     spans = [(x, x + w) for group in groups for x in group]
-    if dummies:
-        first, last = spans[0][0], spans[-1][1]
-        spans = [(first - END_GAP - w, first - END_GAP)] + spans + [(last + END_GAP, last + END_GAP + w)]
+    first, last = spans[0][0], spans[-1][1]
+    spans = [(first - END_GAP - w, first - END_GAP)] + spans + [(last + END_GAP, last + END_GAP + w)]
     contacts = [spans[0][0] - RING_REACH]
     contacts += [edge for x in strips for edge in (x + STRIP_INSET, x + STRIP_INSET + tech.LICON_SIZE)]
     contacts.append(spans[-1][1] + RING_REACH)
@@ -213,6 +207,14 @@ def reached(w, sizes, dummies):
 
 # Drawing
 
+def widened(box, least):
+    # Widen a box about its centre to at least the least width and height.
+    x0, y0, x1, y1 = box
+    extra_x, extra_y = max(0, least[0] - (x1 - x0)), max(0, least[1] - (y1 - y0))
+    left, below = snap(extra_x // 2), snap(extra_y // 2)
+    return (x0 - left, y0 - below, x1 + extra_x - left, y1 + extra_y - below)
+
+
 def draw_strap(layout, x0, rows):
     # Run a strap from the top gate down to its contact pad, and return the pad's span.
     layout.add("poly", x0, rows.pad_y1, x0 + tech.POLY_WIDTH, rows.gate_y1)
@@ -221,14 +223,15 @@ def draw_strap(layout, x0, rows):
     return pad_x0, pad_x0 + tech.POLY_PAD
 
 
-def draw_matrix(matrix, sizes=None, split=False):
+def draw_matrix(matrix, sizes=None, split=False, ring_width=tech.RING_WIDTH, least=(0, 0)):
     """Draw the matrix inside its guard ring, source at the bottom, drain at the top.
 
     Columns too tall for the ring's top and bottom to reach are split into
     groups, with a contacted tap strip between two groups, tied to the ring on li.
     Other group sizes may be given. With split, each group keeps its own drain
     and gate on metal 1, for a cell that joins the groups of two devices apart,
-    and only the source stripe runs across the whole array.
+    and only the source stripe runs across the whole array. The ring's inner
+    box is at least the least size in nm, centred on the array.
     """
     sizes = sizes or matrix.group_sizes()
     if sum(sizes) != matrix.columns or min(sizes) < 1:
@@ -246,9 +249,7 @@ def draw_matrix(matrix, sizes=None, split=False):
     groups, strips = place_columns(w, sizes)
     active = [x for group in groups for x in group]
     array_x0, array_x1 = active[0], active[-1] + w
-    dummies = []
-    if matrix.dummies:
-        dummies = [array_x0 - END_GAP - w, array_x1 + END_GAP]
+    dummies = [array_x0 - END_GAP - w, array_x1 + END_GAP]
 
     # Draw each column with its two contact rows
     for x in active + dummies:
@@ -335,7 +336,8 @@ def draw_matrix(matrix, sizes=None, split=False):
     clear, gap = tech.RING_CLEARANCE, tech.DIFF_SPACING
     inner = (min(shapes[0] - clear, diffusion[0] - gap), min(shapes[1] - clear, diffusion[1] - gap),
              max(shapes[2] + clear, diffusion[2] + gap), max(shapes[3] + clear, diffusion[3] + gap))
-    outer, inner = draw_ring(layout, inner, tap="p" if n else "n", well=None if n else "box")
+    inner = widened(inner, least)
+    outer, inner = draw_ring(layout, inner, tap="p" if n else "n", width=ring_width, well=None if n else "box")
 
     # Tie the dummies to the ring on li
     for index, x in enumerate(dummies):

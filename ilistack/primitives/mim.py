@@ -5,8 +5,7 @@ from dataclasses import dataclass
 from numbers import Real
 
 from ilistack import tech
-from ilistack.geometry import Layout, check_name
-from ilistack.primitives.matrix import to_nm, um
+from ilistack.geometry import Layout, check_name, to_nm, um
 
 PORTS = ("top", "bot")
 

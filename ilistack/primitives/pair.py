@@ -3,8 +3,8 @@
 from dataclasses import dataclass
 
 from ilistack import tech
-from ilistack.geometry import Layout, check_name
-from ilistack.primitives.inverter import BIAS_GAP, MatchedInverter, draw_wells, snap, stack, trunk, via
+from ilistack.geometry import Layout, bus, check_name, snap, trunk, via, via2
+from ilistack.primitives.inverter import BIAS_GAP, MatchedInverter, draw_wells, stack
 from ilistack.primitives.matrix import MatrixTransistor, balanced, draw_matrix, reached, ring_reaches, stack_rows
 
 PORTS = ("a1", "y1", "a2", "y2", "vdd", "vss")
@@ -13,6 +13,11 @@ BODY_PORTS = ("vpw", "vnw")
 # Tracks of metal 3 keep this clearance from the rings and from each other's stack
 TRACK_MARGIN = tech.MET3_SPACING
 
+# Metal 3 tracks between the rows, y1 and y2 for each row's drains, and one
+# more for the supply's jog in a body-biased pair
+DRAIN_TRACKS = 4
+JOG_TRACKS = 1
+
 # Metal 2 trunks at the ends of the buses
 END_TRUNK_WIDTH = tech.VIA2_SIZE
 END_TRUNK_PITCH = END_TRUNK_WIDTH + tech.MET2_SPACING
@@ -20,7 +25,7 @@ END_TRUNK_PITCH = END_TRUNK_WIDTH + tech.MET2_SPACING
 
 def same_size(first, second):
     def key(matrix):
-        return (matrix.device, matrix.w_nm, matrix.l_nm, matrix.columns, matrix.series, matrix.dummies)
+        return (matrix.device, matrix.w_nm, matrix.l_nm, matrix.columns, matrix.series)
 
     return (key(first.nmos), key(first.pmos), first.body_bias) == (key(second.nmos), key(second.pmos), second.body_bias)
 
@@ -44,7 +49,7 @@ def pair_groups(matrix, interleave=1):
         merged = left[:-1] + [(2 * left[-1][0], 1)] + right[1:]
         for groups in (merged, left + right):
             sizes = [size for size, _ in groups]
-            if not tall or reached(matrix.w_nm, sizes, matrix.dummies):
+            if not tall or reached(matrix.w_nm, sizes):
                 return sizes, [owner for _, owner in groups]
     return None
 
@@ -92,7 +97,7 @@ class CentroidPair:
         """The nfet and the pfet row, each of both inverters' columns."""
         return tuple(
             MatrixTransistor(f"{self.name}_{matrix.polarity}", matrix.device, w=matrix.w, l=matrix.l,
-                             columns=2 * matrix.columns, series=matrix.series, dummies=matrix.dummies)
+                             columns=2 * matrix.columns, series=matrix.series)
             for matrix in (self.first.nmos, self.first.pmos))
 
     def groups(self):
@@ -101,23 +106,6 @@ class CentroidPair:
 
     def draw(self):
         return draw_pair(self)
-
-
-def via2(layout, x, y):
-    # Drop a via 2 centred on (x, y), on a vertical metal 2 trunk and a horizontal metal 3 bus.
-    half = tech.VIA2_SIZE // 2
-    along = half + tech.MET2_ENCLOSE_VIA2_END
-    bus = tech.BUS_WIDTH // 2
-    layout.add("via2", x - half, y - half, x + half, y + half)
-    layout.add("m2", x - half, y - along, x + half, y + along)
-    layout.add("m3", x - bus, y - bus, x + bus, y + bus)
-
-
-def bus(layout, y, x0, x1):
-    half = tech.BUS_WIDTH // 2
-    box = (x0 - half, y - half, x1 + half, y + half)
-    layout.add("m3", *box)
-    return box
 
 
 def end_trunk(layout, x, y0, y1):
@@ -140,7 +128,7 @@ def draw_pair(pair):
     bias = pair.body_bias
 
     # Leave room between the rows for the drain buses, and the supply jog of a body-biased pair
-    count = 5 if bias else 4
+    count = DRAIN_TRACKS + (JOG_TRACKS if bias else 0)
     stack_height = count * tech.BUS_PITCH - tech.MET3_SPACING + 2 * TRACK_MARGIN
     if bias:
         well_height = tech.PTAP_TO_NWELL + tech.DNWELL_ENCLOSE_NWELL_HOLE + tech.NWELL_ENCLOSE_DNWELL

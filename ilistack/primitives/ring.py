@@ -1,9 +1,7 @@
 # Guard ring
 
-from dataclasses import dataclass
-
 from ilistack import tech
-from ilistack.geometry import Layout, check_grid, check_name
+from ilistack.geometry import check_grid
 
 # The box grows by at most half a cut pitch on each side to hold whole cuts.
 GROWTH_LIMIT = tech.LICON_PITCH // 2
@@ -93,67 +91,3 @@ def draw_ring(layout, inner, tap="p", width=tech.RING_WIDTH, well=None):
                 for side in ((wx0, wy0, wx1, hy0), (wx0, hy1, wx1, wy1), (wx0, hy0, hx0, hy1), (hx1, hy0, wx1, hy1)):
                     layout.add("nwell", *side)
     return (ox0, oy0, ox1, oy1), (x0, y0, x1, y1)
-
-
-@dataclass(frozen=True)
-class GuardRing:
-    """A closed tap ring around an empty box of the given size, its net the port b."""
-
-    name: str
-    width: float
-    height: float
-    tap: str = "p"
-    ring_width: float = tech.RING_WIDTH / 1000
-
-    def __post_init__(self):
-        check_name(self.name)
-        if self.tap not in ("p", "n"):
-            raise ValueError(f"{self.name}: tap type must be 'p' or 'n', not {self.tap!r}")
-        for what in ("width", "height", "ring_width"):
-            value = getattr(self, what)
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
-                raise ValueError(f"{self.name}: {what} must be a positive number of um, not {value!r}")
-        box = self.box
-        if box[2] - box[0] < tech.LICON_SIZE or box[3] - box[1] < tech.LICON_SIZE:
-            raise ValueError(f"{self.name}: a ring around an empty box of {self.width} x {self.height} um "
-                             f"encloses nothing; the box must be at least {tech.LICON_SIZE / 1000:g} um each way")
-        draw_ring(Layout(self.name), box, self.tap, self.ring_width_nm, self.well)
-
-    @property
-    def ports(self):
-        return ("b",)
-
-    @property
-    def box(self):
-        return (0, 0, nm(self.width, "width"), nm(self.height, "height"))
-
-    @property
-    def ring_width_nm(self):
-        return nm(self.ring_width, "ring width")
-
-    @property
-    def well(self):
-        return "ring" if self.tap == "n" else None
-
-    def draw(self):
-        layout = Layout(self.name)
-        outer, inner = draw_ring(layout, self.box, self.tap, self.ring_width_nm, self.well)
-        layout.label("b", "m1", outer[0], outer[1], outer[2], inner[1])
-        layout.ring = (outer, inner)
-        return layout
-
-    def netlist(self):
-        kind = "p-tap" if self.tap == "p" else "n-tap in n-well"
-        return "\n".join([
-            f"* {self.name}: {kind} guard ring around {self.width:g} x {self.height:g} um",
-            "* written by ilistack.primitives.ring from the parameters",
-            f".subckt {self.name} b",
-            f".ends {self.name}",
-        ]) + "\n"
-
-
-def nm(value_um, what):
-    value = round(value_um * 1000, 6)
-    if abs(value - round(value)) > 1e-6 or round(value) % tech.GRID:
-        raise ValueError(f"{what} = {value_um} um is off the {tech.GRID} nm grid")
-    return int(round(value))

@@ -14,7 +14,7 @@ An inverter drawn with `body_bias=True` takes both wells as ports, so that they 
 
 The third primitive is the common-centroid inverter pair, which the OTA uses for Inv1 and Inv2. It takes two equal matched inverters and draws both of their nfet matrices as one row and both of their pfet matrices as another, with one dummy column at each end of each row and the rings around the whole. The columns alternate between the two inverters, in groups of at most `interleave` columns, and the right half of each row mirrors the left. Each inverter's columns therefore come in mirror pairs about the row's axis, and the centroids of the two inverters' gate areas coincide in x and in y. A contacted tap strip separates each two groups. Each group's drain and gate reach their inverter's metal 3 buses on metal 2, and the buses of each net are joined at both ends of the cell, outside the rings. Both inverters need an even number of columns in each matrix, which the sizing report keeps.
 
-The guard ring is a primitive of its own. It draws a closed p-tap ring, or an n-tap ring in n-well, around a box that you give, at a width that you give, with li and metal 1 over the whole ring and contacts on all four sides. The box grows by less than half a contact pitch on each side so that each side holds whole contacts. Every ring of the other primitives comes from it.
+The guard ring is a primitive of its own. It draws a closed p-tap ring, or an n-tap ring in n-well, at a width that you give, with li and metal 1 over the whole ring and contacts on all four sides. The ring encloses one unit transistor of the smallest W and L, with its dummies, in a box of at least the size you give. A p-tap ring is the body of an nfet unit. An n-tap ring is the body of a pfet unit in the n-well that fills the box, or, given an nfet, it guards an nfet in a p-tap ring of its own inside a hole of the n-well. The box grows by less than half a contact pitch on each side so that each side holds whole contacts. Every ring of the other primitives is drawn by the same ring writer. A ring alone holds no device, and `signoff` refuses a cell without one, so each ring cell carries its unit.
 
 The `cap_mim_m3_1` array places rows x columns of equal MiM units at one pitch, with a ring of dummy units of the same size on every edge. The bottom plates share one metal 3 sheet and the active top plates one metal 4 sheet. Both plates of each dummy sit on `bot`. The metal 4 ring that ties the dummies' top plates down closes around the top-plate sheet, so you reach `top` from metal 5 through via 4. The study `study/mim_capacitance.md` sizes `mim_load`, the OTA's 10 pF load.
 
@@ -28,7 +28,7 @@ The `res_xhigh_po` segment draws one straight resistor body of one of the kit's 
 | `inverter_pair` | two copies of `matched_inverter` about a common centroid, Inv1 from `a1` to `y1` and Inv2 from `a2` to `y2` | `a1 y1 a2 y2 vdd vss vpw vnw` |
 | `mim_load` | 8 x 8 `cap_mim_m3_1` units of 8.7 x 8.7 um in a ring of dummies, 10.03 pF by the kit's model | `top bot` |
 | `xhigh_po_wW_lL` | one `res_xhigh_po` segment of width W and body length L | `p n b` |
-| `ring_*` | a lone guard ring | `b` |
+| `ring_*` | a guard ring, its net `b`, around one unit transistor | `d g s b`, or `d g s sub b` where an nfet sits in its own p-tap ring `sub` inside an n-well ring |
 
 In the inverter, both matrices connect `d` to `y` and `g` to `a`. The nfet matrix connects `s` to `vss` and `b` to `vpw`, and the pfet matrix connects `s` to `vdd` and `b` to `vnw`. A plain inverter, drawn with `body_bias=False` as the size list's are, has the ports `a y vdd vss` and ties each matrix's `b` to its `s`.
 
@@ -41,7 +41,7 @@ The OTA's inverter comes from the sizing report `doc/sizing.md`, which sizes it 
 
 The testbench `xschem/vsp.sch` holds `vpw` at 0.2 V and `vnw` at 0.2 V below `vdd` with ideal sources. In it, the extracted inverter's switching point lies 0.139 mV below VDD/2 at tt and 27 C, which is the `switching_point` row of `signoff run signoff/primitives.toml` on 2026-12-24, run by `make` after the pfet matrix went to 70 columns. Until a bias generator is built, whatever drives the OTA must supply the wells. The six inverters of the OTA draw 1.7 nA from the p-well source through their forward-biased junctions.
 
-Beside the OTA's own cells, `ilistack/cells.py` holds a size list that every landing signs off. Its 21 matrices and inverters cover each L bin and each W bin of the kit's `nfet_01v8_lvt` and `pfet_01v8_lvt` models, one column, one series unit, the shortest and longest L, the narrowest and widest W, an nfet and a pfet array with inner tap strips, inverters whose pfet matrix is a single column of W = 0.42 um, and a body-biased inverter whose inner tap strips lie in deep n-well, where Magic's tap reach is 14.075 um. Two more pairs draw a plain pair of single-column groups and a body-biased pair of tall columns in groups of up to four. Four MiM arrays take the smallest and the largest unit, a tall unit and a wide one, six segments take each of the kit's resistor widths and the shortest body, and three lone guard rings take both tap types and a ring 1 um wide.
+Beside the OTA's own cells, `ilistack/cells.py` holds a size list that every landing signs off. Its 21 matrices and inverters cover each L bin and each W bin of the kit's `nfet_01v8_lvt` and `pfet_01v8_lvt` models, one column, one series unit, the shortest and longest L, the narrowest and widest W, an nfet and a pfet array with inner tap strips, inverters whose pfet matrix is a single column of W = 0.42 um, and a body-biased inverter whose inner tap strips lie in deep n-well, where Magic's tap reach is 14.075 um. Two more pairs draw a plain pair of single-column groups and a body-biased pair of tall columns in groups of up to four. Four MiM arrays take the smallest and the largest unit, a tall unit and a wide one, six segments take each of the kit's resistor widths and the shortest body, and three guard rings, each around one unit transistor, take both tap types, an n-well with a hole and one without, and a ring 1 um wide.
 
 A Nauta OTA at 0.3 V follows, built from six identical matched inverters. It is the Gm-C integrator of a continuous-time delta-sigma modulator, with `inverter_pair` as its Inv1 and Inv2 and `mim_load` on each output.
 
@@ -152,7 +152,7 @@ The other primitives are drawn the same way.
 from ilistack.primitives.mim import MimArray
 from ilistack.primitives.pair import CentroidPair
 from ilistack.primitives.resistor import XhighPoSegment
-from ilistack.primitives.ring import GuardRing
+from ilistack.primitives.guard_ring import GuardRing
 
 pair = CentroidPair("my_pair", inverter, inverter, interleave=2)
 load = MimArray("my_load", w=8.7, l=8.7, rows=4, columns=4)
@@ -176,8 +176,9 @@ build_cells([pair, load, resistor, ring], "build/mine")
 | `rows`, `columns` of a MiM array | whole numbers of at least 1 |
 | `width` of a segment | 0.35, 0.69, 1.41, 2.85 or 5.73 um |
 | `length` of a segment | 0.35 um to 1 mm, on the 5 nm grid |
-| `width`, `height` of a ring | at least 0.17 um, on the 5 nm grid |
+| `width`, `height` of a ring | at least 0 um on the 5 nm grid, the least size of the box inside the ring, which grows to hold its unit. Where the ring is its unit's body, the smaller of the two is at most 27.49 um, so that the unit stays within the tap reach (LU.2, LU.3) |
 | `tap`, `ring_width` of a ring | `"p"` or `"n"`, and at least 0.34 um on the 5 nm grid |
+| `device` of a ring | its unit, `nfet_01v8_lvt` in a p-tap ring, and `pfet_01v8_lvt` (the default) or `nfet_01v8_lvt` in an n-tap ring. An nfet in an n-tap ring sits in a p-tap ring of its own, in a hole of the n-well |
 | cell names | SPICE identifiers, and an inverter's or a pair's name differs from its parts' names |
 
 To sign the cells off, write a configuration beside them, for example `build/mine/mine.toml`.
