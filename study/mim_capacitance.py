@@ -7,6 +7,8 @@ import subprocess
 import sys
 import textwrap
 from dataclasses import dataclass
+from datetime import date
+from numbers import Real
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from ilistack import build, cells, magic, tech  # noqa: E402
 from ilistack.primitives import mim  # noqa: E402
 from ilistack.primitives.mim import MimArray  # noqa: E402
+from ilistack.record import commit  # noqa: E402
 from ilistack.spice import SimulationError, capacitor_element, model_dir, parse_figures, simulate  # noqa: E402
 
 REPORT = Path(__file__).with_name("mim_capacitance.md")
@@ -40,9 +43,11 @@ CANDIDATES = ((3, 3), (4, 4), (5, 5), (6, 6), (7, 7), (6, 8), (8, 8), (10, 10), 
 # not a capacitor's. The extracted netlist holds no series resistance.
 LOSS_LIMIT = 1e-3
 
-# Measured over hand-calculated capacitance. The extracted wiring between
-# the plates only adds to the kit's device capacitance, by 5% in mim_load.
-AGREEMENT = (1.0, 1.08)
+# Measured capacitance above the kit's model, over the wiring calculated by
+# hand. The hand figure takes the whole fringe of the top-plate sheet's
+# edge, where Magic counts only the part that lands short of the ring, so
+# it reads high. Each end catches an error of a factor of 2.
+WIRING_WINDOW = (0.75, 1.10)
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -111,23 +116,52 @@ def kit_model(folder=None):
     return KitModel(area, offset)
 
 
-def magic_overlap_af_per_um2():
-    """Metal 4 to metal 3 overlap capacitance of the kit's Magic extraction rules."""
-    text = _read(magic.magicrc().with_name("sky130A.tech"))
+@dataclass(frozen=True)
+class MagicRules:
+    """Metal 4 coefficients of the kit's Magic extraction rules."""
 
-    # Keep the value of the default variant, which the other variants bracket
-    overlap = re.compile(rf"^\s*defaultoverlap\s+allm4\s+metal4\s+allm3\s+metal3\s+({NUMBER})\s*$")
-    variants, values = "*", []
+    overlap_af_per_um2: float
+    fringe_af_per_um: float
+    sidewall_af: float
+    sidewall_offset_um: float
+
+    def sidewall_af_per_um(self, separation_um):
+        return self.sidewall_af / (separation_um + self.sidewall_offset_um)
+
+
+RULES = (
+    ("overlap", rf"defaultoverlap\s+allm4\s+metal4\s+allm3\s+metal3\s+({NUMBER})"),
+    ("fringe", rf"defaultsideoverlap\s+allm4\s+metal4\s+allm3\s+metal3\s+({NUMBER})"),
+    ("sidewall", rf"defaultsidewall\s+allm4\s+metal4\s+({NUMBER})\s+({NUMBER})"),
+)
+
+
+def magic_rules(path=None):
+    """Read the metal 4 to metal 3 and metal 4 to metal 4 rules from the Magic tech file."""
+    path = magic.magicrc().with_name("sky130A.tech") if path is None else Path(path)
+    text = _read(path)
+
+    # Keep the values of the default variant, which the other variants bracket
+    found = {name: [] for name, _ in RULES}
+    variants = "*"
     for line in text.splitlines():
         words = line.split()
         if words[:1] == ["variants"]:
             variants = line
-        match = overlap.match(line)
-        if match and ("()" in variants or variants == "*"):
-            values.append(float(match.group(1)))
-    if len(values) != 1:
-        raise StudyError(f"found {len(values)} default metal 4 to metal 3 overlap values in the Magic tech file, not 1")
-    return values[0]
+        if not ("()" in variants or variants == "*"):
+            continue
+        for name, pattern in RULES:
+            match = re.fullmatch(rf"\s*{pattern}\s*", line)
+            if match:
+                found[name].append(tuple(float(value) for value in match.groups()))
+    for name, values in found.items():
+        if len(values) != 1:
+            raise StudyError(f"found {len(values)} default metal 4 {name} rules in the Magic tech file, not 1")
+    rules = MagicRules(found["overlap"][0][0], found["fringe"][0][0], *found["sidewall"][0])
+    if not (rules.overlap_af_per_um2 > 0 and rules.fringe_af_per_um > 0 and rules.sidewall_af > 0
+            and rules.sidewall_offset_um >= 0):
+        raise StudyError(f"Magic metal 4 rules out of range: {rules}")
+    return rules
 
 
 # Hand calculation
@@ -138,13 +172,50 @@ def hand_ff(array, model):
     return array.units * model.area_ff_per_um2 * (w + offset) * (l + offset)
 
 
-def sheet_um2(array):
-    """Area of the top-plate metal 4 sheet, and the part of it over the units' capm."""
+def sheet_sides_um(array):
+    """Width and height of the top-plate metal 4 sheet."""
     inset = 2 * mim.PLATE_INSET / 1e3
     gap = mim.GAP / 1e3
     w, l = array.w_nm / 1e3, array.l_nm / 1e3
-    sheet = (array.columns * w + (array.columns - 1) * gap - inset) * (array.rows * l + (array.rows - 1) * gap - inset)
-    return sheet, array.units * (w - inset) * (l - inset)
+    return array.columns * w + (array.columns - 1) * gap - inset, array.rows * l + (array.rows - 1) * gap - inset
+
+
+def sheet_um2(array):
+    """Area of the top-plate metal 4 sheet, and the part of it over the units' capm."""
+    inset = 2 * mim.PLATE_INSET / 1e3
+    width, height = sheet_sides_um(array)
+    return width * height, array.units * (array.w_nm / 1e3 - inset) * (array.l_nm / 1e3 - inset)
+
+
+# The ring's inner edge stands this far from the sheet's edge all round.
+RING_SEPARATION_UM = (mim.GAP + 2 * mim.PLATE_INSET) / 1e3
+
+
+@dataclass(frozen=True)
+class Wiring:
+    """Hand-calculated wiring capacitance between the plates, in fF."""
+
+    overlap_ff: float
+    fringe_ff: float
+    ring_ff: float
+
+    @property
+    def total_ff(self):
+        return self.overlap_ff + self.fringe_ff + self.ring_ff
+
+
+def hand_wiring(array, rules):
+    width, height = sheet_sides_um(array)
+    perimeter = 2 * (width + height)
+    return Wiring(overlap_ff=width * height * rules.overlap_af_per_um2 / 1e3,
+                  fringe_ff=perimeter * rules.fringe_af_per_um / 1e3,
+                  ring_ff=perimeter * rules.sidewall_af_per_um(RING_SEPARATION_UM) / 1e3)
+
+
+def window(model_ff, wiring_ff):
+    """Least and greatest measured over model capacitance that the wiring allows."""
+    low, high = WIRING_WINDOW
+    return 1 + low * wiring_ff / model_ff, 1 + high * wiring_ff / model_ff
 
 
 def unit_for(rows, columns, model, target_ff=TARGET_FF):
@@ -183,15 +254,35 @@ def read_current(text):
     return figures["current_real"], figures["current_imag"]
 
 
-def agreement(measured_ff, hand_ff_value):
-    if not (hand_ff_value > 0 and math.isfinite(measured_ff)):
-        raise StudyError(f"cannot compare {measured_ff} fF with {hand_ff_value} fF")
-    ratio = measured_ff / hand_ff_value
-    low, high = AGREEMENT
-    if not low <= ratio <= high:
-        raise StudyError(f"measured {measured_ff:.1f} fF is {ratio:.4f} of the hand calculation "
-                         f"{hand_ff_value:.1f} fF, outside {low} to {high}")
-    return ratio
+def wiring_share(measured_ff, model_ff, wiring_ff):
+    """Measured capacitance above the model, over the hand-calculated wiring."""
+    for name, value in (("measured", measured_ff), ("model", model_ff), ("wiring", wiring_ff)):
+        if isinstance(value, bool) or not isinstance(value, Real) or not math.isfinite(value):
+            raise StudyError(f"the {name} capacitance is not a finite number: {value!r}")
+    if model_ff <= 0 or wiring_ff <= 0:
+        raise StudyError(f"cannot weigh {measured_ff} fF against {model_ff} fF of model and {wiring_ff} fF of wiring")
+    return (measured_ff - model_ff) / wiring_ff
+
+
+def hold(figures):
+    """Hold each cell's measured, model and wiring capacitance to the window.
+
+    Return the name and wiring share of the cells of least and greatest share.
+    """
+    if not figures:
+        raise StudyError("no cell to hold to its bound")
+    shares = {}
+    for name, values in figures.items():
+        if not isinstance(values, (tuple, list)) or len(values) != 3:
+            raise StudyError(f"{name}: expected measured, model and wiring capacitance, not {values!r}")
+        shares[name] = wiring_share(*values)
+    low, high = WIRING_WINDOW
+    outside = [f"{name} measures {1 + shares[name] * wiring / model:.4f} of its model, {shares[name]:.3f} of its"
+               f" hand wiring" for name, (_, model, wiring) in figures.items() if not low <= shares[name] <= high]
+    if outside:
+        raise StudyError(f"outside {low} to {high} of the hand wiring: {'; '.join(outside)}")
+    least, greatest = min(shares, key=shares.get), max(shares, key=shares.get)
+    return (least, shares[least]), (greatest, shares[greatest])
 
 
 # Extracted netlist
@@ -298,9 +389,10 @@ class Row:
     wiring_ff: float
     top_other_ff: float
     ratio: float
+    hand_wiring: Wiring
 
 
-def run_cell(cell, config, build_dir, model):
+def run_cell(cell, config, build_dir, model, rules):
     print(f"extract  {cell.name}", flush=True)
     netlist = extract(config, cell.name)
     text = netlist.read_text()
@@ -308,8 +400,10 @@ def run_cell(cell, config, build_dir, model):
     print(f"ngspice  {cell.name}", flush=True)
     measured = measure(netlist, cell.name, Path(build_dir) / "ngspice" / cell.name)
     hand = hand_ff(cell, model)
-    row = Row(cell, hand, measured, wiring_ff(text), other_ff(text), measured / hand)
-    print(f"measure  {cell.name}: {measured:.1f} fF against {hand:.1f} fF by hand ({row.ratio:.4f})", flush=True)
+    row = Row(cell, hand, measured, wiring_ff(text), other_ff(text), measured / hand, hand_wiring(cell, rules))
+    low, high = window(hand, row.hand_wiring.total_ff)
+    print(f"measure  {cell.name}: {measured:.1f} fF against {hand:.1f} fF of model ({row.ratio:.4f},"
+          f" window {low:.4f} to {high:.4f})", flush=True)
     return row
 
 
@@ -349,8 +443,9 @@ def candidate_rows(model):
     return rows
 
 
-def report_text(rows, model, overlap, context):
+def report_text(rows, model, rules, context):
     load = next(row for row in rows if row.cell.name == LOAD.name)
+    overlap = rules.overlap_af_per_um2
     sheet, over_capm = sheet_um2(LOAD)
     over_capm_ff = over_capm * overlap / 1e3
     over_gaps_ff = (sheet - over_capm) * overlap / 1e3
@@ -360,17 +455,29 @@ def report_text(rows, model, overlap, context):
 
     cells = [[f"`{cell.name}`", f"{cell.rows} x {cell.columns}", unit(cell), f"{cell.units}", f"{cell.dummies}",
               f"{cell.area_um2:,.0f}"] for cell in (row.cell for row in rows)]
+    least, greatest = hold({row.cell.name: (row.measured_ff, row.hand_ff, row.hand_wiring.total_ff) for row in rows})
+    share = {row.cell.name: row.wiring_ff / row.hand_wiring.total_ff for row in rows}
+    edge = {row.cell.name: (row.hand_wiring.fringe_ff + row.hand_wiring.ring_ff) / row.hand_ff for row in rows}
+    longest = max(edge, key=edge.get)
+    highest = sorted((row for row in rows if row.cell.name != LOAD.name), key=lambda row: row.ratio)[-2:]
+    area = {row.cell.name: row.hand_wiring.overlap_ff / row.hand_ff for row in rows}
+    low, high = WIRING_WINDOW
+    wiring = [[f"`{row.cell.name}`", f"{row.hand_wiring.overlap_ff:,.2f}", f"{row.hand_wiring.fringe_ff:,.2f}",
+               f"{row.hand_wiring.ring_ff:,.2f}", f"{row.hand_wiring.total_ff:,.2f}", f"{row.wiring_ff:,.2f}",
+               f"{share[row.cell.name]:.3f}"] for row in rows]
+    bounds = [[f"`{row.cell.name}`", f"{row.hand_ff:,.1f}", f"{100 * area[row.cell.name]:.1f}%",
+               f"{100 * edge[row.cell.name]:.1f}%",
+               "{:.4f} to {:.4f}".format(*window(row.hand_ff, row.hand_wiring.total_ff)), f"{row.ratio:.4f}"]
+              for row in rows]
     measured = [[f"`{row.cell.name}`", f"{row.hand_ff:,.1f}", f"{row.measured_ff:,.1f}", f"{row.ratio:.4f}",
                  f"{row.wiring_ff:,.1f}", f"{row.top_other_ff:,.2f}",
                  f"{round(row.measured_ff - row.hand_ff - row.wiring_ff - row.top_other_ff, 2) + 0.0:.2f}"]
                 for row in rows]
     runs = [
-        ["Study", f"`{context['command']}`"],
         ["Sign-off", f"`signoff run CONFIG --only drc,lvs,pex` ({context['signoff']}): drc, lvs and pex pass"],
         ["Extraction", "`signoff extract CONFIG CELL`"],
         ["Simulator", f"ngspice-{context['ngspice']}, {CORNER}, {TEMPERATURE:g} C, include form of the model header"
                       " and the kit's capacitor models"],
-        ["Date", context["date"]],
     ]
 
     paragraphs = [
@@ -378,6 +485,8 @@ def report_text(rows, model, overlap, context):
         "This file is generated. `python3 study/mim_capacitance.py`, run from the repository's root, builds the"
         " cells below, signs them off for DRC, LVS and pex, extracts each with `signoff extract` and measures its"
         " capacitance with ngspice. Change the script and run it again rather than edit this file.",
+        f"Every figure here comes from one run: `{context['command']}` on {context['date']} at commit"
+        f" {context['commit']}.",
         "## The load",
         f"Each output of the Nauta OTA drives a 10 pF MiM load to vss. `{LOAD.name}` is an `MimArray` of"
         f" {LOAD.rows} x {LOAD.columns} active `{tech.MIM_DEVICE}` units of {w:g} x {l:g} um inside one ring of"
@@ -416,19 +525,43 @@ def report_text(rows, model, overlap, context):
         f" of the current into `top`, and refuses a current whose in-phase part exceeds {LOSS_LIMIT:g} of it."
         " The measurement therefore holds the units, the extracted wiring capacitance between the plates and any"
         " extracted capacitance from `top` to other nets such as the substrate. The capacitance from `bot` to the"
-        " substrate is shorted, as vss shorts it in the OTA. The hand calculation is the kit's model times the"
-        " number of active units.",
-        _table(["Cell", "Hand (fF)", "Measured (fF)", "Measured / hand", "Top to bot wiring (fF)",
+        " substrate is shorted, as vss shorts it in the OTA. The model's value is the kit's model of one unit"
+        " times the number of active units.",
+        _table(["Cell", "Model (fF)", "Measured (fF)", "Measured / model", "Top to bot wiring (fF)",
                 "Top to other nets (fF)", "Rest (fF)"], measured),
-        "The rest is the measured value less the hand value and the extracted capacitors at `top`, and shows that"
-        " the testbench measures the extracted netlist in full.",
+        "The rest is the measured value less the model's value and the extracted capacitors at `top`, and shows"
+        " that the testbench measures the extracted netlist in full.",
         "## Where the difference comes from",
-        f"The difference is the wiring capacitance that Magic extracts between the two plates, {load.wiring_ff:.0f}"
-        f" fF in `{LOAD.name}`. The kit's Magic extraction rules put {overlap:g} aF/um2 between metal 4 and metal"
-        f" 3, so the top-plate sheet's overlap of the bottom-plate sheet comes to {over_gaps_ff:.0f} fF over the"
-        f" gaps between units and {over_capm_ff:.0f} fF over the units themselves. The extracted figure exceeds"
-        f" their sum by only {load.wiring_ff - over_capm_ff - over_gaps_ff:.0f} fF, the fringe of the sheet's"
-        " edges and its coupling to the dummy ring, so Magic counts the overlap over the units too.",
+        "The difference is the wiring capacitance that Magic extracts between the two plates. By hand, it has three"
+        " parts, each from a metal 4 rule of the kit's Magic extraction rules. The top-plate sheet overlaps the"
+        f" bottom-plate sheet at {overlap:g} aF/um2. The sheet's edge fringes onto metal 3 at"
+        f" {rules.fringe_af_per_um:g} aF/um. The same edge couples to the metal 4 ring, which stands"
+        f" {RING_SEPARATION_UM:g} um away all round, at {rules.sidewall_af:g} aF/um over the separation plus"
+        f" {rules.sidewall_offset_um:g} um, or {rules.sidewall_af_per_um(RING_SEPARATION_UM):.1f} aF/um.",
+        _table(["Cell", "Sheet overlap (fF)", "Edge fringe (fF)", "Ring (fF)", "Hand wiring (fF)",
+                "Extracted wiring (fF)", "Extracted / hand"], wiring),
+        f"The extracted wiring lies between {min(share.values()):.3f} and {max(share.values()):.3f} of the hand"
+        " figure. The hand figure takes the whole fringe of the sheet's edge, while Magic counts only the part"
+        " that lands on metal 3 short of the ring, so the hand figure reads high, most where the edge is"
+        " longest against the sheet's area.",
+        "The overlap grows with the units' area, as the model does, but the fringe and the ring grow with the"
+        " sheet's edge, so their share of the model grows as the array shrinks. In"
+        f" `{LOAD.name}` the edge adds {100 * edge[LOAD.name]:.1f}% to the model, and in `{longest}`"
+        f" {100 * edge[longest]:.1f}%. This is why `{highest[1].cell.name}` and `{highest[0].cell.name}` read"
+        f" {highest[1].ratio:.4f} and {highest[0].ratio:.4f} of their model, against {load.ratio:.4f} for the load.",
+        "The study holds every cell to a window of measured over model capacitance, 1 + k x (hand wiring) /"
+        f" (model) with k from {low:g} to {high:g}. The ceiling leaves {100 * (high - 1):.0f}% over the hand"
+        " wiring for what it leaves out, and the floor catches an extraction that loses part of the wiring. Either"
+        " end catches a hand figure or an extraction that is out by a factor of 2. The study fails and writes no"
+        " report when a cell falls outside its window.",
+        _table(["Cell", "Model (fF)", "Sheet overlap / model", "Edge / model", "Window of measured / model",
+                "Measured / model"], bounds),
+        "Counting the measured capacitance above the model as wiring,"
+        f" `{greatest[0]}` comes nearest its ceiling, at {greatest[1]:.3f} of its hand wiring, and `{least[0]}`"
+        f" nearest its floor, at {least[1]:.3f}.",
+        f"In `{LOAD.name}`, the sheet's overlap comes to {over_gaps_ff:.0f} fF over the gaps between units and"
+        f" {over_capm_ff:.0f} fF over the units themselves. The extracted wiring comes near the hand figure only"
+        " with both, so Magic counts the overlap over the units too.",
         f"Of the overlap, only the part over the gaps is real. Over a unit, the capm top plate lies between metal 4"
         f" and metal 3 at the potential of metal 4, so no field reaches metal 3 from metal 4 there, and the model"
         f" already holds all of that unit's capacitance. The extracted load therefore reads"
@@ -438,7 +571,8 @@ def report_text(rows, model, overlap, context):
         "## Runs",
         _table(["Item", "Value"], runs),
     ]
-    wrapped = [text if text.startswith(("#", "|")) else textwrap.fill(text, WRAP) for text in paragraphs]
+    wrapped = [text if text.startswith(("#", "|")) else textwrap.fill(text, WRAP, break_on_hyphens=False)
+               for text in paragraphs]
     return "\n\n".join(wrapped) + "\n"
 
 
@@ -470,23 +604,28 @@ def main(argv=None):
 
     try:
         model = kit_model()
-        overlap = magic_overlap_af_per_um2()
+        rules = magic_rules()
         context = {
             "command": " ".join(["python3 study/mim_capacitance.py", *(sys.argv[1:] if argv is None else argv)]),
             "signoff": tool_line(["signoff", "--version"], r"^(signoff \S+)"),
             "ngspice": tool_line(["ngspice", "--version"], r"ngspice-(\S+)"),
-            "date": tool_line(["date", "+%Y-%m-%d"], r"^(\S+)"),
+            "date": date.today().isoformat(),
+            "commit": commit(REPORT),
         }
         print(f"build    {len(cells)} cells into {build_dir}", flush=True)
         build.build_cells(cells, build_dir)
         config = build.write_config(build_dir / "mim_capacitance.toml", cells, build_dir, BENCHES)
         sign_off(config)
-        rows = [run_cell(cell, config, build_dir, model) for cell in cells]
-        agreement(rows[0].measured_ff, rows[0].hand_ff)
-    except StudyError as error:
+        rows = [run_cell(cell, config, build_dir, model, rules) for cell in cells]
+        (least, low), (greatest, high) = hold({row.cell.name: (row.measured_ff, row.hand_ff, row.hand_wiring.total_ff)
+                                               for row in rows})
+        print(f"hold     every cell inside its window, wiring share {low:.3f} ({least}) to {high:.3f} ({greatest})",
+              flush=True)
+        text = report_text(rows, model, rules, context)
+    except (StudyError, SimulationError) as error:
         print(f"FAIL {error}; {REPORT.name} is not written")
         return 1
-    REPORT.write_text(report_text(rows, model, overlap, context))
+    REPORT.write_text(text)
     print(f"wrote {REPORT}")
     return 0
 

@@ -139,7 +139,6 @@ def test_kit_model_is_read():
     assert model.area_ff_per_um2 == pytest.approx(2.0)
     assert model.width_offset_um == pytest.approx(0.15)
     assert model.perimeter_ff_per_um == pytest.approx(0.15)
-    assert study.magic_overlap_af_per_um2() == pytest.approx(84.03)
 
 
 def copy_kit(tmp_path, parameters=None, models=None):
@@ -177,7 +176,7 @@ def test_missing_kit_file_fails(tmp_path):
         study.kit_model(tmp_path)
 
 
-# Load size and agreement window
+# Load size
 
 def test_load_is_ten_picofarads_by_the_model():
     value = study.hand_ff(study.LOAD, study.kit_model())
@@ -185,17 +184,112 @@ def test_load_is_ten_picofarads_by_the_model():
     assert abs(value / study.TARGET_FF - 1) <= study.TARGET_TOLERANCE
 
 
-@pytest.mark.parametrize("ratio", [1.0, 1.08])
-def test_ratio_at_each_bound_is_taken(ratio):
-    print(f"agreement: measured / hand = {ratio} is taken")
-    assert study.agreement(ratio * 1000.0, 1000.0) == pytest.approx(ratio)
+# Magic rules
+
+def test_magic_rules_are_read():
+    print("magic rules: 84.03 aF/um2 overlap, 70.52 aF/um fringe, 94 aF/um over the separation plus 0.57 um")
+    rules = study.magic_rules()
+    assert rules.overlap_af_per_um2 == pytest.approx(84.03)
+    assert rules.fringe_af_per_um == pytest.approx(70.52)
+    assert (rules.sidewall_af, rules.sidewall_offset_um) == pytest.approx((94.0, 0.57))
 
 
-@pytest.mark.parametrize("ratio", [0.9999, 1.0801, 2.0, 0.5])
-def test_ratio_past_each_bound_fails(ratio):
-    print(f"agreement: measured / hand = {ratio} is refused")
+@pytest.fixture(scope="module")
+def tech_text():
+    return study.magic.magicrc().with_name("sky130A.tech").read_text()
+
+
+@pytest.mark.parametrize("old, new", [
+    (" defaultsideoverlap allm4 metal4 allm3 metal3 70.52", " defaultsideoverlap allm4 metal4 allm3 metal3 x"),
+    (" defaultsidewall    allm4 metal4 94.0\t0.57", " defaultsidewall    allm4 metal4 94.0"),
+    (" defaultoverlap     allm4 metal4 allm3 metal3 84.03",
+     " defaultoverlap     allm4 metal4 allm3 metal3 84.03\n defaultoverlap     allm4 metal4 allm3 metal3 84.03"),
+], ids=["garbled fringe", "sidewall without offset", "doubled overlap"])
+def test_changed_magic_rules_fail(tmp_path, tech_text, old, new):
+    print(f"magic rules: refusing {new.strip()!r}")
+    assert tech_text.count(old) == 1
+    (tmp_path / "sky130A.tech").write_text(tech_text.replace(old, new))
+    with pytest.raises(study.StudyError, match="not 1"):
+        study.magic_rules(tmp_path / "sky130A.tech")
+
+
+def test_missing_tech_file_fails(tmp_path):
+    print("magic rules: refusing a missing tech file")
+    with pytest.raises(study.StudyError, match="does not exist"):
+        study.magic_rules(tmp_path / "sky130A.tech")
+
+
+# Hand wiring
+
+def test_hand_wiring_of_one_large_unit():
+    # A 30 um unit leaves a 29.72 um sheet inside 0.14 um insets, 1.12 um from the ring.
+    print("hand wiring: 29.72 um square sheet, 883.28 um2 and 118.88 um of edge")
+    wiring = study.hand_wiring(MimArray("mim", w=30.0, l=30.0, rows=1, columns=1), study.magic_rules())
+    assert wiring.overlap_ff == pytest.approx(883.2784 * 84.03e-3, rel=1e-9)
+    assert wiring.fringe_ff == pytest.approx(118.88 * 70.52e-3, rel=1e-9)
+    assert wiring.ring_ff == pytest.approx(118.88 * 94.0e-3 / 1.69, rel=1e-9)
+    assert wiring.total_ff == pytest.approx(74.222 + 8.383 + 6.612, abs=0.01)
+
+
+def test_hand_wiring_of_a_column():
+    print("hand wiring: three 2 x 30 um units in a column, a 1.72 x 91.4 um sheet")
+    wiring = study.hand_wiring(MimArray("mim", w=2.0, l=30.0, rows=3, columns=1), study.magic_rules())
+    assert wiring.overlap_ff == pytest.approx(1.72 * 91.4 * 84.03e-3, rel=1e-9)
+    assert wiring.fringe_ff + wiring.ring_ff == pytest.approx(186.24 * (70.52e-3 + 94.0e-3 / 1.69), rel=1e-9)
+
+
+# Wiring window
+
+def test_window_in_measured_over_model():
+    print("window: 100 fF of hand wiring on 1000 fF of model gives 1.075 to 1.11")
+    assert study.window(1000.0, 100.0) == pytest.approx((1.075, 1.11))
+
+
+@pytest.mark.parametrize("share", [0.75, 0.9, 1.10])
+def test_share_inside_the_window_is_taken(share):
+    print(f"window: measured wiring of {share} of the hand wiring is taken")
+    least, greatest = study.hold({"mim": (1000.0 + share * 100.0, 1000.0, 100.0)})
+    assert least == greatest == ("mim", pytest.approx(share))
+
+
+@pytest.mark.parametrize("share", [0.7499, 1.1001, 0.5, 2.0, 0.0, -0.1])
+def test_share_past_the_window_fails(share):
+    print(f"window: measured wiring of {share} of the hand wiring is refused")
     with pytest.raises(study.StudyError, match="outside"):
-        study.agreement(ratio * 1000.0, 1000.0)
+        study.hold({"mim": (1000.0 + share * 100.0, 1000.0, 100.0)})
+
+
+def test_every_cell_outside_is_named():
+    print("window: two cells outside and one inside, both named in the failure")
+    figures = {"low": (1070.0, 1000.0, 100.0), "inside": (1090.0, 1000.0, 100.0), "high": (1120.0, 1000.0, 100.0)}
+    with pytest.raises(study.StudyError, match="low measures 1.0700.*high measures 1.1200"):
+        study.hold(figures)
+
+
+@pytest.mark.parametrize("order", [("small", "large"), ("large", "small")])
+def test_least_and_greatest_share_in_either_order(order):
+    print(f"window: shares 0.8 and 1.05, given as {order}")
+    figures = {"small": (10.8, 10.0, 1.0), "large": (1105.0, 1000.0, 100.0)}
+    least, greatest = study.hold({name: figures[name] for name in order})
+    assert least == ("small", pytest.approx(0.8))
+    assert greatest == ("large", pytest.approx(1.05))
+
+
+@pytest.mark.parametrize("figures", [
+    {},
+    {"mim": (float("nan"), 1000.0, 100.0)},
+    {"mim": (1090.0, None, 100.0)},
+    {"mim": ("1090", 1000.0, 100.0)},
+    {"mim": (1090.0, 1000.0, float("inf"))},
+    {"mim": (1090.0, 1000.0, 0.0)},
+    {"mim": (1090.0, 0.0, 100.0)},
+    {"mim": (1090.0, 1000.0)},
+    {"mim": None},
+], ids=["empty", "nan", "missing model", "text", "infinite", "no wiring", "no model", "short", "none"])
+def test_missing_or_garbled_figures_fail(figures):
+    print(f"window: refusing {figures}")
+    with pytest.raises(study.StudyError):
+        study.hold(figures)
 
 
 # Extracted load against the hand calculation
@@ -215,6 +309,7 @@ def test_extracted_load_matches_hand_calculation(tmp_path):
     (tmp_path / "extracted.spice").write_text(text)
     measured = study.measure(tmp_path / "extracted.spice", cell.name, tmp_path / "ngspice")
     hand = study.hand_ff(cell, study.kit_model())
-    ratio = study.agreement(measured, hand)
-    print(f"measured {measured:.1f} fF, hand {hand:.1f} fF, ratio {ratio:.4f}")
+    wiring = study.hand_wiring(cell, study.magic_rules())
+    (_, share), _ = study.hold({cell.name: (measured, hand, wiring.total_ff)})
+    print(f"measured {measured:.1f} fF, model {hand:.1f} fF, {share:.3f} of {wiring.total_ff:.1f} fF of hand wiring")
     assert measured - hand == pytest.approx(study.wiring_ff(text) + study.other_ff(text), abs=0.5)
