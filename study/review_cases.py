@@ -6,13 +6,16 @@ import subprocess
 import sys
 import textwrap
 from dataclasses import dataclass
+from datetime import date
 from numbers import Real
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from ilistack.record import commit  # noqa: E402
 from ilistack.spice import SimulationError, ngspice_version, simulate  # noqa: E402
 
+COMMAND = "python3 study/review_cases.py"
 RUN = Path("build/study/review_cases")
 REPORT = Path(__file__).with_name("review_cases.md")
 NGSPICE = "ngspice"
@@ -106,10 +109,7 @@ def decide(currents):
                     floor=currents["hot floor"])
 
 
-
-
-
-def write_report(rows, decision, version):
+def write_report(rows, decision, run):
     diode_vgs = next(vgs for name, _, _, vgs, _ in POINTS if name == "cold diode")
 
     # Phrase each finding from the figures
@@ -132,8 +132,10 @@ def write_report(rows, decision, version):
         table.append(f"| {corner} | {temperature:g} | {vgs * 1000:.1f} | {vds * 1000:.1f} | {current:.4g} |")
     paragraphs = [
         "# Design review S3: the reference's range",
-        "This file is generated. `python3 study/review_cases.py`, run from the repository's root, writes it"
-        f" from ngspice-{version} runs in `{RUN}/`. Change the script and run it again rather than edit this file.",
+        f"This file is generated. `{COMMAND}`, run from the repository's root, writes it from ngspice runs in"
+        f" `{RUN}/`. Change the script and run it again rather than edit this file.",
+        f"Every figure here comes from one run with ngspice-{run['ngspice']}: `{run['command']}` on {run['date']}"
+        f" at commit {run['commit']}.",
         f"Each figure comes from one operating point of a single nfet_01v8_lvt of W/L = {W:g}/{L:g} um, with"
         " the kit's models in include form.",
         "\n".join(table),
@@ -155,7 +157,9 @@ def main():
 
     # Simulate each point
     try:
-        version = ngspice_version(NGSPICE)
+        run = {"command": COMMAND, "date": date.today().isoformat(), "commit": commit(REPORT),
+               "ngspice": ngspice_version(NGSPICE)}
+        print(f"review case S3 at commit {run['commit']}, ngspice-{run['ngspice']}", flush=True)
         rows, currents = [], {}
         for name, corner, temperature, vgs, vds in POINTS:
             current = drain_current(corner, temperature, vgs, vds)
@@ -171,7 +175,7 @@ def main():
     print(f"PTAT target at ff, 85 C: {decision.target:.4g} pA; VGS = 0: {decision.at_zero:.4g} pA; "
           f"VGS = VDS = {HOT_FLOOR * 1000:.1f} mV: {decision.floor:.4g} pA, {decision.floor / decision.target:.3g}"
           " times the target")
-    write_report(rows, decision, version)
+    write_report(rows, decision, run)
     print(f"wrote {REPORT}")
     print("case holds" if decision.holds else "case does not hold")
     return HOLDS if decision.holds else DOES_NOT_HOLD

@@ -82,6 +82,7 @@ def fake_study(monkeypatch, tmp_path, figures):
     monkeypatch.setattr(review_cases, "RUN", tmp_path / "run")
     monkeypatch.setattr(review_cases, "REPORT", tmp_path / "review_cases.md")
     monkeypatch.setattr(review_cases, "ngspice_version", lambda ngspice: "45")
+    monkeypatch.setattr(review_cases, "commit", lambda *generated: "abc1234")
     by_point = {(corner, temperature, vgs): figures[name] for name, corner, temperature, vgs, _ in review_cases.POINTS}
     monkeypatch.setattr(review_cases, "drain_current",
                         lambda corner, temperature, vgs, vds: by_point[(corner, temperature, vgs)])
@@ -104,6 +105,7 @@ def test_report_and_exit_status_follow_the_figures(monkeypatch, tmp_path, floor,
     assert verdict in text and other not in text
     assert "PTAT" in text and "PTAP" not in text
     assert "This file is generated. `python3 study/review_cases.py`" in text
+    assert "one run with ngspice-45: `python3 study/review_cases.py` on " in text and "at commit abc1234." in text
 
 
 def test_zero_gate_sentence_follows_the_figures(monkeypatch, tmp_path):
@@ -131,6 +133,7 @@ def test_unusable_ngspice_output_fails_the_study(monkeypatch, tmp_path, capsys, 
     monkeypatch.setattr(review_cases, "RUN", tmp_path / "run")
     monkeypatch.setattr(review_cases, "REPORT", tmp_path / "review_cases.md")
     monkeypatch.setattr(review_cases, "NGSPICE", str(fake_ngspice(tmp_path, output)))
+    monkeypatch.setattr(review_cases, "commit", lambda *generated: "abc1234")
     result = review_cases.main()
     printed = capsys.readouterr().out
     print(printed)
