@@ -1,7 +1,10 @@
 # Design review S3: the reference's range
 
 This file is generated. `python3 study/review_cases.py`, run from the repository's root, writes it from
-ngspice-45 runs in `build/study/review_cases/`. Change the script and run it again rather than edit this file.
+ngspice runs in `build/study/review_cases/`. Change the script and run it again rather than edit this file.
+
+Every figure here comes from one run with ngspice-45: `python3 study/review_cases.py` on 2026-12-24 at commit
+b08ada0.
 
 Each figure comes from one operating point of a single nfet_01v8_lvt of W/L = 4/0.5 um, with the kit's models
 in include form.
