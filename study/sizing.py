@@ -77,12 +77,49 @@ MISMATCH_SAMPLES = 40
 MAX_RUNS = 1000
 WORKERS = max(1, min(4, (os.cpu_count() or 1) - 1))
 RUN_ROOT = ROOT / "build" / "study" / "sizing"
+BENCHES = ROOT / "study" / "benches"
 REPORT = ROOT / "study" / "sizing.md"
 RESULT = ROOT / "study" / "sizing.json"
 
 COLUMN_FIGURES = ["current", "body", "gm", "gds", "cgg", "cdd", "cgd"]
 NOISE_COUNT = NOISE_POINTS_PER_DECADE * NOISE_DECADES + 1
 INVERTER_FIGURES = ["vsp_error_mv", "supply_pa", "gain_tf"] + [f"noise_{k}" for k in range(NOISE_COUNT)]
+
+
+# Testbench decks
+
+BENCH_NAMES = ("column", "inverter", "ota", "charge", "switching_point")
+PLACEHOLDER = re.compile(r"\{(\w+)\}")
+
+
+def read_bench(name, folder=None):
+    """Return the text of a testbench deck of study/benches, refusing a missing deck or a stray brace."""
+    path = Path(folder or BENCHES) / f"{name}.spice"
+    if not path.is_file():
+        raise SimulationError(f"testbench deck {path} does not exist")
+    text = path.read_text()
+    for number, line in enumerate(text.splitlines(), 1):
+        if re.search(r"[{}]", PLACEHOLDER.sub("", line)):
+            raise SimulationError(f"{path}, line {number}: garbled placeholder in {line.strip()!r}")
+    return text
+
+
+def bench(name, folder=None, **values):
+    """Return a testbench deck with each {name} placeholder replaced by its value's text.
+
+    A placeholder without a value and a value without a placeholder are
+    both refused, so that a deck and the script cannot drift apart.
+    """
+    text = read_bench(name, folder)
+    used = set(PLACEHOLDER.findall(text))
+    unknown = sorted(used - set(values))
+    if unknown:
+        raise SimulationError(f"testbench deck {name} has placeholder(s) the script does not fill: "
+                              f"{', '.join(unknown)}")
+    unused = sorted(set(values) - used)
+    if unused:
+        raise SimulationError(f"testbench deck {name} has no placeholder for {', '.join(unused)}")
+    return PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), text)
 
 
 # Kit coefficients
@@ -144,39 +181,10 @@ def bias_voltages(nfet_bias, pfet_bias):
 
 
 def column_deck(matrix, bias):
-    """Deck of one column at the switching point, with its small-signal figures.
-
-    The gate and drain each take an AC source in turn, at 10 Hz, where every
-    node of a series column is still quasi-static.
-    """
+    """Deck of one column at the switching point, with its small-signal figures."""
     n = matrix.device == NFET
-    source = 0.0 if n else VDD
-    body = bias if n else VDD - bias
-    return matrix_subckt(matrix) + f"""
-Vd d 0 {HALF}
-Vg g 0 {HALF}
-Vs s 0 {source}
-Vb b 0 {body}
-xcolumn d g s b {matrix.name}
-.control
-op
-let current = abs(i(vd))
-let body = abs(i(vb))
-print current body
-alter vg ac = 1
-ac lin 1 10 10
-let gm = abs(real(i(vd)))
-let cgg = abs(imag(i(vg))) / (2 * pi * 10)
-print gm cgg
-alter vg ac = 0
-alter vd ac = 1
-ac lin 1 10 10
-let gds = abs(real(i(vd)))
-let cdd = abs(imag(i(vd))) / (2 * pi * 10)
-let cgd = abs(imag(i(vg))) / (2 * pi * 10)
-print gds cdd cgd
-.endc
-"""
+    return bench("column", subcircuit=matrix_subckt(matrix), cell=matrix.name, half=HALF,
+                 source=0.0 if n else VDD, body=bias if n else VDD - bias)
 
 
 def column_matrix(device, l, series, w=UNIT_W):
@@ -349,34 +357,9 @@ def inverter_deck(cell, nfet_bias, pfet_bias):
     """
     well_p, well_n = bias_voltages(nfet_bias, pfet_bias)
     noise_stop = NOISE_START_HZ * 10 ** NOISE_DECADES
-    return inverter_subckt(cell) + f"""
-Vself vself 0 {VDD}
-xself yself yself vself 0 vpw vnw {cell.name}
-Vopen vopen 0 {VDD}
-Vin a 0 {HALF} ac 1
-xopen a y vopen 0 vpw vnw {cell.name}
-Vpw vpw 0 {well_p}
-Vnw vnw 0 {well_n}
-.control
-op
-let vsp_error_mv = 1000 * (v(yself) - {HALF})
-let supply_pa = -1e12 * i(vself)
-print vsp_error_mv supply_pa
-set vsp = $&v(yself)
-alter vin dc = $vsp
-tf v(y) vin
-let gain_tf = transfer_function
-print gain_tf
-noise v(y) vin dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ:g} {noise_stop:g}
-setplot noise1
-let k = 0
-while k < length(inoise_spectrum)
-  let density = inoise_spectrum[k]
-  echo noise_$&k = $&density
-  let k = k + 1
-end
-.endc
-"""
+    return bench("inverter", subcircuit=inverter_subckt(cell), cell=cell.name, vdd=VDD, half=HALF,
+                 well_p=well_p, well_n=well_n, points_per_decade=NOISE_POINTS_PER_DECADE,
+                 start_hz=f"{NOISE_START_HZ:g}", stop_hz=f"{noise_stop:g}")
 
 
 def noise_frequencies():
@@ -459,21 +442,8 @@ OTA_FIGURES = ["gm_ota", "gain_ota", "unity_gain_hz", "noise_10k", "supply_a", "
 def ota_deck(cell, nfet_bias, pfet_bias):
     """Deck of the six-inverter Nauta OTA with ideal 10 pF loads, for the study only."""
     well_p, well_n = bias_voltages(nfet_bias, pfet_bias)
-    return nauta_subckt(cell) + nauta_testbench(VDD, well_p, well_n, LOAD) + f""".control
-op
-let supply_a = -i(vdd)
-let well_p_a = abs(i(vpw))
-let well_n_a = abs(i(vnw))
-print supply_a well_p_a well_n_a
-{NAUTA_GAIN_AND_GM}ac dec 20 1 10meg
-let magnitude = abs(v(outp) - v(outn))
-meas ac unity_gain_hz when magnitude = 1 fall = 1
-noise v(outp, outn) vid dec 10 1 1meg
-setplot noise1
-let noise_10k = inoise_spectrum[40]
-print noise_10k
-.endc
-"""
+    return bench("ota", subcircuit=nauta_subckt(cell), testbench=nauta_testbench(VDD, well_p, well_n, LOAD),
+                 gain_and_gm=NAUTA_GAIN_AND_GM)
 
 
 def run_ota(cell, nfet_bias, pfet_bias, run_dir):
@@ -488,37 +458,11 @@ CHARGE_FIGURES = ["cgg", "cgd", "cdd"]
 
 
 def charge_deck(matrix, bias):
-    """Deck that steps the gate, then the drain, by 1 mV in 1 ns and integrates the charge.
-
-    The gate draws no DC current, so its charge gives Cgg and Cgd. The
-    drain's DC current changes by gds times the step, which over the 4 ns
-    window is some thousand times smaller than the charge, and is
-    subtracted all the same.
-    """
+    """Deck that steps the gate, then the drain, by 1 mV in 1 ns and integrates the charge."""
     n = matrix.device == NFET
-    source = 0.0 if n else VDD
-    body = bias if n else VDD - bias
     step = 1e-3
-    return matrix_subckt(matrix) + f"""
-Vd d 0 pwl(0 {HALF} 5n {HALF} 6n {HALF + step})
-Vg g 0 pwl(0 {HALF} 1n {HALF} 2n {HALF + step})
-Vs s 0 {source}
-Vb b 0 {body}
-xcolumn d g s b {matrix.name}
-.control
-tran 5p 10n
-meas tran qgg integ i(vg) from=0.5n to=4.5n
-meas tran qgd integ i(vg) from=4.5n to=9.5n
-meas tran idd_before find i(vd) at=4.5n
-meas tran idd_after find i(vd) at=9.5n
-meas tran qdd_total integ i(vd) from=4.5n to=9.5n
-let cgg = abs(qgg) / {step}
-let cgd = abs(qgd) / {step}
-let qdd = qdd_total - idd_before * 1.5n - idd_after * 3.5n
-let cdd = abs(qdd) / {step}
-print cgg cgd cdd
-.endc
-"""
+    return bench("charge", subcircuit=matrix_subckt(matrix), cell=matrix.name, half=HALF, stepped=HALF + step,
+                 step=step, source=0.0 if n else VDD, body=bias if n else VDD - bias)
 
 
 def charge_capacitances(device, l, bias, w=UNIT_W, run_dir=None):
@@ -529,20 +473,16 @@ def charge_capacitances(device, l, bias, w=UNIT_W, run_dir=None):
     return {name: value / w for name, value in figures.items()}
 
 
+def switching_point_deck(cell, nfet_bias, pfet_bias):
+    """Deck of a self-biased inverter that prints its switching point."""
+    well_p, well_n = bias_voltages(nfet_bias, pfet_bias)
+    return bench("switching_point", subcircuit=inverter_subckt(cell), cell=cell.name, vdd=VDD, half=HALF,
+                 well_p=well_p, well_n=well_n)
+
+
 def switching_point_samples(cell, nfet_bias, pfet_bias, samples, run_root):
     """Return the self-biased switching point, in mV from VDD/2, of mismatch samples seeded 1 to samples."""
-    well_p, well_n = bias_voltages(nfet_bias, pfet_bias)
-    deck = inverter_subckt(cell) + f"""
-Vdd vdd 0 {VDD}
-Vpw vpw 0 {well_p}
-Vnw vnw 0 {well_n}
-xself y y vdd 0 vpw vnw {cell.name}
-.control
-op
-let vsp_error_mv = 1000 * (v(y) - {HALF})
-print vsp_error_mv
-.endc
-"""
+    deck = switching_point_deck(cell, nfet_bias, pfet_bias)
     jobs = [(f"switching point sample {seed}", deck, ["vsp_error_mv"], Path(run_root) / f"sample_{seed:03d}",
              CORNER, TEMPERATURE, True, seed) for seed in range(1, samples + 1)]
     with ProcessPoolExecutor(WORKERS) as pool:
@@ -865,6 +805,10 @@ def plan_checks(pool, budget):
 
 def main():
     """Run the study, write its tables and figures, and return 0 when the chosen inverter meets every budget."""
+    # Check every testbench deck before the first run
+    for name in BENCH_NAMES:
+        read_bench(name)
+
     if RUN_ROOT.exists():
         shutil.rmtree(RUN_ROOT)
     RUN_ROOT.mkdir(parents=True)

@@ -313,6 +313,56 @@ def test_mismatch_coefficients_refuse_a_missing_or_garbled_file(tmp_path):
         sizing.mismatch_coefficients(tmp_path)
 
 
+# Testbench decks
+
+def test_every_bench_fills_without_a_brace_left():
+    n = column(current=100e-12)
+    p = column(PFET, current=200e-12)
+    cell = sizing.inverter("deck", n, p, 2, 2)
+    matrix = sizing.column_matrix(NFET, 4.0, 2)
+    decks = {"column": sizing.column_deck(matrix, 0.2), "charge": sizing.charge_deck(matrix, 0.2),
+             "inverter": sizing.inverter_deck(cell, 0.2, 0.2), "ota": sizing.ota_deck(cell, 0.2, 0.2),
+             "switching_point": sizing.switching_point_deck(cell, 0.2, 0.2)}
+    assert sorted(decks) == sorted(sizing.BENCH_NAMES)
+    for name, deck in decks.items():
+        print(f"{name}: {len(deck.splitlines())} lines")
+        assert ".control" in deck and ".endc" in deck
+        assert "{" not in deck and "}" not in deck
+    assert "Vb b 0 0.2\n" in decks["column"]
+    assert "noise v(y) vin dec 10 1 1e+06\n" in decks["inverter"]
+
+
+def test_a_missing_bench_fails(tmp_path):
+    with pytest.raises(SimulationError, match="does not exist"):
+        sizing.read_bench("column", tmp_path)
+
+
+@pytest.mark.parametrize("old,new", [
+    ("Vb b 0 {body}", "Vb b 0 {body"), ("Vb b 0 {body}", "Vb b 0 body}"), ("Vb b 0 {body}", "Vb b 0 {body-1}"),
+    ("Vb b 0 {body}", "Vb b 0 {{body}}"),
+])
+def test_a_garbled_placeholder_fails(tmp_path, old, new):
+    text = sizing.read_bench("column")
+    assert old in text
+    (tmp_path / "column.spice").write_text(text.replace(old, new))
+    with pytest.raises(SimulationError, match="garbled placeholder"):
+        sizing.bench("column", tmp_path, subcircuit="", cell="c", half=0.15, source=0.0, body=0.2)
+
+
+def test_a_placeholder_without_its_value_fails(tmp_path):
+    text = sizing.read_bench("column").replace("Vb b 0 {body}", "Vb b 0 {bulk}")
+    (tmp_path / "column.spice").write_text(text)
+    with pytest.raises(SimulationError, match="bulk"):
+        sizing.bench("column", tmp_path, subcircuit="", cell="c", half=0.15, source=0.0, body=0.2)
+
+
+def test_a_value_without_its_placeholder_fails(tmp_path):
+    text = sizing.read_bench("column").replace("Vb b 0 {body}", "Vb b 0 0.2")
+    (tmp_path / "column.spice").write_text(text)
+    with pytest.raises(SimulationError, match="body"):
+        sizing.bench("column", tmp_path, subcircuit="", cell="c", half=0.15, source=0.0, body=0.2)
+
+
 # The committed run and the drawn cell
 
 def committed():
