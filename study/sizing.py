@@ -1,8 +1,8 @@
 # Inverter sizing study
 
+import argparse
 import json
 import math
-import os
 import re
 import shutil
 import sys
@@ -20,8 +20,8 @@ from ilistack.primitives.inverter import MatchedInverter  # noqa: E402
 from ilistack.primitives.matrix import MatrixTransistor  # noqa: E402
 from ilistack.schematic import (NAUTA_GAIN_AND_GM, inverter_subckt, matrix_subckt, nauta_subckt,  # noqa: E402
                                nauta_testbench)
-from ilistack.spice import SimulationError, checked, model_dir, ngspice_version, simulate  # noqa: E402
-from ilistack.record import table  # noqa: E402
+from ilistack.spice import SimulationError, checked, model_dir, ngspice_version, simulate, workers  # noqa: E402
+from ilistack.record import commit, table  # noqa: E402
 
 VDD = 0.3
 HALF = VDD / 2
@@ -75,7 +75,7 @@ FLOOR_TOLERANCE = 0.05
 # Mismatch samples of the second calculation
 MISMATCH_SAMPLES = 40
 MAX_RUNS = 1000
-WORKERS = max(1, min(4, (os.cpu_count() or 1) - 1))
+WORKERS = min(3, workers())
 RUN_ROOT = ROOT / "build" / "study" / "sizing"
 BENCHES = ROOT / "study" / "benches"
 REPORT = ROOT / "study" / "sizing.md"
@@ -480,12 +480,12 @@ def switching_point_deck(cell, nfet_bias, pfet_bias):
                  well_p=well_p, well_n=well_n)
 
 
-def switching_point_samples(cell, nfet_bias, pfet_bias, samples, run_root):
+def switching_point_samples(cell, nfet_bias, pfet_bias, samples, run_root, worker_count=WORKERS):
     """Return the self-biased switching point, in mV from VDD/2, of mismatch samples seeded 1 to samples."""
     deck = switching_point_deck(cell, nfet_bias, pfet_bias)
     jobs = [(f"switching point sample {seed}", deck, ["vsp_error_mv"], Path(run_root) / f"sample_{seed:03d}",
              CORNER, TEMPERATURE, True, seed) for seed in range(1, samples + 1)]
-    with ProcessPoolExecutor(WORKERS) as pool:
+    with ProcessPoolExecutor(worker_count) as pool:
         results = list(pool.map(_simulate_job, jobs))
     return [checked(result, ["vsp_error_mv"])["vsp_error_mv"] for result in results]
 
@@ -803,8 +803,25 @@ def plan_checks(pool, budget):
     return {"devices": device_rows, "first": first, "second": second}
 
 
-def main():
-    """Run the study, write its tables and figures, and return 0 when the chosen inverter meets every budget."""
+def main(argv=None):
+    """Run the study, and return 0 when the chosen inverter meets every budget and 2 when the run fails."""
+    parser = argparse.ArgumentParser(description="sizing study of the OTA's inverter")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"ngspice processes at once, {WORKERS} by default")
+    arguments = parser.parse_args(argv)
+    if arguments.workers < 1:
+        parser.error("--workers must be at least 1")
+    command = " ".join(["python3 study/sizing.py", *(sys.argv[1:] if argv is None else argv)])
+    try:
+        return study(command, arguments.workers)
+    except (SimulationError, RuntimeError, ValueError, OSError) as failure:
+        print(f"sizing: {failure}", file=sys.stderr)
+        return 2
+
+
+def study(command, worker_count):
+    """Run every measurement, write the report and the figures, and return 0 when every budget is met."""
+
     # Check every testbench deck before the first run
     for name in BENCH_NAMES:
         read_bench(name)
@@ -815,11 +832,13 @@ def main():
     budget = Budget()
     coefficients = mismatch_coefficients()
     version = ngspice_version()
-    print(f"sizing: {CORNER}, {TEMPERATURE:g} C, VDD = {VDD} V, ngspice {version}, {WORKERS} workers,"
+    revision = commit(REPORT, RESULT)
+    print(f"sizing: {command} at commit {revision}")
+    print(f"sizing: {CORNER}, {TEMPERATURE:g} C, VDD = {VDD} V, ngspice {version}, {worker_count} workers,"
           f" runs under {RUN_ROOT}")
     print(f"sizing: mismatch coefficients {coefficients[NFET]:.3g} mV um (nfet), {coefficients[PFET]:.4g} mV um (pfet)")
 
-    with ProcessPoolExecutor(WORKERS) as pool:
+    with ProcessPoolExecutor(worker_count) as pool:
         # Measure the columns
         print("== columns")
         keys = [(d, l, s, b, UNIT_W) for d in (NFET, PFET) for l, s, b in product(LENGTHS, SERIES, BIASES)]
@@ -865,7 +884,7 @@ def main():
     # Sample its mismatch
     print(f"== mismatch: {MISMATCH_SAMPLES} samples of the chosen inverter")
     budget.take(MISMATCH_SAMPLES)
-    samples = switching_point_samples(cell, n.bias, p.bias, MISMATCH_SAMPLES, RUN_ROOT / "mismatch")
+    samples = switching_point_samples(cell, n.bias, p.bias, MISMATCH_SAMPLES, RUN_ROOT / "mismatch", worker_count)
     sampled = sample_sigma(samples)
     estimate = inverter_sigma(cell, n, p, coefficients)
     print(f"  sigma {sampled:.3f} mV over {MISMATCH_SAMPLES} samples, Pelgrom estimate {estimate:.3f} mV")
@@ -880,8 +899,9 @@ def main():
           f" power {ota['supply_a'] * VDD * 1e9:.1f} nW")
 
     result = {
-        "run": {"command": "python3 study/sizing.py", "date": date.today().isoformat(), "ngspice": version,
-                "corner": CORNER, "temperature": TEMPERATURE, "vdd": VDD, "runs": budget.count},
+        "run": {"command": command, "date": date.today().isoformat(), "commit": revision, "ngspice": version,
+                "corner": CORNER, "temperature": TEMPERATURE, "vdd": VDD, "runs": budget.count,
+                "workers": worker_count},
         "coefficients_mv_um": coefficients,
         "choice": {
             "nmos": {"w": cell.nmos.w, "l": cell.nmos.l, "columns": cell.nmos.columns, "series": cell.nmos.series},
@@ -946,9 +966,13 @@ def chosen_section(result):
 def write_report(result, columns, coefficients, sweep, candidates, plan):
     run = result["run"]
     header = (f"# Inverter sizing sweep\n\n"
-              f"This file is written by `{run['command']}`; edit the script, not this file. "
-              f"The run of {run['date']} used ngspice {run['ngspice']} at {run['corner']}, {run['temperature']:g} C "
-              f"and VDD = {run['vdd']} V, with the kit's models in the include form, {run['runs']} runs in all. "
+              f"This file is generated. `python3 study/sizing.py`, run from the repository's root, writes it and "
+              f"`study/sizing.json` from ngspice runs in `build/study/sizing/`, with the testbench decks of "
+              f"`study/benches/`. Change the script or a deck and run it again rather than edit these files.\n\n"
+              f"Every figure here comes from one run: `{run['command']}` on {run['date']} at commit {run['commit']}, "
+              f"ngspice {run['ngspice']} at {run['corner']}, {run['temperature']:g} C and VDD = {run['vdd']} V "
+              f"with the kit's models in the include form, {run['runs']} ngspice runs with one thread each over "
+              f"{run['workers']} workers. The mismatch samples are seeded 1 to {MISMATCH_SAMPLES}. "
               f"Every column has units of W = {UNIT_W:g} um, and every inverter is sized for "
               f"gmn + gmp = {TARGET_GM * 1e6:g} uS.\n")
     sweep_rows = [(f"{n.l:g}", n.series, f"{n.bias:g}", *sizing_cells(n, p, s, r, c)) for n, p, s, r, c in sweep]

@@ -337,6 +337,16 @@ def test_a_missing_bench_fails(tmp_path):
         sizing.read_bench("column", tmp_path)
 
 
+def test_the_study_stops_on_a_missing_bench(tmp_path, monkeypatch, capsys):
+    for name in sizing.BENCH_NAMES[:-1]:
+        (tmp_path / f"{name}.spice").write_text(sizing.read_bench(name))
+    monkeypatch.setattr(sizing, "BENCHES", tmp_path)
+    assert sizing.main(["--workers", "1"]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert f"{sizing.BENCH_NAMES[-1]}.spice does not exist" in error
+
+
 @pytest.mark.parametrize("old,new", [
     ("Vb b 0 {body}", "Vb b 0 {body"), ("Vb b 0 {body}", "Vb b 0 body}"), ("Vb b 0 {body}", "Vb b 0 {body-1}"),
     ("Vb b 0 {body}", "Vb b 0 {{body}}"),
