@@ -286,11 +286,15 @@ def even_columns(count):
     return max(2, 2 * round(count / 2))
 
 
+def column_counts(n, p, target=TARGET_GM, w=UNIT_W):
+    """Return the nfet and pfet column counts, not yet whole, of a centred inverter of the target Gm."""
+    current = target / (n.gm_over_current + p.gm_over_current)
+    return current / (n.current * w), current / (p.current * w)
+
+
 def size_for_gm(n, p, coefficients, target=TARGET_GM, w=UNIT_W):
     """Size a centred inverter of columns n and p for the target Gm, in whole columns of width w."""
-    current = target / (n.gm_over_current + p.gm_over_current)
-    nfet_columns = even_columns(current / (n.current * w))
-    pfet_columns = even_columns(current / (p.current * w))
+    nfet_columns, pfet_columns = (even_columns(count) for count in column_counts(n, p, target, w))
     nfet_width, pfet_width = nfet_columns * w, pfet_columns * w
     gmn, gmp = n.gm * nfet_width, p.gm * pfet_width
     nfet_area = nfet_width * n.series * n.l
@@ -507,6 +511,20 @@ def sample_sigma(values):
     return math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
 
 
+def inverter_gm(cell, n, p):
+    """gmn + gmp of a drawn inverter from the figures per um of its columns."""
+    return n.gm * cell.nmos.columns * cell.nmos.w + p.gm * cell.pmos.columns * cell.pmos.w
+
+
+def rounding_figures(cell, nearest, run, nearest_run, n, p):
+    """Return what rounding the nearest whole column counts to even changes, from the two inverter runs."""
+    return {"nfet_columns": nearest.nmos.columns, "pfet_columns": nearest.pmos.columns,
+            "vsp_error_mv": nearest_run.vsp_error_mv,
+            "vsp_shift_mv": run.vsp_error_mv - nearest_run.vsp_error_mv,
+            "gm": inverter_gm(nearest, n, p),
+            "gm_change": inverter_gm(cell, n, p) / inverter_gm(nearest, n, p) - 1}
+
+
 def inverter_sigma(cell, n, p, coefficients):
     """Pelgrom estimate of a drawn inverter's switching-point sigma in mV."""
     nfet_width = cell.nmos.columns * cell.nmos.w
@@ -549,6 +567,9 @@ PLAN_SECOND_SWEEP = [
     ((2.0, 2, 0.3), (4.0, 2, 0.3), 86.6, 181, 260, 62, 4067, 644, 36.0),
 ]
 PLAN_TOLERANCE = 0.2
+
+# Column of the first sweep whose body current shows the junction areas
+JUNCTION_COLUMN = (NFET, 2.0, 1, 0.3, 1.0)
 
 
 def ratio_flag(ours, theirs, tolerance=PLAN_TOLERANCE):
@@ -742,11 +763,18 @@ def plan_tables(checks):
         "First sweep in 1 um units. Each cell gives the plan's figure, this run's, and this run's with the "
         "junction areas left out of the netlist. The flag compares the plan with this run.",
         table(["nfet column", "pfet column", "Gain (dB)", "nfet (pA/um)", "pfet (pA/um)", "Over 20%"], first_rows),
+        junction_sentence(checks["junction"]),
         "Second sweep in 2 um units sized for 45 nA, with the same three figures in each cell. Devices leave "
         "out the dummy columns, as the plan's count does.",
         table(["nfet column", "pfet column", "nfet (pA/um)", "pfet (pA/um)", "nfet columns", "pfet columns",
                "Gate area (um2)", "Devices", "Gain (dB)", "Over 20%"], second_rows),
     ])
+
+
+def junction_sentence(junction):
+    return (f"The nfet column of {junction['column']} in {junction['w']:g} um units draws "
+            f"{junction['body_pa_um']:.1f} pA per um of body current with the junction areas and "
+            f"{junction['bare_body_pa_um']:.1f} pA per um without them.")
 
 
 def describe(c):
@@ -800,7 +828,9 @@ def plan_checks(pool, budget):
         figures, flagged = compare(names, plan_figures, ours, without)
         second.append({"nfet": describe(pairs[0][0]), "pfet": describe(pairs[0][1]), "figures": figures,
                        "flagged": flagged})
-    return {"devices": device_rows, "first": first, "second": second}
+    junction = {"column": describe(kit[JUNCTION_COLUMN]), "w": JUNCTION_COLUMN[4],
+                "body_pa_um": kit[JUNCTION_COLUMN].body * 1e12, "bare_body_pa_um": bare[JUNCTION_COLUMN].body * 1e12}
+    return {"devices": device_rows, "first": first, "second": second, "junction": junction}
 
 
 def main(argv=None):
@@ -881,6 +911,18 @@ def study(command, worker_count):
     print(f"  switching point {run.vsp_error_mv:+.3f} mV, gain {20 * math.log10(abs(run.gain)):.2f} dB,"
           f" current {run.current * 1e9:.2f} nA, flicker corner {run.corner_hz:.0f} Hz")
 
+    # Run the nearest whole column counts, before they are rounded to even
+    nearest_counts = tuple(round(count) for count in column_counts(n, p))
+    rounding = None
+    if nearest_counts != (cell.nmos.columns, cell.pmos.columns):
+        print(f"== nearest whole columns, {nearest_counts[0]} nfet and {nearest_counts[1]} pfet")
+        budget.take()
+        nearest = inverter("nearest_inverter", n, p, *nearest_counts, nfet_w=cell.nmos.w, pfet_w=cell.pmos.w)
+        nearest_run = run_inverter(nearest, n.bias, p.bias, RUN_ROOT / "nearest")
+        rounding = rounding_figures(cell, nearest, run, nearest_run, n, p)
+        print(f"  switching point {nearest_run.vsp_error_mv:+.3f} mV; rounding to even moves it by"
+              f" {rounding['vsp_shift_mv']:+.3f} mV and Gm by {rounding['gm_change'] * 100:+.2f}%")
+
     # Sample its mismatch
     print(f"== mismatch: {MISMATCH_SAMPLES} samples of the chosen inverter")
     budget.take(MISMATCH_SAMPLES)
@@ -917,6 +959,8 @@ def study(command, worker_count):
         "ota": {**ota, "node_pf": node_pf, "power_nw": ota["supply_a"] * VDD * 1e9,
                 "devices": OTA_INVERTERS * sizing.devices},
         "nfet": asdict(n), "pfet": asdict(p),
+        "rounding": rounding,
+        "junction": plan["junction"],
     }
     RESULT.write_text(json.dumps(result, indent=2) + "\n")
     write_report(result, columns, coefficients, sweep, candidates, plan)

@@ -373,6 +373,31 @@ def test_a_value_without_its_placeholder_fails(tmp_path):
         sizing.bench("column", tmp_path, subcircuit="", cell="c", half=0.15, source=0.0, body=0.2)
 
 
+# Rounding to even columns
+
+def test_rounding_figures_by_hand():
+    n = column(gm=3e-9)
+    p = column(PFET, gm=5e-9)
+    drawn = sizing.inverter("drawn", n, p, 10, 4)
+    nearest = sizing.inverter("nearest", n, p, 10, 5)
+    # 60 um of nfet and 24 or 30 um of pfet: 0.18 uS + 0.12 or 0.15 uS
+    assert sizing.inverter_gm(drawn, n, p) == pytest.approx(0.30e-6)
+    assert sizing.inverter_gm(nearest, n, p) == pytest.approx(0.33e-6)
+    runs = [sizing.InverterRun(10, k, error, 50e-9, -60.0, 10.0, 100.0) for k, error in ((4, -0.5), (5, 0.25))]
+    figures = sizing.rounding_figures(drawn, nearest, runs[0], runs[1], n, p)
+    assert (figures["nfet_columns"], figures["pfet_columns"]) == (10, 5)
+    assert figures["vsp_shift_mv"] == pytest.approx(-0.75)
+    assert figures["gm_change"] == pytest.approx(0.30 / 0.33 - 1)
+
+
+def test_column_counts_by_hand():
+    n = column(current=100e-12, gm=3e-9)
+    p = column(PFET, current=200e-12, gm=5e-9)
+    # 2.75 uS over 55 per V is 50 nA: 500 um of nfet and 250 um of pfet
+    assert sizing.column_counts(n, p, target=2.75e-6, w=5.0) == pytest.approx((100.0, 50.0))
+    assert sizing.column_counts(p, n, target=2.75e-6, w=5.0) == pytest.approx((50.0, 100.0))
+
+
 # The committed run and the drawn cell
 
 def committed():
