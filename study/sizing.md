@@ -1,6 +1,8 @@
 # Inverter sizing sweep
 
-This file is written by `python3 study/sizing.py`; edit the script, not this file. The run of 2026-12-24 used ngspice 45 at tt, 27 C and VDD = 0.3 V, with the kit's models in the include form, 250 runs in all. Every column has units of W = 6 um, and every inverter is sized for gmn + gmp = 3 uS.
+This file is generated. `python3 study/sizing.py`, run from the repository's root, writes it and `study/sizing.json` from ngspice runs in `build/study/sizing/`, with the testbench decks of `study/benches/`. Change the script or a deck and run it again rather than edit these files.
+
+Every figure here comes from one run: `python3 study/sizing.py --workers 3` on 2026-12-24 at commit 990d3c1, ngspice 45 at tt, 27 C and VDD = 0.3 V with the kit's models in the include form, 251 ngspice runs with one thread each over 3 workers. The mismatch samples are seeded 1 to 40. Every column has units of W = 6 um, and every inverter is sized for gmn + gmp = 3 uS.
 
 ## Columns
 
@@ -254,6 +256,8 @@ First sweep in 1 um units. Each cell gives the plan's figure, this run's, and th
 | 1 x 2 um, 0.3 V | 1 x 8 um, 0 V | 33.5 / 36.4 / 35.12 | 177 / 177.4 / 176.6 | 23.6 / 23.6 / 23.61 | gain |
 | 2 x 2 um, 0.3 V | 1 x 4 um, 0 V | 33.7 / 35.74 / 33.46 | 58.9 / 92.24 / 58.86 | 66.3 / 66.33 / 66.34 | gain, nfet |
 | 2 x 2 um, 0.3 V | 1 x 8 um, 0 V | 35.3 / 39.14 / 35.44 | 58.9 / 92.24 / 58.86 | 23.6 / 23.6 / 23.61 | gain, nfet |
+
+The nfet column of 1 x 2 um, 0.3 V in 1 um units draws 10.2 pA per um of body current with the junction areas and 80.1 pA per um without them.
 
 Second sweep in 2 um units sized for 45 nA, with the same three figures in each cell. Devices leave out the dummy columns, as the plan's count does.
 
