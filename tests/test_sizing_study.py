@@ -428,6 +428,16 @@ def test_committed_run_meets_every_budget():
     assert result["inverter"]["vsp_error_mv"] == pytest.approx(0.0, abs=sizing.TRIM_MV)
 
 
+def test_body_current_per_um_matches_the_ota_well_currents():
+    result = committed()
+    choice, ota = result["choice"], result["ota"]
+    for device, key, well in (("nfet", "nmos", "well_p_a"), ("pfet", "pmos", "well_n_a")):
+        matrix = choice[key]
+        expected = sizing.OTA_INVERTERS * matrix["columns"] * matrix["w"] * result[device]["body"]
+        print(f"{device} wells: {ota[well] * 1e9:.3f} nA in the OTA run, {expected * 1e9:.3f} nA from the columns")
+        assert ota[well] == pytest.approx(expected, rel=0.05)
+
+
 def test_report_quotes_the_committed_run():
     result = committed()
     report = (ROOT / "doc" / "sizing.md").read_text()
@@ -440,8 +450,29 @@ def test_report_quotes_the_committed_run():
         f"{20 * math.log10(abs(ota['gain_ota'])):.2f} dB", f"{ota['unity_gain_hz'] / 1e3:.2f} kHz",
         f"{ota['noise_10k'] * 1e9:.1f} nV/rtHz", f"{ota['power_nw']:.1f} nW", f"{mismatch['ota_estimate_mv']:.3f} mV",
         f"{mismatch['sigma_mv']:.3f} mV", f"{mismatch['estimate_mv']:.3f} mV", f"| {ota['devices']} |",
-        f"{result['run']['runs']} ngspice runs", result["run"]["date"],
+        f"{result['run']['runs']} ngspice runs", f"`{result['run']['command']}` on {result['run']['date']} "
+        f"at commit {result['run']['commit']}",
+    ]
+    rounding, junction = result["rounding"], result["junction"]
+    quoted += [
+        f"{rounding['nfet_columns']} and {rounding['pfet_columns']} columns",
+        f"by {rounding['vsp_shift_mv']:.3f} mV, from {rounding['vsp_error_mv']:+.3f} to {run['vsp_error_mv']:+.3f} mV",
+        f"by {-rounding['gm_change'] * 100:.2f}%",
+        f"{junction['bare_body_pa_um']:.1f} pA per um of body current without them and "
+        f"{junction['body_pa_um']:.1f} pA per um with them",
     ]
     missing = [text for text in quoted if text not in report]
     print(f"{len(quoted) - len(missing)} of {len(quoted)} figures of the run are quoted in doc/sizing.md")
     assert missing == []
+
+
+def test_guide_quotes_the_alternative_pair_from_the_report():
+    report = (ROOT / "study" / "sizing.md").read_text()
+    row = next(line for line in report.splitlines() if line.startswith("| 1 x 2 um, 0.2 V | 1 x 4 um, 0.2 V |"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    header = ["nfet column", "pfet column", *sizing.SIZING_HEADER]
+    figures = dict(zip(header, cells))
+    quote = (f"reaches {figures['Gain, columns (dB)']} dB and {figures['Unity gain (kHz)']} kHz, "
+             f"with {figures['Devices']} transistors")
+    print(f"the report's alternative: {quote}")
+    assert quote in (ROOT / "doc" / "sizing.md").read_text()
