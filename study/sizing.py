@@ -1,8 +1,8 @@
 # Inverter sizing study
 
+import argparse
 import json
 import math
-import os
 import re
 import shutil
 import sys
@@ -20,8 +20,8 @@ from ilistack.primitives.inverter import MatchedInverter  # noqa: E402
 from ilistack.primitives.matrix import MatrixTransistor  # noqa: E402
 from ilistack.schematic import (NAUTA_GAIN_AND_GM, inverter_subckt, matrix_subckt, nauta_subckt,  # noqa: E402
                                nauta_testbench)
-from ilistack.spice import SimulationError, checked, model_dir, ngspice_version, simulate  # noqa: E402
-from ilistack.record import table  # noqa: E402
+from ilistack.spice import SimulationError, checked, model_dir, ngspice_version, simulate, workers  # noqa: E402
+from ilistack.record import commit, table  # noqa: E402
 
 VDD = 0.3
 HALF = VDD / 2
@@ -75,14 +75,51 @@ FLOOR_TOLERANCE = 0.05
 # Mismatch samples of the second calculation
 MISMATCH_SAMPLES = 40
 MAX_RUNS = 1000
-WORKERS = max(1, min(4, (os.cpu_count() or 1) - 1))
+WORKERS = min(3, workers())
 RUN_ROOT = ROOT / "build" / "study" / "sizing"
+BENCHES = ROOT / "study" / "benches"
 REPORT = ROOT / "study" / "sizing.md"
 RESULT = ROOT / "study" / "sizing.json"
 
 COLUMN_FIGURES = ["current", "body", "gm", "gds", "cgg", "cdd", "cgd"]
 NOISE_COUNT = NOISE_POINTS_PER_DECADE * NOISE_DECADES + 1
 INVERTER_FIGURES = ["vsp_error_mv", "supply_pa", "gain_tf"] + [f"noise_{k}" for k in range(NOISE_COUNT)]
+
+
+# Testbench decks
+
+BENCH_NAMES = ("column", "inverter", "ota", "charge", "switching_point")
+PLACEHOLDER = re.compile(r"\{(\w+)\}")
+
+
+def read_bench(name, folder=None):
+    """Return the text of a testbench deck of study/benches, refusing a missing deck or a stray brace."""
+    path = Path(folder or BENCHES) / f"{name}.spice"
+    if not path.is_file():
+        raise SimulationError(f"testbench deck {path} does not exist")
+    text = path.read_text()
+    for number, line in enumerate(text.splitlines(), 1):
+        if re.search(r"[{}]", PLACEHOLDER.sub("", line)):
+            raise SimulationError(f"{path}, line {number}: garbled placeholder in {line.strip()!r}")
+    return text
+
+
+def bench(name, folder=None, **values):
+    """Return a testbench deck with each {name} placeholder replaced by its value's text.
+
+    A placeholder without a value and a value without a placeholder are
+    both refused, so that a deck and the script cannot drift apart.
+    """
+    text = read_bench(name, folder)
+    used = set(PLACEHOLDER.findall(text))
+    unknown = sorted(used - set(values))
+    if unknown:
+        raise SimulationError(f"testbench deck {name} has placeholder(s) the script does not fill: "
+                              f"{', '.join(unknown)}")
+    unused = sorted(set(values) - used)
+    if unused:
+        raise SimulationError(f"testbench deck {name} has no placeholder for {', '.join(unused)}")
+    return PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), text)
 
 
 # Kit coefficients
@@ -144,39 +181,10 @@ def bias_voltages(nfet_bias, pfet_bias):
 
 
 def column_deck(matrix, bias):
-    """Deck of one column at the switching point, with its small-signal figures.
-
-    The gate and drain each take an AC source in turn, at 10 Hz, where every
-    node of a series column is still quasi-static.
-    """
+    """Deck of one column at the switching point, with its small-signal figures."""
     n = matrix.device == NFET
-    source = 0.0 if n else VDD
-    body = bias if n else VDD - bias
-    return matrix_subckt(matrix) + f"""
-Vd d 0 {HALF}
-Vg g 0 {HALF}
-Vs s 0 {source}
-Vb b 0 {body}
-xcolumn d g s b {matrix.name}
-.control
-op
-let current = abs(i(vd))
-let body = abs(i(vb))
-print current body
-alter vg ac = 1
-ac lin 1 10 10
-let gm = abs(real(i(vd)))
-let cgg = abs(imag(i(vg))) / (2 * pi * 10)
-print gm cgg
-alter vg ac = 0
-alter vd ac = 1
-ac lin 1 10 10
-let gds = abs(real(i(vd)))
-let cdd = abs(imag(i(vd))) / (2 * pi * 10)
-let cgd = abs(imag(i(vg))) / (2 * pi * 10)
-print gds cdd cgd
-.endc
-"""
+    return bench("column", subcircuit=matrix_subckt(matrix), cell=matrix.name, half=HALF,
+                 source=0.0 if n else VDD, body=bias if n else VDD - bias)
 
 
 def column_matrix(device, l, series, w=UNIT_W):
@@ -278,11 +286,15 @@ def even_columns(count):
     return max(2, 2 * round(count / 2))
 
 
+def column_counts(n, p, target=TARGET_GM, w=UNIT_W):
+    """Return the nfet and pfet column counts, not yet whole, of a centred inverter of the target Gm."""
+    current = target / (n.gm_over_current + p.gm_over_current)
+    return current / (n.current * w), current / (p.current * w)
+
+
 def size_for_gm(n, p, coefficients, target=TARGET_GM, w=UNIT_W):
     """Size a centred inverter of columns n and p for the target Gm, in whole columns of width w."""
-    current = target / (n.gm_over_current + p.gm_over_current)
-    nfet_columns = even_columns(current / (n.current * w))
-    pfet_columns = even_columns(current / (p.current * w))
+    nfet_columns, pfet_columns = (even_columns(count) for count in column_counts(n, p, target, w))
     nfet_width, pfet_width = nfet_columns * w, pfet_columns * w
     gmn, gmp = n.gm * nfet_width, p.gm * pfet_width
     nfet_area = nfet_width * n.series * n.l
@@ -349,34 +361,9 @@ def inverter_deck(cell, nfet_bias, pfet_bias):
     """
     well_p, well_n = bias_voltages(nfet_bias, pfet_bias)
     noise_stop = NOISE_START_HZ * 10 ** NOISE_DECADES
-    return inverter_subckt(cell) + f"""
-Vself vself 0 {VDD}
-xself yself yself vself 0 vpw vnw {cell.name}
-Vopen vopen 0 {VDD}
-Vin a 0 {HALF} ac 1
-xopen a y vopen 0 vpw vnw {cell.name}
-Vpw vpw 0 {well_p}
-Vnw vnw 0 {well_n}
-.control
-op
-let vsp_error_mv = 1000 * (v(yself) - {HALF})
-let supply_pa = -1e12 * i(vself)
-print vsp_error_mv supply_pa
-set vsp = $&v(yself)
-alter vin dc = $vsp
-tf v(y) vin
-let gain_tf = transfer_function
-print gain_tf
-noise v(y) vin dec {NOISE_POINTS_PER_DECADE} {NOISE_START_HZ:g} {noise_stop:g}
-setplot noise1
-let k = 0
-while k < length(inoise_spectrum)
-  let density = inoise_spectrum[k]
-  echo noise_$&k = $&density
-  let k = k + 1
-end
-.endc
-"""
+    return bench("inverter", subcircuit=inverter_subckt(cell), cell=cell.name, vdd=VDD, half=HALF,
+                 well_p=well_p, well_n=well_n, points_per_decade=NOISE_POINTS_PER_DECADE,
+                 start_hz=f"{NOISE_START_HZ:g}", stop_hz=f"{noise_stop:g}")
 
 
 def noise_frequencies():
@@ -459,21 +446,8 @@ OTA_FIGURES = ["gm_ota", "gain_ota", "unity_gain_hz", "noise_10k", "supply_a", "
 def ota_deck(cell, nfet_bias, pfet_bias):
     """Deck of the six-inverter Nauta OTA with ideal 10 pF loads, for the study only."""
     well_p, well_n = bias_voltages(nfet_bias, pfet_bias)
-    return nauta_subckt(cell) + nauta_testbench(VDD, well_p, well_n, LOAD) + f""".control
-op
-let supply_a = -i(vdd)
-let well_p_a = abs(i(vpw))
-let well_n_a = abs(i(vnw))
-print supply_a well_p_a well_n_a
-{NAUTA_GAIN_AND_GM}ac dec 20 1 10meg
-let magnitude = abs(v(outp) - v(outn))
-meas ac unity_gain_hz when magnitude = 1 fall = 1
-noise v(outp, outn) vid dec 10 1 1meg
-setplot noise1
-let noise_10k = inoise_spectrum[40]
-print noise_10k
-.endc
-"""
+    return bench("ota", subcircuit=nauta_subckt(cell), testbench=nauta_testbench(VDD, well_p, well_n, LOAD),
+                 gain_and_gm=NAUTA_GAIN_AND_GM)
 
 
 def run_ota(cell, nfet_bias, pfet_bias, run_dir):
@@ -488,37 +462,11 @@ CHARGE_FIGURES = ["cgg", "cgd", "cdd"]
 
 
 def charge_deck(matrix, bias):
-    """Deck that steps the gate, then the drain, by 1 mV in 1 ns and integrates the charge.
-
-    The gate draws no DC current, so its charge gives Cgg and Cgd. The
-    drain's DC current changes by gds times the step, which over the 4 ns
-    window is some thousand times smaller than the charge, and is
-    subtracted all the same.
-    """
+    """Deck that steps the gate, then the drain, by 1 mV in 1 ns and integrates the charge."""
     n = matrix.device == NFET
-    source = 0.0 if n else VDD
-    body = bias if n else VDD - bias
     step = 1e-3
-    return matrix_subckt(matrix) + f"""
-Vd d 0 pwl(0 {HALF} 5n {HALF} 6n {HALF + step})
-Vg g 0 pwl(0 {HALF} 1n {HALF} 2n {HALF + step})
-Vs s 0 {source}
-Vb b 0 {body}
-xcolumn d g s b {matrix.name}
-.control
-tran 5p 10n
-meas tran qgg integ i(vg) from=0.5n to=4.5n
-meas tran qgd integ i(vg) from=4.5n to=9.5n
-meas tran idd_before find i(vd) at=4.5n
-meas tran idd_after find i(vd) at=9.5n
-meas tran qdd_total integ i(vd) from=4.5n to=9.5n
-let cgg = abs(qgg) / {step}
-let cgd = abs(qgd) / {step}
-let qdd = qdd_total - idd_before * 1.5n - idd_after * 3.5n
-let cdd = abs(qdd) / {step}
-print cgg cgd cdd
-.endc
-"""
+    return bench("charge", subcircuit=matrix_subckt(matrix), cell=matrix.name, half=HALF, stepped=HALF + step,
+                 step=step, source=0.0 if n else VDD, body=bias if n else VDD - bias)
 
 
 def charge_capacitances(device, l, bias, w=UNIT_W, run_dir=None):
@@ -529,23 +477,19 @@ def charge_capacitances(device, l, bias, w=UNIT_W, run_dir=None):
     return {name: value / w for name, value in figures.items()}
 
 
-def switching_point_samples(cell, nfet_bias, pfet_bias, samples, run_root):
-    """Return the self-biased switching point, in mV from VDD/2, of mismatch samples seeded 1 to samples."""
+def switching_point_deck(cell, nfet_bias, pfet_bias):
+    """Deck of a self-biased inverter that prints its switching point."""
     well_p, well_n = bias_voltages(nfet_bias, pfet_bias)
-    deck = inverter_subckt(cell) + f"""
-Vdd vdd 0 {VDD}
-Vpw vpw 0 {well_p}
-Vnw vnw 0 {well_n}
-xself y y vdd 0 vpw vnw {cell.name}
-.control
-op
-let vsp_error_mv = 1000 * (v(y) - {HALF})
-print vsp_error_mv
-.endc
-"""
+    return bench("switching_point", subcircuit=inverter_subckt(cell), cell=cell.name, vdd=VDD, half=HALF,
+                 well_p=well_p, well_n=well_n)
+
+
+def switching_point_samples(cell, nfet_bias, pfet_bias, samples, run_root, worker_count=WORKERS):
+    """Return the self-biased switching point, in mV from VDD/2, of mismatch samples seeded 1 to samples."""
+    deck = switching_point_deck(cell, nfet_bias, pfet_bias)
     jobs = [(f"switching point sample {seed}", deck, ["vsp_error_mv"], Path(run_root) / f"sample_{seed:03d}",
              CORNER, TEMPERATURE, True, seed) for seed in range(1, samples + 1)]
-    with ProcessPoolExecutor(WORKERS) as pool:
+    with ProcessPoolExecutor(worker_count) as pool:
         results = list(pool.map(_simulate_job, jobs))
     return [checked(result, ["vsp_error_mv"])["vsp_error_mv"] for result in results]
 
@@ -565,6 +509,20 @@ def sample_sigma(values):
             raise ValueError(f"sample {value!r} is not a finite number")
     mean = sum(values) / len(values)
     return math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
+
+
+def inverter_gm(cell, n, p):
+    """gmn + gmp of a drawn inverter from the figures per um of its columns."""
+    return n.gm * cell.nmos.columns * cell.nmos.w + p.gm * cell.pmos.columns * cell.pmos.w
+
+
+def rounding_figures(cell, nearest, run, nearest_run, n, p):
+    """Return what rounding the nearest whole column counts to even changes, from the two inverter runs."""
+    return {"nfet_columns": nearest.nmos.columns, "pfet_columns": nearest.pmos.columns,
+            "vsp_error_mv": nearest_run.vsp_error_mv,
+            "vsp_shift_mv": run.vsp_error_mv - nearest_run.vsp_error_mv,
+            "gm": inverter_gm(nearest, n, p),
+            "gm_change": inverter_gm(cell, n, p) / inverter_gm(nearest, n, p) - 1}
 
 
 def inverter_sigma(cell, n, p, coefficients):
@@ -609,6 +567,9 @@ PLAN_SECOND_SWEEP = [
     ((2.0, 2, 0.3), (4.0, 2, 0.3), 86.6, 181, 260, 62, 4067, 644, 36.0),
 ]
 PLAN_TOLERANCE = 0.2
+
+# Column of the first sweep whose body current shows the junction areas
+JUNCTION_COLUMN = (NFET, 2.0, 1, 0.3, 1.0)
 
 
 def ratio_flag(ours, theirs, tolerance=PLAN_TOLERANCE):
@@ -802,11 +763,18 @@ def plan_tables(checks):
         "First sweep in 1 um units. Each cell gives the plan's figure, this run's, and this run's with the "
         "junction areas left out of the netlist. The flag compares the plan with this run.",
         table(["nfet column", "pfet column", "Gain (dB)", "nfet (pA/um)", "pfet (pA/um)", "Over 20%"], first_rows),
+        junction_sentence(checks["junction"]),
         "Second sweep in 2 um units sized for 45 nA, with the same three figures in each cell. Devices leave "
         "out the dummy columns, as the plan's count does.",
         table(["nfet column", "pfet column", "nfet (pA/um)", "pfet (pA/um)", "nfet columns", "pfet columns",
                "Gate area (um2)", "Devices", "Gain (dB)", "Over 20%"], second_rows),
     ])
+
+
+def junction_sentence(junction):
+    return (f"The nfet column of {junction['column']} in {junction['w']:g} um units draws "
+            f"{junction['body_pa_um']:.1f} pA per um of body current with the junction areas and "
+            f"{junction['bare_body_pa_um']:.1f} pA per um without them.")
 
 
 def describe(c):
@@ -860,22 +828,47 @@ def plan_checks(pool, budget):
         figures, flagged = compare(names, plan_figures, ours, without)
         second.append({"nfet": describe(pairs[0][0]), "pfet": describe(pairs[0][1]), "figures": figures,
                        "flagged": flagged})
-    return {"devices": device_rows, "first": first, "second": second}
+    junction = {"column": describe(kit[JUNCTION_COLUMN]), "w": JUNCTION_COLUMN[4],
+                "body_pa_um": kit[JUNCTION_COLUMN].body * 1e12, "bare_body_pa_um": bare[JUNCTION_COLUMN].body * 1e12}
+    return {"devices": device_rows, "first": first, "second": second, "junction": junction}
 
 
-def main():
-    """Run the study, write its tables and figures, and return 0 when the chosen inverter meets every budget."""
+def main(argv=None):
+    """Run the study, and return 0 when the chosen inverter meets every budget and 2 when the run fails."""
+    parser = argparse.ArgumentParser(description="sizing study of the OTA's inverter")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"ngspice processes at once, {WORKERS} by default")
+    arguments = parser.parse_args(argv)
+    if arguments.workers < 1:
+        parser.error("--workers must be at least 1")
+    command = " ".join(["python3 study/sizing.py", *(sys.argv[1:] if argv is None else argv)])
+    try:
+        return study(command, arguments.workers)
+    except (SimulationError, RuntimeError, ValueError, OSError) as failure:
+        print(f"sizing: {failure}", file=sys.stderr)
+        return 2
+
+
+def study(command, worker_count):
+    """Run every measurement, write the report and the figures, and return 0 when every budget is met."""
+
+    # Check every testbench deck before the first run
+    for name in BENCH_NAMES:
+        read_bench(name)
+
     if RUN_ROOT.exists():
         shutil.rmtree(RUN_ROOT)
     RUN_ROOT.mkdir(parents=True)
     budget = Budget()
     coefficients = mismatch_coefficients()
     version = ngspice_version()
-    print(f"sizing: {CORNER}, {TEMPERATURE:g} C, VDD = {VDD} V, ngspice {version}, {WORKERS} workers,"
+    revision = commit(REPORT, RESULT)
+    print(f"sizing: {command} at commit {revision}")
+    print(f"sizing: {CORNER}, {TEMPERATURE:g} C, VDD = {VDD} V, ngspice {version}, {worker_count} workers,"
           f" runs under {RUN_ROOT}")
     print(f"sizing: mismatch coefficients {coefficients[NFET]:.3g} mV um (nfet), {coefficients[PFET]:.4g} mV um (pfet)")
 
-    with ProcessPoolExecutor(WORKERS) as pool:
+    with ProcessPoolExecutor(worker_count) as pool:
         # Measure the columns
         print("== columns")
         keys = [(d, l, s, b, UNIT_W) for d in (NFET, PFET) for l, s, b in product(LENGTHS, SERIES, BIASES)]
@@ -918,10 +911,22 @@ def main():
     print(f"  switching point {run.vsp_error_mv:+.3f} mV, gain {20 * math.log10(abs(run.gain)):.2f} dB,"
           f" current {run.current * 1e9:.2f} nA, flicker corner {run.corner_hz:.0f} Hz")
 
+    # Run the nearest whole column counts, before they are rounded to even
+    nearest_counts = tuple(round(count) for count in column_counts(n, p))
+    rounding = None
+    if nearest_counts != (cell.nmos.columns, cell.pmos.columns):
+        print(f"== nearest whole columns, {nearest_counts[0]} nfet and {nearest_counts[1]} pfet")
+        budget.take()
+        nearest = inverter("nearest_inverter", n, p, *nearest_counts, nfet_w=cell.nmos.w, pfet_w=cell.pmos.w)
+        nearest_run = run_inverter(nearest, n.bias, p.bias, RUN_ROOT / "nearest")
+        rounding = rounding_figures(cell, nearest, run, nearest_run, n, p)
+        print(f"  switching point {nearest_run.vsp_error_mv:+.3f} mV; rounding to even moves it by"
+              f" {rounding['vsp_shift_mv']:+.3f} mV and Gm by {rounding['gm_change'] * 100:+.2f}%")
+
     # Sample its mismatch
     print(f"== mismatch: {MISMATCH_SAMPLES} samples of the chosen inverter")
     budget.take(MISMATCH_SAMPLES)
-    samples = switching_point_samples(cell, n.bias, p.bias, MISMATCH_SAMPLES, RUN_ROOT / "mismatch")
+    samples = switching_point_samples(cell, n.bias, p.bias, MISMATCH_SAMPLES, RUN_ROOT / "mismatch", worker_count)
     sampled = sample_sigma(samples)
     estimate = inverter_sigma(cell, n, p, coefficients)
     print(f"  sigma {sampled:.3f} mV over {MISMATCH_SAMPLES} samples, Pelgrom estimate {estimate:.3f} mV")
@@ -936,8 +941,9 @@ def main():
           f" power {ota['supply_a'] * VDD * 1e9:.1f} nW")
 
     result = {
-        "run": {"command": "python3 study/sizing.py", "date": date.today().isoformat(), "ngspice": version,
-                "corner": CORNER, "temperature": TEMPERATURE, "vdd": VDD, "runs": budget.count},
+        "run": {"command": command, "date": date.today().isoformat(), "commit": revision, "ngspice": version,
+                "corner": CORNER, "temperature": TEMPERATURE, "vdd": VDD, "runs": budget.count,
+                "workers": worker_count},
         "coefficients_mv_um": coefficients,
         "choice": {
             "nmos": {"w": cell.nmos.w, "l": cell.nmos.l, "columns": cell.nmos.columns, "series": cell.nmos.series},
@@ -953,6 +959,8 @@ def main():
         "ota": {**ota, "node_pf": node_pf, "power_nw": ota["supply_a"] * VDD * 1e9,
                 "devices": OTA_INVERTERS * sizing.devices},
         "nfet": asdict(n), "pfet": asdict(p),
+        "rounding": rounding,
+        "junction": plan["junction"],
     }
     RESULT.write_text(json.dumps(result, indent=2) + "\n")
     write_report(result, columns, coefficients, sweep, candidates, plan)
@@ -1002,9 +1010,13 @@ def chosen_section(result):
 def write_report(result, columns, coefficients, sweep, candidates, plan):
     run = result["run"]
     header = (f"# Inverter sizing sweep\n\n"
-              f"This file is written by `{run['command']}`; edit the script, not this file. "
-              f"The run of {run['date']} used ngspice {run['ngspice']} at {run['corner']}, {run['temperature']:g} C "
-              f"and VDD = {run['vdd']} V, with the kit's models in the include form, {run['runs']} runs in all. "
+              f"This file is generated. `python3 study/sizing.py`, run from the repository's root, writes it and "
+              f"`study/sizing.json` from ngspice runs in `build/study/sizing/`, with the testbench decks of "
+              f"`study/benches/`. Change the script or a deck and run it again rather than edit these files.\n\n"
+              f"Every figure here comes from one run: `{run['command']}` on {run['date']} at commit {run['commit']}, "
+              f"ngspice {run['ngspice']} at {run['corner']}, {run['temperature']:g} C and VDD = {run['vdd']} V "
+              f"with the kit's models in the include form, {run['runs']} ngspice runs with one thread each over "
+              f"{run['workers']} workers. The mismatch samples are seeded 1 to {MISMATCH_SAMPLES}. "
               f"Every column has units of W = {UNIT_W:g} um, and every inverter is sized for "
               f"gmn + gmp = {TARGET_GM * 1e6:g} uS.\n")
     sweep_rows = [(f"{n.l:g}", n.series, f"{n.bias:g}", *sizing_cells(n, p, s, r, c)) for n, p, s, r, c in sweep]

@@ -313,6 +313,91 @@ def test_mismatch_coefficients_refuse_a_missing_or_garbled_file(tmp_path):
         sizing.mismatch_coefficients(tmp_path)
 
 
+# Testbench decks
+
+def test_every_bench_fills_without_a_brace_left():
+    n = column(current=100e-12)
+    p = column(PFET, current=200e-12)
+    cell = sizing.inverter("deck", n, p, 2, 2)
+    matrix = sizing.column_matrix(NFET, 4.0, 2)
+    decks = {"column": sizing.column_deck(matrix, 0.2), "charge": sizing.charge_deck(matrix, 0.2),
+             "inverter": sizing.inverter_deck(cell, 0.2, 0.2), "ota": sizing.ota_deck(cell, 0.2, 0.2),
+             "switching_point": sizing.switching_point_deck(cell, 0.2, 0.2)}
+    assert sorted(decks) == sorted(sizing.BENCH_NAMES)
+    for name, deck in decks.items():
+        print(f"{name}: {len(deck.splitlines())} lines")
+        assert ".control" in deck and ".endc" in deck
+        assert "{" not in deck and "}" not in deck
+    assert "Vb b 0 0.2\n" in decks["column"]
+    assert "noise v(y) vin dec 10 1 1e+06\n" in decks["inverter"]
+
+
+def test_a_missing_bench_fails(tmp_path):
+    with pytest.raises(SimulationError, match="does not exist"):
+        sizing.read_bench("column", tmp_path)
+
+
+def test_the_study_stops_on_a_missing_bench(tmp_path, monkeypatch, capsys):
+    for name in sizing.BENCH_NAMES[:-1]:
+        (tmp_path / f"{name}.spice").write_text(sizing.read_bench(name))
+    monkeypatch.setattr(sizing, "BENCHES", tmp_path)
+    assert sizing.main(["--workers", "1"]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert f"{sizing.BENCH_NAMES[-1]}.spice does not exist" in error
+
+
+@pytest.mark.parametrize("old,new", [
+    ("Vb b 0 {body}", "Vb b 0 {body"), ("Vb b 0 {body}", "Vb b 0 body}"), ("Vb b 0 {body}", "Vb b 0 {body-1}"),
+    ("Vb b 0 {body}", "Vb b 0 {{body}}"),
+])
+def test_a_garbled_placeholder_fails(tmp_path, old, new):
+    text = sizing.read_bench("column")
+    assert old in text
+    (tmp_path / "column.spice").write_text(text.replace(old, new))
+    with pytest.raises(SimulationError, match="garbled placeholder"):
+        sizing.bench("column", tmp_path, subcircuit="", cell="c", half=0.15, source=0.0, body=0.2)
+
+
+def test_a_placeholder_without_its_value_fails(tmp_path):
+    text = sizing.read_bench("column").replace("Vb b 0 {body}", "Vb b 0 {bulk}")
+    (tmp_path / "column.spice").write_text(text)
+    with pytest.raises(SimulationError, match="bulk"):
+        sizing.bench("column", tmp_path, subcircuit="", cell="c", half=0.15, source=0.0, body=0.2)
+
+
+def test_a_value_without_its_placeholder_fails(tmp_path):
+    text = sizing.read_bench("column").replace("Vb b 0 {body}", "Vb b 0 0.2")
+    (tmp_path / "column.spice").write_text(text)
+    with pytest.raises(SimulationError, match="body"):
+        sizing.bench("column", tmp_path, subcircuit="", cell="c", half=0.15, source=0.0, body=0.2)
+
+
+# Rounding to even columns
+
+def test_rounding_figures_by_hand():
+    n = column(gm=3e-9)
+    p = column(PFET, gm=5e-9)
+    drawn = sizing.inverter("drawn", n, p, 10, 4)
+    nearest = sizing.inverter("nearest", n, p, 10, 5)
+    # 60 um of nfet and 24 or 30 um of pfet: 0.18 uS + 0.12 or 0.15 uS
+    assert sizing.inverter_gm(drawn, n, p) == pytest.approx(0.30e-6)
+    assert sizing.inverter_gm(nearest, n, p) == pytest.approx(0.33e-6)
+    runs = [sizing.InverterRun(10, k, error, 50e-9, -60.0, 10.0, 100.0) for k, error in ((4, -0.5), (5, 0.25))]
+    figures = sizing.rounding_figures(drawn, nearest, runs[0], runs[1], n, p)
+    assert (figures["nfet_columns"], figures["pfet_columns"]) == (10, 5)
+    assert figures["vsp_shift_mv"] == pytest.approx(-0.75)
+    assert figures["gm_change"] == pytest.approx(0.30 / 0.33 - 1)
+
+
+def test_column_counts_by_hand():
+    n = column(current=100e-12, gm=3e-9)
+    p = column(PFET, current=200e-12, gm=5e-9)
+    # 2.75 uS over 55 per V is 50 nA: 500 um of nfet and 250 um of pfet
+    assert sizing.column_counts(n, p, target=2.75e-6, w=5.0) == pytest.approx((100.0, 50.0))
+    assert sizing.column_counts(p, n, target=2.75e-6, w=5.0) == pytest.approx((50.0, 100.0))
+
+
 # The committed run and the drawn cell
 
 def committed():
@@ -343,6 +428,16 @@ def test_committed_run_meets_every_budget():
     assert result["inverter"]["vsp_error_mv"] == pytest.approx(0.0, abs=sizing.TRIM_MV)
 
 
+def test_body_current_per_um_matches_the_ota_well_currents():
+    result = committed()
+    choice, ota = result["choice"], result["ota"]
+    for device, key, well in (("nfet", "nmos", "well_p_a"), ("pfet", "pmos", "well_n_a")):
+        matrix = choice[key]
+        expected = sizing.OTA_INVERTERS * matrix["columns"] * matrix["w"] * result[device]["body"]
+        print(f"{device} wells: {ota[well] * 1e9:.3f} nA in the OTA run, {expected * 1e9:.3f} nA from the columns")
+        assert ota[well] == pytest.approx(expected, rel=0.05)
+
+
 def test_report_quotes_the_committed_run():
     result = committed()
     report = (ROOT / "doc" / "sizing.md").read_text()
@@ -355,8 +450,29 @@ def test_report_quotes_the_committed_run():
         f"{20 * math.log10(abs(ota['gain_ota'])):.2f} dB", f"{ota['unity_gain_hz'] / 1e3:.2f} kHz",
         f"{ota['noise_10k'] * 1e9:.1f} nV/rtHz", f"{ota['power_nw']:.1f} nW", f"{mismatch['ota_estimate_mv']:.3f} mV",
         f"{mismatch['sigma_mv']:.3f} mV", f"{mismatch['estimate_mv']:.3f} mV", f"| {ota['devices']} |",
-        f"{result['run']['runs']} ngspice runs", result["run"]["date"],
+        f"{result['run']['runs']} ngspice runs", f"`{result['run']['command']}` on {result['run']['date']} "
+        f"at commit {result['run']['commit']}",
+    ]
+    rounding, junction = result["rounding"], result["junction"]
+    quoted += [
+        f"{rounding['nfet_columns']} and {rounding['pfet_columns']} columns",
+        f"by {rounding['vsp_shift_mv']:.3f} mV, from {rounding['vsp_error_mv']:+.3f} to {run['vsp_error_mv']:+.3f} mV",
+        f"by {-rounding['gm_change'] * 100:.2f}%",
+        f"{junction['bare_body_pa_um']:.1f} pA per um of body current without them and "
+        f"{junction['body_pa_um']:.1f} pA per um with them",
     ]
     missing = [text for text in quoted if text not in report]
     print(f"{len(quoted) - len(missing)} of {len(quoted)} figures of the run are quoted in doc/sizing.md")
     assert missing == []
+
+
+def test_guide_quotes_the_alternative_pair_from_the_report():
+    report = (ROOT / "study" / "sizing.md").read_text()
+    row = next(line for line in report.splitlines() if line.startswith("| 1 x 2 um, 0.2 V | 1 x 4 um, 0.2 V |"))
+    cells = [cell.strip() for cell in row.strip("|").split("|")]
+    header = ["nfet column", "pfet column", *sizing.SIZING_HEADER]
+    figures = dict(zip(header, cells))
+    quote = (f"reaches {figures['Gain, columns (dB)']} dB and {figures['Unity gain (kHz)']} kHz, "
+             f"with {figures['Devices']} transistors")
+    print(f"the report's alternative: {quote}")
+    assert quote in (ROOT / "doc" / "sizing.md").read_text()
