@@ -11,6 +11,51 @@ of ``signoff/pending`` keeps it open until then.
 A finding is high where it would leave a binding row or a planted fault unmet,
 and medium where it costs run time or margin.
 
+The figures in the last column come from the study reports and the sign-off
+run that each row names. Each report was written by one run, given here with
+its command, date and commit.
+
+.. list-table:: Runs behind the figures
+   :header-rows: 1
+   :widths: 20 30 12 10
+
+   * - Report
+     - Command
+     - Date
+     - Commit
+   * - ``study/sizing.md``
+     - ``python3 study/sizing.py --workers 3``
+     - 2026-12-24
+     - 990d3c1
+   * - ``study/switching_point.md``
+     - ``python3 study/switching_point.py``
+     - 2026-12-24
+     - 0b514ca
+   * - ``study/equations.md``
+     - ``python3 study/equations.py``
+     - 2026-12-24
+     - 4113c43
+   * - ``study/bias_range.md``
+     - ``python3 study/bias_range.py``
+     - 2026-12-24
+     - 0ba3357
+   * - ``study/cold_points.md``
+     - ``python3 study/cold_points.py``
+     - 2026-12-24
+     - a5b8703
+   * - ``study/review_cases.md``
+     - ``python3 study/review_cases.py``
+     - 2026-12-24
+     - b08ada0
+   * - ``study/mim_capacitance.md``
+     - ``python3 study/mim_capacitance.py``
+     - 2026-12-24
+     - b08ada0
+   * - ``study/xhigh_po_resistance.md``
+     - ``python3 study/xhigh_po_resistance.py``
+     - 2026-12-24
+     - b08ada0
+
 .. list-table:: Findings and what covers them
    :header-rows: 1
    :widths: 5 8 30 30 30
