@@ -275,8 +275,12 @@ its command, date and commit.
        passes.
      - Ring variants are signed off around a device and the ``tool:`` row is
        dropped.
-     - Not covered yet. The repairs of the third review will. The row stands as
-       ``primitives:lvs:ring_*``.
+     - Covered. ``ring_p_10x5``, ``ring_n_20x4_w1`` and ``ring_n_smallest`` each
+       hold one unit transistor, and the run of ``signoff run
+       signoff/primitives.toml`` on 2026-12-24 at ba35d12 passes them in drc, lvs
+       and pex and ends in SIGNOFF PASS. ``tests/test_guard_ring.py`` reads each
+       built ring, its unit and its body label ``b``. The ``tool:`` row is
+       dropped.
    * - T4
      - high
      - Fixed wells do not hold the corners. With the wells at the sizing's
