@@ -266,8 +266,12 @@ its command, date and commit.
        inverter trading trunks in a pair splits the centroids by 885 nm, and drc,
        lvs and the layout check pass it.
      - The centroid check runs on every configured pair.
-     - Not covered yet. The folding of the matrices will check the centroids in x
-       and y on the built GDS.
+     - Partly covered. ``tests/test_geometry.py::test_centroid_pair`` builds every
+       configured pair from the code and checks its centroids in x and y on the
+       built GDS, so a swap made in the writer fails it. A swap planted in a GDS still
+       passes ``make check-layout``, and the centroid check does not yet run in
+       ``signoff``. The folding of the matrices runs it on the folded pairs and
+       writes the swap as a case.
    * - T3
      - medium
      - A lone ring's lvs row is called a tool fault, while ``signoff`` refuses a

@@ -14,6 +14,12 @@ def build_cells(chosen, build_dir="build", drc=False, xschem=()):
     """Write the layout and netlist of each cell, except the netlists named in xschem."""
     build_dir = Path(build_dir)
 
+    # Refuse two cells of one name, whose files would overwrite each other
+    names = [cell.name for cell in chosen]
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise ValueError(f"{', '.join(doubled)}: two cells of one name in one build")
+
     # Draw every layout and netlist in memory first, so that bad parameters stop the build before any file
     chosen = [schematic.validated(cell) for cell in chosen]
     layouts = [(cell, cell.draw()) for cell in chosen]

@@ -1,5 +1,6 @@
 # Primitive parameters and drawing
 
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -9,8 +10,11 @@ import pytest
 
 from ilistack import build, check_layout, tech
 from ilistack.geometry import Layout
+from ilistack.primitives.guard_ring import GuardRing
 from ilistack.primitives.inverter import MatchedInverter
 from ilistack.primitives.matrix import MatrixTransistor, balanced, reached
+from ilistack.primitives.mim import MimArray
+from ilistack.primitives.resistor import XhighPoSegment
 from ilistack.primitives.ring import GROWTH_LIMIT, draw_ring
 
 sys.path.insert(0, str(Path(__file__).parent))
@@ -584,3 +588,36 @@ def test_layout_check_judges_each_matrix_by_its_own_ring(built):
         assert [matrix.device for matrix in matrices] == ["nfet", "pfet"]
         deep = Built(built, key)["dnwell"]
         assert (db.Region(matrices[0].ring) - deep).is_empty()
+
+
+# Bad input as a new user types it
+
+@pytest.mark.parametrize("make, message", [
+    (lambda: nmatrix(name="mine", w="2u"), "mine: W must be a number of um, not '2u'"),
+    (lambda: nmatrix(name="mine", w=float("nan")), "mine: W must be a finite number"),
+    (lambda: nmatrix(name="mine", l=float("inf")), "mine: L must be a finite number"),
+    (lambda: nmatrix(name="mine", columns=0), "mine: columns must be a whole number"),
+    (lambda: pmatrix(name="mine", series=0), "mine: series must be a whole number"),
+    (lambda: MimArray("cap", w="2u", l=2.0, rows=1, columns=1), "cap: unit W must be a number"),
+    (lambda: MimArray("cap", w=2.0, l=float("nan"), rows=1, columns=1), "cap: unit L"),
+    (lambda: XhighPoSegment("res", 0.35, float("inf")), "res: length must be a finite number"),
+    (lambda: GuardRing("ring", "2u", 2.0), "ring: width"),
+    (lambda: GuardRing("ring", 2.0, float("nan")), "ring: height must be a finite number"),
+    (lambda: MatchedInverter("inv", "n", pmatrix()), "inv: nmos must be a MatrixTransistor"),
+], ids=["string W", "NaN W", "infinite L", "zero columns", "zero series", "string MiM W", "NaN MiM L",
+        "infinite resistor", "string ring width", "NaN ring height", "string inverter matrix"])
+def test_bad_input_names_the_cell_and_parameter(make, message):
+    print(f"expecting ValueError '{message}'")
+    with pytest.raises(ValueError, match=re.escape(message)):
+        make()
+
+
+def test_two_cells_of_one_name_stop_the_build(tmp_path):
+    print("building two cells named alike")
+    first = nmatrix(name="twin")
+    second = pmatrix(name="twin")
+    with pytest.raises(ValueError, match="twin: two cells of one name"):
+        build.build_cells([first, second], tmp_path / "build")
+    assert not (tmp_path / "build").exists()
+    build.build_cells([first], tmp_path / "one")
+    assert (tmp_path / "one" / "gds" / "twin.gds").is_file()

@@ -148,3 +148,48 @@ def test_readme_example_builds_its_cells(tmp_path):
             assert (tmp_path / "mine" / folder / f"{name}.{suffix}").is_file()
     netlist = (tmp_path / "mine" / "netlist" / "my_inverter.spice").read_text()
     assert ".subckt my_n d g s b" in netlist and ".subckt my_p d g s b" in netlist
+
+
+# Pending list
+
+def placeholder_rows(text):
+    """Return the keys of the pending list that stand for no one item: a wildcard or a bare miss prefix."""
+    found = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        key = line.split()[0]
+        if "*" in key or key.startswith(("ilistack:miss:", "ilistack:crossing:")):
+            found.append(key)
+    return found
+
+
+def test_pending_list_holds_no_placeholder():
+    text = (ROOT / "signoff" / "pending").read_text()
+    print(f"checking {len(text.splitlines())} lines of signoff/pending for placeholder rows")
+    assert placeholder_rows(text) == []
+    assert placeholder_rows("ilistack:miss:*   nothing fails under it\n") == ["ilistack:miss:*"]
+    assert placeholder_rows("primitives:lvs:ring_*   tool: a row for every ring\n") == ["primitives:lvs:ring_*"]
+
+
+# Studies
+
+def study_imports(path, names):
+    """Return the names of other studies that a study script imports."""
+    found = []
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(?:from\s+(\w+)\s+import|import\s+(\w+))", line)
+        if match and (match.group(1) or match.group(2)) in names - {path.stem}:
+            found.append(match.group(1) or match.group(2))
+    return found
+
+
+def test_no_study_imports_another(tmp_path):
+    scripts = sorted((ROOT / "study").glob("*.py"))
+    names = {path.stem for path in scripts}
+    print(f"reading the imports of {len(scripts)} study scripts")
+    for path in scripts:
+        assert study_imports(path, names) == [], f"{path.name} imports another study"
+    planted = tmp_path / "equations.py"
+    planted.write_text("import math\nimport sizing  # noqa: E402\nfrom bias_range import restore\n")
+    assert study_imports(planted, names) == ["sizing", "bias_range"]

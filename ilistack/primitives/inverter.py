@@ -33,8 +33,10 @@ class MatchedInverter:
         check_name(self.name)
         if not isinstance(self.body_bias, bool):
             raise ValueError(f"{self.name}: body_bias must be True or False, not {self.body_bias!r}")
-        if not (isinstance(self.nmos, MatrixTransistor) and isinstance(self.pmos, MatrixTransistor)):
-            raise ValueError("a matched inverter takes two MatrixTransistor objects")
+        for what in ("nmos", "pmos"):
+            value = getattr(self, what)
+            if not isinstance(value, MatrixTransistor):
+                raise ValueError(f"{self.name}: {what} must be a MatrixTransistor, not {value!r}")
         if len({self.name, self.nmos.name, self.pmos.name}) < 3:
             raise ValueError(f"{self.name}: the inverter and its two matrices need three different names")
         if self.nmos.polarity != "n" or self.pmos.polarity != "p":

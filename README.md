@@ -8,7 +8,7 @@ The first primitive is the matrix transistor. It places m columns in parallel, a
 
 Every point of a matrix's diffusion lies within 14 um of a tap contact, 1 um inside the kit's latch-up rules LU.2 and LU.3. Where the columns are too tall for the ring's top and bottom sides to reach their middle, the matrix splits its columns into groups and draws a contacted tap strip between each two groups, tied to the ring on li. Each group has its own gate comb, and the metal 1 gate bus and the source and drain stripes run across the strips. The ring stays one closed ring, with one dummy column at each end of the whole array. The columns beside a strip see other neighbours than the rest, but every copy of one size is drawn alike, so two matrices of the same size still match. A unit too wide for any strip to reach its middle, in a column too tall for the ring to reach it, is refused, and the error gives the widest W and the tallest column that would do.
 
-The second primitive is the matched inverter. It joins one `nfet_01v8_lvt` matrix and one `pfet_01v8_lvt` matrix, with a p-tap ring around the nfet and an n-tap ring in n-well around the pfet. The two matrices are sized so that the inverter's self-biased switching point sits at VDD/2, and no pfet gate is shorter than 0.35 um.
+The second primitive is the matched inverter. It joins one `nfet_01v8_lvt` matrix and one `pfet_01v8_lvt` matrix, with a p-tap ring around the nfet and an n-tap ring in n-well around the pfet. You size the two matrices, and no pfet gate may be shorter than 0.35 um. The OTA's `matched_inverter` is sized so that its self-biased switching point sits at VDD/2, while the inverters of the size list cover the layout rules and are not centred.
 
 An inverter drawn with `body_bias=True` takes both wells as ports, so that they can be forward-biased. The nfet matrix then sits in a p-well isolated by deep n-well, and its p-tap ring is the net `vpw`. An n-well ring over the deep n-well's edge carries an n-tap ring on `vdd`. The pfet's n-tap ring is the net `vnw`, and its n-well keeps the 4.5 um of nwell.7 from the deep n-well. A p-tap ring on `vss` around the whole cell ties the substrate, and keeps half of dnwell.3 from the deep n-well to the cell's edge, so that two such cells can share one side of it.
 
@@ -30,9 +30,9 @@ The `res_xhigh_po` segment draws one straight resistor body of one of the kit's 
 | `xhigh_po_wW_lL` | one `res_xhigh_po` segment of width W and body length L | `p n b` |
 | `ring_*` | a guard ring, its net `b`, around one unit transistor | `d g s b`, or `d g s sub b` where an nfet sits in its own p-tap ring `sub` inside an n-well ring |
 
-In the inverter, both matrices connect `d` to `y` and `g` to `a`. The nfet matrix connects `s` to `vss` and `b` to `vpw`, and the pfet matrix connects `s` to `vdd` and `b` to `vnw`. A plain inverter, drawn with `body_bias=False` as the size list's are, has the ports `a y vdd vss` and ties each matrix's `b` to its `s`.
+In the inverter, both matrices connect `d` to `y` and `g` to `a`. The nfet matrix connects `s` to `vss` and `b` to `vpw`, and the pfet matrix connects `s` to `vdd` and `b` to `vnw`. A plain inverter, drawn with `body_bias=False`, has the ports `a y vdd vss` and ties each matrix's `b` to its `s`. The size list's inverters and pairs are plain, except `inv_bias_n20x10_p24x10` and `pair_bias_n20x10_p24x10`, which are body-biased.
 
-The OTA's inverter comes from the sizing report `doc/sizing.md`, which sizes it for gmn + gmp = 3 uS at tt and 27 C, near the middle of the `gm_typical` row where the plan aims it, and holds it against the plan's budgets. `python3 study/sizing.py` repeats its sweep in about 30 s on four cores and rewrites `study/sizing.md` and `study/sizing.json`.
+The OTA's inverter comes from the sizing report `doc/sizing.md`, which sizes it for gmn + gmp = 3 uS at tt and 27 C, near the middle of the `gm_typical` row, and holds it against the project's budgets. `python3 study/sizing.py` repeats its sweep of 251 ngspice runs, reading its testbench decks from `study/benches/`, and rewrites `study/sizing.md` and `study/sizing.json`.
 
 | Matrix | Columns x series | Unit W / L (um) | Gate area (um2) | Well |
 |---|---|---|---|---|
@@ -41,7 +41,7 @@ The OTA's inverter comes from the sizing report `doc/sizing.md`, which sizes it 
 
 The testbench `xschem/vsp.sch` holds `vpw` at 0.2 V and `vnw` at 0.2 V below `vdd` with ideal sources. In it, the extracted inverter's switching point lies 0.139 mV below VDD/2 at tt and 27 C, which is the `switching_point` row of `signoff run signoff/primitives.toml` on 2026-12-24, run by `make` after the pfet matrix went to 70 columns. Until a bias generator is built, whatever drives the OTA must supply the wells. The six inverters of the OTA draw 1.7 nA from the p-well source through their forward-biased junctions.
 
-Beside the OTA's own cells, `ilistack/cells.py` holds a size list that every landing signs off. Its 21 matrices and inverters cover each L bin and each W bin of the kit's `nfet_01v8_lvt` and `pfet_01v8_lvt` models, one column, one series unit, the shortest and longest L, the narrowest and widest W, an nfet and a pfet array with inner tap strips, inverters whose pfet matrix is a single column of W = 0.42 um, and a body-biased inverter whose inner tap strips lie in deep n-well, where Magic's tap reach is 14.075 um. Two more pairs draw a plain pair of single-column groups and a body-biased pair of tall columns in groups of up to four. Four MiM arrays take the smallest and the largest unit, a tall unit and a wide one, six segments take each of the kit's resistor widths and the shortest body, and three guard rings, each around one unit transistor, take both tap types, an n-well with a hole and one without, and a ring 1 um wide.
+Beside the OTA's own cells, `ilistack/cells.py` holds a size list, which `make` signs off with them in `signoff run signoff/primitives.toml`. That run ended in `SIGNOFF PASS` on 2026-12-24 at ba35d12. Its 21 matrices and inverters cover each L bin and each W bin of the kit's `nfet_01v8_lvt` and `pfet_01v8_lvt` models, one column, one series unit, the shortest and longest L, the narrowest and widest W, an nfet and a pfet array with inner tap strips, inverters whose pfet matrix is a single column of W = 0.42 um, and a body-biased inverter whose inner tap strips lie in deep n-well, where Magic's tap reach is 14.075 um. Two more pairs draw a plain pair of single-column groups and a body-biased pair of tall columns in groups of up to four. Four MiM arrays take the smallest and the largest unit, a tall unit and a wide one, six segments take each of the kit's resistor widths and the shortest body, and three guard rings, each around one unit transistor, take both tap types, an n-well with a hole and one without, and a ring 1 um wide.
 
 A Nauta OTA at 0.3 V follows, built from six identical matched inverters. It is the Gm-C integrator of a continuous-time delta-sigma modulator, with `inverter_pair` as its Inv1 and Inv2 and `mim_load` on each output.
 
@@ -67,11 +67,11 @@ from ilistack import equations
 gm = equations.ota_gm(isc=54.7e-9, n_p=1.67, n_n=1.23, temperature=27)
 ```
 
-`python3 study/equations.py` compares each equation with ngspice on the OTA's matched inverter and on the six-inverter OTA at tt and 27 C. It reads the slope factors, I_SC and the conductances from one ngspice operating point, runs the same netlists' sweeps and transients in about 40 s, and rewrites `study/equations.md` and `study/equations.json`. The report gives each comparison with its run. `tests/test_equation_comparison.py` repeats every run but the two at the thesis's 18.8 mV peak, and holds each ratio within its bound. The planted fault `doubled_gm` of `signoff/primitives.toml` checks that the test catches a wrong Gm. Where an equation misses its bound, its test stays in as a listed miss with a row of its own in `signoff/pending`, under the key that `MISS_KEYS` in `study/equations.py` gives it.
+`python3 study/equations.py` compares each equation with ngspice on the OTA's matched inverter and on the six-inverter OTA at tt and 27 C. It reads the slope factors, I_SC and the conductances from one ngspice operating point, runs the same netlists' sweeps and transients, and rewrites `study/equations.md` and `study/equations.json`. The report gives each comparison with its run. `tests/test_equation_comparison.py` repeats every run but the two at the thesis's 18.8 mV peak, and holds each ratio within its bound. The planted fault `doubled_gm` of `signoff/primitives.toml` checks that the test catches a wrong Gm. Where an equation misses its bound, its test stays in as a listed miss with a row of its own in `signoff/pending`, under the key that `MISS_KEYS` in `study/equations.py` gives it.
 
 ## Switching-point study
 
-`python3 study/switching_point.py` repeats the thesis's comparison of matrix transistors with equivalent single devices (A Calibration-Less CMOS Nauta OTA Topology at Ultra-Low Voltage and Ultra-Low Power, section 2.2, Tables 2 to 6) on SKY130 at 0.3 V. Its self-biased inverters hold 1x1 to 8x8 matrices of 2/2.5 um `nfet_01v8_lvt` units, three matrices in parallel, against one matrix of 1.2/2.5 um `pfet_01v8_lvt` units. Each equivalent is one device of m W by m L. The study gives the gain at the switching point and the switching point over 1,000 mismatch samples, the five corners, three supplies and five temperatures. It makes 8,096 ngspice runs, one for each sample, and took about 5 minutes on eight cores. It rewrites `study/switching_point.md` and `study/switching_point.json`. `tests/test_switching_point.py` runs a short form with 40 samples of the 1x1 and 8x8 inverters. It holds their sigma to a Pelgrom calculation from the kit's mismatch coefficients and the 1x1 gain to a second simulation, a step of the input.
+`python3 study/switching_point.py` repeats the thesis's comparison of matrix transistors with equivalent single devices (A Calibration-Less CMOS Nauta OTA Topology at Ultra-Low Voltage and Ultra-Low Power, section 2.2, Tables 2 to 6) on SKY130 at 0.3 V. Its self-biased inverters hold 1x1 to 8x8 matrices of 2/2.5 um `nfet_01v8_lvt` units, three matrices in parallel, against one matrix of 1.2/2.5 um `pfet_01v8_lvt` units. Each equivalent is one device of m W by m L. The study gives the gain at the switching point and the switching point over 1,000 mismatch samples, the five corners, three supplies and five temperatures. It makes 8,096 ngspice runs, one for each sample. It rewrites `study/switching_point.md` and `study/switching_point.json`. `tests/test_switching_point.py` runs a short form with 40 samples of the 1x1 and 8x8 inverters. It holds their sigma to a Pelgrom calculation from the kit's mismatch coefficients and the 1x1 gain to a second simulation, a step of the input.
 
 The 8x8 inverters of the run at commit 0b514ca on 2026-12-24 read as follows, at tt and 27 C.
 
@@ -91,7 +91,7 @@ The study bears on the OTA's sizing (`doc/sizing.md`) in these ways. Each row ci
 
 ## Bias range study
 
-`python3 study/bias_range.py` measures what the wells of the OTA's inverter can give at each of the 15 points of the binding rows, before any bias circuit is drawn. It extracts `matched_inverter` with `signoff extract`, sweeps one unit of each device against its well, and searches the wells that bring the replica's channel current back to its value at tt and 27 C with its switching point at VDD/2. It searches three ranges and then runs the replica, the six-inverter OTA and a beta-multiplier reference at each range's wells. The run makes 135 ngspice runs and took about 2.5 minutes on eight cores. It rewrites `study/bias_range.md`, `study/bias_range.json` and the reference's netlist `study/beta_reference.spice`, and `python3 study/bias_range.py --report-only` writes the report again from the JSON file. `tests/test_bias_range.py` reruns tt at 27 C and fs at 85 C and holds them to the committed figures.
+`python3 study/bias_range.py` measures what the wells of the OTA's inverter can give at each of the 15 points of the binding rows, before any bias circuit is drawn. It extracts `matched_inverter` with `signoff extract`, sweeps one unit of each device against its well, and searches the wells that bring the replica's channel current back to its value at tt and 27 C with its switching point at VDD/2. It searches three ranges and then runs the replica, the six-inverter OTA and a beta-multiplier reference at each range's wells. The run makes 135 ngspice runs. It rewrites `study/bias_range.md`, `study/bias_range.json` and the reference's netlist `study/beta_reference.spice`, and `python3 study/bias_range.py --report-only` writes the report again from the JSON file. `tests/test_bias_range.py` reruns tt at 27 C and fs at 85 C and holds them to the committed figures.
 
 The run at commit 0ba3357 on 2026-12-24 reads as follows. Each count is of 15 points, on the schematic OTA with ideal 10 pF loads.
 
@@ -181,7 +181,7 @@ build_cells([pair, load, resistor, ring], "build/mine")
 | `device` of a ring | its unit, `nfet_01v8_lvt` in a p-tap ring, and `pfet_01v8_lvt` (the default) or `nfet_01v8_lvt` in an n-tap ring. An nfet in an n-tap ring sits in a p-tap ring of its own, in a hole of the n-well |
 | cell names | SPICE identifiers, and an inverter's or a pair's name differs from its parts' names |
 
-To sign the cells off, write a configuration beside them, for example `build/mine/mine.toml`.
+To sign the cells off, write a configuration in a folder of your own, for example `mine/mine.toml`. Keep it out of `build/`, which `make clean` removes, and out of `signoff/`, since `make` runs every configuration there.
 
 ```toml
 include = "signoff/primitives.limits.toml"
@@ -192,7 +192,7 @@ layout = "build/mine/gds/{cell}.gds"
 schematic = "build/mine/netlist/{cell}.spice"
 ```
 
-Then `signoff run build/mine/mine.toml --only drc,lvs,pex` runs the kit's DRC, LVS and extraction on them and ends in `SIGNOFF PARTIAL`, since the other checks are left out. Every check that it ran must say `PASS`. To have every landing sign off a size, add it to `SIZES` in `ilistack/cells.py` and its name to the cells of `signoff/primitives.toml`.
+Then `signoff run mine/mine.toml --only drc,lvs,pex` runs the kit's DRC, LVS and extraction on them and ends in `SIGNOFF PARTIAL`, since the other checks are left out. Every check that it ran must say `PASS`. To have `make` sign off a size, add it to `SIZES` in `ilistack/cells.py` and its name to the cells of `signoff/primitives.toml`.
 
 ## Building and signing off
 
@@ -214,6 +214,13 @@ You can also run the steps on their own.
 | `make signoff` | runs `signoff run` on each configuration and prints the last line of each |
 | `make check-layout` | builds the layout and runs the project's layout check on every built cell that holds transistors, which looks at the dummy columns and their ties, the guard rings and their contacts, and the gates of each matrix |
 | `make clean` | removes `build/` |
+
+Two of the project's checks also run on any GDS file you give them.
+
+| Command | What it checks |
+|---|---|
+| `python3 -m ilistack.check_layout FILE` | every matrix transistor in the file: its dummy columns and their ties, its guard ring and the ring's contacts, and its gates |
+| `python3 -m ilistack.centroid FILE` | a common-centroid pair: the gate areas and centroids of its two inverters, `a1` and `a2`, and that each row holds as many columns of one as of the other |
 
 ## Sign-off
 
