@@ -13,9 +13,10 @@ PFET = "pfet_01v8_lvt"
 
 # OTA's matched inverter
 # Chosen by the sizing report (doc/sizing.md) for gmn + gmp = 3 uS at tt and
-# 27 C, with both wells forward-biased by 0.2 V.
-NMATRIX = MatrixTransistor("inverter_nmatrix", NFET, w=6.0, l=4.0, columns=106, series=1)
-PMATRIX = MatrixTransistor("inverter_pmatrix", PFET, w=6.0, l=4.0, columns=70, series=1)
+# 27 C, with both wells forward-biased by 0.2 V. The rows are those that
+# ilistack.primitives.inverter.folded() picks for a near-square cell.
+NMATRIX = MatrixTransistor("inverter_nmatrix", NFET, w=6.0, l=4.0, columns=106, series=1, rows=10)
+PMATRIX = MatrixTransistor("inverter_pmatrix", PFET, w=6.0, l=4.0, columns=70, series=1, rows=6)
 INVERTER = MatchedInverter("matched_inverter", NMATRIX, PMATRIX, body_bias=True)
 
 # OTA's Inv1 and Inv2, their columns interleaved one by one

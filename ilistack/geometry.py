@@ -113,6 +113,9 @@ class Layout:
     groups: list = field(default_factory=list)
     strips: list = field(default_factory=list)
 
+    # The parts of each row of a matrix, from the bottom row up
+    folds: list = field(default_factory=list)
+
     def add(self, layer, x0, y0, x1, y1):
         rect = Rect(layer, x0, y0, x1, y1)
         self.rects.append(rect)

@@ -59,18 +59,19 @@ def validated(cell):
 
 
 def dummy_lines(matrix):
-    """Instance lines of the dummy column at each end, its gates, body and ends on b.
+    """Instance lines of the dummy column at each end of each row, its gates, body and ends on b.
 
     A dummy column is contacted only at its two ends, so its inner nodes
     float, as they do in the layout, and the column is not a shorted device.
     """
     lines = []
-    for side in ("L", "R"):
-        inner = [f"d{side.lower()}1_{k}" for k in range(1, matrix.series)]
-        nodes = ["b", *inner, "b"]
-        for unit in range(1, matrix.series + 1):
-            lines.append(_device(f"XD{side}1U{unit}", (nodes[unit], "b", nodes[unit - 1], "b"),
-                                 matrix.device, matrix.w_nm, matrix.l_nm, unit, matrix.series))
+    for row in range(1, matrix.rows + 1):
+        for side in ("L", "R"):
+            inner = [f"d{side.lower()}{row}_{k}" for k in range(1, matrix.series)]
+            nodes = ["b", *inner, "b"]
+            for unit in range(1, matrix.series + 1):
+                lines.append(_device(f"XD{side}{row}U{unit}", (nodes[unit], "b", nodes[unit - 1], "b"),
+                                     matrix.device, matrix.w_nm, matrix.l_nm, unit, matrix.series))
     return lines
 
 
@@ -87,7 +88,7 @@ def matrix_subckt(matrix):
     width, length = matrix.w_nm, matrix.l_nm
     lines = [
         f"* {name}: {device} matrix of {matrix.columns} x {series} units W={um(width)} L={um(length)},"
-        " one dummy column each side",
+        f" {matrix.rows} row(s), one dummy column at each end of each row",
         "* written by ilistack.schematic from the parameters",
         f".subckt {name} {' '.join(matrix.ports)}",
     ]

@@ -1,10 +1,11 @@
 # Matched inverter
 
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, replace
 
 from ilistack import tech
 from ilistack.geometry import Layout, check_name, grown, reach, snap, trunk, via
-from ilistack.primitives.matrix import MatrixTransistor
+from ilistack.primitives.matrix import TRUNK_OFFSETS, MatrixTransistor
 from ilistack.primitives.ring import draw_ring
 
 PORTS = ("a", "y", "vdd", "vss")
@@ -48,6 +49,38 @@ class MatchedInverter:
 
     def draw(self):
         return draw_inverter(self)
+
+
+# Folding
+# An inverter counts as near square within this aspect ratio, and folded()
+# takes the least area among the row counts that reach it.
+SQUARE_ASPECT = 1.2
+
+
+def aspect(box):
+    width, height = box[2] - box[0], box[3] - box[1]
+    return max(width, height) / min(width, height)
+
+
+def folded(inverter, most_rows=None):
+    """Return the inverter with both matrices folded into the rows that make it near square.
+
+    Among the row counts up to most_rows whose cell lies within
+    SQUARE_ASPECT, the one of least area is taken, and where none does, the
+    one nearest square. By default most_rows is about twice the root of the
+    larger column count, since a square of columns needs about that many.
+    """
+    most_rows = most_rows or 2 * math.isqrt(max(inverter.nmos.columns, inverter.pmos.columns)) + 2
+    choices = []
+    for nrows in range(1, min(inverter.nmos.columns, most_rows) + 1):
+        for prows in range(1, min(inverter.pmos.columns, most_rows) + 1):
+            candidate = replace(inverter, nmos=replace(inverter.nmos, rows=nrows),
+                                pmos=replace(inverter.pmos, rows=prows))
+            box = candidate.draw().bbox()
+            area = (box[2] - box[0]) * (box[3] - box[1])
+            choices.append((aspect(box) > SQUARE_ASPECT, area if aspect(box) <= SQUARE_ASPECT else aspect(box),
+                            nrows, prows, candidate))
+    return min(choices, key=lambda choice: choice[:4])[4]
 
 
 def draw_well_ring(layout, hole, outer):
@@ -97,8 +130,7 @@ def draw_inverter(inverter):
     # Place the trunks one m2.2 apart about the centre line, ground and supply on it.
     # Every stripe of the narrowest legal matrix reaches these after lengthening
     # within its ring, so no pair of matrices is refused here.
-    pitch = tech.TRUNK_WIDTH + tech.MET2_SPACING
-    gate_x, rail_x, output_x = -pitch, 0, pitch
+    gate_x, rail_x, output_x = TRUNK_OFFSETS
 
     # Join the outputs
     ny = reach(layout, n["d"], output_x)

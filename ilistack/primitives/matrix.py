@@ -3,10 +3,15 @@
 from dataclasses import dataclass
 
 from ilistack import tech
-from ilistack.geometry import Layout, check_name, snap, to_nm, um
-from ilistack.primitives.ring import GROWTH_LIMIT, contact_inset, draw_ring
+from ilistack.geometry import Layout, check_name, reach, snap, to_nm, trunk, um, via
+from ilistack.primitives.ring import CUT_MARGIN, GROWTH_LIMIT, contact_inset, draw_ring
 
 PORTS = ("d", "g", "s", "b")
+
+# Metal 2 trunks that join a folded matrix's rows, gate, source and drain from
+# left to right about the centre, the order of a matched inverter's own trunks
+TRUNK_PITCH = tech.TRUNK_WIDTH + tech.MET2_SPACING
+TRUNK_OFFSETS = (-TRUNK_PITCH, 0, TRUNK_PITCH)
 
 # Spacings in x from a column's diffusion edge
 STRAP = tech.POLY_TO_DIFF + tech.POLY_WIDTH
@@ -40,12 +45,13 @@ class MatrixTransistor:
     l: float
     columns: int
     series: int
+    rows: int = 1
 
     def __post_init__(self):
         check_name(self.name)
         if self.device not in tech.DEVICES:
             raise ValueError(f"{self.name}: device must be one of {', '.join(tech.DEVICES)}, not {self.device!r}")
-        for what in ("columns", "series"):
+        for what in ("columns", "series", "rows"):
             value = getattr(self, what)
             if not isinstance(value, int) or isinstance(value, bool) or value < 1:
                 raise ValueError(f"{self.name}: {what} must be a whole number of at least 1, not {value!r}")
@@ -58,7 +64,10 @@ class MatrixTransistor:
                              f"({um(tech.MIN_WIDTH[self.device])} um)")
         if w > tech.MAX_WIDTH:
             raise ValueError(f"{self.name}: W = {self.w} um is over the largest {self.device} model bin")
-        if self.group_sizes() is None:
+        if self.rows > self.columns:
+            raise ValueError(f"{self.name}: {self.rows} rows leave a row without an active column, "
+                             f"since the matrix has {self.columns} column(s)")
+        if self.fold_sizes() is None:
             raise ValueError(self.latchup_refusal())
 
     @property
@@ -81,15 +90,25 @@ class MatrixTransistor:
     def gate_area_um2(self):
         return self.columns * self.series * self.w * self.l
 
-    def group_sizes(self):
-        """Return the number of columns in each group between tap strips, or None if none will do."""
+    def row_columns(self):
+        """Return the number of active columns in each row, the larger counts in the middle rows."""
+        return balanced(self.columns, self.rows)
+
+    def group_sizes(self, columns=None):
+        """Return the number of columns in each group of a row between tap strips, or None if none will do."""
+        columns = columns or self.columns
         if ring_reaches(stack_rows(self.l_nm, self.series)):
-            return [self.columns]
-        for count in range(1, self.columns + 1):
-            sizes = balanced(self.columns, count)
+            return [columns]
+        for count in range(1, columns + 1):
+            sizes = balanced(columns, count)
             if reached(self.w_nm, sizes):
                 return sizes
         return None
+
+    def fold_sizes(self):
+        """Return the group sizes of each row from the bottom up, or None if a row has none that will do."""
+        sizes = [self.group_sizes(columns) for columns in self.row_columns()]
+        return None if None in sizes else sizes
 
     def latchup_refusal(self):
         # Find the widest unit that a tap strip beside every column still reaches.
@@ -223,30 +242,34 @@ def draw_strap(layout, x0, rows):
     return pad_x0, pad_x0 + tech.POLY_PAD
 
 
-def draw_matrix(matrix, sizes=None, split=False, ring_width=tech.RING_WIDTH, least=(0, 0)):
-    """Draw the matrix inside its guard ring, source at the bottom, drain at the top.
+def shifted(rows, dy):
+    # Move a column's rows up by dy.
+    def up(pair):
+        return (pair[0] + dy, pair[1] + dy)
 
-    Columns too tall for the ring's top and bottom to reach are split into
-    groups, with a contacted tap strip between two groups, tied to the ring on li.
-    Other group sizes may be given. With split, each group keeps its own drain
-    and gate on metal 1, for a cell that joins the groups of two devices apart,
-    and only the source stripe runs across the whole array. The ring's inner
-    box is at least the least size in nm, centred on the array.
+    return Rows(pad_y0=rows.pad_y0 + dy, pad_y1=rows.pad_y1 + dy, cut=up(rows.cut), diff_y0=rows.diff_y0 + dy,
+                diff_y1=rows.diff_y1 + dy, gates=[y + dy for y in rows.gates], gate_y1=rows.gate_y1 + dy,
+                source=up(rows.source), drain=up(rows.drain))
+
+
+def draw_fold(layout, matrix, sizes, split, x0, dy):
+    """Draw one row of columns with a dummy column at each end, its pads and its stripes.
+
+    The row's first active column starts at x0 and its pads at dy. Returns
+    the row's parts for the ring and the strips that follow.
     """
-    sizes = sizes or matrix.group_sizes()
-    if sum(sizes) != matrix.columns or min(sizes) < 1:
-        raise ValueError(f"{matrix.name}: group sizes {sizes} do not split {matrix.columns} columns")
     w, l = matrix.w_nm, matrix.l_nm
     n = matrix.polarity == "n"
     diff, gate, contact = ("ndiff", "nfetlvt", "ndc") if n else ("pdiff", "pfetlvt", "pdc")
-    tap, tap_contact = ("psd", "psc") if n else ("nsd", "nsc")
-    layout = Layout(matrix.name)
-    rows = stack_rows(l, matrix.series)
+    tap = "psd" if n else "nsd"
+    rows = shifted(stack_rows(l, matrix.series), dy)
     inset = tech.CONTACT_INSET
     overhang = tech.LI_ENCLOSE_LICON_END
 
     # Place the columns in x, in groups split by tap strips where the ring cannot reach
     groups, strips = place_columns(w, sizes)
+    groups = [[x + x0 for x in group] for group in groups]
+    strips = [x + x0 for x in strips]
     active = [x for group in groups for x in group]
     array_x0, array_x1 = active[0], active[-1] + w
     dummies = [array_x0 - END_GAP - w, array_x1 + END_GAP]
@@ -263,13 +286,13 @@ def draw_matrix(matrix, sizes=None, split=False, ring_width=tech.RING_WIDTH, lea
     # Join each group's gates into a comb with a contact pad at each end
     pads = []
     for group in groups:
-        x0, x1 = group[0], group[-1] + w
+        left, right = group[0], group[-1] + w
         for y in rows.gates:
-            layout.add("poly", x0 - STRAP, y, x0, y + l)
-            layout.add("poly", x1, y, x1 + STRAP, y + l)
-            for left, right in zip(group, group[1:]):
-                layout.add("poly", left + w, y, right, y + l)
-        for strap_x0 in (x0 - STRAP, x1 + tech.POLY_TO_DIFF):
+            layout.add("poly", left - STRAP, y, left, y + l)
+            layout.add("poly", right, y, right + STRAP, y + l)
+            for first, second in zip(group, group[1:]):
+                layout.add("poly", first + w, y, second, y + l)
+        for strap_x0 in (left - STRAP, right + tech.POLY_TO_DIFF):
             pads.append(draw_strap(layout, strap_x0, rows))
 
     # Tie each dummy's gates to its own outer strap
@@ -293,7 +316,7 @@ def draw_matrix(matrix, sizes=None, split=False, ring_width=tech.RING_WIDTH, lea
         tap_cuts.append((x + STRIP_INSET, rows.diff_y0 + tech.TAP_ENCLOSE_LICON_END,
                          x + STRIP_INSET + tech.LICON_SIZE, rows.diff_y1 - tech.TAP_ENCLOSE_LICON_END))
 
-    # Run source and drain on li along each group, and on metal 1 across the whole array
+    # Run source and drain on li along each group, and on metal 1 across the whole row
     for group in groups:
         for y0, y1 in (rows.source, rows.drain):
             layout.add("li", group[0] + inset - overhang, y0, group[-1] + w - inset + overhang, y1)
@@ -308,71 +331,150 @@ def draw_matrix(matrix, sizes=None, split=False, ring_width=tech.RING_WIDTH, lea
 
     # Run the gate bus on metal 1 from the first comb pad to the last
     def gate_bus(first, last):
-        x0 = first[0] + tech.POLY_ENCLOSE_LICON_END - tech.MET1_ENCLOSE_MCON_END
-        x1 = last[1] - tech.POLY_ENCLOSE_LICON_END + tech.MET1_ENCLOSE_MCON_END
         y0, y1 = stripe(rows.cut)
-        return x0, y0, x1, y1
+        return (first[0] + tech.POLY_ENCLOSE_LICON_END - tech.MET1_ENCLOSE_MCON_END, y0,
+                last[1] - tech.POLY_ENCLOSE_LICON_END + tech.MET1_ENCLOSE_MCON_END, y1)
 
+    owned = []
     if split:
         # Give each group its own drain stripe and gate bus
-        layout.groups = []
         for index, group in enumerate(groups):
             y0, y1 = stripe(rows.drain)
             drain = (group[0] + inset - overhang, y0, group[-1] + w - inset + overhang, y1)
-            gate = gate_bus(pads[2 * index], pads[2 * index + 1])
+            bus = gate_bus(pads[2 * index], pads[2 * index + 1])
             layout.add("m1", *drain)
-            layout.add("m1", *gate)
-            layout.groups.append({"d": drain, "g": gate})
-        layout.strips = [(x, rows.diff_y0, x + STRIP_WIDTH, rows.diff_y1) for x in strips]
+            layout.add("m1", *bus)
+            owned.append({"d": drain, "g": bus})
     else:
         stripes["g"] = gate_bus(pads[0], pads[-1])
         layout.add("m1", *stripes["g"])
     for pad_x0, pad_x1 in pads:
         layout.add("li", pad_x0, rows.cut[0], pad_x1, rows.cut[1])
+    return dict(rows=rows, groups=owned, strips=[(x, rows.diff_y0, x + STRIP_WIDTH, rows.diff_y1) for x in strips],
+                stripes=stripes, pads=pads, ties=ties, tap_cuts=tap_cuts, dummies=dummies, active=active)
+
+
+def fold_span(w, sizes):
+    """Width of a row from the left edge of its left dummy to the right edge of its right dummy."""
+    groups, _ = place_columns(w, sizes)
+    return groups[-1][-1] + w + 2 * (END_GAP + w)
+
+
+def draw_matrix(matrix, sizes=None, split=False, ring_width=tech.RING_WIDTH, least=(0, 0), room=0):
+    """Draw the matrix inside its guard ring, source at the bottom of each row, drain at the top.
+
+    The columns fold into the matrix's rows, each with a dummy column at
+    each end and a contacted tap strip between two rows, tied to the ring,
+    and metal 2 trunks join the rows' gates, sources and drains. Columns too
+    tall for the strips and the ring to reach are split into groups, with a
+    contacted tap strip between two groups, tied to the strip or ring above
+    on li. Other group sizes may be given, a list for each row. With split,
+    each group keeps its own drain and gate on metal 1, for a cell that
+    joins the groups of two devices apart, and only the source stripe runs
+    across the whole row. The ring's inner box is at least the least size
+    in nm, centred on the array. Two rows lie at least room apart from the
+    lower one's drain stripe to the upper one's gate bus, for the tracks of
+    a cell that routes between them.
+    """
+    sizes = sizes or matrix.fold_sizes()
+    if sizes and isinstance(sizes[0], int):
+        sizes = [sizes]
+    if sum(sum(row) for row in sizes) != matrix.columns or min(min(row) for row in sizes) < 1:
+        raise ValueError(f"{matrix.name}: group sizes {sizes} do not split {matrix.columns} columns")
+    w = matrix.w_nm
+    n = matrix.polarity == "n"
+    tap, tap_contact = ("psd", "psc") if n else ("nsd", "nsc")
+    layout = Layout(matrix.name)
+    overhang = tech.LI_ENCLOSE_LICON_END
+    clear, gap = tech.RING_CLEARANCE, tech.DIFF_SPACING
+
+    # Stack the rows, each centred on the widest, with a tap strip midway between two
+    widest = max(fold_span(w, row) for row in sizes)
+    rows = stack_rows(matrix.l_nm, matrix.series)
+    folds, bands = [], []
+    dy = 0
+    for index, row in enumerate(sizes):
+        x0 = snap((widest - fold_span(w, row)) // 2)
+        part = Layout(matrix.name)
+        fold = draw_fold(part, matrix, row, split, x0, dy)
+        layout.rects.extend(part.rects)
+        folds.append(fold)
+        if index == len(sizes) - 1:
+            break
+        top = max(part.bbox()[3] + clear, fold["rows"].diff_y1 + gap)
+        below = max(clear - rows.pad_y0, gap - rows.diff_y0)
+        drain = sum(stripe(fold["rows"].drain)) // 2
+        dy = max(top + STRIP_WIDTH + below, drain + room - sum(stripe(rows.cut)) // 2)
+        y0 = snap((top + dy - below - STRIP_WIDTH) // 2)
+        bands.append((y0, y0 + STRIP_WIDTH))
 
     # Close the ring around everything, difftap.3 away from the diffusion
     shapes = layout.bbox()
-    diffusion = layout.bbox({diff, gate, contact})
-    clear, gap = tech.RING_CLEARANCE, tech.DIFF_SPACING
+    diffusion = layout.bbox({"ndiff", "pdiff", "nfetlvt", "pfetlvt", "ndc", "pdc"})
     inner = (min(shapes[0] - clear, diffusion[0] - gap), min(shapes[1] - clear, diffusion[1] - gap),
              max(shapes[2] + clear, diffusion[2] + gap), max(shapes[3] + clear, diffusion[3] + gap))
     inner = widened(inner, least)
     outer, inner = draw_ring(layout, inner, tap="p" if n else "n", width=ring_width, well=None if n else "box")
 
-    # Tie the dummies to the ring on li
-    for index, x in enumerate(dummies):
-        pad_x0, pad_x1 = ties[index]
-        left, right = (inner[0], pad_x1) if index == 0 else (pad_x0, inner[2])
-        layout.add("li", left, rows.cut[0], right, rows.cut[1])
-        for y0, y1 in (rows.source, rows.drain):
-            if index == 0:
-                layout.add("li", inner[0], y0, x + w - inset + overhang, y1)
-            else:
-                layout.add("li", x + inset - overhang, y0, inner[2], y1)
+    # Draw the tap strips between rows across the ring, with contacts clear of the ring's own
+    for y0, y1 in bands:
+        for layer in (tap, "li", "m1"):
+            layout.add(layer, inner[0], y0, inner[2], y1)
+        cut = (inner[0] + tech.RING_CORNER_GAP, y0 + CUT_MARGIN, inner[2] - tech.RING_CORNER_GAP, y1 - CUT_MARGIN)
+        layout.add(tap_contact, *cut)
+        layout.add("viali", *cut)
 
-    # Tie the tap strips to the ring's top on li, under the drain stripe
-    for x0, y0, x1, y1 in tap_cuts:
-        layout.add("li", x0, y0 - overhang, x1, inner[3])
+    # Tie each row's dummies to the ring, and its group strips to the strip or ring above, on li
+    ceilings = [y0 for y0, _ in bands] + [inner[3]]
+    for fold, ceiling in zip(folds, ceilings):
+        rows = fold["rows"]
+        for index, x in enumerate(fold["dummies"]):
+            pad_x0, pad_x1 = fold["ties"][index]
+            left, right = (inner[0], pad_x1) if index == 0 else (pad_x0, inner[2])
+            layout.add("li", left, rows.cut[0], right, rows.cut[1])
+            for y0, y1 in (rows.source, rows.drain):
+                if index == 0:
+                    layout.add("li", inner[0], y0, x + w - tech.CONTACT_INSET + overhang, y1)
+                else:
+                    layout.add("li", x + tech.CONTACT_INSET - overhang, y0, inner[2], y1)
+        for x0, y0, x1, y1 in fold["tap_cuts"]:
+            layout.add("li", x0, y0 - overhang, x1, ceiling)
 
     # Place the contacts last, over their layers
-    for pad_x0, pad_x1 in pads:
-        cut = (pad_x0 + tech.POLY_ENCLOSE_LICON_END, rows.cut[0], pad_x1 - tech.POLY_ENCLOSE_LICON_END, rows.cut[1])
-        layout.add("pc", *cut)
-        layout.add("viali", *cut)
-    for pad_x0, pad_x1 in ties:
-        layout.add("pc", pad_x0 + tech.POLY_ENCLOSE_LICON_END, rows.cut[0],
-                   pad_x1 - tech.POLY_ENCLOSE_LICON_END, rows.cut[1])
-    for cut in tap_cuts:
-        layout.add(tap_contact, *cut)
-    for x in active:
-        for y0, y1 in (rows.source, rows.drain):
-            layout.add("viali", x + inset, y0, x + w - inset, y1)
+    for fold in folds:
+        rows = fold["rows"]
+        for pad_x0, pad_x1 in fold["pads"]:
+            cut = (pad_x0 + tech.POLY_ENCLOSE_LICON_END, rows.cut[0], pad_x1 - tech.POLY_ENCLOSE_LICON_END, rows.cut[1])
+            layout.add("pc", *cut)
+            layout.add("viali", *cut)
+        for pad_x0, pad_x1 in fold["ties"]:
+            layout.add("pc", pad_x0 + tech.POLY_ENCLOSE_LICON_END, rows.cut[0],
+                       pad_x1 - tech.POLY_ENCLOSE_LICON_END, rows.cut[1])
+        for cut in fold["tap_cuts"]:
+            layout.add(tap_contact, *cut)
+        for x in fold["active"]:
+            for y0, y1 in (rows.source, rows.drain):
+                layout.add("viali", x + tech.CONTACT_INSET, y0, x + w - tech.CONTACT_INSET, y1)
 
-    # Label the ports on metal 1
+    # Join the rows on metal 2 at the centre, where a matched inverter runs its own trunks of the same nets
+    stripes = folds[-1]["stripes"]
+    if len(folds) > 1 and not split:
+        centre = snap((outer[0] + outer[2]) // 2)
+        for offset, net in zip(TRUNK_OFFSETS, ("g", "s", "d")):
+            x = centre + offset
+            ys = [reach(layout, fold["stripes"][net], x) for fold in folds]
+            for y in ys:
+                via(layout, x, y)
+            trunk(layout, x, min(ys), max(ys))
+
+    # Label the ports on metal 1, on the top row's stripes
     for net in ("d", "g", "s"):
         if net in stripes:
             layout.label(net, "m1", *stripes[net])
     layout.label("b", "m1", outer[0], outer[1], outer[2], inner[1])
     layout.stripes = stripes
     layout.ring = (outer, inner)
+    layout.folds = folds
+    layout.groups = [group for fold in folds for group in fold["groups"]]
+    layout.strips = [strip for fold in folds for strip in fold["strips"]]
     return layout
