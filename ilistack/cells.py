@@ -20,7 +20,9 @@ PMATRIX = MatrixTransistor("inverter_pmatrix", PFET, w=6.0, l=4.0, columns=70, s
 INVERTER = MatchedInverter("matched_inverter", NMATRIX, PMATRIX, body_bias=True)
 
 # OTA's Inv1 and Inv2, their columns interleaved one by one
-PAIR = CentroidPair("inverter_pair", INVERTER, INVERTER)
+# The rows are those that ilistack.primitives.pair.folded_pair() picks for a
+# near-square cell.
+PAIR = CentroidPair("inverter_pair", INVERTER, INVERTER, fold=(11, 7))
 
 # OTA's 10 pF load on each output
 # The study study/mim_capacitance.md chose 8 x 8 units, which the kit's model
@@ -31,16 +33,17 @@ MIM_LOAD = MimArray("mim_load", w=8.7, l=8.7, rows=8, columns=8)
 XSCHEM_CELLS = ("matched_inverter",)
 
 
-def size_name(device, w, l, columns, series):
+def size_name(device, w, l, columns, series, rows=1):
     def text(value):
         return f"{value:g}".replace(".", "p")
 
-    return f"{device[0]}_w{text(w)}_l{text(l)}_{columns}x{series}"
+    folded = f"_r{rows}" if rows > 1 else ""
+    return f"{device[0]}_w{text(w)}_l{text(l)}_{columns}x{series}{folded}"
 
 
-def matrix(device, w, l, columns, series):
-    return MatrixTransistor(size_name(device, w, l, columns, series), device, w=w, l=l,
-                            columns=columns, series=series)
+def matrix(device, w, l, columns, series, rows=1):
+    return MatrixTransistor(size_name(device, w, l, columns, series, rows), device, w=w, l=l,
+                            columns=columns, series=series, rows=rows)
 
 
 def inverter(name, nmos, pmos, body_bias=False):
@@ -49,10 +52,10 @@ def inverter(name, nmos, pmos, body_bias=False):
     return MatchedInverter(name, n, p, body_bias=body_bias)
 
 
-def pair(name, nmos, pmos, body_bias=False, interleave=1):
+def pair(name, nmos, pmos, body_bias=False, interleave=1, fold=(1, 1)):
     first = inverter(f"{name}_first", nmos, pmos, body_bias)
     second = inverter(f"{name}_second", nmos, pmos, body_bias)
-    return CentroidPair(name, first, second, interleave)
+    return CentroidPair(name, first, second, interleave, fold)
 
 
 # Size list
@@ -92,6 +95,14 @@ SIZES = (
     pair("pair_n4x2_p2x1", dict(w=1.0, l=0.5, columns=4, series=2), dict(w=0.42, l=0.35, columns=2, series=1)),
     pair("pair_bias_n20x10_p24x10", dict(w=2.0, l=3.0, columns=20, series=10),
          dict(w=2.0, l=3.0, columns=24, series=10), body_bias=True, interleave=4),
+
+    # Folded cells
+    matrix(NFET, 1.0, 0.5, 7, 2, rows=3),
+    matrix(PFET, 0.8, 0.7, 6, 2, rows=3),
+    inverter("inv_fold_n9x2_p6x1", dict(w=1.0, l=0.5, columns=9, series=2, rows=3),
+             dict(w=0.42, l=0.35, columns=6, series=1, rows=2)),
+    pair("pair_fold_n8x2_p4x2", dict(w=1.0, l=0.5, columns=8, series=2), dict(w=0.42, l=0.5, columns=4, series=2),
+         fold=(2, 2)),
 )
 
 # MiM arrays

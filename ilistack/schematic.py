@@ -169,7 +169,8 @@ def pair_subckt(pair):
         f"XN y1 y2 a1 a2 vss {nbody} {nrow.name}",
         f".ends {pair.name}",
     ]
-    return (row_subckt(nrow.name, pair.first.nmos) + row_subckt(prow.name, pair.first.pmos)
+    return (row_subckt(nrow.name, dataclasses.replace(pair.first.nmos, rows=nrow.rows))
+            + row_subckt(prow.name, dataclasses.replace(pair.first.pmos, rows=prow.rows))
             + "\n".join(lines) + "\n")
 
 

@@ -62,25 +62,27 @@ def aspect(box):
     return max(width, height) / min(width, height)
 
 
-def folded(inverter, most_rows=None):
-    """Return the inverter with both matrices folded into the rows that make it near square.
+def row_choices(columns):
+    # Offer row counts up to about twice the root of the column count, since a square of columns needs about that many.
+    return range(1, min(columns, 2 * math.isqrt(columns) + 2) + 1)
 
-    Among the row counts up to most_rows whose cell lies within
-    SQUARE_ASPECT, the one of least area is taken, and where none does, the
-    one nearest square. By default most_rows is about twice the root of the
-    larger column count, since a square of columns needs about that many.
-    """
-    most_rows = most_rows or 2 * math.isqrt(max(inverter.nmos.columns, inverter.pmos.columns)) + 2
+
+def near_square(candidates):
+    """Return the cell of least area within SQUARE_ASPECT, or the one nearest square where none is."""
     choices = []
-    for nrows in range(1, min(inverter.nmos.columns, most_rows) + 1):
-        for prows in range(1, min(inverter.pmos.columns, most_rows) + 1):
-            candidate = replace(inverter, nmos=replace(inverter.nmos, rows=nrows),
-                                pmos=replace(inverter.pmos, rows=prows))
-            box = candidate.draw().bbox()
-            area = (box[2] - box[0]) * (box[3] - box[1])
-            choices.append((aspect(box) > SQUARE_ASPECT, area if aspect(box) <= SQUARE_ASPECT else aspect(box),
-                            nrows, prows, candidate))
-    return min(choices, key=lambda choice: choice[:4])[4]
+    for order, cell in enumerate(candidates):
+        box = cell.draw().bbox()
+        area = (box[2] - box[0]) * (box[3] - box[1])
+        ratio = aspect(box)
+        choices.append((ratio > SQUARE_ASPECT, area if ratio <= SQUARE_ASPECT else ratio, order, cell))
+    return min(choices, key=lambda choice: choice[:3])[3]
+
+
+def folded(inverter):
+    """Return the inverter with both matrices folded into the rows that make it near square."""
+    return near_square(
+        replace(inverter, nmos=replace(inverter.nmos, rows=nrows), pmos=replace(inverter.pmos, rows=prows))
+        for nrows in row_choices(inverter.nmos.columns) for prows in row_choices(inverter.pmos.columns))
 
 
 def draw_well_ring(layout, hole, outer):

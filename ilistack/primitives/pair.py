@@ -1,11 +1,12 @@
 # Common-centroid inverter pair
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from ilistack import tech
-from ilistack.geometry import Layout, bus, check_name, snap, trunk, via, via2
-from ilistack.primitives.inverter import BIAS_GAP, MatchedInverter, draw_wells, stack
-from ilistack.primitives.matrix import MatrixTransistor, balanced, draw_matrix, reached, ring_reaches, stack_rows
+from ilistack.geometry import Layout, bus, check_name, reach, snap, trunk, via, via2
+from ilistack.primitives.inverter import BIAS_GAP, MatchedInverter, draw_wells, near_square, row_choices, stack
+from ilistack.primitives.matrix import (MatrixTransistor, balanced, draw_matrix, reached, ring_reaches, stack_rows,
+                                       stripe)
 
 PORTS = ("a1", "y1", "a2", "y2", "vdd", "vss")
 BODY_PORTS = ("vpw", "vnw")
@@ -17,6 +18,11 @@ TRACK_MARGIN = tech.MET3_SPACING
 # more for the supply's jog in a body-biased pair
 DRAIN_TRACKS = 4
 JOG_TRACKS = 1
+
+# Between two rows of a folded matrix, the lower row's drain tracks lie one and
+# two pitches above its drain stripe, the upper row's gate tracks one and two
+# pitches below its gate bus, and a pitch stays free between the two pairs.
+TRACK_ROOM = 5 * tech.BUS_PITCH
 
 # Metal 2 trunks at the ends of the buses
 END_TRUNK_WIDTH = tech.VIA2_SIZE
@@ -56,18 +62,26 @@ def pair_groups(matrix, interleave=1):
 
 @dataclass(frozen=True)
 class CentroidPair:
-    """Two equal matched inverters whose columns share one row per device, about a common centroid."""
+    """Two equal matched inverters whose columns share one matrix per device, about a common centroid.
+
+    fold gives the rows of the nfet and the pfet matrix.
+    """
 
     name: str
     first: MatchedInverter
     second: MatchedInverter
     interleave: int = 1
+    fold: tuple = (1, 1)
 
     def __post_init__(self):
         check_name(self.name)
         if not isinstance(self.interleave, int) or isinstance(self.interleave, bool) or self.interleave < 1:
             raise ValueError(f"{self.name}: interleave must be a whole number of columns, at least 1, "
                              f"not {self.interleave!r}")
+        if (not isinstance(self.fold, tuple) or len(self.fold) != 2
+                or not all(isinstance(rows, int) and not isinstance(rows, bool) and rows >= 1 for rows in self.fold)):
+            raise ValueError(f"{self.name}: fold must be two whole numbers of rows, for the nfet and the pfet, "
+                             f"not {self.fold!r}")
         if not (isinstance(self.first, MatchedInverter) and isinstance(self.second, MatchedInverter)):
             raise ValueError(f"{self.name}: a common-centroid pair takes two MatchedInverter objects")
         if not same_size(self.first, self.second):
@@ -78,12 +92,17 @@ class CentroidPair:
                 raise ValueError(
                     f"{self.name}: {matrix.name} has {matrix.columns} columns. A common-centroid pair places "
                     "each inverter's columns in mirror pairs, which needs an even count")
+        for rows, matrix in zip(self.fold, (self.first.nmos, self.first.pmos)):
+            if rows > matrix.columns // 2:
+                raise ValueError(
+                    f"{self.name}: {rows} rows of {matrix.name} leave a row without a mirror pair of each "
+                    f"inverter's columns, since each inverter has {matrix.columns}")
         names = {self.name, *(row.name for row in self.rows())}
         if len(names) < 3:
-            raise ValueError(f"{self.name}: the pair and its two rows need three different names")
-        for row, matrix in zip(self.rows(), (self.first.nmos, self.first.pmos)):
-            if pair_groups(matrix, self.interleave) is None:
-                raise ValueError(f"{self.name}: no split of the {row.name} row keeps its diffusion within the tap reach")
+            raise ValueError(f"{self.name}: the pair and its two matrices need three different names")
+        for row, split in zip(self.rows(), self.groups()):
+            if None in split:
+                raise ValueError(f"{self.name}: no split of a row of {row.name} keeps its diffusion within the tap reach")
 
     @property
     def ports(self):
@@ -94,18 +113,40 @@ class CentroidPair:
         return self.first.body_bias
 
     def rows(self):
-        """The nfet and the pfet row, each of both inverters' columns."""
+        """The nfet and the pfet matrix, each of both inverters' columns."""
         return tuple(
             MatrixTransistor(f"{self.name}_{matrix.polarity}", matrix.device, w=matrix.w, l=matrix.l,
-                             columns=2 * matrix.columns, series=matrix.series)
-            for matrix in (self.first.nmos, self.first.pmos))
+                             columns=2 * matrix.columns, series=matrix.series, rows=rows)
+            for matrix, rows in zip((self.first.nmos, self.first.pmos), self.fold))
 
     def groups(self):
-        """Group sizes and owners of the nfet and the pfet row."""
-        return tuple(pair_groups(matrix, self.interleave) for matrix in (self.first.nmos, self.first.pmos))
+        """Group sizes and owners of each row of the nfet and the pfet matrix, from the bottom row up.
+
+        Each row holds as many columns of one inverter as of the other, in
+        mirror pairs about its axis, and the owners swap from one row to the
+        next, so that the two inverters' centroids meet in x and in y.
+        """
+        found = []
+        for matrix, rows in zip((self.first.nmos, self.first.pmos), self.fold):
+            split = []
+            for index, pairs in enumerate(balanced(matrix.columns // 2, rows)):
+                groups = pair_groups(replace(matrix, columns=2 * pairs, rows=1), self.interleave)
+                if groups is not None and index % 2:
+                    groups = (groups[0], [1 - owner for owner in groups[1]])
+                split.append(groups)
+            found.append(split)
+        return tuple(found)
 
     def draw(self):
         return draw_pair(self)
+
+
+def folded_pair(pair):
+    """Return the pair with its two matrices folded into the rows that make it near square."""
+    nmos, pmos = pair.first.nmos, pair.first.pmos
+    return near_square(replace(pair, fold=(nrows, prows))
+                       for nrows in row_choices(nmos.columns) if nrows <= nmos.columns // 2
+                       for prows in row_choices(pmos.columns) if prows <= pmos.columns // 2)
 
 
 def end_trunk(layout, x, y0, y1):
@@ -122,12 +163,13 @@ def tracks(first, count, step):
 def draw_pair(pair):
     layout = Layout(pair.name)
     nrow, prow = pair.rows()
-    (nsizes, nowners), (psizes, powners) = pair.groups()
-    nmos = draw_matrix(nrow, nsizes, split=True)
-    pmos = draw_matrix(prow, psizes, split=True)
+    nsplit, psplit = pair.groups()
+    room = TRACK_ROOM if max(pair.fold) > 1 else 0
+    nmos = draw_matrix(nrow, [sizes for sizes, _ in nsplit], split=True, room=room)
+    pmos = draw_matrix(prow, [sizes for sizes, _ in psplit], split=True, room=room)
     bias = pair.body_bias
 
-    # Leave room between the rows for the drain buses, and the supply jog of a body-biased pair
+    # Leave room between the matrices for the drain buses, and the supply jog of a body-biased pair
     count = DRAIN_TRACKS + (JOG_TRACKS if bias else 0)
     stack_height = count * tech.BUS_PITCH - tech.MET3_SPACING + 2 * TRACK_MARGIN
     if bias:
@@ -139,17 +181,10 @@ def draw_pair(pair):
 
     nring, ninner = lower(nmos.ring[0]), lower(nmos.ring[1])
     pring, pinner = upper(pmos.ring[0]), upper(pmos.ring[1])
-    ngroups = [{net: lower(box) for net, box in group.items()} for group in nmos.groups]
-    pgroups = [{net: upper(box) for net, box in group.items()} for group in pmos.groups]
-    nsource = lower(nmos.stripes["s"])
-    psource = upper(pmos.stripes["s"])
 
     # Round every midpoint down to the grid, since two edges on the grid may sum to an odd count of steps
     def middle(box):
         return snap((box[0] + box[2]) // 2), snap((box[1] + box[3]) // 2)
-
-    nstrips = [middle(lower(box))[0] for box in nmos.strips]
-    pstrips = [middle(upper(box))[0] for box in pmos.strips]
 
     if bias:
         (well_outer, well_inner), substrate = draw_wells(layout, nring, upper(pmos.bbox()))
@@ -159,39 +194,64 @@ def draw_pair(pair):
         bottom, top = nring[1], pring[3]
         low, high = nring[3], pring[1]
 
-    # Place the tracks between the rows and outside them
+    # Place the tracks between the matrices and outside them
     first = snap((low + high) // 2 - (count - 1) * tech.BUS_PITCH // 2)
     drain_tracks = tracks(first, count, tech.BUS_PITCH)
-    ndrain = drain_tracks[:2]
-    pdrain = drain_tracks[-1:-3:-1]
-    ngate = tracks(bottom - TRACK_MARGIN - tech.BUS_WIDTH // 2, 2, -tech.BUS_PITCH)
-    pgate = tracks(top + TRACK_MARGIN + tech.BUS_WIDTH // 2, 2, tech.BUS_PITCH)
+    outside = {
+        "n": (drain_tracks[:2], tracks(bottom - TRACK_MARGIN - tech.BUS_WIDTH // 2, 2, -tech.BUS_PITCH)),
+        "p": (drain_tracks[-1:-3:-1], tracks(top + TRACK_MARGIN + tech.BUS_WIDTH // 2, 2, tech.BUS_PITCH)),
+    }
+    nets = {"y1": [], "y2": [], "a1": [], "a2": []}
 
-    # Drop each group's drain and gate onto its inverter's buses
-    for groups, owners, drains, gates in ((ngroups, nowners, ndrain, ngate), (pgroups, powners, pdrain, pgate)):
-        for group, owner in zip(groups, owners):
-            for net, targets in (("d", drains), ("g", gates)):
-                x, y = middle(group[net])
+    # Drop each group's drain and gate onto its inverter's tracks, above and below its own row
+    for key, matrix, split, place in (("n", nmos, nsplit, lower), ("p", pmos, psplit, upper)):
+        def mapped(y):
+            return place((0, y, 0, y))[1]
+
+        folds = matrix.folds
+        for index, (fold, (_, owners)) in enumerate(zip(folds, split)):
+            drain_y = sum(stripe(fold["rows"].drain)) // 2
+            gate_y = sum(stripe(fold["rows"].cut)) // 2
+            drains = (outside[key][0] if index == len(folds) - 1
+                      else [mapped(drain_y + step * tech.BUS_PITCH) for step in (1, 2)])
+            gates = (outside[key][1] if index == 0
+                     else [mapped(gate_y - step * tech.BUS_PITCH) for step in (2, 1)])
+            for owner in (0, 1):
+                nets[f"y{owner + 1}"].append(drains[owner])
+                nets[f"a{owner + 1}"].append(gates[owner])
+            for group, owner in zip(fold["groups"], owners):
+                for net, targets in (("d", drains), ("g", gates)):
+                    x, y = middle(place(group[net]))
+                    via(layout, x, y)
+                    trunk(layout, x, y, targets[owner])
+                    via2(layout, x, targets[owner])
+
+    # Tie every row's source at the outer dummies' x, clear of every group's drops
+    def source_trunks(matrix, place):
+        left = min(fold["dummies"][0] for fold in matrix.folds)
+        right = max(fold["dummies"][1] for fold in matrix.folds)
+        width = nrow.w_nm if matrix is nmos else prow.w_nm
+        found = []
+        for x in (left + width // 2, right + width // 2):
+            x = snap(place((x, 0, x, 0))[0])
+            ys = [reach(layout, place(fold["stripes"]["s"]), x) for fold in matrix.folds]
+            for y in ys:
                 via(layout, x, y)
-                trunk(layout, x, y, targets[owner])
-                via2(layout, x, targets[owner])
+            found.append((x, min(ys), max(ys)))
+        return found
 
-    # Tie the sources at the outermost tap strips, clear of every group's drops
     ground, supply = [], []
     ground_y = snap((bottom + (substrate[1][1] if bias else ninner[1])) // 2)
-    source_y = middle(nsource)[1]
-    for x in (nstrips[0], nstrips[-1]):
-        for y in (source_y, ground_y):
-            via(layout, x, y)
-        ground.append(trunk(layout, x, source_y, ground_y))
-    psource_y = middle(psource)[1]
+    for x, low_y, high_y in source_trunks(nmos, lower):
+        via(layout, x, ground_y)
+        ground.append(trunk(layout, x, high_y, ground_y))
+    ptrunks = source_trunks(pmos, upper)
     if bias:
-        # Jog on metal 3 from the pfet's strips to the nfet's, where the n-well ring takes vdd
+        # Jog on metal 3 from the pfet's trunks to the nfet's, where the n-well ring takes vdd
         jog = drain_tracks[2]
         ring_y = snap((well_inner[3] + well_outer[3]) // 2)
-        for px, nx in ((pstrips[0], nstrips[0]), (pstrips[-1], nstrips[-1])):
-            via(layout, px, psource_y)
-            supply.append(trunk(layout, px, psource_y, jog))
+        for (px, low_y, high_y), (nx, _, _) in zip(ptrunks, source_trunks(nmos, lower)):
+            supply.append(trunk(layout, px, high_y, jog))
             via2(layout, px, jog)
             bus(layout, jog, min(px, nx), max(px, nx))
             via2(layout, nx, jog)
@@ -199,12 +259,11 @@ def draw_pair(pair):
             via(layout, nx, ring_y)
     else:
         ring_y = snap((pinner[3] + pring[3]) // 2)
-        for x in (pstrips[0], pstrips[-1]):
-            for y in (psource_y, ring_y):
-                via(layout, x, y)
-            supply.append(trunk(layout, x, psource_y, ring_y))
+        for x, low_y, high_y in ptrunks:
+            via(layout, x, ring_y)
+            supply.append(trunk(layout, x, low_y, ring_y))
 
-    # Join the buses of each net at both ends, outside every ring
+    # Join the tracks of each net at both ends, outside every ring
     outer = layout.bbox()
     ends = []
     for side in (-1, 1):
@@ -212,16 +271,14 @@ def draw_pair(pair):
         start = edge + side * (tech.MET2_SPACING + tech.VIA1_LANDING + END_TRUNK_WIDTH // 2)
         ends.append([start - side * index * END_TRUNK_PITCH for index in range(4)])
     trunks = {}
-    for index, (net, low_y, high_y) in enumerate((
-            ("a1", ngate[0], pgate[0]), ("a2", ngate[1], pgate[1]),
-            ("y1", ndrain[0], pdrain[0]), ("y2", ndrain[1], pdrain[1]))):
+    for index, net in enumerate(("a1", "a2", "y1", "y2")):
         left, right = ends[0][index], ends[1][index]
-        for y in (low_y, high_y):
+        for y in sorted(set(nets[net])):
             bus(layout, y, left, right)
             for x in (left, right):
                 via2(layout, x, y)
-        trunks[net] = end_trunk(layout, left, low_y, high_y)
-        end_trunk(layout, right, low_y, high_y)
+        trunks[net] = end_trunk(layout, left, min(nets[net]), max(nets[net]))
+        end_trunk(layout, right, min(nets[net]), max(nets[net]))
 
     # Label the ports, the body nets on their rings' metal 1
     layout.label("a1", "m2", *trunks["a1"])
