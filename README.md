@@ -6,13 +6,19 @@ ilistack draws SKY130 layout primitives for inverter-based analog circuits that 
 
 The first primitive is the matrix transistor. It places m columns in parallel, and each column holds p units of W x L in series that share their diffusion. A dummy column at each end has its gates and diffusion tied to the bulk, and the whole matrix sits inside its guard ring. Units in series give a long effective length, and so a high output resistance.
 
+A long matrix folds into rows. With `rows` greater than 1, the columns split into that many rows, the larger counts in the middle rows, and each row is centred on the widest. Every row has a dummy column at each end, and a contacted tap strip runs between two rows, joined to the ring at both ends, so that each row sits in a hole of its own in the ring and its diffusion stays near a tap. Three metal 2 trunks at the matrix's centre join the rows' gate buses, sources and drains, in the order gate, source, drain from left to right, which is the order of a matched inverter's own trunks. A row count that would leave a row without an active column is refused.
+
 Every point of a matrix's diffusion lies within 14 um of a tap contact, 1 um inside the kit's latch-up rules LU.2 and LU.3. Where the columns are too tall for the ring's top and bottom sides to reach their middle, the matrix splits its columns into groups and draws a contacted tap strip between each two groups, tied to the ring on li. Each group has its own gate comb, and the metal 1 gate bus and the source and drain stripes run across the strips. The ring stays one closed ring, with one dummy column at each end of the whole array. The columns beside a strip see other neighbours than the rest, but every copy of one size is drawn alike, so two matrices of the same size still match. A unit too wide for any strip to reach its middle, in a column too tall for the ring to reach it, is refused, and the error gives the widest W and the tallest column that would do.
 
 The second primitive is the matched inverter. It joins one `nfet_01v8_lvt` matrix and one `pfet_01v8_lvt` matrix, with a p-tap ring around the nfet and an n-tap ring in n-well around the pfet. You size the two matrices, and no pfet gate may be shorter than 0.35 um. The OTA's `matched_inverter` is sized so that its self-biased switching point sits at VDD/2, while the inverters of the size list cover the layout rules and are not centred.
 
+`ilistack.primitives.inverter.folded(inverter)` returns the inverter with both matrices folded into the rows that make the cell near square. Among the row counts whose cell lies within an aspect ratio of 1.2, it takes the one of least area. The OTA's `matched_inverter` carries the rows it picks, 10 for the nfet and 6 for the pfet.
+
 An inverter drawn with `body_bias=True` takes both wells as ports, so that they can be forward-biased. The nfet matrix then sits in a p-well isolated by deep n-well, and its p-tap ring is the net `vpw`. An n-well ring over the deep n-well's edge carries an n-tap ring on `vdd`. The pfet's n-tap ring is the net `vnw`, and its n-well keeps the 4.5 um of nwell.7 from the deep n-well. A p-tap ring on `vss` around the whole cell ties the substrate, and keeps half of dnwell.3 from the deep n-well to the cell's edge, so that two such cells can share one side of it.
 
-The third primitive is the common-centroid inverter pair, which the OTA uses for Inv1 and Inv2. It takes two equal matched inverters and draws both of their nfet matrices as one row and both of their pfet matrices as another, with one dummy column at each end of each row and the rings around the whole. The columns alternate between the two inverters, in groups of at most `interleave` columns, and the right half of each row mirrors the left. Each inverter's columns therefore come in mirror pairs about the row's axis, and the centroids of the two inverters' gate areas coincide in x and in y. A contacted tap strip separates each two groups. Each group's drain and gate reach their inverter's metal 3 buses on metal 2, and the buses of each net are joined at both ends of the cell, outside the rings. Both inverters need an even number of columns in each matrix, which the sizing report keeps.
+The third primitive is the common-centroid inverter pair, which the OTA uses for Inv1 and Inv2. It takes two equal matched inverters and draws both of their nfet matrices as one matrix and both of their pfet matrices as another, one row each unless folded, with one dummy column at each end of each row and the rings around the whole. The columns alternate between the two inverters, in groups of at most `interleave` columns, and the right half of each row mirrors the left. Each inverter's columns therefore come in mirror pairs about the row's axis, and the centroids of the two inverters' gate areas coincide in x and in y. A contacted tap strip separates each two groups. Each group's drain and gate reach their inverter's metal 3 buses on metal 2, and the buses of each net are joined at both ends of the cell, outside the rings. Both inverters need an even number of columns in each matrix, which the sizing report keeps.
+
+A pair folds in two dimensions with `fold`, the rows of its nfet and its pfet matrix. Each row holds as many columns of one inverter as of the other, an even number of each, in mirror pairs about its axis, and the owners swap from one row to the next, as in rows of ABBA over BAAB. The centroids therefore meet in x within each row and in y over the rows. Two metal 3 tracks for each inverter's drains lie above each row and two for its gates below it, and the tracks of each net join at both ends of the cell. Each row's source reaches its rail on a metal 2 trunk at the outer dummy columns. `ilistack.primitives.pair.folded_pair(pair)` picks the near-square fold as `folded()` does, and `inverter_pair` carries the fold it picks, 11 nfet and 7 pfet rows.
 
 The guard ring is a primitive of its own. It draws a closed p-tap ring, or an n-tap ring in n-well, at a width that you give, with li and metal 1 over the whole ring and contacts on all four sides. The ring encloses one unit transistor of the smallest W and L, with its dummies, in a box of at least the size you give. A p-tap ring is the body of an nfet unit. An n-tap ring is the body of a pfet unit in the n-well that fills the box, or, given an nfet, it guards an nfet in a p-tap ring of its own inside a hole of the n-well. The box grows by less than half a contact pitch on each side so that each side holds whole contacts. Every ring of the other primitives is drawn by the same ring writer. A ring alone holds no device, and `signoff` refuses a cell without one, so each ring cell carries its unit.
 
@@ -24,8 +30,8 @@ The `res_xhigh_po` segment draws one straight resistor body of one of the kit's 
 |---|---|---|
 | `inverter_nmatrix` | `nfet_01v8_lvt` matrix inside its p-tap guard ring | `d g s b` |
 | `inverter_pmatrix` | `pfet_01v8_lvt` matrix inside its n-tap ring in n-well | `d g s b` |
-| `matched_inverter` | one `inverter_nmatrix` and one `inverter_pmatrix`, wired, with forward-biased wells | `a y vdd vss vpw vnw` |
-| `inverter_pair` | two copies of `matched_inverter` about a common centroid, Inv1 from `a1` to `y1` and Inv2 from `a2` to `y2` | `a1 y1 a2 y2 vdd vss vpw vnw` |
+| `matched_inverter` | one `inverter_nmatrix` and one `inverter_pmatrix`, each folded, wired, with forward-biased wells | `a y vdd vss vpw vnw` |
+| `inverter_pair` | two copies of `matched_inverter` about a common centroid in two dimensions, Inv1 from `a1` to `y1` and Inv2 from `a2` to `y2` | `a1 y1 a2 y2 vdd vss vpw vnw` |
 | `mim_load` | 8 x 8 `cap_mim_m3_1` units of 8.7 x 8.7 um in a ring of dummies, 10.03 pF by the kit's model | `top bot` |
 | `xhigh_po_wW_lL` | one `res_xhigh_po` segment of width W and body length L | `p n b` |
 | `ring_*` | a guard ring, its net `b`, around one unit transistor | `d g s b`, or `d g s sub b` where an nfet sits in its own p-tap ring `sub` inside an n-well ring |
@@ -34,14 +40,14 @@ In the inverter, both matrices connect `d` to `y` and `g` to `a`. The nfet matri
 
 The OTA's inverter comes from the sizing report `doc/sizing.md`, which sizes it for gmn + gmp = 3 uS at tt and 27 C, near the middle of the `gm_typical` row, and holds it against the project's budgets. `python3 study/sizing.py` repeats its sweep of 251 ngspice runs, reading its testbench decks from `study/benches/`, and rewrites `study/sizing.md` and `study/sizing.json`.
 
-| Matrix | Columns x series | Unit W / L (um) | Gate area (um2) | Well |
-|---|---|---|---|---|
-| `inverter_nmatrix` | 106 x 1 | 6 / 4 | 2544 | p-well 0.2 V above `vss` |
-| `inverter_pmatrix` | 70 x 1 | 6 / 4 | 1680 | n-well 0.2 V below `vdd` |
+| Matrix | Columns x series | Rows | Unit W / L (um) | Gate area (um2) | Well |
+|---|---|---|---|---|---|
+| `inverter_nmatrix` | 106 x 1 | 10 | 6 / 4 | 2544 | p-well 0.2 V above `vss` |
+| `inverter_pmatrix` | 70 x 1 | 6 | 6 / 4 | 1680 | n-well 0.2 V below `vdd` |
 
 The testbench `xschem/vsp.sch` holds `vpw` at 0.2 V and `vnw` at 0.2 V below `vdd` with ideal sources. In it, the extracted inverter's switching point lies 0.139 mV below VDD/2 at tt and 27 C, which is the `switching_point` row of `signoff run signoff/primitives.toml` on 2026-12-24, run by `make` after the pfet matrix went to 70 columns. Until a bias generator is built, whatever drives the OTA must supply the wells. The six inverters of the OTA draw 1.7 nA from the p-well source through their forward-biased junctions.
 
-Beside the OTA's own cells, `ilistack/cells.py` holds a size list, which `make` signs off with them in `signoff run signoff/primitives.toml`. That run ended in `SIGNOFF PASS` on 2026-12-24 at ba35d12. Its 21 matrices and inverters cover each L bin and each W bin of the kit's `nfet_01v8_lvt` and `pfet_01v8_lvt` models, one column, one series unit, the shortest and longest L, the narrowest and widest W, an nfet and a pfet array with inner tap strips, inverters whose pfet matrix is a single column of W = 0.42 um, and a body-biased inverter whose inner tap strips lie in deep n-well, where Magic's tap reach is 14.075 um. Two more pairs draw a plain pair of single-column groups and a body-biased pair of tall columns in groups of up to four. Four MiM arrays take the smallest and the largest unit, a tall unit and a wide one, six segments take each of the kit's resistor widths and the shortest body, and three guard rings, each around one unit transistor, take both tap types, an n-well with a hole and one without, and a ring 1 um wide.
+Beside the OTA's own cells, `ilistack/cells.py` holds a size list, which `make` signs off with them in `signoff run signoff/primitives.toml`. That run ended in `SIGNOFF PASS` on 2026-12-24 at ba35d12. Its 21 matrices and inverters cover each L bin and each W bin of the kit's `nfet_01v8_lvt` and `pfet_01v8_lvt` models, one column, one series unit, the shortest and longest L, the narrowest and widest W, an nfet and a pfet array with inner tap strips, inverters whose pfet matrix is a single column of W = 0.42 um, and a body-biased inverter whose inner tap strips lie in deep n-well, where Magic's tap reach is 14.075 um. Two more pairs draw a plain pair of single-column groups and a body-biased pair of tall columns in groups of up to four. Four folded cells take an nfet and a pfet matrix in 3 rows, an inverter folded into 3 and 2 rows, and a pair of series units folded into 2 rows of each device. Four MiM arrays take the smallest and the largest unit, a tall unit and a wide one, six segments take each of the kit's resistor widths and the shortest body, and three guard rings, each around one unit transistor, take both tap types, an n-well with a hole and one without, and a ring 1 um wide.
 
 A Nauta OTA at 0.3 V follows, built from six identical matched inverters. It is the Gm-C integrator of a continuous-time delta-sigma modulator, with `inverter_pair` as its Inv1 and Inv2 and `mim_load` on each output.
 
@@ -168,10 +174,12 @@ build_cells([pair, load, resistor, ring], "build/mine")
 | `w` | 0.42 to 1010 um, on the 5 nm grid |
 | `l` | 0.15 um (nfet) or 0.35 um (pfet) to 20.2 um, on the 5 nm grid |
 | `columns`, `series` | whole numbers of at least 1 |
+| `rows` of a matrix | a whole number from 1 to `columns` |
 | `w` of a tall column | small enough for a tap strip beside the column to reach its middle, about 13 um, where the column is more than 26.5 um tall |
 | `body_bias` of an inverter | `True` or `False` |
 | inverters of a pair | equal in every matrix parameter and in body bias, with an even number of columns in each matrix |
 | `interleave` of a pair | a whole number of columns, at least 1 |
+| `fold` of a pair | two whole numbers of rows, the nfet's and the pfet's, each from 1 to half the inverter's columns of that device |
 | `w`, `l` of a MiM unit | 2 to 30 um, on the 5 nm grid |
 | `rows`, `columns` of a MiM array | whole numbers of at least 1 |
 | `width` of a segment | 0.35, 0.69, 1.41, 2.85 or 5.73 um |
