@@ -5,7 +5,7 @@ from dataclasses import dataclass, replace
 from ilistack import tech
 from ilistack.geometry import Layout, bus, check_name, reach, snap, trunk, via, via2
 from ilistack.primitives.inverter import BIAS_GAP, MatchedInverter, draw_wells, near_square, row_choices, stack
-from ilistack.primitives.matrix import (MatrixTransistor, balanced, draw_matrix, reached, ring_reaches, stack_rows,
+from ilistack.primitives.matrix import (END_GAP, MatrixTransistor, balanced, draw_matrix, reached, ring_reaches, stack_rows,
                                        stripe)
 
 PORTS = ("a1", "y1", "a2", "y2", "vdd", "vss")
@@ -226,13 +226,13 @@ def draw_pair(pair):
                     trunk(layout, x, y, targets[owner])
                     via2(layout, x, targets[owner])
 
-    # Tie every row's source at the outer dummies' x, clear of every group's drops
+    # Tie every row's source where the outermost dummy columns stand, clear of every group's drops
     def source_trunks(matrix, place):
-        left = min(fold["dummies"][0] for fold in matrix.folds)
-        right = max(fold["dummies"][1] for fold in matrix.folds)
         width = nrow.w_nm if matrix is nmos else prow.w_nm
+        left = min(fold["active"][0] for fold in matrix.folds) - END_GAP - width // 2
+        right = max(fold["active"][-1] for fold in matrix.folds) + width + END_GAP + width // 2
         found = []
-        for x in (left + width // 2, right + width // 2):
+        for x in (left, right):
             x = snap(place((x, 0, x, 0))[0])
             ys = [reach(layout, place(fold["stripes"]["s"]), x) for fold in matrix.folds]
             for y in ys:
