@@ -17,6 +17,8 @@ The inverter has 180 transistors with its dummy columns. At the switching point 
 
 Both column counts are rounded to even numbers. The common-centroid pair of Inv1 and Inv2 places each matrix's columns in mirror pairs about the centre, and an odd count leaves the two inverters' centroids apart by a fraction of a column pitch that no arrangement on one pitch can close. The study also runs the inverter with the nearest whole counts, 106 and 71 columns. Rounding to 70 pfet columns moves the switching point by -0.257 mV, from +0.117 to -0.139 mV, and lowers gmn + gmp from the columns by 0.60%.
 
+The layout folds these columns into rows without changing either count. `matched_inverter` takes 10 nfet rows of 10 or 11 columns and 6 pfet rows of 11 or 12. The pair `inverter_pair` takes 11 nfet and 7 pfet rows, each holding as many columns of Inv1 as of Inv2 in mirror pairs, 8 or 10 nfet columns and 10 pfet columns of each inverter in a row. Rows of unequal length keep both centroids together, so 106 and 70 split as they are, and neither the switching point nor Gm moves with the folding.
+
 The well voltages sit a third of the way short of the end of their range, so a bias loop can later move them either way. Forward bias costs little here. Raising the nfet's forward bias from 0 to 0.3 V multiplies its current per um by 8 to 11. In the sweep it lowers the gain from the columns by at most 0.5 dB, and that of the inverter runs by at most 0.6 dB.
 
 ## Budgets
