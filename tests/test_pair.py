@@ -1,11 +1,12 @@
 # Common-centroid pair, parameters and netlist
 
+import dataclasses
 import re
 
 import pytest
 
 from ilistack import build, cells, schematic
-from ilistack.primitives.pair import CentroidPair, pair_groups
+from ilistack.primitives.pair import CentroidPair, folded_pair, pair_groups
 
 SMALL_N = dict(w=1.0, l=0.5, columns=4, series=2)
 SMALL_P = dict(w=0.42, l=0.35, columns=2, series=1)
@@ -17,13 +18,18 @@ def small_pair(name="pair", nmos=SMALL_N, pmos=SMALL_P, **options):
 
 @pytest.mark.parametrize("pair", cells.PAIRS, ids=lambda p: p.name)
 def test_groups_mirror_and_share(pair):
-    print(f"{pair.name}: group owners mirror about the centre and share the columns")
-    for matrix, (sizes, owners) in zip((pair.first.nmos, pair.first.pmos), pair.groups()):
-        print(f"  {matrix.device}: {list(zip(sizes, owners))}")
-        assert sizes == sizes[::-1] and owners == owners[::-1]
-        assert sum(s for s, o in zip(sizes, owners) if o == 0) == matrix.columns
-        assert sum(s for s, o in zip(sizes, owners) if o == 1) == matrix.columns
-        assert all(a != b for a, b in zip(owners, owners[1:]))
+    print(f"{pair.name}: each row's owners mirror about its centre and share its columns")
+    for matrix, rows, split in zip((pair.first.nmos, pair.first.pmos), pair.fold, pair.groups()):
+        assert len(split) == rows
+        for index, (sizes, owners) in enumerate(split):
+            print(f"  {matrix.device} row {index}: {list(zip(sizes, owners))}")
+            assert sizes == sizes[::-1] and owners == owners[::-1]
+            first = sum(s for s, o in zip(sizes, owners) if o == 0)
+            assert first == sum(s for s, o in zip(sizes, owners) if o == 1) and first % 2 == 0
+            assert all(a != b for a, b in zip(owners, owners[1:]))
+            if index:
+                assert owners[0] != split[index - 1][1][0], "owners do not swap between rows"
+        assert sum(sum(sizes) for sizes, _ in split) == 2 * matrix.columns
 
 
 def test_interleave_bounds_the_groups():
@@ -50,7 +56,10 @@ def test_netlist_counts_each_inverter_once():
         for owner in (1, 2):
             units = re.findall(rf"^XI{owner}C\d+U\d+ \S+ g{owner} .*{device}_01v8_lvt", text, re.M)
             assert len(units) == matrix.columns * matrix.series
+    for device_rows in pair.fold:
+        assert text.count(f"XDL{device_rows}U1 ") >= 1
     assert text.count("XDL1U1 ") == 2 and text.count("XDR1U1 ") == 2
+    assert len(re.findall(r"^XD[LR]\d+U1 ", text, re.M)) == 2 * sum(pair.fold)
     assert f".subckt {pair.name} a1 y1 a2 y2 vdd vss vpw vnw\n" in text
     assert "XN y1 y2 a1 a2 vss vpw inverter_pair_n\n" in text
     assert "XP y1 y2 a1 a2 vdd vnw inverter_pair_p\n" in text
@@ -109,3 +118,21 @@ def test_bad_pair_writes_no_file(tmp_path):
     with pytest.raises(ValueError, match="differ in size"):
         build.build_cells([cells.RINGS[0], bad], tmp_path / "build")
     assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("fold, message", [
+    ((0, 1), "fold must be two whole numbers"),
+    ((1,), "fold must be two whole numbers"),
+    ([2, 2], "fold must be two whole numbers"),
+    ((3, 1), "3 rows of .* leave a row without a mirror pair"),
+])
+def test_bad_fold_is_refused(fold, message):
+    print(f"pair: refusing fold {fold!r} of 4 nfet columns an inverter")
+    with pytest.raises(ValueError, match=message):
+        dataclasses.replace(small_pair(), fold=fold)
+    dataclasses.replace(small_pair(), fold=(2, 1))
+
+
+def test_folded_pair_picks_the_configured_fold():
+    print("searching the near-square fold of the OTA's pair again")
+    assert folded_pair(dataclasses.replace(cells.PAIR, fold=(1, 1))).fold == cells.PAIR.fold

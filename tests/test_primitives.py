@@ -1,5 +1,6 @@
 # Primitive parameters and drawing
 
+import dataclasses
 import re
 import shutil
 import sys
@@ -8,10 +9,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from ilistack import build, check_layout, tech
+from ilistack import build, cells, check_layout, tech
 from ilistack.geometry import Layout
 from ilistack.primitives.guard_ring import GuardRing
-from ilistack.primitives.inverter import MatchedInverter
+from ilistack.primitives.inverter import MatchedInverter, aspect, folded, near_square
 from ilistack.primitives.matrix import MatrixTransistor, balanced, reached
 from ilistack.primitives.mim import MimArray
 from ilistack.primitives.resistor import XhighPoSegment
@@ -621,3 +622,68 @@ def test_two_cells_of_one_name_stop_the_build(tmp_path):
     assert not (tmp_path / "build").exists()
     build.build_cells([first], tmp_path / "one")
     assert (tmp_path / "one" / "gds" / "twin.gds").is_file()
+
+
+# Folding
+
+@pytest.mark.parametrize("rows, message", [
+    (0, "rows must be a whole number"),
+    ("2", "rows must be a whole number"),
+    (3, "3 rows leave a row without an active column"),
+])
+def test_bad_row_count_is_refused(tmp_path, rows, message):
+    print(f"folding a 2-column matrix into {rows!r} rows")
+    with pytest.raises(ValueError, match=message):
+        nmatrix(rows=rows)
+    nmatrix(rows=2)
+
+
+def test_rows_split_the_columns_evenly():
+    print("folding 7 columns into 3 rows and 106 into 10")
+    assert nmatrix(columns=7, rows=3).row_columns() == [2, 3, 2]
+    assert cells.NMATRIX.row_columns() == [10, 10, 11, 11, 11, 11, 11, 11, 10, 10]
+    layout = nmatrix(columns=7, rows=3).draw()
+    assert [len(fold["active"]) for fold in layout.folds] == [2, 3, 2]
+    assert all(len(fold["dummies"]) == 2 for fold in layout.folds)
+
+
+def test_ota_cells_fold_near_square():
+    print("the OTA's inverter and pair against one row of the same sizing")
+    for cell, rows, single_area in ((cells.INVERTER, (10, 6), 17_780e6), (cells.PAIR, (11, 7), 41_810e6)):
+        box = cell.draw().bbox()
+        width, height = box[2] - box[0], box[3] - box[1]
+        print(f"  {cell.name}: {width / 1000:.2f} x {height / 1000:.2f} um, aspect {aspect(box):.3f}")
+        assert aspect(box) <= 2
+        assert width * height <= 1.3 * single_area
+    assert (cells.INVERTER.nmos.rows, cells.INVERTER.pmos.rows) == (10, 6)
+    assert cells.PAIR.fold == (11, 7)
+
+
+def test_folded_picks_the_configured_rows():
+    print("searching the near-square rows of the OTA's inverter again")
+    single = dataclasses.replace(cells.INVERTER, nmos=dataclasses.replace(cells.NMATRIX, rows=1),
+                                 pmos=dataclasses.replace(cells.PMATRIX, rows=1))
+    chosen = folded(single)
+    assert (chosen.nmos.rows, chosen.pmos.rows) == (cells.NMATRIX.rows, cells.PMATRIX.rows)
+
+
+def test_near_square_takes_the_least_area_within_the_aspect():
+    print("choosing between made-up cells in both orders")
+
+    class Box:
+        def __init__(self, width, height):
+            self.box = (0, 0, width, height)
+
+        def draw(self):
+            return self
+
+        def bbox(self):
+            return self.box
+
+    square, long, small = Box(100, 110), Box(300, 10), Box(90, 100)
+    assert near_square([square, small]) is small and near_square([small, square]) is small
+    assert near_square([long, square]) is square and near_square([square, long]) is square
+    nearly = Box(100, 121)
+    assert near_square([nearly, Box(100, 200)]) is nearly and near_square([Box(100, 200), nearly]) is nearly
+    past = Box(1000, 1201)
+    assert near_square([past, Box(1000, 1200)]).box == (0, 0, 1000, 1200)
