@@ -247,15 +247,16 @@ def draw_pair(pair):
         ground.append(trunk(layout, x, high_y, ground_y))
     ptrunks = source_trunks(pmos, upper)
     if bias:
-        # Jog on metal 3 from the pfet's trunks to the nfet's, where the n-well ring takes vdd
+        # Jog on metal 3 from the pfet's trunks to the nfet's, where the n-well ring takes vdd, unless they line up
         jog = drain_tracks[2]
         ring_y = snap((well_inner[3] + well_outer[3]) // 2)
         for (px, low_y, high_y), (nx, _, _) in zip(ptrunks, source_trunks(nmos, lower)):
-            supply.append(trunk(layout, px, high_y, jog))
-            via2(layout, px, jog)
-            bus(layout, jog, min(px, nx), max(px, nx))
-            via2(layout, nx, jog)
-            trunk(layout, nx, jog, ring_y)
+            supply.append(trunk(layout, px, high_y, jog if px != nx else ring_y))
+            if px != nx:
+                via2(layout, px, jog)
+                bus(layout, jog, min(px, nx), max(px, nx))
+                via2(layout, nx, jog)
+                trunk(layout, nx, jog, ring_y)
             via(layout, nx, ring_y)
     else:
         ring_y = snap((pinner[3] + pring[3]) // 2)
