@@ -2,6 +2,7 @@
 
 import copy
 import importlib.util
+import inspect
 import json
 import math
 from pathlib import Path
@@ -620,15 +621,118 @@ def by_point(result):
     return {(entry["corner"], entry["temperature"]): entry for entry in result["points"]}
 
 
+# Tolerances of a rerun figure against the committed one
+# The committed run's decks also held the extracted replica, which moves ngspice's
+# convergence on the nanoamp well currents by up to a few parts in 10^4, inside its
+# default reltol of 1e-3. Well voltages are held to 1 nV whatever their size.
+RELATIVE = 1e-4
+RELATIVE_BY_NAME = {"channel_n": 1e-6, "gm": 1e-6, "well_p": 1e-3, "well_n": 1e-3, "well_power": 1e-3}
+VOLTAGE_NAMES = {"wells", "p_well", "n_well", "p_target", "n_target", "p_stop", "n_stop", "p_needed", "n_needed",
+                 "p_swept", "n_swept"}
+
+
+def differences(mine, theirs, path=()):
+    """Paths at which a rerun differs from the committed figures, with both values.
+
+    The short form runs no extracted replica, so its figures are not compared.
+    """
+    name = next((part for part in reversed(path) if isinstance(part, str)), "")
+    if isinstance(mine, dict) and isinstance(theirs, dict):
+        found = [(path + (key,), None, theirs[key]) for key in theirs if key not in mine and key != "extracted"]
+        for key, value in mine.items():
+            if key == "extracted":
+                continue
+            if key not in theirs:
+                found.append((path + (key,), value, None))
+            else:
+                found += differences(value, theirs[key], path + (key,))
+        return found
+    if isinstance(mine, list) and isinstance(theirs, list) and len(mine) == len(theirs):
+        return [item for k, (a, b) in enumerate(zip(mine, theirs)) for item in differences(a, b, path + (k,))]
+    numbers = all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in (mine, theirs))
+    if not numbers:
+        return [] if mine == theirs and type(mine) is type(theirs) else [(path, mine, theirs)]
+    if name in VOLTAGE_NAMES:
+        same = math.isclose(mine, theirs, rel_tol=0, abs_tol=1e-9)
+    else:
+        same = math.isclose(mine, theirs, rel_tol=RELATIVE_BY_NAME.get(name, RELATIVE), abs_tol=0)
+    return [] if same else [(path, mine, theirs)]
+
+
+def rerun_differences(result):
+    """Differences of a rerun from the committed figures at each of its points, the target included."""
+    saved = json.loads(study.RESULT.read_text())["result"]
+    mine = json.loads(json.dumps(study.plain(result)))
+    committed = by_point(saved)
+    found = differences(mine["target"], saved["target"], ("target",))
+    for point, entry in by_point(mine).items():
+        found += differences(entry, committed[point], point)
+    return found
+
+
+def test_differences_find_a_changed_figure_of_each_kind():
+    saved = json.loads(study.RESULT.read_text())["result"]
+    entry = by_point(saved)[study.TYPICAL]
+    assert differences(entry, entry) == []
+    changes = [(("settings", "rails", "span", 1), 1.001), (("settings", "rails", "centred"), 1.001),
+               (("settings", "forward", "wells", 0), None), (("settings", "pumped", "ota", "gm"), 1 + 2e-6),
+               (("settings", "rails", "ota", "well_p"), 1.002)]
+    for keys, factor in changes:
+        changed = copy.deepcopy(entry)
+        holder = changed
+        for key in keys[:-1]:
+            holder = holder[key]
+        holder[keys[-1]] = holder[keys[-1]] + 2e-9 if factor is None else holder[keys[-1]] * factor
+        print(f"changed {keys}: {differences(changed, entry)}")
+        assert [path for path, _, _ in differences(changed, entry)] == [keys]
+    for key, value in (("followed", False), ("outside", None), ("started", 1)):
+        changed = copy.deepcopy(entry)
+        changed["settings"]["rails"]["reference"][key] = value
+        assert [path for path, _, _ in differences(changed, entry)] == [("settings", "rails", "reference", key)]
+
+
 def test_short_form_reproduces_the_committed_figures(short):
-    committed = by_point(json.loads(study.RESULT.read_text())["result"])
     for point, entry in by_point(short).items():
         for setting in study.SETTINGS:
-            mine, theirs = entry["settings"][setting], committed[point]["settings"][setting]
-            print(f"{point} {setting}: wells {mine['wells']}, channel {mine['replica']['channel_n']:.6g} A")
-            assert mine["wells"] == pytest.approx(theirs["wells"], abs=1e-9)
-            assert mine["replica"]["channel_n"] == pytest.approx(theirs["replica"]["channel_n"], rel=1e-6)
-            assert mine["ota"]["gm"] == pytest.approx(theirs["ota"]["gm"], rel=1e-6)
+            mine = entry["settings"][setting]
+            print(f"{point} {setting}: wells {mine['wells']}, channel {mine['replica']['channel_n']:.6g} A,"
+                  f" span {mine.get('span')}, reference followed {mine['reference'].get('followed')}")
+    found = rerun_differences(short)
+    for path, mine, theirs in found:
+        print(f"  {path}: rerun {mine!r}, committed {theirs!r}")
+    assert found == []
+
+
+def swapped_restore():
+    """restore with the second and third arguments of its followable call swapped."""
+    source = inspect.getsource(bias.restore)
+    call = 'followable(sweep["n_voltage"], n_currents, sweep["p_voltage"], p_currents, window)'
+    swapped = 'followable(sweep["n_voltage"], sweep["p_voltage"], n_currents, p_currents, window)'
+    assert source.count(call) == 1
+    namespace = dict(vars(bias))
+    exec(source.replace(call, swapped), namespace)
+    return namespace["restore"]
+
+
+def test_short_form_catches_swapped_followable_arguments(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "restore", swapped_restore())
+    print(f"running tt at 27 C with the mutant in {tmp_path}")
+    result, _ = study.study(tmp_path, [study.TYPICAL], extracted=None, worker_count=2)
+    found = rerun_differences(result)
+    for path, mine, theirs in found:
+        print(f"  {path}: mutant {mine!r}, committed {theirs!r}")
+    paths = {path for path, _, _ in found}
+
+    # Wells, current and Gm stay
+    for path in paths:
+        assert not {"wells", "p_well", "n_well", "channel_n", "gm"} & set(path), path
+
+    # The span moves in every range, and the reference is lost in the rails and forward ranges
+    for window in study.RANGES:
+        assert any(path[:5] == study.TYPICAL + ("settings", window.name, "span") for path in paths), window.name
+    for name in ("rails", "forward"):
+        for key in ("followed", "outside"):
+            assert study.TYPICAL + ("settings", name, "reference", key) in paths, (name, key)
 
 
 def test_short_form_closes_the_typical_point_in_every_range(short):
