@@ -103,6 +103,24 @@ def test_solve_well_refuses_a_garbled_sweep(change):
         bias.solve_well(voltages, currents, 2e-9, low, high, 0.2)
 
 
+@pytest.mark.parametrize("end", ["upper", "lower"])
+def test_solve_well_takes_a_sweep_within_1_nv_of_its_bound_and_refuses_one_2_nv_short(end):
+    voltages = grid(0.0, 0.3)
+    currents = exponential(voltages, 1e-9, 20.0)
+    target = 1e-9 * math.exp(20.0 * 0.123)
+    index, inward = (-1, -1) if end == "upper" else (0, 1)
+    for short, accepted in ((0.5e-9, True), (2e-9, False)):
+        moved = list(voltages)
+        moved[index] += inward * short
+        print(f"{end} end {short * 1e9:g} nV short of its bound: {'taken' if accepted else 'refused'}")
+        if accepted:
+            found = bias.solve_well(moved, currents, target, 0.0, 0.3, 0.2)
+            assert found.reached and found.voltage == pytest.approx(0.123, abs=1e-9)
+        else:
+            with pytest.raises(StudyError, match="does not cover"):
+                bias.solve_well(moved, currents, target, 0.0, 0.3, 0.2)
+
+
 @pytest.mark.parametrize("target, low, high", [(0.0, 0.0, 0.3), (-1e-9, 0.0, 0.3), (math.nan, 0.0, 0.3),
                                                (1e-9, 0.3, 0.0)])
 def test_solve_well_refuses_a_bad_target_or_range(target, low, high):
@@ -191,6 +209,22 @@ def test_phase_margin_gives_none_with_a_reason(case):
     margin, reason = bias.phase_margin(frequencies, magnitudes, phases, gain)
     print(f"{case}: {reason}")
     assert margin is None and reason
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_phase_margin_at_the_45_degree_edge_of_its_start(sign):
+    frequencies = [10 ** (k / 10) for k in range(0, 41)]
+    magnitudes, phases = two_pole(100.0, 10.0, 1e6, frequencies)
+    base, _ = bias.phase_margin(frequencies, magnitudes, phases, 100.0)
+    for offset, given in ((-1e-9, True), (1e-9, False)):
+        start = math.copysign(45.0 + offset, sign)
+        shifted = [value + start - phases[0] for value in phases]
+        margin, reason = bias.phase_margin(frequencies, magnitudes, shifted, 100.0)
+        print(f"phase starting at {start:.9f} deg: margin {margin}, {reason}")
+        if given:
+            assert reason is None and margin == pytest.approx(base + start - phases[0], abs=1e-9)
+        else:
+            assert margin is None and "not near 0" in reason
 
 
 @pytest.mark.parametrize("change", ["nan", "length", "falling", "zero_frequency", "one_point"])
