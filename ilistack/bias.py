@@ -234,8 +234,9 @@ def extrapolate(voltages, logs, target_log, upper):
     """Voltage past the end of a sweep where the log-linear fit of its points meets the target.
 
     The points are those nearest the bound, the last ones for an upper bound
-    and the first for a lower. Returns None where the fit moves away from the
-    target beyond the bound.
+    and the first for a lower. A fit that meets the target at the bound gives
+    the bound. Returns None where the fit moves away from the target beyond
+    the bound.
     """
     if len(voltages) < 2:
         return None
@@ -246,7 +247,7 @@ def extrapolate(voltages, logs, target_log, upper):
         return None
     needed = mean_x + (target_log - mean_y) / slope
     bound = max(voltages) if upper else min(voltages)
-    beyond = needed > bound if upper else needed < bound
+    beyond = needed >= bound if upper else needed <= bound
     return needed if beyond else None
 
 

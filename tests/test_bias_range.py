@@ -138,6 +138,21 @@ def test_extrapolate_meets_an_exponential_past_either_bound():
     assert lower == pytest.approx(0.1, abs=1e-9)
 
 
+def test_extrapolate_at_the_bound_gives_the_bound_and_just_inside_nothing():
+    # A fit of slope 4 through 0 at 0 V and 4 at 1 V, every sum exact in binary
+    voltages = [0.0, 0.25, 0.5, 0.75, 1.0]
+    logs = [4.0 * voltage for voltage in voltages]
+    for upper, bound, target in ((True, 1.0, 4.0), (False, 0.0, 0.0)):
+        outward = 1.0 if upper else -1.0
+        at = bias.extrapolate(voltages, logs, target, upper)
+        past = bias.extrapolate(voltages, logs, target + outward * 4e-9, upper)
+        inside = bias.extrapolate(voltages, logs, target - outward * 4e-9, upper)
+        print(f"bound {bound} V: at it {at}, 1 nV past {past}, 1 nV inside {inside}")
+        assert at == bound
+        assert past == pytest.approx(bound + outward * 1e-9, abs=1e-15)
+        assert inside is None
+
+
 def test_extrapolate_gives_nothing_where_the_fit_moves_away():
     voltages = [0.26, 0.27, 0.28, 0.29, 0.30]
     logs = [math.log(1e-9) + 20.0 * voltage for voltage in voltages]
