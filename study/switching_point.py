@@ -5,7 +5,7 @@ import json
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import asdict, dataclass
 from datetime import date
 from numbers import Real
 from pathlib import Path
@@ -38,6 +38,9 @@ KINDS = ("matrix", "equivalent")
 SAMPLES = 1000
 SHORT_SIZES = (1, 8)
 SHORT_SAMPLES = 40
+
+# Keep to three ngspice processes at once, since the machine's cores are shared
+WORKERS = min(3, workers())
 
 # The 1x1 inverter's switching point lies this close to VDD/2 at tt, 27 C and 0.3 V
 BALANCE = 0.005
@@ -573,6 +576,11 @@ def check_balance(figures):
     return balance
 
 
+def mismatch_coefficients():
+    """Return the kit's threshold mismatch coefficient of each unit's device, in V um."""
+    return {unit.device: kit_mismatch(unit.device) for unit in (NFET_UNIT, PFET_UNIT)}
+
+
 def pelgrom_figures(figures, sizes):
     """Return the Pelgrom sigma of each inverter, from its own slope factors."""
     coefficient_n, coefficient_p = kit_mismatch(NFET_UNIT.device), kit_mismatch(PFET_UNIT.device)
@@ -581,7 +589,7 @@ def pelgrom_figures(figures, sizes):
             for inverter in inverters(sizes)}
 
 
-def study(run_root, sizes=SIZES, samples=SAMPLES, worker_count=None):
+def study(run_root, sizes=SIZES, samples=SAMPLES, worker_count=WORKERS):
     """Run the study and return its figures, the Pelgrom sigmas, the bins used and the count of runs."""
     configurations = inverters(sizes)
     used = bins_used(configurations)
@@ -682,7 +690,7 @@ def mv(value):
     return f"{1000 * value:.1f}"
 
 
-def write_report(figures, pelgrom, used, run, sizes=SIZES):
+def write_report(figures, pelgrom, used, run, coefficients, sizes=SIZES):
     balance = check_balance(figures)
     gain_rows = [[f"{size}x{size}", f"{by(figures, size, 'matrix')['gain']:.2f}",
                   f"{by(figures, size, 'equivalent')['gain']:.2f}", f"{THESIS_GAIN[size][0]:.2f}",
@@ -744,8 +752,9 @@ def write_report(figures, pelgrom, used, run, sizes=SIZES):
     return f"""# Switching point of matrix and equivalent inverters
 
 This file is generated. `{run['command']}`, run from the repository's root, writes it and
-`study/switching_point.json` from ngspice runs in `build/study/switching_point/`. Change the script
-and run it again rather than edit this file.
+`study/switching_point.json` from ngspice runs in `build/study/switching_point/`, and
+`{COMMAND} --report-only` writes it again from that JSON file alone. Change the
+script and run it again rather than edit this file.
 
 Every figure here comes from one run: {commit_text(run)}, {run['runs']} ngspice runs with one thread
 each, spread over {run['workers']} workers. The kit's models are loaded in the include form of their
@@ -789,7 +798,7 @@ Each inverter ran {by(figures, sizes[0], 'matrix')['samples']} mismatch samples 
 sample, seeded with the sample's number from 1. The kit draws a threshold offset for every device from
 its coefficient over the root of the device's area. Sigma is the sample standard deviation. The Pelgrom
 column is the hand calculation of the matrix's sigma from the kit's coefficients
-({1000 * kit_mismatch(NFET_UNIT.device):.3f} mV um for the nfet, {1000 * kit_mismatch(PFET_UNIT.device):.2f} mV um for
+({1000 * coefficients[NFET_UNIT.device]:.3f} mV um for the nfet, {1000 * coefficients[PFET_UNIT.device]:.2f} mV um for
 the pfet), each polarity's whole gate area and the slope factors below. Because the 1x1 matrix and its
 equivalent are the same netlist and draw with the same seeds, their rows agree exactly. This is Table 3 of
 the thesis.
@@ -865,37 +874,76 @@ def reading(figures, pelgrom, sizes=SIZES):
             f"inverter's switching point moves by {1000 * rise:+.1f} mV.")
 
 
-def result_json(figures, pelgrom, used, run):
+def result_json(figures, pelgrom, used, run, coefficients):
     return {
         "run": run,
         "units": {unit.device: {"w": unit.w, "l": unit.l, "matrices": unit.matrices}
                   for unit in (NFET_UNIT, PFET_UNIT)},
+        "mismatch": coefficients,
         "inverters": {name: {**values, "pelgrom_sigma": pelgrom[name],
-                             "bins": {device: b.number for device, b in used[name].items()}}
+                             "bins": {device: asdict(b) for device, b in used[name].items()}}
                       for name, values in figures.items()},
     }
 
 
+def render(saved):
+    """Return the report written from the saved figures alone."""
+    figures, pelgrom, used = {}, {}, {}
+    for name, values in saved["inverters"].items():
+        figures[name] = {key: value for key, value in values.items() if key not in ("pelgrom_sigma", "bins")}
+        pelgrom[name] = values["pelgrom_sigma"]
+        used[name] = {device: Bin(**found) for device, found in values["bins"].items()}
+    sizes = tuple(sorted({values["size"] for values in figures.values()}))
+    return write_report(figures, pelgrom, used, saved["run"], saved["mismatch"], sizes)
+
+
+def shown(path):
+    """A path as the user gives it, from the repository's root where it lies inside."""
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="switching point of matrix and equivalent inverters")
-    parser.add_argument("--workers", type=int, default=None, help="ngspice processes at once")
+    parser.add_argument("--workers", type=int, default=WORKERS,
+                        help=f"ngspice processes at once, {WORKERS} by default")
+    parser.add_argument("--report-only", action="store_true",
+                        help=f"write the report again from {shown(RESULT)}, without running ngspice")
     arguments = parser.parse_args(argv)
+    if arguments.workers < 1:
+        parser.error("--workers must be at least 1")
+    command = " ".join([COMMAND, *(sys.argv[1:] if argv is None else argv)])
+    if arguments.report_only:
+        print(f"writing {shown(REPORT)} from {shown(RESULT)}", flush=True)
+        try:
+            report = render(json.loads(RESULT.read_text()))
+        except (SimulationError, ValueError, OSError, KeyError, TypeError) as failure:
+            print(f"switching point: cannot write the report from {shown(RESULT)}: {failure!r}", file=sys.stderr)
+            return 2
+        REPORT.write_text(report)
+        print(f"wrote {shown(REPORT)}")
+        return 0
+
     print(f"switching-point study, runs in {RUN_ROOT}")
     try:
+        coefficients = mismatch_coefficients()
         figures, pelgrom, used, run_count = study(RUN_ROOT, SIZES, SAMPLES, arguments.workers)
-        run = {"command": COMMAND, "date": date.today().isoformat(), "commit": commit(REPORT, RESULT),
-               "ngspice": ngspice_version(), "runs": run_count,
-               "workers": arguments.workers or workers(), "samples": SAMPLES}
-        report = write_report(figures, pelgrom, used, run)
+        check_balance(figures)
+        run = {"command": command, "date": date.today().isoformat(), "commit": commit(REPORT, RESULT),
+               "ngspice": ngspice_version(), "runs": run_count, "workers": arguments.workers, "samples": SAMPLES}
+
+        # Render the report from the figures as saved, so that --report-only writes it again byte for byte
+        saved = json.loads(json.dumps(result_json(figures, pelgrom, used, run, coefficients)))
+        report = render(saved)
     except (SimulationError, ValueError, OSError) as failure:
         print(f"switching point: {failure}", file=sys.stderr)
         return 2
     for name, values in figures.items():
         print(f"  {name}: gain {values['gain']:.2f}, mean {1000 * values['mean']:.2f} mV,"
               f" sigma {1000 * values['sigma']:.3f} mV, Pelgrom {1000 * pelgrom[name]:.3f} mV")
+    RESULT.write_text(json.dumps(saved, indent=2) + "\n")
     REPORT.write_text(report)
-    RESULT.write_text(json.dumps(result_json(figures, pelgrom, used, run), indent=2) + "\n")
-    print(f"wrote {REPORT.relative_to(ROOT)} and {RESULT.relative_to(ROOT)}")
+    print(f"wrote {shown(REPORT)} and {shown(RESULT)}")
     return 0
 
 
