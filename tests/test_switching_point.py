@@ -1,7 +1,10 @@
 # Switching-point study of matrix and equivalent inverters
 
 import importlib.util
+import itertools
+import json
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -34,6 +37,21 @@ def short(tmp_path_factory):
 
 
 # Short form
+
+def test_short_form_draws_the_samples_it_states(short):
+    figures, _, _ = short
+    for name, values in figures.items():
+        print(f"{name}: {values['samples']} samples")
+        assert values["samples"] == study.SHORT_SAMPLES
+
+
+def test_short_samples_are_those_the_readme_states():
+    text = (ROOT / "README.md").read_text()
+    stated = re.findall(r"runs a short form with (\d+) samples", text)
+    print(f"README.md states {stated} samples for the short form, the test draws {study.SHORT_SAMPLES}")
+    assert stated == ["40"]
+    assert study.SHORT_SAMPLES == int(stated[0])
+
 
 def test_units_centre_the_1x1_inverter(short):
     figures, _, _ = short
@@ -144,6 +162,12 @@ def test_mean_sigma_by_hand():
     assert mean == pytest.approx(2.5)
     assert sigma == pytest.approx(math.sqrt(5 / 3))
     assert study.mean_sigma([4.0, 3.0, 2.0, 1.0]) == (mean, sigma)
+
+
+def test_mean_sigma_of_two_samples_and_not_of_one():
+    assert study.mean_sigma([0.149, 0.151]) == pytest.approx((0.15, math.sqrt(2e-6)))
+    with pytest.raises(ValueError, match="1 sample.* at least 2 are needed"):
+        study.mean_sigma([0.15])
 
 
 @pytest.mark.parametrize("values", [[], [1.0], [1.0, float("nan")], [1.0, float("inf")], [1.0, "2"],
@@ -410,3 +434,58 @@ def test_largest_in_both_orders():
 def test_largest_refuses_bad_values(values):
     with pytest.raises(ValueError):
         study.largest(values)
+
+
+# Committed report
+
+def changed_lines(rendered, committed):
+    """Numbered lines at which the committed report differs from the rendering, with both lines."""
+    pairs = itertools.zip_longest(rendered.splitlines(keepends=True), committed.splitlines(keepends=True))
+    return [(number, mine, theirs) for number, (mine, theirs) in enumerate(pairs, 1) if mine != theirs]
+
+
+def test_report_renders_from_its_committed_figures():
+    saved = json.loads(study.RESULT.read_text())
+    print(f"rendering {study.REPORT.name} from {study.RESULT.name}, run at commit {saved['run']['commit']}")
+    rendered = study.render(saved)
+    for number, mine, theirs in changed_lines(rendered, study.REPORT.read_text()):
+        print(f"  line {number}: rendered {mine!r}, committed {theirs!r}")
+    assert rendered == study.REPORT.read_text()
+
+
+def test_a_report_with_a_changed_figure_differs_from_the_rendering():
+    committed = study.REPORT.read_text()
+    found = re.findall(r"sigma differ by at most (\d+\.\d)%", committed)
+    print(f"the committed report gives the sigmas apart by at most {found}%")
+    assert found == ["5.9"]
+    changed = committed.replace("differ by at most 5.9%", "differ by at most 100.0%")
+    rendered = study.render(json.loads(study.RESULT.read_text()))
+    lines = changed_lines(rendered, changed)
+    assert len(lines) == 1 and "100.0%" in lines[0][2] and "5.9%" in lines[0][1]
+
+
+def test_report_only_writes_the_committed_report(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "REPORT", tmp_path / "switching_point.md")
+    assert study.main(["--report-only"]) == 0
+    assert study.REPORT.read_text() == (ROOT / "study" / "switching_point.md").read_text()
+
+
+@pytest.mark.parametrize("change", ["missing", "garbled", "no mismatch", "bin"])
+def test_report_only_refuses_missing_or_garbled_figures(monkeypatch, tmp_path, capsys, change):
+    saved = json.loads(study.RESULT.read_text())
+    text = ""
+    if change == "garbled":
+        text = json.dumps(saved)[:-40]
+    elif change == "no mismatch":
+        del saved["mismatch"]
+        text = json.dumps(saved)
+    elif change == "bin":
+        del saved["inverters"][MATRIX_8]["bins"]["pfet_01v8_lvt"]["wmax"]
+        text = json.dumps(saved)
+    monkeypatch.setattr(study, "RESULT", tmp_path / "switching_point.json")
+    monkeypatch.setattr(study, "REPORT", tmp_path / "switching_point.md")
+    if change != "missing":
+        study.RESULT.write_text(text)
+    assert study.main(["--report-only"]) == 2
+    print(capsys.readouterr().err.strip())
+    assert not study.REPORT.exists()
