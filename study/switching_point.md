@@ -1,11 +1,12 @@
 # Switching point of matrix and equivalent inverters
 
-This file is generated. `python3 study/switching_point.py`, run from the repository's root, writes it and
-`study/switching_point.json` from ngspice runs in `build/study/switching_point/`. Change the script
-and run it again rather than edit this file.
+This file is generated. `python3 study/switching_point.py --workers 3`, run from the repository's root, writes it and
+`study/switching_point.json` from ngspice runs in `build/study/switching_point/`, and
+`python3 study/switching_point.py --report-only` writes it again from that JSON file alone. Change the
+script and run it again rather than edit this file.
 
-Every figure here comes from one run: `python3 study/switching_point.py` on 2026-12-24 at commit 0b514ca, ngspice 45, 8096 ngspice runs with one thread
-each, spread over 8 workers. The kit's models are loaded in the include form of their
+Every figure here comes from one run: `python3 study/switching_point.py --workers 3` on 2026-12-24 at commit 96d5c38, ngspice 45, 8096 ngspice runs with one thread
+each, spread over 3 workers. The kit's models are loaded in the include form of their
 sections. The thesis's figures are those of A Calibration-Less CMOS Nauta OTA Topology at Ultra-Low
 Voltage and Ultra-Low Power, section 2.2, Tables 2 to 6, at 0.25 V on another 130 nm process.
 
