@@ -28,9 +28,9 @@ its command, date and commit.
      - 2026-12-24
      - 990d3c1
    * - ``study/switching_point.md``
-     - ``python3 study/switching_point.py``
+     - ``python3 study/switching_point.py --workers 3``
      - 2026-12-24
-     - 0b514ca
+     - 96d5c38
    * - ``study/equations.md``
      - ``python3 study/equations.py``
      - 2026-12-24
@@ -364,6 +364,83 @@ its command, date and commit.
        segments of 1,506 to 7,404 devices in all, fs at 27 C needs none, and sf at
        -20 C stays open at 32 times the pfet's columns. Open under
        ``nauta_ota:spec:gm``.
+   * - V1
+     - high
+     - Placeholder rows keep the pending list from ever being empty. The
+       wildcard rows for misses and crossings stand with nothing failing under
+       them, and the rows of the OTA's layout faults say their patches are not
+       written while the patches guard the primitives.
+     - The placeholders are dropped, each miss has its own row, and the stale
+       reasons are restated.
+     - Covered. ``signoff/pending`` holds no placeholder, and
+       ``tests/test_project.py::test_pending_list_holds_no_placeholder`` refuses a
+       wildcard or a bare miss key. Each miss narrows the locked row of its figure,
+       since the lock takes no row of a new name, as the user guide's section on
+       the pending list says. The rows of ``missing_dummies``,
+       ``missing_guard_ring`` and ``nauta_ota:spec:gm:bias_startup`` say what
+       exists and what does not.
+   * - V2
+     - high
+     - Short forms and reports check less than they print. With two arguments of
+       ``followable`` swapped in ``restore``, the reference's verdict flips at tt
+       and 27 C while the short form compares only wells, current and Gm. A
+       switching-point report that reads 100.0% for a 5.9% spread passes, and the
+       short form can use 39 of its 40 samples unseen.
+     - Short forms compare every figure they rerun, every generated report
+       renders again from its JSON, and sample counts are asserted.
+     - Covered. ``tests/test_bias_range.py::test_short_form_reproduces_the_committed_figures``
+       compares every figure that the short form reruns, the span, the centring
+       and the reference's ``followed`` and ``outside`` included, and
+       ``test_short_form_catches_swapped_followable_arguments`` runs the swapped
+       ``restore`` on a copy and fails it. ``study/switching_point.py
+       --report-only`` writes the report from its JSON, and
+       ``tests/test_switching_point.py`` holds the committed report to that
+       rendering, asserts the short form's 40 samples against the user guide, and
+       gives ``mean_sigma`` two samples and one. The edge cases of
+       ``extrapolate``, ``solve_well`` and ``phase_margin`` are in
+       ``tests/test_bias_range.py``. ``extrapolate`` returned no voltage where
+       the fit met the target exactly at its bound, and now returns the bound.
+       No committed figure moved.
+   * - V3
+     - medium
+     - Bad inputs fail late or not at all. A width of ``"2u"`` raises a
+       ``TypeError`` inside the grid conversion, NaN gives "cannot convert float
+       NaN to integer", and two cells of one name in one build overwrite each
+       other.
+     - A ``ValueError`` naming the cell and the parameter, at construction.
+     - Covered. ``ilistack.geometry.to_nm`` refuses a value that is not a finite
+       number with the cell's name and the parameter, and ``build_cells`` refuses
+       two cells of one name before any file is written.
+       ``tests/test_primitives.py::test_bad_input_names_the_cell_and_parameter``
+       tries a string, NaN, infinity and zero counts on each primitive, and
+       ``test_two_cells_of_one_name_stop_the_build`` the doubled name.
+   * - V4
+     - medium
+     - Documents run ahead of or behind their runs. The review table called the
+       centroid check uncovered while a test runs it on every configured pair,
+       the user guide said every landing signs off while ``primitives`` ended
+       OPEN, and the sizing report gave 159 and 160 transistors and one figure
+       with no run.
+     - Each statement is matched to its run or test.
+     - Covered. T2 names ``tests/test_geometry.py::test_centroid_pair``. The user
+       guide names the sign-off run that ended in SIGNOFF PASS, keeps your own
+       configuration out of ``build/``, drops run times that no record holds, and
+       lists ``python3 -m ilistack.check_layout FILE`` and ``python3 -m
+       ilistack.centroid FILE``. ``doc/sizing.md`` takes 160 transistors and the
+       rounding figures from the sizing run at 990d3c1, and the table of runs
+       above is held to each report by
+       ``tests/test_design_review.py::test_runs_table_matches_each_report``.
+   * - V5
+     - medium
+     - Studies import each other. The equation study imported the sizing study
+       and the range budget the resistor study, so a change to one study's script
+       moved another's figures.
+     - What they share moves into ``ilistack``.
+     - Covered. The shared code lives in ``ilistack.bias``, ``ilistack.wells``,
+       ``ilistack.xhigh_po`` and ``ilistack.record``, and
+       ``tests/test_project.py::test_no_study_imports_another`` reads every study
+       script's imports. The equation study's figures are those of its run at
+       4113c43, after the move.
    * - W1
      - high
      - In ``.op`` a clocked pump inside the block sits at its balanced point and

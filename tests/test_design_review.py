@@ -15,7 +15,7 @@ PENDING = ROOT / "signoff" / "pending"
 # Findings of the plan's review and of its second review
 FINDINGS = [f"O{n}" for n in range(1, 6)] + [f"L{n}" for n in range(1, 6)] \
     + [f"B{n}" for n in range(1, 6)] + [f"S{n}" for n in range(1, 4)] + [f"T{n}" for n in range(1, 5)] \
-    + [f"U{n}" for n in range(1, 6)] + [f"W{n}" for n in range(1, 6)]
+    + [f"U{n}" for n in range(1, 6)] + [f"V{n}" for n in range(1, 6)] + [f"W{n}" for n in range(1, 6)]
 COLUMNS = ["ID", "Severity", "Failing case", "Fix, or reason for none", "Test or run that covers it"]
 PENDING_KEY = re.compile(r"``((?:nauta_ota|ilistack):[\w:*]+)``")
 RUNS_TITLE = "Runs behind the figures"

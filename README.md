@@ -71,9 +71,9 @@ gm = equations.ota_gm(isc=54.7e-9, n_p=1.67, n_n=1.23, temperature=27)
 
 ## Switching-point study
 
-`python3 study/switching_point.py` repeats the thesis's comparison of matrix transistors with equivalent single devices (A Calibration-Less CMOS Nauta OTA Topology at Ultra-Low Voltage and Ultra-Low Power, section 2.2, Tables 2 to 6) on SKY130 at 0.3 V. Its self-biased inverters hold 1x1 to 8x8 matrices of 2/2.5 um `nfet_01v8_lvt` units, three matrices in parallel, against one matrix of 1.2/2.5 um `pfet_01v8_lvt` units. Each equivalent is one device of m W by m L. The study gives the gain at the switching point and the switching point over 1,000 mismatch samples, the five corners, three supplies and five temperatures. It makes 8,096 ngspice runs, one for each sample. It rewrites `study/switching_point.md` and `study/switching_point.json`. `tests/test_switching_point.py` runs a short form with 40 samples of the 1x1 and 8x8 inverters. It holds their sigma to a Pelgrom calculation from the kit's mismatch coefficients and the 1x1 gain to a second simulation, a step of the input.
+`python3 study/switching_point.py` repeats the thesis's comparison of matrix transistors with equivalent single devices (A Calibration-Less CMOS Nauta OTA Topology at Ultra-Low Voltage and Ultra-Low Power, section 2.2, Tables 2 to 6) on SKY130 at 0.3 V. Its self-biased inverters hold 1x1 to 8x8 matrices of 2/2.5 um `nfet_01v8_lvt` units, three matrices in parallel, against one matrix of 1.2/2.5 um `pfet_01v8_lvt` units. Each equivalent is one device of m W by m L. The study gives the gain at the switching point and the switching point over 1,000 mismatch samples, the five corners, three supplies and five temperatures. It makes 8,096 ngspice runs, one for each sample. It rewrites `study/switching_point.md` and `study/switching_point.json`, and `python3 study/switching_point.py --report-only` writes the report again from the JSON file. `tests/test_switching_point.py` runs a short form with 40 samples of the 1x1 and 8x8 inverters. It holds their sigma to a Pelgrom calculation from the kit's mismatch coefficients and the 1x1 gain to a second simulation, a step of the input.
 
-The 8x8 inverters of the run at commit 0b514ca on 2026-12-24 read as follows, at tt and 27 C.
+The 8x8 inverters of the run `python3 study/switching_point.py --workers 3` at commit 96d5c38 on 2026-12-24 read as follows, at tt and 27 C.
 
 | Inverter | Gain at the switching point | Mean switching point | Sigma | Pelgrom sigma |
 |---|---|---|---|---|
