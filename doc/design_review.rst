@@ -34,7 +34,7 @@ its command, date and commit.
    * - ``study/equations.md``
      - ``python3 study/equations.py``
      - 2026-12-24
-     - 4113c43
+     - 655de64
    * - ``study/bias_range.md``
      - ``python3 study/bias_range.py``
      - 2026-12-24
@@ -439,8 +439,10 @@ its command, date and commit.
      - Covered. The shared code lives in ``ilistack.bias``, ``ilistack.wells``,
        ``ilistack.xhigh_po`` and ``ilistack.record``, and
        ``tests/test_project.py::test_no_study_imports_another`` reads every study
-       script's imports. The equation study's figures are those of its run at
-       4113c43, after the move.
+       script's imports. The equation study's run at 655de64, after the move,
+       gives every figure of its run at 4113c43. The short forms in
+       ``tests/test_bias_range.py`` and ``tests/test_cold_points.py`` hold the
+       range budget's and the cold points' reruns to their committed figures.
    * - W1
      - high
      - In ``.op`` a clocked pump inside the block sits at its balanced point and

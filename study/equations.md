@@ -4,7 +4,7 @@ This file is generated. `python3 study/equations.py`, run from the repository's 
 `study/equations.json` from ngspice runs in `build/study/equations/`. Change the script and run it again
 rather than edit this file.
 
-The run of 2026-12-24 at commit 4113c43 used ngspice 45 at tt, 27 C and
+The run of 2026-12-24 at commit 655de64 used ngspice 45 at tt, 27 C and
 VDD = 0.3 V, with the kit's models in the include form and 7 ngspice runs. Every run
 uses the OTA's matched inverter of `ilistack/cells.py` (106 nfet and 70 pfet columns of 6/4 um units) with the p-well at 0.2 V and
 the n-well at 0.1 V from ideal sources, and the six-inverter OTA is the schematic that
