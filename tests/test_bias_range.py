@@ -2,6 +2,7 @@
 
 import copy
 import importlib.util
+import inspect
 import json
 import math
 from pathlib import Path
@@ -102,6 +103,24 @@ def test_solve_well_refuses_a_garbled_sweep(change):
         bias.solve_well(voltages, currents, 2e-9, low, high, 0.2)
 
 
+@pytest.mark.parametrize("end", ["upper", "lower"])
+def test_solve_well_takes_a_sweep_within_1_nv_of_its_bound_and_refuses_one_2_nv_short(end):
+    voltages = grid(0.0, 0.3)
+    currents = exponential(voltages, 1e-9, 20.0)
+    target = 1e-9 * math.exp(20.0 * 0.123)
+    index, inward = (-1, -1) if end == "upper" else (0, 1)
+    for short, accepted in ((0.5e-9, True), (2e-9, False)):
+        moved = list(voltages)
+        moved[index] += inward * short
+        print(f"{end} end {short * 1e9:g} nV short of its bound: {'taken' if accepted else 'refused'}")
+        if accepted:
+            found = bias.solve_well(moved, currents, target, 0.0, 0.3, 0.2)
+            assert found.reached and found.voltage == pytest.approx(0.123, abs=1e-9)
+        else:
+            with pytest.raises(StudyError, match="does not cover"):
+                bias.solve_well(moved, currents, target, 0.0, 0.3, 0.2)
+
+
 @pytest.mark.parametrize("target, low, high", [(0.0, 0.0, 0.3), (-1e-9, 0.0, 0.3), (math.nan, 0.0, 0.3),
                                                (1e-9, 0.3, 0.0)])
 def test_solve_well_refuses_a_bad_target_or_range(target, low, high):
@@ -117,6 +136,21 @@ def test_extrapolate_meets_an_exponential_past_either_bound():
     assert upper == pytest.approx(0.4, abs=1e-9)
     lower = bias.extrapolate(voltages, logs, math.log(1e-9) + 20.0 * 0.1, False)
     assert lower == pytest.approx(0.1, abs=1e-9)
+
+
+def test_extrapolate_at_the_bound_gives_the_bound_and_just_inside_nothing():
+    # A fit of slope 4 through 0 at 0 V and 4 at 1 V, every sum exact in binary
+    voltages = [0.0, 0.25, 0.5, 0.75, 1.0]
+    logs = [4.0 * voltage for voltage in voltages]
+    for upper, bound, target in ((True, 1.0, 4.0), (False, 0.0, 0.0)):
+        outward = 1.0 if upper else -1.0
+        at = bias.extrapolate(voltages, logs, target, upper)
+        past = bias.extrapolate(voltages, logs, target + outward * 4e-9, upper)
+        inside = bias.extrapolate(voltages, logs, target - outward * 4e-9, upper)
+        print(f"bound {bound} V: at it {at}, 1 nV past {past}, 1 nV inside {inside}")
+        assert at == bound
+        assert past == pytest.approx(bound + outward * 1e-9, abs=1e-15)
+        assert inside is None
 
 
 def test_extrapolate_gives_nothing_where_the_fit_moves_away():
@@ -190,6 +224,22 @@ def test_phase_margin_gives_none_with_a_reason(case):
     margin, reason = bias.phase_margin(frequencies, magnitudes, phases, gain)
     print(f"{case}: {reason}")
     assert margin is None and reason
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_phase_margin_at_the_45_degree_edge_of_its_start(sign):
+    frequencies = [10 ** (k / 10) for k in range(0, 41)]
+    magnitudes, phases = two_pole(100.0, 10.0, 1e6, frequencies)
+    base, _ = bias.phase_margin(frequencies, magnitudes, phases, 100.0)
+    for offset, given in ((-1e-9, True), (1e-9, False)):
+        start = math.copysign(45.0 + offset, sign)
+        shifted = [value + start - phases[0] for value in phases]
+        margin, reason = bias.phase_margin(frequencies, magnitudes, shifted, 100.0)
+        print(f"phase starting at {start:.9f} deg: margin {margin}, {reason}")
+        if given:
+            assert reason is None and margin == pytest.approx(base + start - phases[0], abs=1e-9)
+        else:
+            assert margin is None and "not near 0" in reason
 
 
 @pytest.mark.parametrize("change", ["nan", "length", "falling", "zero_frequency", "one_point"])
@@ -620,15 +670,118 @@ def by_point(result):
     return {(entry["corner"], entry["temperature"]): entry for entry in result["points"]}
 
 
+# Tolerances of a rerun figure against the committed one
+# The committed run's decks also held the extracted replica, which moves ngspice's
+# convergence on the nanoamp well currents by up to a few parts in 10^4, inside its
+# default reltol of 1e-3. Well voltages are held to 1 nV whatever their size.
+RELATIVE = 1e-4
+RELATIVE_BY_NAME = {"channel_n": 1e-6, "gm": 1e-6, "well_p": 1e-3, "well_n": 1e-3, "well_power": 1e-3}
+VOLTAGE_NAMES = {"wells", "p_well", "n_well", "p_target", "n_target", "p_stop", "n_stop", "p_needed", "n_needed",
+                 "p_swept", "n_swept"}
+
+
+def differences(mine, theirs, path=()):
+    """Paths at which a rerun differs from the committed figures, with both values.
+
+    The short form runs no extracted replica, so its figures are not compared.
+    """
+    name = next((part for part in reversed(path) if isinstance(part, str)), "")
+    if isinstance(mine, dict) and isinstance(theirs, dict):
+        found = [(path + (key,), None, theirs[key]) for key in theirs if key not in mine and key != "extracted"]
+        for key, value in mine.items():
+            if key == "extracted":
+                continue
+            if key not in theirs:
+                found.append((path + (key,), value, None))
+            else:
+                found += differences(value, theirs[key], path + (key,))
+        return found
+    if isinstance(mine, list) and isinstance(theirs, list) and len(mine) == len(theirs):
+        return [item for k, (a, b) in enumerate(zip(mine, theirs)) for item in differences(a, b, path + (k,))]
+    numbers = all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in (mine, theirs))
+    if not numbers:
+        return [] if mine == theirs and type(mine) is type(theirs) else [(path, mine, theirs)]
+    if name in VOLTAGE_NAMES:
+        same = math.isclose(mine, theirs, rel_tol=0, abs_tol=1e-9)
+    else:
+        same = math.isclose(mine, theirs, rel_tol=RELATIVE_BY_NAME.get(name, RELATIVE), abs_tol=0)
+    return [] if same else [(path, mine, theirs)]
+
+
+def rerun_differences(result):
+    """Differences of a rerun from the committed figures at each of its points, the target included."""
+    saved = json.loads(study.RESULT.read_text())["result"]
+    mine = json.loads(json.dumps(study.plain(result)))
+    committed = by_point(saved)
+    found = differences(mine["target"], saved["target"], ("target",))
+    for point, entry in by_point(mine).items():
+        found += differences(entry, committed[point], point)
+    return found
+
+
+def test_differences_find_a_changed_figure_of_each_kind():
+    saved = json.loads(study.RESULT.read_text())["result"]
+    entry = by_point(saved)[study.TYPICAL]
+    assert differences(entry, entry) == []
+    changes = [(("settings", "rails", "span", 1), 1.001), (("settings", "rails", "centred"), 1.001),
+               (("settings", "forward", "wells", 0), None), (("settings", "pumped", "ota", "gm"), 1 + 2e-6),
+               (("settings", "rails", "ota", "well_p"), 1.002)]
+    for keys, factor in changes:
+        changed = copy.deepcopy(entry)
+        holder = changed
+        for key in keys[:-1]:
+            holder = holder[key]
+        holder[keys[-1]] = holder[keys[-1]] + 2e-9 if factor is None else holder[keys[-1]] * factor
+        print(f"changed {keys}: {differences(changed, entry)}")
+        assert [path for path, _, _ in differences(changed, entry)] == [keys]
+    for key, value in (("followed", False), ("outside", None), ("started", 1)):
+        changed = copy.deepcopy(entry)
+        changed["settings"]["rails"]["reference"][key] = value
+        assert [path for path, _, _ in differences(changed, entry)] == [("settings", "rails", "reference", key)]
+
+
 def test_short_form_reproduces_the_committed_figures(short):
-    committed = by_point(json.loads(study.RESULT.read_text())["result"])
     for point, entry in by_point(short).items():
         for setting in study.SETTINGS:
-            mine, theirs = entry["settings"][setting], committed[point]["settings"][setting]
-            print(f"{point} {setting}: wells {mine['wells']}, channel {mine['replica']['channel_n']:.6g} A")
-            assert mine["wells"] == pytest.approx(theirs["wells"], abs=1e-9)
-            assert mine["replica"]["channel_n"] == pytest.approx(theirs["replica"]["channel_n"], rel=1e-6)
-            assert mine["ota"]["gm"] == pytest.approx(theirs["ota"]["gm"], rel=1e-6)
+            mine = entry["settings"][setting]
+            print(f"{point} {setting}: wells {mine['wells']}, channel {mine['replica']['channel_n']:.6g} A,"
+                  f" span {mine.get('span')}, reference followed {mine['reference'].get('followed')}")
+    found = rerun_differences(short)
+    for path, mine, theirs in found:
+        print(f"  {path}: rerun {mine!r}, committed {theirs!r}")
+    assert found == []
+
+
+def swapped_restore():
+    """restore with the second and third arguments of its followable call swapped."""
+    source = inspect.getsource(bias.restore)
+    call = 'followable(sweep["n_voltage"], n_currents, sweep["p_voltage"], p_currents, window)'
+    swapped = 'followable(sweep["n_voltage"], sweep["p_voltage"], n_currents, p_currents, window)'
+    assert source.count(call) == 1
+    namespace = dict(vars(bias))
+    exec(source.replace(call, swapped), namespace)
+    return namespace["restore"]
+
+
+def test_short_form_catches_swapped_followable_arguments(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "restore", swapped_restore())
+    print(f"running tt at 27 C with the mutant in {tmp_path}")
+    result, _ = study.study(tmp_path, [study.TYPICAL], extracted=None, worker_count=2)
+    found = rerun_differences(result)
+    for path, mine, theirs in found:
+        print(f"  {path}: mutant {mine!r}, committed {theirs!r}")
+    paths = {path for path, _, _ in found}
+
+    # Wells, current and Gm stay
+    for path in paths:
+        assert not {"wells", "p_well", "n_well", "channel_n", "gm"} & set(path), path
+
+    # The span moves in every range, and the reference is lost in the rails and forward ranges
+    for window in study.RANGES:
+        assert any(path[:5] == study.TYPICAL + ("settings", window.name, "span") for path in paths), window.name
+    for name in ("rails", "forward"):
+        for key in ("followed", "outside"):
+            assert study.TYPICAL + ("settings", name, "reference", key) in paths, (name, key)
 
 
 def test_short_form_closes_the_typical_point_in_every_range(short):
