@@ -687,3 +687,12 @@ def test_near_square_takes_the_least_area_within_the_aspect():
     assert near_square([nearly, Box(100, 200)]) is nearly and near_square([Box(100, 200), nearly]) is nearly
     past = Box(1000, 1201)
     assert near_square([past, Box(1000, 1200)]).box == (0, 0, 1000, 1200)
+
+
+def test_row_count_changed_after_construction_writes_no_file(tmp_path):
+    print("building a matrix whose rows were set past its columns after its checks")
+    bad = nmatrix(name="folded_bad", rows=2)
+    object.__setattr__(bad, "rows", 3)
+    with pytest.raises(ValueError, match="3 rows leave a row without an active column"):
+        build.build_cells([nmatrix(name="folded_good"), bad], tmp_path / "build")
+    assert not (tmp_path / "build").exists()
