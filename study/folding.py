@@ -583,6 +583,8 @@ def render(saved):
     trunk_added = sum(folded["hand"][key] - row["hand"][key] for key in ("trunk_wells", "trunk_rail"))
     parts = grouped(folded["hand"], folded["output"])
     share = {name: extracted / hand for name, (hand, extracted) in parts.items()}
+    row_parts = grouped(row["hand"], row["output"])
+    moves = {name: [parts[name][index] - row_parts[name][index] for index in (1, 0)] for name in parts}
     causes = []
     if share["body"] > 1:
         causes.append("The hand figure leaves out the fringe of the drain rows' upper edges onto the well in the"
@@ -610,8 +612,8 @@ def render(saved):
         f" {folded['rows'][0]} rows and its pfet matrix of {FOLDED.pmos.columns} columns into {folded['rows'][1]}"
         f" rows, as `ilistack.primitives.inverter.folded()` picks them for a near-square cell. Each row has a"
         " dummy column at each end, a contacted tap strip lies between two rows, and metal 2 trunks join the rows."
-        f" `{row['name']}` is the same inverter with rows=1, one row of each matrix. Both hold units of"
-        f" {FOLDED.nmos.w:g}/{FOLDED.nmos.l:g} um and both are body-biased.",
+        f" `{row['name']}` is the same inverter with rows=1, one row of each matrix. Both are built of units"
+        f" of W = {FOLDED.nmos.w:g} um and L = {FOLDED.nmos.l:g} um, and both are body-biased.",
         "The study builds both cells with `ilistack.build.build_cells`, extracts them with `signoff extract` and"
         " reads the extracted netlists. It runs no DRC or LVS of its own. The folded cell is the one in the"
         " primitives sign-off configuration, and the one-row cell is built here only to be measured.",
@@ -673,7 +675,11 @@ def render(saved):
         f" wells and strips and {share['supply']:.2f} on the sources and rails. " + " ".join(causes),
         f"By hand, folding adds {hand_added:+.2f} fF to the output, against {added:+.2f} fF extracted. Of the hand"
         f" figure's change, {strips_added:+.1f} fF is the coupling of the drain rows to the tap strips, which lie"
-        f" closer to them than the ring does, and {trunk_added:+.1f} fF is the longer trunk.",
+        f" closer to them than the ring does, and {trunk_added:+.1f} fF is the longer trunk. The totals agree more"
+        " closely than their parts, whose changes are, extracted against hand,"
+        f" {moves['gate'][0]:+.1f} against {moves['gate'][1]:+.1f} fF at the gate,"
+        f" {moves['body'][0]:+.1f} against {moves['body'][1]:+.1f} fF on the wells and strips and"
+        f" {moves['supply'][0]:+.1f} against {moves['supply'][1]:+.1f} fF on the sources and rails.",
         "## Switching point",
         "The study runs the `vsp` testbench, as `make netlist` writes it from its schematic, on each cell's"
         " extracted netlist and, as a second simulation, on its schematic netlist from `ilistack.schematic`. The"
