@@ -51,6 +51,10 @@ its command, date and commit.
      - ``python3 study/mim_capacitance.py``
      - 2026-12-24
      - b08ada0
+   * - ``study/folding.md``
+     - ``python3 study/folding.py``
+     - 2026-12-24
+     - 9590c68
    * - ``study/xhigh_po_resistance.md``
      - ``python3 study/xhigh_po_resistance.py``
      - 2026-12-24
