@@ -45,6 +45,23 @@ The OTA's inverter comes from the sizing report `doc/sizing.md`, which sizes it 
 | `inverter_nmatrix` | 106 x 1 | 10 | 6 / 4 | 2544 | p-well 0.2 V above `vss` |
 | `inverter_pmatrix` | 70 x 1 | 6 | 6 / 4 | 1680 | n-well 0.2 V below `vdd` |
 
+The OTA's two cells are folded near square. `python3 study/folding.py` builds `matched_inverter` beside the same inverter in one row, extracts both with `signoff extract` and runs their switching point, and writes `study/folding.md`. The inverter figures below are from its run at commit 9590c68 on 2026-12-24. The pair's are read from the GDS that the layout writer drew at ba35d12 (one row) and at fb073af (folded), and its centroids from `python3 -m ilistack.centroid` on the folded GDS.
+
+| Cell | Rows, nfet and pfet | Width x height (um) | Area (um2) | Aspect ratio |
+|---|---|---|---|---|
+| `matched_inverter`, one row | 1 and 1 | 689.14 x 25.80 | 17,780 | 26.7 |
+| `matched_inverter`, folded | 10 and 6 | 93.80 x 107.74 | 10,106 | 1.15 |
+| `inverter_pair`, one row | 1 and 1 | 1,487.38 x 28.11 | 41,810 | 52.9 |
+| `inverter_pair`, folded | 11 and 7 | 162.40 x 154.25 | 25,050 | 1.05 |
+
+Folding costs wiring. The extracted capacitance of the inverter's nets, wiring alone, grows as this table gives, while its devices and their junctions stay the same. The gate centroids of the folded pair's two inverters lie 0.00 nm apart in x and in y, as the centroid check prints them.
+
+| Figure of `matched_inverter` | One row | Folded |
+|---|---|---|
+| Input `a`, extracted wiring capacitance | 426.6 fF | 481.7 fF |
+| Output `y`, extracted wiring capacitance | 266.3 fF | 310.2 fF |
+| Switching point from VDD/2, tt and 27 C | -0.139 mV | -0.139 mV |
+
 The testbench `xschem/vsp.sch` holds `vpw` at 0.2 V and `vnw` at 0.2 V below `vdd` with ideal sources. In it, the extracted inverter's switching point lies 0.139 mV below VDD/2 at tt and 27 C, which is the `switching_point` row of `signoff run signoff/primitives.toml` on 2026-12-24, run by `make` after the pfet matrix went to 70 columns. Until a bias generator is built, whatever drives the OTA must supply the wells. The six inverters of the OTA draw 1.7 nA from the p-well source through their forward-biased junctions.
 
 Beside the OTA's own cells, `ilistack/cells.py` holds a size list, which `make` signs off with them in `signoff run signoff/primitives.toml`. That run ended in `SIGNOFF PASS` on 2026-12-24 at ba35d12. Its 21 matrices and inverters cover each L bin and each W bin of the kit's `nfet_01v8_lvt` and `pfet_01v8_lvt` models, one column, one series unit, the shortest and longest L, the narrowest and widest W, an nfet and a pfet array with inner tap strips, inverters whose pfet matrix is a single column of W = 0.42 um, and a body-biased inverter whose inner tap strips lie in deep n-well, where Magic's tap reach is 14.075 um. Two more pairs draw a plain pair of single-column groups and a body-biased pair of tall columns in groups of up to four. Four folded cells take an nfet and a pfet matrix in 3 rows, an inverter folded into 3 and 2 rows, and a pair of series units folded into 2 rows of each device. Four MiM arrays take the smallest and the largest unit, a tall unit and a wide one, six segments take each of the kit's resistor widths and the shortest body, and three guard rings, each around one unit transistor, take both tap types, an n-well with a hole and one without, and a ring 1 um wide.
