@@ -127,8 +127,11 @@ def check_pair(path, labels=("a1", "a2"), tolerance=TOLERANCE_NM):
     first, second = (gates_by_label(path, labels)[label] for label in labels)
     for axis in ("x", "y"):
         apart = abs(getattr(first, axis) - getattr(second, axis))
-        yield apart <= tolerance, (f"centroids of {first.label} and {second.label} gates {apart:.2f} nm apart in "
-                                   f"{axis} (at most {tolerance} nm)")
+        text = f"centroids of {first.label} and {second.label} gates {apart:.2f} nm apart in {axis}"
+        if apart <= tolerance:
+            yield True, f"{text} (at most {tolerance} nm)"
+        else:
+            yield False, f"{text}, no common centroid (at most {tolerance} nm)"
     yield first.area == second.area, (f"gate areas of {first.label} and {second.label} "
                                       f"{first.area} and {second.area} square database units")
     rows = sorted(set(first.columns) | set(second.columns))
@@ -143,15 +146,18 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+")
     parser.add_argument("--labels", nargs=2, default=("a1", "a2"))
     arguments = parser.parse_args(argv)
-    failures = 0
+    checks = failures = 0
     for path in arguments.gds:
         try:
             for passed, message in check_pair(path, tuple(arguments.labels)):
+                checks += 1
                 failures += not passed
                 print(f"{'PASS' if passed else 'FAIL'} {path}: {message}", flush=True)
         except CentroidError as error:
+            checks += 1
             failures += 1
             print(f"FAIL {error}", flush=True)
+    print(f"centroid: {len(arguments.gds)} file(s), {checks} checks, {failures} failed", flush=True)
     return 1 if failures else 0
 
 

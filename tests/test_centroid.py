@@ -58,7 +58,26 @@ def test_centroid_shift_at_the_grid_step(tmp_path, moved, shift, passes):
     x_check = checks[0]
     print(x_check[1])
     assert x_check[0] is passes
+    assert ("no common centroid" in x_check[1]) is not passes
     assert checks[1][0]
+
+
+@pytest.mark.parametrize("raised", ["a1", "a2"])
+@pytest.mark.parametrize("shift, passes", [(5.0, True), (5.5, False)])
+def test_centroid_shift_in_y(monkeypatch, raised, shift, passes):
+    # Hand the measured gates straight to the check, since the combs' fingers cross every row alike.
+    print(f"centroid: {raised} centroid {shift} nm above the other")
+    gates = {label: centroid.Gates(label=label, area=100, x=0.0, y=1000.0 + (shift if label == raised else 0.0),
+                                   columns={1.0: 2}, units=2)
+             for label in ("a1", "a2")}
+    monkeypatch.setattr(centroid, "gates_by_label", lambda path, labels: gates)
+    checks = list(centroid.check_pair("unused.gds"))
+    y_check = checks[1]
+    print(y_check[1])
+    assert "apart in y" in y_check[1]
+    assert y_check[0] is passes
+    assert ("no common centroid" in y_check[1]) is not passes
+    assert checks[0][0]
 
 
 @pytest.mark.parametrize("extra", ["first", "second"])
@@ -128,4 +147,8 @@ def test_command_line_fails_on_a_shifted_pair(tmp_path, capsys):
     assert centroid.main([str(good)]) == 0
     assert centroid.main([str(bad)]) == 1
     assert centroid.main([str(tmp_path / "absent.gds")]) == 1
-    print(capsys.readouterr().out)
+    out = capsys.readouterr().out
+    print(out)
+    summaries = [line for line in out.splitlines() if line.startswith("centroid: 1 file(s)")]
+    assert summaries == ["centroid: 1 file(s), 4 checks, 0 failed", "centroid: 1 file(s), 4 checks, 1 failed",
+                         "centroid: 1 file(s), 1 checks, 1 failed"]
