@@ -70,7 +70,8 @@ def matrix(drawing, x0=0.0, y0=0.0, device="nfet", w=1.0, lengths=(0.5, 0.5), m=
            dummies=("left", "right"), dummy_widths=(None, None), active_widths=None, joined=(), untied=(),
            unstrapped=(), link=None, ring="match", ring_gap=None, bare_side=None, bare_li=None,
            cut_pitch=0.34, cut_shift=None, outer_ring=None, series_contact=False, short_dummy=None,
-           neck=None, stagger=None, pullback=None, gate_to_ring=False, nwell="auto", reverse=False, bites=()):
+           neck=None, stagger=None, pullback=None, gate_to_ring=False, nwell="auto", reverse=False, bites=(),
+           ring_right=None):
     """Draw one matrix of vertical strips inside its ring and return the ring's outer box"""
     p = len(lengths)
     height = 2 * END + sum(lengths) + (p - 1) * SHARED
@@ -196,6 +197,8 @@ def matrix(drawing, x0=0.0, y0=0.0, device="nfet", w=1.0, lengths=(0.5, 0.5), m=
 
     # Size the ring so that its cuts fall on whole pitches
     inner = [x0, y0 - 0.85 - RING_MARGIN, strips_right + 0.45 + RING_MARGIN, y0 + height + RING_MARGIN]
+    if ring_right is not None:
+        inner[2] = max(inner[2], ring_right)
     pitch = nm(cut_pitch)
     for low, high in ((0, 2), (1, 3)):
         span = nm(inner[high] - inner[low]) + nm(RING_WIDTH)
@@ -391,6 +394,46 @@ def write_side_by_side(path, sizes=(3, 1), top="pair", **options):
     drawing = Drawing(top)
     outer = matrix(drawing, m=sizes[0], **options)
     matrix(drawing, x0=outer[2] + 3.0, m=sizes[1], **options)
+    return drawing.write(path)
+
+
+def write_folded(path, top="folded", rows=3, m=2, missing=None, outside=None, bare=None, shift=None):
+    """Write one nfet matrix folded into rows, each in its own hole of one p-tap ring polygon.
+
+    Each row's ring shares its top side with the next row's bottom side,
+    which makes the strip between the two. missing is a (row, side) whose
+    dummy is left out, outside the bottom or top row, drawn apart from the
+    ring, bare a strip without cuts, and shift a (strip, cut, distance) that
+    moves one cut of a strip. Rows and strips count from 1 at the bottom.
+    """
+    drawing = Drawing(top)
+
+    def dummies(row):
+        return tuple(side for side in ("left", "right") if missing != (row, side))
+
+    # Size every ring as a whole row's, so that the rings line up
+    right = matrix(Drawing(top), m=m)[2] - RING_WIDTH
+
+    # Stack the rows in the ring, each ring's top side the next one's bottom side
+    inside = [row for row in range(1, rows + 1) if row != outside]
+    boxes = []
+    y0 = 0.0
+    for place, row in enumerate(inside, 1):
+        bare_side = "top" if bare == place else "bottom" if bare == place - 1 else None
+
+        # Move the cut in both rings that draw the strip
+        cut_shift = None
+        if shift and shift[0] in (place, place - 1):
+            cut_shift = ("top" if shift[0] == place else "bottom", *shift[1:])
+        boxes.append(matrix(drawing, y0=y0, m=m, dummies=dummies(row), bare_side=bare_side, cut_shift=cut_shift,
+                            ring_right=right))
+        y0 = boxes[-1][3] + 0.85 + RING_MARGIN
+
+    # Draw the row outside 3 um above or below the ring, with no ring of its own
+    if outside:
+        height = 2 * END + 2 * 0.5 + SHARED
+        y0 = boxes[-1][3] + 3.0 if outside == rows else boxes[0][1] - 3.0 - height
+        matrix(drawing, y0=y0, m=m, dummies=dummies(outside), ring=None)
     return drawing.write(path)
 
 

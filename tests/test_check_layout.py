@@ -461,6 +461,70 @@ def test_one_cut_gap_at_limit_passes(tmp_path, capsys, index, shift):
     assert code == 0, failures(lines)
 
 
+# Folded matrices
+# Three rows of one nfet matrix, each in its own hole of one p-tap ring
+# polygon, with a strip of that polygon between two rows. The check judges
+# each row as a matrix of its own, numbered from the bottom.
+
+def test_folded_matrix_passes(tmp_path, capsys):
+    gds = layouts.write_folded(tmp_path / "folded.gds")
+    code, lines = run(capsys, gds)
+    assert code == 0, failures(lines)
+    assert any("folded: 3 matrix transistor(s)" in line for line in lines)
+    assert sum("guard ring closed, p-tap" in line for line in lines) == 3
+    assert sum("guard ring contacts on 4 sides" in line for line in lines) == 3
+    assert [column.dummy for column in columns(gds)] == [True, False, False, True] * 3
+    assert [column.matrix for column in columns(gds)] == [1] * 4 + [2] * 4 + [3] * 4
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_missing_dummy_of_middle_row_fails(tmp_path, capsys, side):
+    gds = layouts.write_folded(tmp_path / "missing.gds", missing=(2, side))
+    code, lines = run(capsys, gds)
+    assert code != 0
+    line = only_failure(lines, f"missing dummy column on the {side}: its gate poly is joined to the active gates")
+    assert "nfet matrix 2 at" in line
+    assert [column.dummy for column in columns(gds)].count(True) == 5
+
+
+@pytest.mark.parametrize("row", [1, 3])
+def test_row_outside_ring_fails(tmp_path, capsys, row):
+    gds = layouts.write_folded(tmp_path / "outside.gds", outside=row)
+    code, lines = run(capsys, gds)
+    assert code != 0
+    failed = failures(lines)
+    assert len(failed) == 3, failed
+    assert all(f"nfet matrix {row} at" in line for line in failed), failed
+    assert any("guard ring open: a p-tap ring around it does not close" in line for line in failed)
+
+
+@pytest.mark.parametrize("strip", [1, 2])
+def test_strip_without_contacts_fails(tmp_path, capsys, strip):
+    gds = layouts.write_folded(tmp_path / "bare.gds", bare=strip)
+    code, lines = run(capsys, gds)
+    assert code != 0
+    failed = failures(lines)
+    assert len(failed) == 2, failed
+    assert f"nfet matrix {strip} at" in failed[0] and "top side has a 9.110 um gap" in failed[0], failed
+    assert f"nfet matrix {strip + 1} at" in failed[1] and "bottom side has a 9.110 um gap" in failed[1], failed
+
+
+# The corner cuts sit in the strip's row of cuts, so its first cut along the hole is number 1.
+@pytest.mark.parametrize("index, shift, passes", [(2, 0.015, False), (-3, -0.015, False),
+                                                  (2, 0.01, True), (-3, -0.01, True)])
+def test_strip_cut_gap_limit(tmp_path, capsys, index, shift, passes):
+    gds = layouts.write_folded(tmp_path / "shift.gds", shift=(1, index, shift))
+    code, lines = run(capsys, gds)
+    if passes:
+        assert code == 0, failures(lines)
+        return
+    assert code != 0
+    failed = failures(lines)
+    assert len(failed) == 2, failed
+    assert "nfet matrix 1 at" in failed[0] and "top side has a 0.355 um gap" in failed[0], failed
+    assert "nfet matrix 2 at" in failed[1] and "bottom side has a 0.355 um gap" in failed[1], failed
+
+
 # Device and ring type
 
 def test_pfet_in_ntap_ring_passes(tmp_path, capsys):
