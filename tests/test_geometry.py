@@ -1,13 +1,16 @@
 # Geometry of the built primitives
 
 import shutil
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from ilistack import build, centroid, cells, check_layout, tech
 from ilistack.primitives.inverter import MatchedInverter
-from ilistack.primitives.matrix import MatrixTransistor
+from ilistack.primitives.matrix import MatrixTransistor, place_columns
 from ilistack.primitives.pair import CentroidPair
 
 
@@ -211,3 +214,51 @@ def test_folded_rows(built, cell):
         # Contact each strip between two rows on tap, li and metal 1
         for number, (lower, upper) in enumerate(zip(rows, rows[1:]), 1):
             check_strip(flat, lower, upper, f"{cell.name} {kind} strip {number}")
+
+
+# Planted fault of swapped pair units
+# The patch trades the owners of two equal groups in one row, which leaves
+# every row's counts and both nets whole, so only the centroids show it.
+
+ROOT = Path(__file__).resolve().parents[1]
+SWAPPED = ROOT / "tests" / "faults" / "swapped_pair_units.patch"
+
+
+@pytest.fixture(scope="module")
+def swapped(tmp_path_factory):
+    # Copy the project without its build, plant the fault and build the pairs there.
+    copy = tmp_path_factory.mktemp("swapped") / "project"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns(".git", "build", "__pycache__", ".pytest_cache"))
+    print(f"planting {SWAPPED.name} in {copy}")
+    subprocess.run(["git", "apply", str(SWAPPED)], cwd=copy, check=True)
+    subprocess.run([sys.executable, "-m", "ilistack.build", *(pair.name for pair in cells.PAIRS)], cwd=copy,
+                   check=True)
+    return copy / "build"
+
+
+@pytest.mark.parametrize("pair", cells.PAIRS, ids=lambda p: p.name)
+def test_swapped_pair_units_fail_the_centroid_check(built, swapped, pair):
+    clean = list(centroid.check_pair(gds(built, pair)))
+    planted = list(centroid.check_pair(gds(swapped, pair)))
+    for name, results in (("clean", clean), ("planted", planted)):
+        for passed, message in results:
+            if not passed or "apart in" in message:
+                print(f"{name} {'PASS' if passed else 'FAIL'} {message}")
+    assert all(passed for passed, _ in clean)
+
+    # Fail the x centroid alone, the row counts and gate areas staying equal
+    failed = [message for passed, message in planted if not passed]
+    assert len(failed) == 1, failed
+    assert "apart in x, no common centroid" in failed[0]
+
+    # Compare the centroids' distance with each swapped group's step, weighted by its share of the gate area
+    nmos, pmos = pair.first.nmos, pair.first.pmos
+    sizes, _ = pair.groups()[0][0]
+    groups, _ = place_columns(nmos.w_nm, sizes)
+    step = groups[1][0] - groups[0][0]
+    share = sizes[0] * nmos.series * nmos.w_nm * nmos.l_nm / (
+        nmos.columns * nmos.series * nmos.w_nm * nmos.l_nm + pmos.columns * pmos.series * pmos.w_nm * pmos.l_nm)
+    measured = centroid.gates_by_label(gds(swapped, pair), ("a1", "a2"))
+    apart = abs(measured["a1"].x - measured["a2"].x)
+    print(f"{pair.name}: centroids {apart:.2f} nm apart, by hand 2 x {step} nm x {share:.5f} = {2 * step * share:.2f} nm")
+    assert apart == pytest.approx(2 * step * share, abs=1)
