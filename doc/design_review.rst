@@ -262,20 +262,30 @@ its command, date and commit.
        ``inverter_pair`` 1,487 by 28 um, so the matched units spread over 1.5 mm.
      - Matrices are folded into rows, the pair is common-centroid in x and y, and
        each cell and the block have an aspect ratio of at most 2 to 1.
-     - Not covered yet. The folding of the matrices will. Open under
-       ``ilistack:layout:nauta_ota``.
+     - Covered for the cells. ``matched_inverter`` folds into 10 nfet and 6
+       pfet rows, 93.80 by 107.74 um, and ``inverter_pair`` into 11 and 7 rows
+       in two dimensions, 162.40 by 154.25 um, as the user guide gives them with
+       their runs. ``tests/test_primitives.py::test_ota_cells_fold_near_square``
+       holds both to 2 to 1 and to 1.3 times the area of one row, and
+       ``tests/test_geometry.py::test_folded_rows`` counts the rows, columns and
+       dummies of every folded cell on its GDS. The block's own aspect ratio
+       comes with the OTA's layout, open under ``ilistack:layout:nauta_ota``.
    * - T2
      - high
      - The centroid check runs on no configured cell. One nfet column of each
        inverter trading trunks in a pair splits the centroids by 885 nm, and drc,
        lvs and the layout check pass it.
      - The centroid check runs on every configured pair.
-     - Partly covered. ``tests/test_geometry.py::test_centroid_pair`` builds every
-       configured pair from the code and checks its centroids in x and y on the
-       built GDS, so a swap made in the writer fails it. A swap planted in a GDS still
-       passes ``make check-layout``, and the centroid check does not yet run in
-       ``signoff``. The folding of the matrices runs it on the folded pairs and
-       writes the swap as a case.
+     - Covered. ``make check-layout`` runs ``python3 -m ilistack.centroid`` on
+       every configured pair in x and y, and the planted fault
+       ``swapped_pair_units`` of ``signoff/primitives.toml`` trades the first
+       groups of Inv1 and Inv2 in a pair's bottom nfet row, which the sign-off's
+       fault run shows caught.
+       ``tests/test_geometry.py::test_swapped_pair_units_fail_the_centroid_check``
+       applies the same patch to a copy and finds each configured pair's
+       centroids apart in x by the hand figure, within 1 nm.
+       ``tests/test_geometry.py::test_centroid_pair`` checks every pair built
+       from the code.
    * - T3
      - medium
      - A lone ring's lvs row is called a tool fault, while ``signoff`` refuses a
