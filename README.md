@@ -237,7 +237,7 @@ You can also run the steps on their own.
 | `make layout` | runs `python3 -m ilistack.build`, which writes `build/mag/`, `build/gds/` and the netlists of every cell that xschem does not netlist into `build/netlist/` |
 | `make netlist` | runs `xschem/netlist.sh`, which netlists the schematics into `build/netlist/` and the testbenches into `build/benches/` |
 | `make signoff` | runs `signoff run` on each configuration and prints the last line of each |
-| `make check-layout` | builds the layout and runs the project's layout check on every built cell that holds transistors, which looks at the dummy columns and their ties, the guard rings and their contacts, and the gates of each matrix |
+| `make check-layout` | builds the layout and runs the project's layout check on every built cell that holds transistors, which looks at the dummy columns and their ties, the guard rings and their contacts, and the gates of each matrix, and then the centroid check on every common-centroid pair |
 | `make clean` | removes `build/` |
 
 Two of the project's checks also run on any GDS file you give them.
@@ -304,6 +304,13 @@ No GDS, waveform, `.spef`, `.def`, `.log` or extraction output is committed. `.g
 `make test` runs `python3 -m pytest -q tests`. A run that collects no test fails. The tests draw their own inputs, so the repository holds no test data yet. When you add a test input, put it in a folder `tests/cases/` if the project wrote it, or `tests/fixtures/` if you took it from elsewhere, and say where it came from.
 
 A planted fault is a patch in `tests/faults/` whose first lines say it is a deliberate test bug. A `[[fault]]` entry in a configuration names it, and `signoff` applies it to a copy of the project and requires a check that passes on the clean project to fail on the copy. The patch never touches the real design.
+
+| Fault of `signoff/primitives.toml` | What the patch does | What catches it |
+|---|---|---|
+| `missing_dummies` | the matrix writer draws no dummy columns | `make check-layout` |
+| `missing_guard_ring` | the matrix writer draws no guard ring | `make check-layout` |
+| `swapped_pair_units` | the first groups of Inv1 and Inv2 in a pair's bottom nfet row trade places | the centroid check in `make check-layout` |
+| `doubled_gm` | `ota_gm` returns twice the transconductance of equation (3.4) | `tests/test_equation_comparison.py` |
 
 ## Continuous integration
 
