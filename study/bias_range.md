@@ -2,7 +2,7 @@
 
 This file is generated. `python3 study/bias_range.py`, run from the repository's root, writes it and `study/bias_range.json` from ngspice runs in `build/study/bias_range/`, and writes the reference's netlist `study/beta_reference.spice`. Change the script and run it again rather than edit these files.
 
-Every figure here comes from one run: `python3 study/bias_range.py` on 2026-12-24 at commit 0ba3357, ngspice 45, 135 ngspice runs with one thread each, one point per run, spread over 8 workers, with no random draw. The kit's models are loaded in the include form of their sections.
+Every figure here comes from one run: `python3 study/bias_range.py` on 2026-12-24 at commit fb073af, ngspice 45, 135 ngspice runs with one thread each, one point per run, spread over 6 workers, with no random draw. The kit's models are loaded in the include form of their sections.
 
 The study measures what the wells of the OTA's inverter can give at each of the 15 points of the binding rows before any bias circuit is drawn. It is the first recorded attempt at the corners.
 
@@ -82,7 +82,7 @@ With the sizing's wells, the OTA meets gm at 6, gain at 6, phase_margin at 13, n
 
 ### Schematic and extracted replica
 
-The extracted replica ran beside the schematic at every point and bias. Its switching point differs from the schematic's by at most 0.3 uV, and its channel and short-circuit currents by at most 0.001%. The two netlists hold the same 180 devices with the same sizes and junction areas, since the matrix writer gives each schematic device the diffusion that the layout draws. The extracted netlist adds 14 wiring capacitors, 2729 fF in all, which no DC figure sees. Neither netlist holds the diodes of the wells themselves: the p-well to its deep n-well on `vdd`, and the n-well and the deep n-well to the substrate. Magic extracts no well diode, so their current is not in this study, and it grows where `vpw` rises above `vdd` or `vnw` falls below `vss`.
+The extracted replica ran beside the schematic at every point and bias. Its switching point differs from the schematic's by at most 0.2 uV, and its channel and short-circuit currents by at most 0.001%. The two netlists hold the same 208 devices with the same sizes and junction areas, since the matrix writer gives each schematic device the diffusion that the layout draws. The extracted netlist adds 14 wiring capacitors, 2467 fF in all, which no DC figure sees. Neither netlist holds the diodes of the wells themselves: the p-well to its deep n-well on `vdd`, and the n-well and the deep n-well to the substrate. Magic extracts no well diode, so their current is not in this study, and it grows where `vpw` rises above `vdd` or `vnw` falls below `vss`.
 
 ## Restoring the current
 
@@ -104,7 +104,7 @@ The junction current is that of the replica's forward-biased source and drain ju
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt at -20 C | 0.2306 | 0.0000 | upper bound 0.30 V, needs 0.4218 V | lower bound 0.00 V, needs -0.1823 V | 7.44 | 0.035 / 0.033 | +0.212 / -0.196 | 0.05 | -0.00 | no |
 | tt at 27 C | 0.1995 | 0.0996 | reached at 0.1995 V | reached at 0.0996 V | 54.73 | 0.278 / 0.032 | +1.669 / -0.190 | 0.35 | +0.00 | yes |
-| tt at 85 C | 0.1089 | 0.3000 | lower bound 0.00 V, needs -0.1177 V | upper bound 0.30 V, needs 0.5431 V | 221.34 | 3.877 / 0.033 | +23.247 / +0.199 | 2.59 | -0.01 | no |
+| tt at 85 C | 0.1089 | 0.3000 | lower bound 0.00 V, needs -0.1177 V | upper bound 0.30 V, needs 0.5431 V | 221.34 | 3.877 / 0.033 | +23.247 / +0.198 | 2.59 | -0.01 | no |
 | ss at -20 C | 0.0510 | 0.0000 | upper bound 0.30 V, needs 0.4885 V | lower bound 0.00 V, needs -0.3623 V | 0.61 | -0.005 / 0.033 | -0.030 / -0.196 | 0.00 | -0.48 | no |
 | ss at 27 C | 0.1362 | 0.0000 | reached at 0.2733 V | lower bound 0.00 V, needs -0.1221 V | 17.48 | 0.050 / 0.271 | +0.299 / -1.627 | 0.04 | -0.02 | no |
 | ss at 85 C | 0.0000 | 0.2197 | lower bound 0.00 V, needs -0.0296 V | reached at 0.2475 V | 65.60 | -0.292 / 0.116 | -1.752 / -0.693 | 0.15 | -0.08 | no |
@@ -114,8 +114,8 @@ The junction current is that of the replica's forward-biased source and drain ju
 | sf at -20 C | 0.3000 | 0.0000 | upper bound 0.30 V, needs 0.3270 V | lower bound 0.00 V, needs -0.4699 V | 1.60 | 0.075 / 0.033 | +0.662 / -0.137 | 0.20 | -86.24 | no |
 | sf at 27 C | 0.0885 | 0.0000 | reached at 0.0885 V | lower bound 0.00 V, needs -0.2459 V | 13.37 | 0.011 / 0.271 | +0.117 / -1.578 | 0.01 | -43.48 | no |
 | sf at 85 C | 0.0000 | 0.0836 | lower bound 0.00 V, needs -0.2441 V | reached at 0.0836 V | 102.24 | -0.292 / 4.065 | -1.625 / -23.894 | 2.00 | -30.76 | no |
-| fs at -20 C | 0.3000 | 0.2104 | upper bound 0.30 V, needs 0.5132 V | reached at 0.2104 V | 20.86 | 0.075 / 0.002 | +0.420 / -0.034 | 0.13 | +35.68 | no |
-| fs at 27 C | 0.3000 | 0.3000 | upper bound 0.30 V, needs 0.3001 V | upper bound 0.30 V, needs 0.6100 V | 159.13 | 5.164 / 0.011 | +30.686 / +0.043 | 9.22 | +34.59 | no |
+| fs at -20 C | 0.3000 | 0.2104 | upper bound 0.30 V, needs 0.5132 V | reached at 0.2104 V | 20.86 | 0.075 / 0.002 | +0.421 / -0.034 | 0.13 | +35.68 | no |
+| fs at 27 C | 0.3000 | 0.3000 | upper bound 0.30 V, needs 0.3001 V | upper bound 0.30 V, needs 0.6100 V | 159.13 | 5.164 / 0.011 | +30.687 / +0.043 | 9.22 | +34.59 | no |
 | fs at 85 C | 0.0039 | 0.3000 | reached at 0.0039 V | upper bound 0.30 V, needs 1.1830 V | 562.92 | -0.262 / 0.033 | -1.685 / +0.094 | 0.03 | +87.42 | no |
 
 This range closes 1 of 15 points.
@@ -146,17 +146,17 @@ In the rails range, the OTA meets gm at 9, gain at 10, phase_margin at 13, noise
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt at -20 C | 0.3871 | -0.1500 | reached at 0.4165 V | lower bound -0.15 V, needs -0.1799 V | 39.21 | 0.676 / 0.229 | +4.051 / -1.376 | 1.77 | +0.00 | no |
 | tt at 27 C | 0.1995 | 0.0996 | reached at 0.1995 V | reached at 0.0996 V | 54.73 | 0.278 / 0.032 | +1.669 / -0.190 | 0.35 | +0.00 | yes |
-| tt at 85 C | 0.1089 | 0.3000 | lower bound 0.00 V, needs -0.1177 V | upper bound 0.30 V, needs 0.5431 V | 221.34 | 3.877 / 0.033 | +23.247 / +0.199 | 2.59 | -0.01 | no |
+| tt at 85 C | 0.1089 | 0.3000 | lower bound 0.00 V, needs -0.1177 V | upper bound 0.30 V, needs 0.5431 V | 221.34 | 3.877 / 0.033 | +23.247 / +0.198 | 2.59 | -0.01 | no |
 | ss at -20 C | 0.2495 | -0.1500 | upper bound 0.45 V, needs 0.4758 V | lower bound -0.15 V, needs -0.3426 V | 4.28 | 0.042 / 0.229 | +0.250 / -1.376 | 0.27 | -0.04 | no |
-| ss at 27 C | 0.2733 | -0.1206 | reached at 0.2733 V | reached at -0.1206 V | 54.68 | 2.345 / 7.388 | +14.061 / -44.306 | 9.19 | -0.03 | yes |
+| ss at 27 C | 0.2733 | -0.1206 | reached at 0.2733 V | reached at -0.1206 V | 54.68 | 2.345 / 7.388 | +14.060 / -44.306 | 9.19 | -0.03 | yes |
 | ss at 85 C | 0.0000 | 0.2197 | lower bound 0.00 V, needs -0.0296 V | reached at 0.2475 V | 65.60 | -0.292 / 0.116 | -1.752 / -0.693 | 0.15 | -0.08 | no |
-| ff at -20 C | 0.3526 | 0.0274 | reached at 0.3526 V | reached at 0.0274 V | 54.74 | 0.238 / 0.028 | +1.430 / -0.169 | 0.51 | +0.00 | yes |
+| ff at -20 C | 0.3526 | 0.0274 | reached at 0.3526 V | reached at 0.0274 V | 54.74 | 0.238 / 0.028 | +1.431 / -0.169 | 0.51 | +0.00 | yes |
 | ff at 27 C | 0.1850 | 0.3000 | reached at 0.1206 V | upper bound 0.30 V, needs 0.3752 V | 90.53 | 0.186 / 0.011 | +1.116 / +0.063 | 0.23 | +0.00 | no |
 | ff at 85 C | 0.2741 | 0.3000 | lower bound 0.00 V, needs -0.2081 V | upper bound 0.30 V, needs 0.8894 V | 1079.68 | 278.561 / 0.033 | +1670.445 / +0.198 | 458.01 | +0.13 | no |
 | sf at -20 C | 0.3267 | -0.1500 | reached at 0.3267 V | lower bound -0.15 V, needs -0.4338 V | 5.34 | 0.125 / 0.229 | +0.954 / -1.321 | 0.51 | -62.67 | no |
 | sf at 27 C | 0.0885 | -0.1500 | reached at 0.0885 V | lower bound -0.15 V, needs -0.2372 V | 31.72 | 0.011 / 16.933 | +0.082 / -100.839 | 15.13 | -16.95 | no |
 | sf at 85 C | 0.0000 | -0.1133 | lower bound 0.00 V, needs -0.2441 V | reached at 0.0836 V | 226.86 | -0.292 / 441.379 | -1.750 / -2644.356 | 299.70 | -1.15 | no |
-| fs at -20 C | 0.4500 | 0.2838 | upper bound 0.45 V, needs 0.4975 V | reached at 0.2104 V | 30.79 | 5.750 / 0.008 | +34.502 / +0.050 | 15.54 | +0.04 | no |
+| fs at -20 C | 0.4500 | 0.2838 | upper bound 0.45 V, needs 0.4975 V | reached at 0.2104 V | 30.79 | 5.750 / 0.008 | +34.502 / +0.049 | 15.54 | +0.04 | no |
 | fs at 27 C | 0.3001 | 0.3000 | reached at 0.3001 V | upper bound 0.30 V, needs 0.6100 V | 159.20 | 5.182 / 0.011 | +30.791 / +0.043 | 9.25 | +34.57 | no |
 | fs at 85 C | 0.0039 | 0.3000 | reached at 0.0039 V | upper bound 0.30 V, needs 1.1830 V | 562.92 | -0.262 / 0.033 | -1.685 / +0.094 | 0.03 | +87.42 | no |
 
@@ -199,8 +199,8 @@ In the forward range, the OTA meets gm at 9, gain at 10, phase_margin at 14, noi
 | sf at 27 C | -0.2690 | 0.0000 | reached at 0.0885 V | lower bound 0.00 V, needs -0.2459 V | 4.53 | -0.074 / 0.271 | -0.445 / -1.627 | 0.12 | -0.22 | no |
 | sf at 85 C | -0.2555 | 0.0836 | reached at -0.2555 V | reached at 0.0836 V | 54.49 | -0.635 / 4.065 | -3.811 / -24.377 | 3.01 | -0.16 | yes |
 | fs at -20 C | 0.3000 | 0.5011 | upper bound 0.30 V, needs 0.5132 V | reached at 0.2104 V | 5.52 | 0.075 / 0.039 | +0.453 / +0.232 | 0.25 | +0.11 | no |
-| fs at 27 C | 0.3000 | 0.6100 | upper bound 0.30 V, needs 0.3001 V | reached at 0.6098 V | 54.73 | 5.164 / 0.054 | +30.981 / +0.324 | 9.49 | +0.03 | no |
-| fs at 85 C | 0.0039 | 1.1904 | reached at 0.0039 V | reached at 1.1904 V | 54.63 | -0.262 / 0.182 | -1.571 / +1.091 | 1.30 | -0.07 | yes |
+| fs at 27 C | 0.3000 | 0.6100 | upper bound 0.30 V, needs 0.3001 V | reached at 0.6098 V | 54.73 | 5.164 / 0.054 | +30.981 / +0.325 | 9.49 | +0.03 | no |
+| fs at 85 C | 0.0039 | 1.1904 | reached at 0.0039 V | reached at 1.1904 V | 54.63 | -0.262 / 0.182 | -1.571 / +1.090 | 1.30 | -0.07 | yes |
 
 This range closes 7 of 15 points.
 
