@@ -4,7 +4,7 @@ This file is generated. `python3 study/equations.py`, run from the repository's 
 `study/equations.json` from ngspice runs in `build/study/equations/`. Change the script and run it again
 rather than edit this file.
 
-The run of 2026-12-24 at commit 655de64 used ngspice 45 at tt, 27 C and
+The run of 2026-12-24 at commit 7648561 used ngspice 45 at tt, 27 C and
 VDD = 0.3 V, with the kit's models in the include form and 7 ngspice runs. Every run
 uses the OTA's matched inverter of `ilistack/cells.py` (106 nfet and 70 pfet columns of 6/4 um units) with the p-well at 0.2 V and
 the n-well at 0.1 V from ideal sources, and the six-inverter OTA is the schematic that
@@ -43,7 +43,7 @@ miss, with its own row in `signoff/pending` under the key that the list of misse
 | (2.5) | inverter output current, worst point, Vi = 50 mV | 551.4 nA | 476.2 nA | 1.1579 | 20% | met |
 | (3.2) | OTA output current, worst point, Vid = -100 mV | -408 nA | -397 nA | 1.0277 | 10% | met |
 | (3.4) | Gm at Vid = 0 | 2.983 uS | 2.987 uS | 0.9988 | 2% | met |
-| (3.6) | DC gain | 24.1 V/V (27.64 dB) | 23.98 V/V (27.60 dB) | 1.0050 | 5% | met |
+| (3.6) | DC gain | 24.1 V/V (27.64 dB) | 23.98 V/V (27.60 dB) | 1.0049 | 5% | met |
 | (3.12b) | HD3 at 15 mV peak | 0.1858% | 0.1708% | 1.0877 | 20% | met |
 | (3.13) | CMRR, common mode moved at a fixed supply | 35.89 V/V (31.10 dB) | 113 V/V (41.06 dB) | 0.3176 | 20% | listed miss |
 | (3.14) | PSRR, supply moved at fixed inputs | 71.77 V/V (37.12 dB) | 80.16 V/V (38.08 dB) | 0.8953 | 20% | met |
@@ -176,7 +176,7 @@ ideal integrator divides the third harmonic of its current by three. The same wa
 | ngspice, polynomial of the DC sweep | 0.2664% |
 | ngspice, output current with the outputs held | 0.2678% |
 | ngspice, output voltage of the integrator, 22 nF on each output | 0.1438% |
-| integrator over output current | 0.5367 |
+| integrator over output current | 0.5368 |
 
 ngspice supports the reading that (3.12b) gives the HD3 of the output current, here within 9% of it, so that with the thesis's slope factors the current carries about 0.36% at 18.8 mV. The thesis's 0.1% is a figure of the integrator's output voltage, which lies below the current's. An ideal integrator would divide it by three, and a third of 0.357% is 0.119%, beside the 0.13% that the thesis simulated at 19 mV (section 4.2.4) and the total distortion of 0.098% it measured (section 4.3.4). Here the integrator's output reads 0.537 times the current's HD3 rather than a third. Its outputs swing 20 mV each way, so the output conductances, which (3.12b) leaves out, may add distortion of their own, and this run does not separate the two. (3.12b) gives 0.1% of the current only near 10 mV peak with the thesis's figures.
 
@@ -192,7 +192,7 @@ by that transconductance.
 |---|---|---|---|---|
 | CMRR | both inputs, supply fixed | 26.44 nS | 113 V/V (41.06 dB) | 35.89 V/V (31.10 dB) |
 | PSRR | supply, inputs fixed | 37.26 nS | 80.16 V/V (38.08 dB) | 71.77 V/V (37.12 dB) |
-| PSRR | supply, inputs at half of it | 50.48 nS | 59.17 V/V (35.44 dB) | 71.77 V/V (37.12 dB) |
+| PSRR | supply, inputs at half of it | 50.48 nS | 59.18 V/V (35.44 dB) | 71.77 V/V (37.12 dB) |
 | CMRR as (3.13) derives it | supply at twice the common mode |  | 29.59 V/V (29.42 dB) | 35.89 V/V (31.10 dB) |
 
 The thesis derives (3.13) by setting VDD = 2 V_SP before it differentiates with respect to V_SP
