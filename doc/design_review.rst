@@ -34,15 +34,15 @@ its command, date and commit.
    * - ``study/equations.md``
      - ``python3 study/equations.py``
      - 2026-12-24
-     - 655de64
+     - 7648561
    * - ``study/bias_range.md``
      - ``python3 study/bias_range.py``
      - 2026-12-24
-     - 0ba3357
+     - fb073af
    * - ``study/cold_points.md``
      - ``python3 study/cold_points.py``
      - 2026-12-24
-     - a5b8703
+     - 79b71a1
    * - ``study/review_cases.md``
      - ``python3 study/review_cases.py``
      - 2026-12-24
@@ -335,10 +335,10 @@ its command, date and commit.
        the L where each binds is reported.
      - Covered on the schematic OTA of extracted inverters. With the current
        restored, ``study/cold_points.md`` finds the hot points at 25.9 to
-       26.3 dB, and the worst of 40 mismatch samples under 25 dB only at sf and
-       fs at 85 C and sf at -20 C, worst 24.76 dB. A forward offset of 0.5 mV on
-       the wells of Inv3 and Inv6 lifts every point's worst sample to at least
-       25.20 dB, so no longer unit is needed and the unity-gain frequency at tt
+       26.3 dB, and the worst of 40 mismatch samples under 25 dB only at sf at
+       85 C and sf at -20 C, worst 24.89 dB. A forward offset of 0.5 mV on the
+       wells of Inv3 and Inv6 lifts every point's worst sample to at least
+       25.34 dB, so no longer unit is needed and the unity-gain frequency at tt
        stays 13.19 kHz. Open under ``nauta_ota:spec:gain`` until the OTA is built.
    * - U3
      - high
@@ -349,9 +349,9 @@ its command, date and commit.
      - Covered on the schematic OTA of extracted inverters.
        ``study/cold_points.md`` gives the margin at all 15 points over 40 samples
        with Inv3's and Inv6's wells at 0, 0.5, 1 and 2 mV forward. No sample
-       latches. The least margin is 3.09% at fs at -20 C without an offset and
-       2.59% there at 0.5 mV, and the same offset in volts cancels more when cold,
-       down to 0.98% at ss at -20 C at 2 mV. The OTA's own offset bench is still
+       latches. The least margin is 3.14% at fs at -20 C without an offset and
+       2.64% there at 0.5 mV, and the same offset in volts cancels more when cold,
+       down to 1.01% at ss at -20 C at 2 mV. The OTA's own offset bench is still
        to come. Open under ``nauta_ota:spec:offset_sigma:latch_detect``.
    * - U4
      - high
@@ -457,6 +457,8 @@ its command, date and commit.
        gives every figure of its run at 4113c43. The short forms in
        ``tests/test_bias_range.py`` and ``tests/test_cold_points.py`` hold the
        range budget's and the cold points' reruns to their committed figures.
+       The three studies ran again on the folded inverter, as the table of runs
+       gives.
    * - W1
      - high
      - In ``.op`` a clocked pump inside the block sits at its balanced point and
@@ -469,7 +471,7 @@ its command, date and commit.
      - Not covered yet. The generator's issue will. ``study/cold_points.md``
        gives each point's wells within the junction limit and the pumped rails,
        and counts the well sources and the well diodes in the OTA's power, which
-       meets the ``power`` row at all 15 points, worst 111.6 nW at sf at 85 C.
+       meets the ``power`` row at all 15 points, worst 110.0 nW at sf at 85 C.
        Open under ``nauta_ota:spec:power``.
    * - W2
      - high
@@ -516,7 +518,7 @@ its command, date and commit.
        start-up bench at -20 C shows the wells stop there.
      - Partly covered on the schematic. ``study/cold_points.md`` sets the limit
        where a well's junctions carry 10% of the target, 0.4394, 0.2927 and
-       0.1168 V on the p-well and 0.5375, 0.3969 and 0.2224 V on the n-well at
+       0.1167 V on the p-well and 0.5375, 0.3969 and 0.2187 V on the n-well at
        -20, 27 and 85 C, and ``tests/test_cold_points.py`` refuses a well just
        past it. The clamp and its start-up bench come with the generator. Open
        under ``nauta_ota:spec:gm:bias_startup``.

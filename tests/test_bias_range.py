@@ -658,10 +658,17 @@ def test_report_only_refuses_missing_figures(monkeypatch, tmp_path, capsys):
 # Short form
 
 @pytest.fixture(scope="module")
-def short(tmp_path_factory):
+def extracted():
+    # Run the extracted replica beside the schematic, as the study does, since it shares the decks.
+    print(f"extracting {bias.INVERTER.name} for the short form")
+    return bias.prepare_extracted()
+
+
+@pytest.fixture(scope="module")
+def short(tmp_path_factory, extracted):
     folder = tmp_path_factory.mktemp("bias_range")
     print(f"running the short form of the study at {SHORT_POINTS} in {folder}")
-    result, run_count = study.study(folder, SHORT_POINTS, extracted=None, worker_count=2)
+    result, run_count = study.study(folder, SHORT_POINTS, extracted=extracted, worker_count=2)
     print(f"{run_count} ngspice runs")
     return result
 
@@ -763,10 +770,10 @@ def swapped_restore():
     return namespace["restore"]
 
 
-def test_short_form_catches_swapped_followable_arguments(monkeypatch, tmp_path):
+def test_short_form_catches_swapped_followable_arguments(monkeypatch, tmp_path, extracted):
     monkeypatch.setattr(study, "restore", swapped_restore())
     print(f"running tt at 27 C with the mutant in {tmp_path}")
-    result, _ = study.study(tmp_path, [study.TYPICAL], extracted=None, worker_count=2)
+    result, _ = study.study(tmp_path, [study.TYPICAL], extracted=extracted, worker_count=2)
     found = rerun_differences(result)
     for path, mine, theirs in found:
         print(f"  {path}: mutant {mine!r}, committed {theirs!r}")

@@ -124,7 +124,7 @@ def test_runs_table_matches_each_report():
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("     - 0ba3357\n", "     - 0ba3358\n"), "names 0ba3357"),
+    (lambda text: text.replace("     - fb073af\n", "     - fb073ae\n"), "names fb073af"),
     (lambda text: text.replace("     - ``python3 study/bias_range.py``\n", "     - ``python3 study/nokit.py``\n"),
      "study/bias_range.md"),
     (lambda text: re.sub(r"   \* - ``study/review_cases.md``\n(     - .*\n){3}", "", text), "lists"),

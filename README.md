@@ -116,7 +116,7 @@ The study bears on the OTA's sizing (`doc/sizing.md`) in these ways. Each row ci
 
 `python3 study/bias_range.py` measures what the wells of the OTA's inverter can give at each of the 15 points of the binding rows, before any bias circuit is drawn. It extracts `matched_inverter` with `signoff extract`, sweeps one unit of each device against its well, and searches the wells that bring the replica's channel current back to its value at tt and 27 C with its switching point at VDD/2. It searches three ranges and then runs the replica, the six-inverter OTA and a beta-multiplier reference at each range's wells. The run makes 135 ngspice runs. It rewrites `study/bias_range.md`, `study/bias_range.json` and the reference's netlist `study/beta_reference.spice`, and `python3 study/bias_range.py --report-only` writes the report again from the JSON file. `tests/test_bias_range.py` reruns tt at 27 C and fs at 85 C and holds them to the committed figures.
 
-The run at commit 0ba3357 on 2026-12-24 reads as follows. Each count is of 15 points, on the schematic OTA with ideal 10 pF loads.
+The run at commit fb073af on 2026-12-24, on the folded inverter, reads as follows. Each count is of 15 points, on the schematic OTA with ideal 10 pF loads.
 
 | Wells | `vpw` (V) | `vnw` (V) | Points where the current is restored | Points that meet all five every-point rows |
 |---|---|---|---|---|
@@ -131,16 +131,16 @@ The replica's current spreads 3199 to 1 between sf at -20 C and fs at 85 C with 
 
 `python3 study/cold_points.py` takes the range budget's search a step further. It adds the wells' own diodes to the replica and the OTA, with areas read from the built `matched_inverter`, and limits each well's forward bias to where its junctions carry 10% of the target current at each temperature. It searches the wells again between that limit and the pumped rails, runs the replica and the OTA of six extracted inverters at every point, and runs the OTA's gain and its margin to the latch point over 40 mismatch samples, also with Inv3's and Inv6's wells offset forward. For each point left open it gives the column multiples that would close it and what they cost, and it ends with the proposal for the bias generator `well_bias`. It builds and extracts the inverter itself, as the range budget does. The run rewrites `study/cold_points.md` and `study/cold_points.json`, and `python3 study/cold_points.py --report-only` writes the report again from the JSON file. `tests/test_cold_points.py` reruns the forward limit and the search at tt and 27 C and at sf and -20 C and holds them to the committed figures.
 
-The run at commit a5b8703 on 2026-12-24 made 2,560 ngspice runs on eight workers. Its main figures are these.
+The run at commit 79b71a1 on 2026-12-24, on the folded inverter, made 2,560 ngspice runs on six workers. Its main figures are these.
 
 | Figure | Result |
 |---|---|
-| Forward limit of the p-well at -20, 27 and 85 C | 0.4394, 0.2927 and 0.1168 V |
-| Forward limit of the n-well at -20, 27 and 85 C | 0.5375, 0.3969 and 0.2224 V |
+| Forward limit of the p-well at -20, 27 and 85 C | 0.4394, 0.2927 and 0.1167 V |
+| Forward limit of the n-well at -20, 27 and 85 C | 0.5375, 0.3969 and 0.2187 V |
 | Points where the current is restored | 9 of 15 |
 | Points that meet all five every-point rows | 12 of 15 |
-| Worst of 40 samples, least over the points | 24.76 dB at sf at 85 C, 25.20 dB with Inv3's and Inv6's wells 0.5 mV forward |
-| Least margin to the latch point | 3.09% at fs at -20 C, 2.59% with the 0.5 mV offset |
+| Worst of 40 samples, least over the points | 24.89 dB at sf at 85 C, 25.34 dB with Inv3's and Inv6's wells 0.5 mV forward |
+| Least margin to the latch point | 3.14% at fs at -20 C, 2.64% with the 0.5 mV offset |
 | Generator's estimated power at tt and 27 C | 10.8 nW, against 14.8 nW allowed |
 
 The points left open are ss and sf at -20 C and at 27 C, and fs at -20 C and at 27 C. At sf at -20 C even 32 times the pfet's columns leave its junctions at 25 nA, far over the 5.47 nA limit.

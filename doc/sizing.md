@@ -55,14 +55,14 @@ The forward-biased junctions draw 1.69 nA from the p-well source and 0.19 nA fro
 
 ## The wells of Inv3 and Inv6
 
-The report "Cold points, gain margin and the bias generator's proposal", from `python3 study/cold_points.py` at commit a5b8703 on 2026-12-24, keeps this inverter and its unit, and gives Inv3 and Inv6 a well pair of their own, `vpwx` and `vnwx`, 0.5 mV forward of `vpw` and `vnw`. That offset keeps the worst of 40 mismatch samples at least 1 dB above the `gain` row at all 15 points. The OTA in the table below is from those runs, with six extracted inverters and the outputs held at VDD/2, at tt and 27 C.
+The report "Cold points, gain margin and the bias generator's proposal", from `python3 study/cold_points.py` at commit 79b71a1 on 2026-12-24, keeps this inverter and its unit, folded as the layout draws it, and gives Inv3 and Inv6 a well pair of their own, `vpwx` and `vnwx`, 0.5 mV forward of `vpw` and `vnw`. That offset keeps the worst of 40 mismatch samples at least 1 dB above the `gain` row at all 15 points. The OTA in the table below is from those runs, with six extracted inverters and the outputs held at VDD/2, at tt and 27 C.
 
 | Figure | Without the offset | With 0.5 mV |
 |---|---|---|
 | DC gain, no mismatch | 27.58 dB | 28.41 dB |
-| DC gain, worst of 40 samples | 26.09 dB | 26.77 dB |
+| DC gain, worst of 40 samples | 26.26 dB | 26.96 dB |
 | Margin of Inv3 and Inv6 to the latch point, no mismatch | 4.24% | 3.84% |
-| Margin, least of 40 samples | 3.53% | 3.13% |
+| Margin, least of 40 samples | 3.57% | 3.17% |
 
 The sizing study, its testbenches and `cells.py` are unchanged, since the cell is the same and only the OTA's well nets split. The OTA's schematic and layout take the two extra ports.
 
