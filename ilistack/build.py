@@ -1,6 +1,7 @@
 # Layout and netlist build
 
 import argparse
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -8,6 +9,7 @@ from pathlib import Path
 from ilistack import cells, magic, schematic
 
 LIMITS = "signoff/primitives.limits.toml"
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def build_cells(chosen, build_dir="build", drc=False, xschem=()):
@@ -64,6 +66,35 @@ def write_config(path, chosen, build_dir, benches=()):
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines))
     return path
+
+
+def extract(chosen, build_dir, name, jobs=None, error=RuntimeError):
+    """Build the cells, extract them with signoff extract, and return each one's extracted netlist.
+
+    The configuration NAME.toml, signoff's working files and the netlists all
+    stay under build_dir. Any failure raises error.
+    """
+    build_dir = Path(build_dir)
+    build_cells(chosen, build_dir)
+    config = write_config(build_dir / f"{name}.toml", chosen, build_dir)
+    folder = build_dir / "extracted"
+    for cell in chosen:
+        (folder / f"{cell.name}.spice").unlink(missing_ok=True)
+    command = ["signoff", "extract", str(config), *(cell.name for cell in chosen),
+               *(["-j", str(jobs)] if jobs else []), "--out", str(build_dir / "signoff"), "--to", str(folder)]
+    print("run      " + " ".join(command), flush=True)
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as failure:
+        raise error(f"signoff extract did not run: {failure}") from None
+    if result.returncode != 0:
+        tail = " | ".join((result.stdout + result.stderr).strip().splitlines()[-3:])
+        raise error(f"signoff extract exited with {result.returncode}: {tail}")
+    paths = {cell.name: folder / f"{cell.name}.spice" for cell in chosen}
+    missing = [cell for cell, path in paths.items() if not path.is_file()]
+    if missing:
+        raise error(f"signoff extract wrote no netlist for {', '.join(missing)}")
+    return paths
 
 
 def build(build_dir="build", names=None, drc=False):

@@ -1,5 +1,6 @@
 # Run records and report tables of the studies
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -30,3 +31,15 @@ def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
     return "\n".join(lines)
+
+
+def tool_version(command, pattern, error=SimulationError):
+    """Return the first group of pattern in a tool's output, such as its version."""
+    try:
+        output = subprocess.run(command, capture_output=True, text=True, timeout=60).stdout
+    except (OSError, subprocess.TimeoutExpired):
+        raise error(f"{command[0]} did not answer") from None
+    match = re.search(pattern, output, re.MULTILINE)
+    if match is None:
+        raise error(f"no version in the output of {' '.join(command)}")
+    return match.group(1)

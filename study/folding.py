@@ -4,7 +4,6 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 import textwrap
 from collections import Counter
@@ -20,7 +19,7 @@ import klayout.db as db  # noqa: E402
 
 from ilistack import build, cells, magic, tech  # noqa: E402
 from ilistack.primitives.matrix import TRUNK_OFFSETS  # noqa: E402
-from ilistack.record import commit, table  # noqa: E402
+from ilistack.record import commit, table, tool_version  # noqa: E402
 from ilistack.spice import SimulationError, capacitor_element, ngspice_version, run_deck, write_deck  # noqa: E402
 
 RUN = Path("build/study/folding")
@@ -367,27 +366,7 @@ def grouped(terms, partners):
 
 def extract(chosen, build_dir):
     """Build the cells and extract them with signoff; return each one's extracted netlist."""
-    build_dir = Path(build_dir)
-    build.build_cells(chosen, build_dir)
-    config = build.write_config(build_dir / "folding.toml", chosen, build_dir)
-    folder = build_dir / "extracted"
-    for cell in chosen:
-        (folder / f"{cell.name}.spice").unlink(missing_ok=True)
-    command = ["signoff", "extract", str(config), *(cell.name for cell in chosen), "-j", "2",
-               "--out", str(build_dir / "signoff"), "--to", str(folder)]
-    print("run      " + " ".join(command), flush=True)
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as failure:
-        raise StudyError(f"signoff extract did not run: {failure}") from None
-    if result.returncode != 0:
-        tail = " | ".join((result.stdout + result.stderr).strip().splitlines()[-3:])
-        raise StudyError(f"signoff extract exited with {result.returncode}: {tail}")
-    paths = {cell.name: folder / f"{cell.name}.spice" for cell in chosen}
-    missing = [name for name, path in paths.items() if not path.is_file()]
-    if missing:
-        raise StudyError(f"signoff extract wrote no netlist for {', '.join(missing)}")
-    return paths
+    return build.extract(chosen, build_dir, "folding", jobs=2, error=StudyError)
 
 
 def gds_box(path, name):
@@ -435,14 +414,7 @@ def switching_point(netlist, cell, run_dir):
 
 
 def tool_line(command, pattern):
-    try:
-        output = subprocess.run(command, capture_output=True, text=True, timeout=60).stdout
-    except (OSError, subprocess.TimeoutExpired):
-        raise StudyError(f"{command[0]} did not answer") from None
-    match = re.search(pattern, output, re.MULTILINE)
-    if match is None:
-        raise StudyError(f"no version in the output of {' '.join(command)}")
-    return match.group(1)
+    return tool_version(command, pattern, StudyError)
 
 
 # Study

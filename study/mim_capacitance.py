@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from ilistack import build, cells, magic, tech  # noqa: E402
 from ilistack.primitives import mim  # noqa: E402
 from ilistack.primitives.mim import MimArray  # noqa: E402
-from ilistack.record import commit  # noqa: E402
+from ilistack.record import commit, tool_version  # noqa: E402
 from ilistack.spice import SimulationError, capacitor_element, model_dir, parse_figures, simulate  # noqa: E402
 
 REPORT = Path(__file__).with_name("mim_capacitance.md")
@@ -408,14 +408,7 @@ def run_cell(cell, config, build_dir, model, rules):
 
 
 def tool_line(command, pattern):
-    try:
-        output = subprocess.run(command, capture_output=True, text=True, timeout=60).stdout
-    except (FileNotFoundError, subprocess.TimeoutExpired):
-        raise StudyError(f"{command[0]} did not answer") from None
-    match = re.search(pattern, output, re.MULTILINE)
-    if match is None:
-        raise StudyError(f"no version in the output of {' '.join(command)}")
-    return match.group(1)
+    return tool_version(command, pattern, StudyError)
 
 
 # Report

@@ -3,7 +3,6 @@
 import argparse
 import math
 import shutil
-import subprocess
 import sys
 import textwrap
 from dataclasses import dataclass
@@ -101,25 +100,8 @@ def compare(measured, hand, tolerance=TOLERANCE):
 # Extraction
 
 def extract(segments, build_dir):
-    """Build the segments and extract them with signoff; return each one's extracted netlist."""
-    build_dir = Path(build_dir)
-    build.build_cells(segments, build_dir)
-    config = build.write_config(build_dir / "xhigh_po.toml", segments, build_dir)
-    command = ["signoff", "extract", str(config), *(cell.name for cell in segments),
-               "--out", str(build_dir / "signoff"), "--to", str(build_dir / "extracted")]
-    print("run      " + " ".join(command), flush=True)
-    try:
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as failure:
-        raise StudyError(f"signoff extract did not run: {failure}") from None
-    if result.returncode != 0:
-        tail = " | ".join((result.stdout + result.stderr).strip().splitlines()[-3:])
-        raise StudyError(f"signoff extract exited with {result.returncode}: {tail}")
-    paths = {cell.name: build_dir / "extracted" / f"{cell.name}.spice" for cell in segments}
-    missing = [name for name, path in paths.items() if not path.is_file()]
-    if missing:
-        raise StudyError(f"signoff extract wrote no netlist for {', '.join(missing)}")
-    return paths
+    """Build the cells and extract them with signoff; return each one's extracted netlist."""
+    return build.extract(segments, build_dir, "xhigh_po", error=StudyError)
 
 
 def cell_area(build_dir, name):
