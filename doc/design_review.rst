@@ -268,7 +268,10 @@ its command, date and commit.
        their runs. ``tests/test_primitives.py::test_ota_cells_fold_near_square``
        holds both to 2 to 1 and to 1.3 times the area of one row, and
        ``tests/test_geometry.py::test_folded_rows`` counts the rows, columns and
-       dummies of every folded cell on its GDS. The block's own aspect ratio
+       dummies of every folded cell on its GDS. The run of ``signoff run
+       signoff/primitives.toml`` at 74485a1 passes every cell, the folded ones
+       among them, in drc, lvs and pex, and the switching point still holds at
+       -0.139 mV. The block's own aspect ratio
        comes with the OTA's layout, open under ``ilistack:layout:nauta_ota``.
    * - T2
      - high
@@ -279,8 +282,9 @@ its command, date and commit.
      - Covered. ``make check-layout`` runs ``python3 -m ilistack.centroid`` on
        every configured pair in x and y, and the planted fault
        ``swapped_pair_units`` of ``signoff/primitives.toml`` trades the first
-       groups of Inv1 and Inv2 in a pair's bottom nfet row, which the sign-off's
-       fault run shows caught.
+       groups of Inv1 and Inv2 in a pair's bottom nfet row. The run of ``signoff
+       run signoff/primitives.toml`` on 2026-12-24 at 74485a1 catches it, with
+       the other three faults, and ends in SIGNOFF PASS.
        ``tests/test_geometry.py::test_swapped_pair_units_fail_the_centroid_check``
        applies the same patch to a copy and finds each configured pair's
        centroids apart in x by the hand figure, within 1 nm.

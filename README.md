@@ -64,7 +64,7 @@ Folding costs wiring. The extracted capacitance of the inverter's nets, wiring a
 
 The testbench `xschem/vsp.sch` holds `vpw` at 0.2 V and `vnw` at 0.2 V below `vdd` with ideal sources. In it, the extracted inverter's switching point lies 0.139 mV below VDD/2 at tt and 27 C, which is the `switching_point` row of `signoff run signoff/primitives.toml` on 2026-12-24, run by `make` after the pfet matrix went to 70 columns. Until a bias generator is built, whatever drives the OTA must supply the wells. The six inverters of the OTA draw 1.7 nA from the p-well source through their forward-biased junctions.
 
-Beside the OTA's own cells, `ilistack/cells.py` holds a size list, which `make` signs off with them in `signoff run signoff/primitives.toml`. That run ended in `SIGNOFF PASS` on 2026-12-24 at ba35d12. Its 21 matrices and inverters cover each L bin and each W bin of the kit's `nfet_01v8_lvt` and `pfet_01v8_lvt` models, one column, one series unit, the shortest and longest L, the narrowest and widest W, an nfet and a pfet array with inner tap strips, inverters whose pfet matrix is a single column of W = 0.42 um, and a body-biased inverter whose inner tap strips lie in deep n-well, where Magic's tap reach is 14.075 um. Two more pairs draw a plain pair of single-column groups and a body-biased pair of tall columns in groups of up to four. Four folded cells take an nfet and a pfet matrix in 3 rows, an inverter folded into 3 and 2 rows, and a pair of series units folded into 2 rows of each device. Four MiM arrays take the smallest and the largest unit, a tall unit and a wide one, six segments take each of the kit's resistor widths and the shortest body, and three guard rings, each around one unit transistor, take both tap types, an n-well with a hole and one without, and a ring 1 um wide.
+Beside the OTA's own cells, `ilistack/cells.py` holds a size list, which `make` signs off with them in `signoff run signoff/primitives.toml`. That run ended in `SIGNOFF PASS` on 2026-12-24 at 74485a1, with the folded cells. Its 21 matrices and inverters cover each L bin and each W bin of the kit's `nfet_01v8_lvt` and `pfet_01v8_lvt` models, one column, one series unit, the shortest and longest L, the narrowest and widest W, an nfet and a pfet array with inner tap strips, inverters whose pfet matrix is a single column of W = 0.42 um, and a body-biased inverter whose inner tap strips lie in deep n-well, where Magic's tap reach is 14.075 um. Two more pairs draw a plain pair of single-column groups and a body-biased pair of tall columns in groups of up to four. Four folded cells take an nfet and a pfet matrix in 3 rows, an inverter folded into 3 and 2 rows, and a pair of series units folded into 2 rows of each device. Four MiM arrays take the smallest and the largest unit, a tall unit and a wide one, six segments take each of the kit's resistor widths and the shortest body, and three guard rings, each around one unit transistor, take both tap types, an n-well with a hole and one without, and a ring 1 um wide.
 
 A Nauta OTA at 0.3 V follows, built from six identical matched inverters. It is the Gm-C integrator of a continuous-time delta-sigma modulator, with `inverter_pair` as its Inv1 and Inv2 and `mim_load` on each output.
 
