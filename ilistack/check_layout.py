@@ -524,6 +524,17 @@ def side_gaps(flat, ring, hole, cut="licon", cover="li"):
 
 # Checks
 
+def row_count(columns):
+    """Count the rows of columns, two columns being in one row where their spans in y overlap."""
+    rows = []
+    for column in sorted(columns, key=lambda column: column.box.bottom):
+        if rows and column.box.bottom < rows[-1]:
+            rows[-1] = max(rows[-1], column.box.top)
+        else:
+            rows.append(column.box.top)
+    return len(rows)
+
+
 def check_matrix(flat, matrix, label):
     """Yield (passed, message) for each check on one matrix"""
     cell = flat.name
@@ -534,6 +545,12 @@ def check_matrix(flat, matrix, label):
     if matrix.device == "unknown":
         yield False, (f"{text}: diffusion is neither nfet (nsdm outside nwell) "
                       f"nor pfet (psdm inside nwell)")
+
+    # Hold one row in each ring hole, since every row of a folded matrix has its own strips and dummies
+    rows = row_count(columns)
+    if rows > 1:
+        yield False, (f"{text}: {rows} rows of columns share one ring hole, "
+                      "with no tap strip between them")
 
     if len(set(counts)) == 1:
         yield True, f"{text}: {len(columns)} columns, {counts[0]} series gate(s) each"

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from ilistack import check_layout
@@ -750,3 +751,48 @@ def test_command_line_without_files_fails():
                             cwd=ROOT, capture_output=True, text=True, check=False)
     print(f"\n  no files: exit {result.returncode}")
     assert result.returncode != 0
+
+
+def test_rows_sharing_one_hole_fail(tmp_path, capsys):
+    gds = layouts.write_folded(tmp_path / "merged.gds")
+
+    # Remove the tap and cuts of the first strip between two rows, so that the two rows share one hole
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    tap = db.Region(top.begin_shapes_rec(layout.find_layer(db.LayerInfo(*layouts.LAYERS["tap"])))).merged()
+    holes = sorted((db.Polygon(list(polygon.each_point_hole(index))).bbox()
+                    for polygon in tap.each() for index in range(polygon.holes())), key=lambda box: box.bottom)
+    strip = db.Box(holes[0].left, holes[0].top, holes[0].right, holes[1].bottom)
+    print(f"removing the strip {strip}")
+    for name in ("tap", "licon", "psdm"):
+        index = layout.find_layer(db.LayerInfo(*layouts.LAYERS[name]))
+        if index is None:
+            continue
+        shapes = db.Region(top.begin_shapes_rec(index)) - db.Region(strip)
+        top.clear(index)
+        top.shapes(index).insert(shapes)
+    layout.write(str(gds))
+
+    code, lines = run(capsys, gds)
+    failed = failures(lines)
+    print(failed)
+    assert code != 0
+    assert any("share one ring hole" in line for line in failed), failed
+
+
+@pytest.mark.parametrize("spans, rows", [
+    ([(0, 10), (2, 8)], 1),
+    ([(2, 8), (0, 10)], 1),
+    ([(0, 10), (10, 20)], 2),
+    ([(10, 20), (0, 10)], 2),
+    ([(0, 10), (9, 20), (30, 40)], 2),
+    ([(30, 40), (0, 10), (9, 20)], 2),
+])
+def test_row_count_of_column_spans(spans, rows):
+    class Column:
+        def __init__(self, bottom, top):
+            self.box = db.Box(0, bottom, 1, top)
+
+    print(f"columns spanning {spans} in y")
+    assert check_layout.row_count([Column(*span) for span in spans]) == rows
