@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ilistack import build, cells
+from ilistack import build, cells, schematic
 from ilistack.primitives.inverter import MatchedInverter
 from ilistack.primitives.matrix import MatrixTransistor
 from ilistack.schematic import (cell_netlist, inverter_subckt, matrix_subckt, nauta_subckt, nauta_testbench, validated,
@@ -346,3 +346,78 @@ def test_nauta_testbench_loads_the_open_copy_and_holds_the_other():
     assert "xheld hinp hinn hp hn hdd 0 hpw hnw ota" in lines
     assert {"Cp outp 0 1e-11", "Cn outn 0 1e-11", "Vhp hp 0 0.15", "Vhn hn 0 0.15"} <= set(lines)
     assert {"Vpw vpw 0 0.2", "Vnw vnw 0 0.1", "Vhpw hpw 0 0.2", "Vhnw hnw 0 0.1"} <= set(lines)
+
+
+# Nauta OTA schematic
+
+OTA_PORTS = "inp inn outp outn vdd vss vpw vnw vpwx vnwx"
+
+# Transistors the OTA may hold after extraction, the architecture's device budget
+DEVICE_BUDGET = 1500
+
+
+def ota_instances(text):
+    """Map each instance of the nauta_ota subcircuit to its nodes and its cell."""
+    lines = text.splitlines()
+    start = lines.index(f".subckt nauta_ota {OTA_PORTS}")
+    found = {}
+    for line in lines[start + 1:lines.index(".ends", start)]:
+        if line.startswith("x"):
+            name, *nodes, cell = line.split()
+            found[name] = (nodes, cell)
+    return found
+
+
+def figure_9_differences(found):
+    """Return how the OTA's instances differ from Figure 9 as ilistack.schematic wires it with cross wells."""
+    reference = {}
+    for line in nauta_subckt(cells.INVERTER, cross_wells=True).splitlines():
+        if line.startswith("x") and line.split()[-1] == cells.INVERTER.name:
+            name, a, y, _, _, pw, nw, _ = line.split()
+            reference[int(name[1:])] = (a, y, "vdd", "vss", pw, nw)
+    pairs = [nodes for nodes, cell in found.values() if cell == cells.PAIR.name]
+    if len(pairs) != 1:
+        return [f"{len(pairs)} instances of {cells.PAIR.name}"]
+    a1, y1, a2, y2, vdd, vss, vpw, vnw = pairs[0]
+    drawn = sorted([(a1, y1, vdd, vss, vpw, vnw), (a2, y2, vdd, vss, vpw, vnw)]
+                   + [tuple(nodes) for nodes, cell in found.values() if cell == cells.INVERTER.name])
+    differences = [f"drawn {item}" for item in drawn if item not in reference.values()]
+    differences += [f"Inv{k} {item} missing" for k, item in reference.items() if item not in drawn]
+    loads = sorted(nodes for nodes, cell in found.values() if cell == cells.MIM_LOAD.name)
+    if loads != [["outn", "vss"], ["outp", "vss"]]:
+        differences.append(f"loads {loads}")
+    return differences
+
+
+def test_nauta_schematic_wires_figure_9(tmp_path, xschem_present):
+    print("netlist: nauta_ota against the OTA that ilistack.schematic writes with cross wells")
+    project = copy_project(tmp_path)
+    result = netlist(project)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = ota_instances((project / "build" / "netlist" / "nauta_ota.spice").read_text())
+    assert figure_9_differences(found) == []
+
+    # Fail an Inv6 that drives outp instead of outn
+    planted = dict(found)
+    nodes, cell = planted["x6"]
+    planted["x6"] = (["outp", "outp", *nodes[2:]], cell)
+    print(f"planted {planted['x6']}: {figure_9_differences(planted)}")
+    assert figure_9_differences(planted)
+
+
+def test_nauta_schematic_holds_the_device_budget():
+    inverter = len([line for line in schematic.cell_netlist(cells.INVERTER).splitlines() if line.startswith("X")
+                    and "_01v8_lvt" in line])
+    pair = len([line for line in schematic.cell_netlist(cells.PAIR).splitlines() if line.startswith("X")
+                and "_01v8_lvt" in line])
+    total = 4 * inverter + pair
+    print(f"nauta_ota: 4 x {inverter} transistors of matched_inverter and {pair} of inverter_pair, {total} in all")
+    assert inverter == 208 and pair == 388
+    assert total <= DEVICE_BUDGET
+
+
+def test_nauta_symbol_lists_the_ports_in_order():
+    text = (XSCHEM / "nauta_ota.sym").read_text()
+    pins = [line.split("name=")[1].split()[0] for line in text.splitlines() if line.startswith("B 5")]
+    print(f"nauta_ota.sym pins {pins}")
+    assert " ".join(pins) == OTA_PORTS

@@ -58,6 +58,9 @@ netlist() {
 netlist xschem/matched_inverter.sch build/netlist \
     "set lvs_netlist 1; set top_is_subckt 1" \
     ".subckt matched_inverter a y vdd vss vpw vnw"
+netlist xschem/nauta_ota.sch build/netlist \
+    "set lvs_netlist 1; set top_is_subckt 1" \
+    ".subckt nauta_ota inp inn outp outn vdd vss vpw vnw vpwx vnwx"
 
 # Testbenches, plain decks ending in .end
 netlist xschem/vsp.sch build/benches \

@@ -68,6 +68,16 @@ Beside the OTA's own cells, `ilistack/cells.py` holds a size list, which `make` 
 
 A Nauta OTA at 0.3 V follows, built from six identical matched inverters. It is the Gm-C integrator of a continuous-time delta-sigma modulator, with `inverter_pair` as its Inv1 and Inv2 and `mim_load` on each output.
 
+The OTA's schematic `xschem/nauta_ota.sch` wires the six inverters as Figure 9 of A Calibration-Less CMOS Nauta OTA Topology at Ultra-Low Voltage and Ultra-Low Power, section 3.1. Inv1 and Inv2 are one instance of `inverter_pair`, so that the schematic holds the pair's own dummy columns, which differ in number from two separate inverters'. Inv3 to Inv6 are instances of `matched_inverter`, and each output carries one `mim_load` to `vss`. `make netlist` writes it to `build/netlist/nauta_ota.spice`, and `xschem/nauta_ota.sym` is its symbol for the testbenches. The block's layout and its sign-off come next.
+
+| Port | Direction | Net |
+|---|---|---|
+| `inp`, `inn` | in | the inputs, of Inv1 and of Inv2 |
+| `outp`, `outn` | out | the outputs, Inv2's and Inv1's, each with its 10 pF load |
+| `vdd`, `vss` | supply | the 0.3 V supply and ground |
+| `vpw`, `vnw` | supply | the p-well and n-well of Inv1, Inv2, Inv4 and Inv5 |
+| `vpwx`, `vnwx` | supply | the p-well and n-well of Inv3 and Inv6, whose cross-coupling the study of the cold points offsets forward by 0.5 mV |
+
 ## Design equations
 
 `ilistack/equations.py` holds the thesis's weak-inversion models of the inverter and the Nauta OTA, from A Calibration-Less CMOS Nauta OTA Topology at Ultra-Low Voltage and Ultra-Low Power, sections 2.1 and 3.1 and Appendix A. Each function takes slope factors, currents in A, conductances in S, voltages in V and the temperature in degrees C, and none runs a simulator. A value that is not a finite number, or a current, conductance or slope factor that is not positive, raises a `ValueError`.
