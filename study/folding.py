@@ -413,10 +413,6 @@ def switching_point(netlist, cell, run_dir):
     return VDD / 2 + figures["vsp_error_mv"] / 1000
 
 
-def tool_line(command, pattern):
-    return tool_version(command, pattern, StudyError)
-
-
 # Study
 
 def measure_cell(cell, extracted, build_dir, rules):
@@ -682,7 +678,8 @@ def main(argv=None):
             return 0
         command = COMMAND if args.build == str(RUN) else f"{COMMAND} --build {args.build}"
         run = {"command": command, "date": date.today().isoformat(), "commit": commit(REPORT, RESULT),
-               "signoff": tool_line(["signoff", "--version"], r"^(signoff \S+)"), "ngspice": ngspice_version()}
+               "signoff": tool_version(["signoff", "--version"], r"^(signoff \S+)", StudyError),
+               "ngspice": ngspice_version()}
         print(f"folding: {CORNER}, {TEMPERATURE:g} C, ngspice {run['ngspice']}, commit {run['commit']}", flush=True)
         saved = study((ROOT / args.build).resolve(), run)
         text = render(saved)

@@ -407,10 +407,6 @@ def run_cell(cell, config, build_dir, model, rules):
     return row
 
 
-def tool_line(command, pattern):
-    return tool_version(command, pattern, StudyError)
-
-
 # Report
 
 WRAP = 110
@@ -600,8 +596,8 @@ def main(argv=None):
         rules = magic_rules()
         context = {
             "command": " ".join(["python3 study/mim_capacitance.py", *(sys.argv[1:] if argv is None else argv)]),
-            "signoff": tool_line(["signoff", "--version"], r"^(signoff \S+)"),
-            "ngspice": tool_line(["ngspice", "--version"], r"ngspice-(\S+)"),
+            "signoff": tool_version(["signoff", "--version"], r"^(signoff \S+)", StudyError),
+            "ngspice": tool_version(["ngspice", "--version"], r"ngspice-(\S+)", StudyError),
             "date": date.today().isoformat(),
             "commit": commit(REPORT),
         }
