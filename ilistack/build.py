@@ -99,8 +99,9 @@ def extract(chosen, build_dir, name, jobs=None, error=RuntimeError):
 
 def build(build_dir="build", names=None, drc=False):
     """Build the configured cells, or those of them named."""
-    chosen = [cell for cell in cells.CELLS if not names or cell.name in names]
-    unknown = set(names or ()) - {cell.name for cell in cells.CELLS}
+    built = cells.CELLS + cells.BLOCKS
+    chosen = [cell for cell in built if not names or cell.name in names]
+    unknown = set(names or ()) - {cell.name for cell in built}
     if unknown:
         raise SystemExit(f"unknown cell(s): {', '.join(sorted(unknown))}")
     build_cells(chosen, build_dir, drc, cells.XSCHEM_CELLS)

@@ -7,6 +7,7 @@ from ilistack.primitives.pair import CentroidPair
 from ilistack.primitives.resistor import XhighPoSegment
 from ilistack.primitives.resistor import size_name as resistor_name
 from ilistack.primitives.guard_ring import GuardRing
+from ilistack.ota import NautaOta
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -29,8 +30,11 @@ PAIR = CentroidPair("inverter_pair", INVERTER, INVERTER, fold=(11, 7))
 # puts at 10.03 pF.
 MIM_LOAD = MimArray("mim_load", w=8.7, l=8.7, rows=8, columns=8)
 
+# The OTA, laid out whole from the cells above
+OTA = NautaOta("nauta_ota", PAIR, INVERTER, MIM_LOAD)
+
 # Cells netlisted by xschem rather than by ilistack.schematic
-XSCHEM_CELLS = ("matched_inverter",)
+XSCHEM_CELLS = ("matched_inverter", "nauta_ota")
 
 
 def size_name(device, w, l, columns, series, rows=1):
@@ -132,10 +136,12 @@ RINGS = (
     GuardRing("ring_n_smallest", 0.0, 0.0, "n"),
 )
 
+# Cells of the primitives configuration, and blocks with configurations of their own
 CELLS = (NMATRIX, PMATRIX, INVERTER, PAIR, MIM_LOAD) + SIZES + MIM_SIZES + RESISTORS + RINGS
+BLOCKS = (OTA,)
 MATRICES = tuple(cell for cell in CELLS if isinstance(cell, MatrixTransistor))
 PAIRS = tuple(cell for cell in CELLS if isinstance(cell, CentroidPair))
 
 # Cells that make check-layout judges, those that hold transistors
-TRANSISTOR_CELLS = tuple(cell for cell in CELLS
-                         if isinstance(cell, (MatrixTransistor, MatchedInverter, CentroidPair, GuardRing)))
+TRANSISTOR_CELLS = tuple(cell for cell in CELLS + BLOCKS
+                         if isinstance(cell, (MatrixTransistor, MatchedInverter, CentroidPair, GuardRing, NautaOta)))

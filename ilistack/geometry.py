@@ -11,7 +11,7 @@ from ilistack import tech
 LAYERS = (
     "dnwell", "nwell", "ndiff", "pdiff", "nfetlvt", "pfetlvt", "ndc", "pdc",
     "psd", "nsd", "psc", "nsc", "poly", "pc", "li", "viali", "m1", "via1", "m2",
-    "via2", "m3", "via3", "m4", "mimcap", "mimcc", "uhrpoly", "xpc",
+    "via2", "m3", "via3", "m4", "via4", "m5", "mimcap", "mimcc", "uhrpoly", "xpc",
 )
 
 
@@ -86,6 +86,10 @@ class Rect:
         # Mirror about the line y = axis2 / 2, which keeps odd sums on the grid.
         return Rect(self.layer, self.x0, axis2 - self.y1, self.x1, axis2 - self.y0)
 
+    def mirrored(self):
+        # Mirror about the line x = 0.
+        return Rect(self.layer, -self.x1, self.y0, -self.x0, self.y1)
+
 
 @dataclass(frozen=True)
 class Label:
@@ -116,6 +120,9 @@ class Layout:
     # The parts of each row of a matrix, from the bottom row up
     folds: list = field(default_factory=list)
 
+    # Outer and inner box of each ring of a cell, by the net it carries
+    rings: dict = field(default_factory=dict)
+
     def add(self, layer, x0, y0, x1, y1):
         rect = Rect(layer, x0, y0, x1, y1)
         self.rects.append(rect)
@@ -134,15 +141,19 @@ class Layout:
         return (min(r.x0 for r in rects), min(r.y0 for r in rects),
                 max(r.x1 for r in rects), max(r.y1 for r in rects))
 
-    def place(self, other, dx=0, dy=0, flip=False):
+    def place(self, other, dx=0, dy=0, flip=False, mirror=False):
         """Copy another layout's shapes in, flipped about its own bbox centre line first.
 
-        The other layout's labels are left out, since its ports are nets of this cell.
+        With mirror, the shapes are mirrored about the other layout's x = 0
+        before they move. The other layout's labels are left out, since its
+        ports are nets of this cell.
         """
         rects = other.rects
         if flip:
             x0, y0, x1, y1 = other.bbox()
             rects = [r.flipped(y0 + y1) for r in rects]
+        if mirror:
+            rects = [r.mirrored() for r in rects]
         self.rects.extend(r.moved(dx, dy) for r in rects)
 
 

@@ -4,6 +4,7 @@ import dataclasses
 from pathlib import Path
 
 from ilistack.geometry import um
+from ilistack.ota import NautaOta
 from ilistack.primitives.inverter import MatchedInverter
 from ilistack.primitives.matrix import MatrixTransistor
 from ilistack.primitives.pair import CentroidPair
@@ -53,6 +54,9 @@ def validated(cell):
         return dataclasses.replace(cell)
     if isinstance(cell, CentroidPair):
         return dataclasses.replace(cell, first=validated(cell.first), second=validated(cell.second))
+    if isinstance(cell, NautaOta):
+        return dataclasses.replace(cell, pair=validated(cell.pair), inverter=validated(cell.inverter),
+                                   load=validated(cell.load))
     if dataclasses.is_dataclass(cell) and hasattr(cell, "netlist"):
         return dataclasses.replace(cell)
     raise TypeError(f"no netlist writer for {type(cell).__name__}")

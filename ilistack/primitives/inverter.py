@@ -149,7 +149,8 @@ def draw_inverter(inverter):
     gate = trunk(layout, gate_x, ngy, pgy)
 
     if bias:
-        ground, supply = draw_body_bias(layout, n, p, nring, upper(pmos.bbox()), rail_x)
+        ground, supply, rings = draw_body_bias(layout, n, p, nring, upper(pmos.bbox()), rail_x)
+        layout.rings = {**rings, "vpw": (nring, ninner), "vnw": (pring, pinner)}
     else:
         # Tie each source to its ring
         nsy = reach(layout, n["s"], rail_x)
@@ -197,7 +198,8 @@ def draw_wells(layout, nring, pwell):
 def draw_body_bias(layout, n, p, nring, pwell, rail_x):
     """Draw the wells and rings of a body-biased inverter, and tie the sources.
 
-    Returns the ground and supply trunks.
+    Returns the ground and supply trunks, and the substrate ring and the
+    n-well's tap ring by net.
     """
     (well_outer, well_inner), (substrate_outer, substrate_inner) = draw_wells(layout, nring, pwell)
 
@@ -212,4 +214,4 @@ def draw_body_bias(layout, n, p, nring, pwell, rail_x):
     for y in (psy, supply_ring_y):
         via(layout, rail_x, y)
     supply = trunk(layout, rail_x, psy, supply_ring_y)
-    return ground, supply
+    return ground, supply, {"vss": (substrate_outer, substrate_inner), "vdd": (well_outer, well_inner)}

@@ -291,4 +291,6 @@ def draw_pair(pair):
     if bias:
         layout.label("vpw", "m1", nring[0], nring[1], nring[2], ninner[1])
         layout.label("vnw", "m1", pring[0], pinner[3], pring[2], pring[3])
+        layout.rings = {"vss": substrate, "vdd": (well_outer, well_inner), "vpw": (nring, ninner),
+                        "vnw": (pring, pinner)}
     return layout
