@@ -59,7 +59,7 @@ test: $(STAMP)
 	exit $$status
 
 # Layout checks on the built GDS
-# Only the cells that hold transistors are judged here. The passive cells and
+# Only the cells that hold transistors, the OTA among them, are judged here. The passive cells and
 # the lone guard ring have geometry tests of their own. Run the centroid check
 # even when the first check fails, so that one failure does not hide another.
 check-layout: layout
@@ -68,6 +68,8 @@ check-layout: layout
 	$(PYTHON) -m ilistack.check_layout $$($(PYTHON) -c 'from ilistack import cells; print(" ".join(f"build/gds/{cell.name}.gds" for cell in cells.TRANSISTOR_CELLS))') || status=1; \
 	echo "== check-layout: gate centroids of every common-centroid pair, in x and y"; \
 	$(PYTHON) -m ilistack.centroid $$($(PYTHON) -c 'from ilistack import cells; print(" ".join(f"build/gds/{cell.name}.gds" for cell in cells.PAIRS))') || status=1; \
+	echo "== check-layout: outline and rings of every block"; \
+	$(PYTHON) -m ilistack.check_block $$($(PYTHON) -c 'from ilistack import cells; print(" ".join(f"build/gds/{cell.name}.gds" for cell in cells.BLOCKS))') || status=1; \
 	exit $$status
 
 clean:

@@ -26,15 +26,15 @@ def aspect(flat):
     return max(box.width(), box.height()) / min(box.width(), box.height())
 
 
-def mirror_difference(flat):
-    """Return each layer's shapes that differ from their mirror image about the block's vertical centre line.
+def mirror_difference(flat, axis):
+    """Return each layer's shapes that differ from their mirror image about the line x = axis, in um.
 
     The keys are (layer, datatype), and only layers with a difference are
-    given. The pin shapes of the port labels are left out.
+    given. The pin shapes of the port labels are left out. The axis is the
+    design's, not the outline's centre, since a shape moved at the outline
+    would move that centre with it.
     """
-    box = box_of(flat)
-    axis2 = box.left + box.right
-    mirror = db.Trans(db.Trans.M90, axis2, 0)
+    mirror = db.Trans(db.Trans.M90, 2 * flat.units(axis * 1000), 0)
     found = {}
     for index in flat.layout.layer_indexes():
         info = flat.layout.get_info(index)
@@ -83,7 +83,7 @@ def unringed(flat):
         if not around:
             found.append((box, "no closed ring"))
         elif min(around)[1] != wanted:
-            found.append((box, f"innermost ring is an {min(around)[1]}-tap ring, where an {wanted}-tap ring belongs"))
+            found.append((box, f"its innermost ring is {min(around)[1]}-tap, where {wanted}-tap belongs"))
     return found
 
 

@@ -32,6 +32,7 @@ M3_PAD = (STUB_WIDTH, -(-MET3_AREA // STUB_WIDTH) // (2 * tech.GRID) * 2 * tech.
 
 # Gaps between the parts of the block
 COLUMN_GAP = 1000
+STACK_GAP = 1000
 LOAD_GAP = 2000
 SPINE_GAP = 1000
 
@@ -39,9 +40,9 @@ SPINE_GAP = 1000
 TIE_MARGIN = 2000
 TIE_PITCH = 2000
 
-# Substrate straps between a column and the pair, on metal 1
+# Substrate straps between each inverter of a column and the pair, on metal 1
 STRAP_HEIGHT = 1000
-STRAP_COUNT = 5
+STRAP_COUNT = 3
 
 # The column of two inverters slides against the pair by at most this much
 # while the output stubs look for room between the pair's metal 3 tracks.
@@ -55,13 +56,15 @@ class NautaOta:
 
     Inv1 and Inv2 are the common-centroid pair at the centre. Inv4 and Inv6
     stand in a column on its left, Inv5 and Inv3 mirror them on its right,
-    and each output's load lies below its half.
+    and each output's load lies below its half. Inv3 and Inv6 are cross,
+    where it is given, and the inverter otherwise.
     """
 
     name: str
     pair: CentroidPair
     inverter: MatchedInverter
     load: MimArray
+    cross: MatchedInverter = None
 
     def __post_init__(self):
         check_name(self.name)
@@ -71,6 +74,8 @@ class NautaOta:
             raise ValueError(f"{self.name}: inverter must be a body-biased MatchedInverter, not {self.inverter!r}")
         if not isinstance(self.load, MimArray):
             raise ValueError(f"{self.name}: load must be a MimArray, not {self.load!r}")
+        if self.cross is not None and (not isinstance(self.cross, MatchedInverter) or not self.cross.body_bias):
+            raise ValueError(f"{self.name}: cross must be a body-biased MatchedInverter, not {self.cross!r}")
 
     ports = PORTS
 
@@ -126,6 +131,7 @@ class Parts:
     def __init__(self, ota):
         self.pair = ota.pair.draw()
         self.inverter = ota.inverter.draw()
+        self.cross = ota.cross.draw() if ota.cross is not None else self.inverter
         self.load = ota.load.draw()
 
 
@@ -153,39 +159,47 @@ def draw_ota(ota):
         raise RoutingError(f"{pair.name} is not centred on x = 0: {pbox}")
     layout.place(pair)
 
-    # Place the columns beside it, Inv4 under Inv6 on the left, sharing one substrate ring side
-    ibox = inverter.bbox()
-    column_x = pbox[0] - COLUMN_GAP - ibox[2]
-    ring = inverter.rings["vss"][0]
-    if ring != ibox:
-        raise RoutingError(f"{inverter.name}'s substrate ring is not its outline")
-    pitch = (ring[3] - ring[1]) - tech.RING_WIDTH
+    # Place the columns beside it, Inv4 under Inv6 on the left, their outlines on the pair's side in line
+    cross = parts.cross
+    for cell in (inverter, cross):
+        if cell.rings["vss"][0] != cell.bbox():
+            raise RoutingError(f"{cell.name}'s substrate ring is not its outline")
+    lower_box, upper_box = inverter.bbox(), cross.bbox()
+    lower_x = pbox[0] - COLUMN_GAP - lower_box[2]
+    upper_x = pbox[0] - COLUMN_GAP - upper_box[2]
+
+    # Share one side of the substrate ring where the two outlines are equally wide
+    pitch = lower_box[3] - upper_box[1]
+    if lower_box[2] - lower_box[0] == upper_box[2] - upper_box[0]:
+        pitch -= tech.RING_WIDTH
+    else:
+        pitch += STACK_GAP
     pair_ring = pair.rings["vss"][0]
-    centre = snap((pair_ring[1] + pair_ring[3]) // 2 - (ring[1] + ring[3] + pitch) // 2)
+    centre = snap((pair_ring[1] + pair_ring[3]) // 2 - (lower_box[1] + upper_box[3] + pitch) // 2)
 
     # Slide the column until the output stubs find room between the pair's tracks
     stubs = None
     for slide in sorted(range(-SLIDE_LIMIT, SLIDE_LIMIT + 1, SEARCH_STEP), key=lambda value: (abs(value), value)):
-        stubs = stub_places(pair, inverter, column_x, centre + slide, pitch)
+        stubs = stub_places(pair, (inverter, lower_x, centre + slide), (cross, upper_x, centre + slide + pitch))
         if stubs:
             lower_y = centre + slide
             break
     if not stubs:
         raise RoutingError(f"{ota.name}: no place of the columns gives the output stubs room between the pair's tracks")
     upper_y = lower_y + pitch
-    places = {"inv4": (column_x, lower_y, False), "inv6": (column_x, upper_y, False),
-              "inv5": (-column_x, lower_y, True), "inv3": (-column_x, upper_y, True)}
-    for x, y, mirror in places.values():
-        layout.place(inverter, x, y, mirror=mirror)
+    places = {"inv4": (inverter, lower_x, lower_y, False), "inv6": (cross, upper_x, upper_y, False),
+              "inv5": (inverter, -lower_x, lower_y, True), "inv3": (cross, -upper_x, upper_y, True)}
+    for cell, x, y, mirror in places.values():
+        layout.place(cell, x, y, mirror=mirror)
 
     def rings(name, net):
-        x, y, mirror = places[name]
-        outer, inner = inverter.rings[net]
+        cell, x, y, mirror = places[name]
+        outer, inner = cell.rings[net]
         return moved(outer, x, y, mirror), moved(inner, x, y, mirror)
 
     def trunk(name, net):
-        x, y, mirror = places[name]
-        return moved(label_box(inverter, net), x, y, mirror)
+        cell, x, y, mirror = places[name]
+        return moved(label_box(cell, net), x, y, mirror)
 
     # Draw the output stubs on metal 3 and drop them onto the trunks
     ends = end_trunks(pair)
@@ -205,16 +219,15 @@ def draw_ota(ota):
             net = output_net(name, mirror)
             outputs.setdefault(net, []).append(stub)
 
-    # Close the substrate between each column and the pair with metal 1 straps
+    # Close the substrate between each inverter of a column and the pair with metal 1 straps
     pring = pair.rings["vss"][0]
-    for mirror in (False, True):
-        low = rings("inv5" if mirror else "inv4", "vss")[0]
-        high = rings("inv3" if mirror else "inv6", "vss")[0]
-        bottom, top = max(low[1], pring[1]), min(high[3], pring[3])
-        step = (top - bottom - STRAP_HEIGHT) // (STRAP_COUNT - 1)
+    for name in places:
+        ring = rings(name, "vss")[0]
+        bottom = max(ring[1], pring[1]) + tech.RING_WIDTH
+        top = min(ring[3], pring[3]) - tech.RING_WIDTH - STRAP_HEIGHT
+        x0, x1 = (pring[2], ring[0]) if places[name][3] else (ring[2], pring[0])
         for index in range(STRAP_COUNT):
-            y = snap(bottom + index * step)
-            x0, x1 = (pring[2], low[0]) if mirror else (low[2], pring[0])
+            y = snap(bottom + index * (top - bottom) // (STRAP_COUNT - 1))
             layout.add("m1", x0 - tech.RING_WIDTH, y, x1 + tech.RING_WIDTH, y + STRAP_HEIGHT)
 
     # Place the loads below, each centred under its output's drop to metal 5
@@ -350,50 +363,49 @@ def drop_stack(layout, x, y):
     layout.add("via3", *centred(x, y, tech.VIA3_AREA, tech.VIA3_AREA))
 
 
-def stub_places(pair, inverter, column_x, lower_y, pitch):
-    """Return the y of each output stub with the column at lower_y, or None where a stub finds no room.
+def stub_places(pair, lower, upper):
+    """Return the y of each output stub, or None where a stub finds no room.
 
+    lower and upper are Inv4's and Inv6's layout with its place (x, y).
     Each stub is (y, the inverter's trunks it drops onto, the pair's end trunk).
     """
-    a = label_box(inverter, "a")
-    y = label_box(inverter, "y")
-    vdd = label_box(inverter, "vdd")
-
-    # Keep each via 2 clear of the supply trunk beside it and of the via 1 at the trunk's end
-    landing = tech.VIA1_LANDING // 2 + VIA2_AREA // 2 + 10
-    top = vdd[1] - tech.MET2_SPACING - M2_PAD[1] // 2
-    output_window = (y[1] + landing + VIA1_AREA // 2, top)
-    gate_window = (a[1] + landing + VIA1_AREA // 2, top)
-
     ends = end_trunks(pair)
     m3 = [(r.x0, r.y0, r.x1, r.y1) for r in pair.rects if r.layer == "m3"]
-    reach_x0 = column_x + min(a[0], y[0]) - STUB_WIDTH
     reach_x1 = max(ends[net][0] for net in ends) + STUB_WIDTH
     nets = {net: label_box(pair, net) for net in ("y1", "y2")}
 
-    def fits(at, end):
-        stub = (reach_x0, at - STUB_WIDTH // 2, reach_x1, at + STUB_WIDTH // 2)
-        trunk = nets[end]
-        return (trunk[1] + M2_PAD[1] // 2 <= at <= trunk[3] - M2_PAD[1] // 2
-                and all(apart(stub, box, tech.MET3_SPACING) for box in m3))
+    def windows(cell):
+        # Keep each via 2 clear of the supply trunk beside it and of the via 1 at the trunk's end
+        a, y, vdd = (label_box(cell, net) for net in ("a", "y", "vdd"))
+        landing = tech.VIA1_LANDING // 2 + VIA2_AREA // 2 + 10
+        top = vdd[1] - tech.MET2_SPACING - M2_PAD[1] // 2
+        return (y[1] + landing + VIA1_AREA // 2, top), (a[1] + landing + VIA1_AREA // 2, top)
 
-    def first(window, end, shift, avoid=None):
+    def first(place, window, end, avoid=None):
+        cell, x, shift = place
+        a, y = label_box(cell, "a"), label_box(cell, "y")
+        reach_x0 = x + min(a[0], y[0]) - STUB_WIDTH
         low, high = window
+        trunk = nets[end]
         for at in range(snap(high), low - 1, -SEARCH_STEP):
-            if avoid is not None and abs(at - avoid) < STUB_WIDTH + tech.MET3_SPACING:
+            if avoid is not None and abs(at + shift - avoid) < STUB_WIDTH + tech.MET3_SPACING:
                 continue
-            if fits(at + shift, end):
+            stub = (reach_x0, at + shift - STUB_WIDTH // 2, reach_x1, at + shift + STUB_WIDTH // 2)
+            if (trunk[1] + M2_PAD[1] // 2 <= at + shift <= trunk[3] - M2_PAD[1] // 2
+                    and all(apart(stub, box, tech.MET3_SPACING) for box in m3)):
                 return at + shift
         return None
 
-    lower = first(output_window, "y1", lower_y)
-    upper = first(output_window, "y1", lower_y + pitch)
-    if lower is None or upper is None:
+    lower_output, _ = windows(lower[0])
+    upper_output, upper_gate = windows(upper[0])
+    below = first(lower, lower_output, "y1")
+    above = first(upper, upper_output, "y1")
+    if below is None or above is None:
         return None
-    cross = first(gate_window, "y2", lower_y + pitch, avoid=upper - lower_y - pitch)
+    cross = first(upper, upper_gate, "y2", avoid=above)
     if cross is None:
         return None
-    return {"inv4_y": (lower, ("a", "y"), "y1"), "inv6_y": (upper, ("y",), "y1"), "inv6_a": (cross, ("a",), "y2")}
+    return {"inv4_y": (below, ("a", "y"), "y1"), "inv6_y": (above, ("y",), "y1"), "inv6_a": (cross, ("a",), "y2")}
 
 
 def line_place(layout, drops, low, high, left):
