@@ -212,10 +212,12 @@ def draw_pair(pair):
         for index, (fold, (_, owners)) in enumerate(zip(folds, split)):
             drain_y = sum(stripe(fold["rows"].drain)) // 2
             gate_y = sum(stripe(fold["rows"].cut)) // 2
+            # Swap the two inverters' tracks from one gap between rows to the next, so that
+            # each output lies beside the other inverter's input in half of the gaps
             drains = (outside[key][0] if index == len(folds) - 1
-                      else [mapped(drain_y + step * tech.BUS_PITCH) for step in (1, 2)])
+                      else [mapped(drain_y + step * tech.BUS_PITCH) for step in ((2, 1) if index % 2 else (1, 2))])
             gates = (outside[key][1] if index == 0
-                     else [mapped(gate_y - step * tech.BUS_PITCH) for step in (2, 1)])
+                     else [mapped(gate_y - step * tech.BUS_PITCH) for step in ((1, 2) if index % 2 == 0 else (2, 1))])
             for owner in (0, 1):
                 nets[f"y{owner + 1}"].append(drains[owner])
                 nets[f"a{owner + 1}"].append(gates[owner])
