@@ -66,5 +66,8 @@ netlist xschem/nauta_ota.sch build/netlist \
 netlist xschem/vsp.sch build/benches \
     "set lvs_netlist 0; set top_is_subckt 0" \
     ".end"
+netlist xschem/op.sch build/benches \
+    "set lvs_netlist 0; set top_is_subckt 0" \
+    ".end"
 
 echo "netlist: done"
