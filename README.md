@@ -78,6 +78,10 @@ The OTA's schematic `xschem/nauta_ota.sch` wires the six inverters as Figure 9 o
 | `vpw`, `vnw` | supply | the p-well and n-well of Inv1, Inv2, Inv4 and Inv5 |
 | `vpwx`, `vnwx` | supply | the p-well and n-well of Inv3 and Inv6, whose cross-coupling the study of the cold points offsets forward by 0.5 mV |
 
+The testbench `xschem/op.sch` runs the OTA's operating point with both inputs at VDD/2 and the outputs free, so that Inv4 and Inv5 self-bias them. It holds `vpw` at 0.2 V and `vnw` at 0.2 V below `vdd`, the wells of the sizing report, and `vpwx` and `vnwx` 0.5 mV forward of them. It prints `power_nw`, the power in nW that the supply, the four well sources and the two input sources deliver together. The n-well sources sink the pfets' junction current, so their share counts against the sum.
+
+`tests/test_op_bench.py` runs that deck on the schematic at tt and 27 C and holds its power within 10% of a hand figure, `ilistack.power.hand_power_nw()`. The hand figure takes six times one inverter's short-circuit current at its switching point, from `study/sizing.json`, times `vdd`, adds the power that the p-well source delivers and takes off what the n-well source sinks. A 10% bound catches one inverter too many or too few as well as a factor of 2. In the run `python3 -m pytest -q -s tests/test_op_bench.py` at commit fbb6d35 on 2026-12-25, the deck gave 99.01 nW against 98.88 nW by hand.
+
 ## Design equations
 
 `ilistack/equations.py` holds the thesis's weak-inversion models of the inverter and the Nauta OTA, from A Calibration-Less CMOS Nauta OTA Topology at Ultra-Low Voltage and Ultra-Low Power, sections 2.1 and 3.1 and Appendix A. Each function takes slope factors, currents in A, conductances in S, voltages in V and the temperature in degrees C, and none runs a simulator. A value that is not a finite number, or a current, conductance or slope factor that is not positive, raises a `ValueError`.
