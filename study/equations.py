@@ -70,7 +70,9 @@ RESULT = ROOT / "study" / "equations.json"
 PENDING = ROOT / "signoff" / "pending"
 
 # Pending keys of the misses. The locked pending list takes no row of a new
-# name, so each miss narrows the locked row of its equation or of its figure.
+# name, so each miss narrows the locked row of its equation. HD3 comes from
+# the sinh law, and the rejection ratios are ratios of gains. signoff refuses
+# a pending row of a stretch row, which never fails, so none narrows those.
 MISS_KEYS = {
     "short_circuit_current_pfet": "ilistack:equation:short_circuit_current:pfet",
     "short_circuit_current_nfet": "ilistack:equation:short_circuit_current:nfet",
@@ -78,9 +80,9 @@ MISS_KEYS = {
     "output_current_sinh": "ilistack:equation:output_current_sinh",
     "gm": "ilistack:equation:gm",
     "gain": "ilistack:equation:gain",
-    "hd3": "nauta_ota:spec:hd3:equation",
-    "cmrr": "nauta_ota:spec:cmrr:equation",
-    "psrr": "nauta_ota:spec:psrr:equation",
+    "hd3": "ilistack:equation:output_current_sinh:hd3",
+    "cmrr": "ilistack:equation:gain:cmrr",
+    "psrr": "ilistack:equation:gain:psrr",
 }
 
 
