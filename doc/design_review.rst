@@ -33,8 +33,8 @@ its command, date and commit.
      - 96d5c38
    * - ``study/equations.md``
      - ``python3 study/equations.py``
-     - 2026-12-24
-     - 7648561
+     - 2026-12-25
+     - f8790ed
    * - ``study/bias_range.md``
      - ``python3 study/bias_range.py``
      - 2026-12-24

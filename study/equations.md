@@ -4,7 +4,7 @@ This file is generated. `python3 study/equations.py`, run from the repository's 
 `study/equations.json` from ngspice runs in `build/study/equations/`. Change the script and run it again
 rather than edit this file.
 
-The run of 2026-12-24 at commit 7648561 used ngspice 45 at tt, 27 C and
+The run of 2026-12-25 at commit f8790ed used ngspice 45 at tt, 27 C and
 VDD = 0.3 V, with the kit's models in the include form and 7 ngspice runs. Every run
 uses the OTA's matched inverter of `ilistack/cells.py` (106 nfet and 70 pfet columns of 6/4 um units) with the p-well at 0.2 V and
 the n-well at 0.1 V from ideal sources, and the six-inverter OTA is the schematic that
@@ -210,4 +210,4 @@ specification's `cmrr` and `psrr` rows is not written yet.
 ## Misses
 
 - `ilistack:equation:short_circuit_current:pfet` (listed in `signoff/pending`): equation short_circuit_current_pfet (2.4a) disagrees with ngspice: predicted 4.317e-08, ngspice 5.473e-08, ratio 0.7888, bound 20%. (2.4) holds the slope factor constant, while the pfet's grows from 1.503 at no gate voltage to 1.668 at V_SP.
-- `nauta_ota:spec:cmrr:equation` (listed in `signoff/pending`): equation cmrr (3.13) disagrees with ngspice: predicted 35.89, ngspice 113, ratio 0.3176, bound 20%. At a fixed supply the pfet's and the nfet's terms of the common-mode transconductance have opposite signs, and their difference gives 24.34 nS against ngspice's 26.44 nS, while (3.13) adds them.
+- `ilistack:equation:gain:cmrr` (listed in `signoff/pending`): equation cmrr (3.13) disagrees with ngspice: predicted 35.89, ngspice 113, ratio 0.3176, bound 20%. At a fixed supply the pfet's and the nfet's terms of the common-mode transconductance have opposite signs, and their difference gives 24.34 nS against ngspice's 26.44 nS, while (3.13) adds them.
