@@ -348,8 +348,8 @@ def render(saved):
         " them.",
         "## Between the two outputs",
         f"The total on `outn` is {difference_ff:+.1f} fF from that on `outp`, and the wiring"
-        f" {wiring_difference:+.1f} fF. Of the wiring, the coupling to the two inputs, whose tracks lie beside the"
-        f" outputs' in the common-centroid pair, differs by {inputs_difference:+.1f} fF. Each row gives the capacitance"
+        f" {wiring_difference:+.1f} fF. Of the wiring, the coupling to the two inputs differs by"
+        f" {inputs_difference:+.1f} fF. Each row gives the capacitance"
         " in fF from one output to a net and from the other output to the mirrored net.",
         table(["Net", "From `outn` (fF)", "Mirrored net", "From `outp` (fF)"], wiring),
         "## Runs",
