@@ -345,7 +345,7 @@ def render(saved):
         "The outputs lose these transcapacitances because the other output is held. When the OTA amplifies a"
         " differential signal, the cross-coupled inverter, whose gate and drain lie on opposite outputs, adds them"
         " back, so that each output then sees two whole gates and three whole drains, as the sizing report counts"
-        " them.",
+        " them. This study runs only the held outputs.",
         "## Between the two outputs",
         f"The total on `outn` is {difference_ff:+.1f} fF from that on `outp`, and the wiring"
         f" {wiring_difference:+.1f} fF. Of the wiring, the coupling to the two inputs differs by"
