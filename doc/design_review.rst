@@ -4,9 +4,10 @@ Design review
 This table follows each finding of the plan's design review to the test or
 run of this project that shows it. The reviewers' figures came from their own
 ngspice runs on schematic decks, without layout or extraction. Most findings
-concern the Nauta OTA, its sizing and its bias, which are not built yet. For
-those, the last column names the part that will cover the finding, and a row
-of ``signoff/pending`` keeps it open until then.
+concern the Nauta OTA, its sizing and its bias. The OTA is laid out and
+extracted, but most of its benches and its bias are not built yet. For those,
+the last column names the part that will cover the finding, and a row of
+``signoff/pending`` keeps it open until then.
 
 A finding is high where it would leave a binding row or a planted fault unmet,
 and medium where it costs run time or margin.
@@ -55,6 +56,10 @@ its command, date and commit.
      - ``python3 study/folding.py``
      - 2026-12-24
      - 9590c68
+   * - ``study/ota_capacitance.md``
+     - ``python3 study/ota_capacitance.py``
+     - 2026-12-25
+     - 22c5177
    * - ``study/xhigh_po_resistance.md``
      - ``python3 study/xhigh_po_resistance.py``
      - 2026-12-24
@@ -90,8 +95,13 @@ its command, date and commit.
        point.
      - The extracted OTA holds at most 1,500 transistors, offset comes from one
        servo operating point, and the whole run is timed on the first extraction.
-     - Not covered yet. The timed whole sign-off of the first extracted OTA, per
-       bench, will cover it. Open under ``ilistack:layout:nauta_ota``.
+     - Covered for the operating point. ``signoff run signoff/nauta_ota.toml``
+       at RUNCOMMIT on 2026-12-25 extracted 1,220 transistors and 200 MiM units,
+       1,420 devices in all, and took RUNTOTAL. Its 15 operating points took 19 s
+       together, and one at tt takes 2.0 s, 0.22 s of it the analysis and the
+       rest the expansion of the kit's model subcircuits, as ngspice's
+       ``rusage`` gives it. The user guide's section on run time gives each
+       check's time. The benches that come next are timed when they land.
    * - O3
      - high
      - The fixed-bias core read -6.1 dB at sf and 6.1 dB at ff and 85 C, so a fault
@@ -157,8 +167,10 @@ its command, date and commit.
        and a sample with 35 mV of offset falls outside the window.
      - The ``offset`` bench runs one operating point with a high-gain servo for
        each sample.
-     - Not covered yet. The ``offset`` bench, timed in the OTA's whole sign-off,
-       will. Open under ``nauta_ota:spec:offset_sigma``.
+     - Not covered yet. The sign-off run at RUNCOMMIT shows that one operating
+       point of the extracted OTA at 1,420 devices takes 2.0 s at tt, so 40
+       servo samples cost about 80 s at each point. The ``offset`` bench itself
+       comes next. Open under ``nauta_ota:spec:offset_sigma``.
    * - L5
      - high
      - Full forward well bias raised the current 51, 8.4 and 4.2 times at ss and
@@ -181,8 +193,11 @@ its command, date and commit.
      - One operating point took 1.45 s at 672 devices, 13.8 s at 2,400 and over
        100 s and 2.9 GB at 7,008.
      - As O2, with each bench run on the extracted OTA held to 4 s at tt.
-     - Not covered yet. The OTA's timed whole sign-off will. Open under
-       ``ilistack:layout:nauta_ota``.
+     - Covered for the ``op`` bench, the only bench yet. In the sign-off run at
+       RUNCOMMIT, one operating point of the extracted OTA at tt takes 2.0 s and
+       720 MB with ngspice's HSPICE compatibility mode, which ``signoff`` sets.
+       Without it the same run takes 13 s. The other benches are held to 4 s
+       when they land, under their own rows of ``signoff/pending``.
    * - B2
      - high
      - Four 2 um units in series gave 32.2 dB and 2.35 uS, but needed 5,900 um of
@@ -231,8 +246,8 @@ its command, date and commit.
      - Every bias loop gets a start-up transient from vdd = 0 at all 15 points,
        which must settle without hunting at the code and bias the other benches
        use.
-     - Not covered yet, since no bias exists. Listed as
-       ``nauta_ota:spec:gm:bias_startup``.
+     - Not covered yet, since no bias exists. Listed in the reason of
+       ``nauta_ota:spec:gm``.
    * - S2
      - high
      - A pfet of 15 um2 and an nfet of 5 um2 give about 5.5% of Gm sigma per
@@ -241,8 +256,8 @@ its command, date and commit.
      - Each offset sample repeats its operating point with the servo's output
        target moved by a few mV and fails when the input moves the wrong way. The
        matrix areas are sized for the latch margin too.
-     - Not covered yet, since no OTA exists. Listed as
-       ``nauta_ota:spec:offset_sigma:latch_detect``.
+     - Not covered yet, since the offset bench does not exist. Listed in the
+       reason of ``nauta_ota:spec:offset_sigma``.
    * - S3
      - high
      - A lone 4/0.5 um nfet_01v8_lvt carries 724 pA at ff and 85 C with three
@@ -255,7 +270,7 @@ its command, date and commit.
        ``study/bias_range.md`` runs a beta multiplier with a ``res_xhigh_po``
        resistor on the replica's wells at all 15 points, with its power-up from
        0 V. No well range follows it at every point, and the pumped range follows
-       it at 8. Listed as ``nauta_ota:spec:gm:reference_range``.
+       it at 8. Listed in the reason of ``nauta_ota:spec:gm``.
    * - T1
      - high
      - The OTA's cells are single rows. ``matched_inverter`` is 689 by 26 um and
@@ -271,8 +286,9 @@ its command, date and commit.
        dummies of every folded cell on its GDS. The run of ``signoff run
        signoff/primitives.toml`` at 74485a1 passes every cell, the folded ones
        among them, in drc, lvs and pex, and the switching point still holds at
-       -0.139 mV. The block's own aspect ratio
-       comes with the OTA's layout, open under ``ilistack:layout:nauta_ota``.
+       -0.139 mV. The OTA laid out whole from these cells measures 354.16 by
+       312.49 um, an aspect ratio of 1.13, which
+       ``tests/test_ota_layout.py::test_block_is_near_square`` holds to 2 to 1.
    * - T2
      - high
      - The centroid check runs on no configured cell. One nfet column of each
@@ -356,7 +372,7 @@ its command, date and commit.
        latches. The least margin is 3.14% at fs at -20 C without an offset and
        2.64% there at 0.5 mV, and the same offset in volts cancels more when cold,
        down to 1.01% at ss at -20 C at 2 mV. The OTA's own offset bench is still
-       to come. Open under ``nauta_ota:spec:offset_sigma:latch_detect``.
+       to come. Open under ``nauta_ota:spec:offset_sigma``.
    * - U4
      - high
      - The pumped-rail range was too narrow and its extremes assumed. The pfet's
@@ -392,11 +408,13 @@ its command, date and commit.
        reasons are restated.
      - Covered. ``signoff/pending`` holds no placeholder, and
        ``tests/test_project.py::test_pending_list_holds_no_placeholder`` refuses a
-       wildcard or a bare miss key. Each miss narrows the locked row of its figure,
+       wildcard or a bare miss key. Each failing test case narrows a locked row,
        since the lock takes no row of a new name, as the user guide's section on
-       the pending list says. The rows of ``missing_dummies``,
-       ``missing_guard_ring`` and ``nauta_ota:spec:gm:bias_startup`` say what
-       exists and what does not.
+       the pending list says. ``signoff`` refuses a row of the OTA under which
+       nothing fails, so the review's open cases of the bias and the offset
+       bench stand in the reasons of ``nauta_ota:spec:gm`` and
+       ``nauta_ota:spec:offset_sigma``, which say what exists and what does not.
+       The OTA's layout faults are caught on the OTA itself and have no row.
    * - V2
      - high
      - Short forms and reports check less than they print. With two arguments of
@@ -525,4 +543,4 @@ its command, date and commit.
        0.1167 V on the p-well and 0.5375, 0.3969 and 0.2187 V on the n-well at
        -20, 27 and 85 C, and ``tests/test_cold_points.py`` refuses a well just
        past it. The clamp and its start-up bench come with the generator. Open
-       under ``nauta_ota:spec:gm:bias_startup``.
+       under ``nauta_ota:spec:gm``.

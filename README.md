@@ -68,7 +68,7 @@ Beside the OTA's own cells, `ilistack/cells.py` holds a size list, which `make` 
 
 A Nauta OTA at 0.3 V follows, built from six identical matched inverters. It is the Gm-C integrator of a continuous-time delta-sigma modulator, with `inverter_pair` as its Inv1 and Inv2 and `mim_load` on each output.
 
-The OTA's schematic `xschem/nauta_ota.sch` wires the six inverters as Figure 9 of A Calibration-Less CMOS Nauta OTA Topology at Ultra-Low Voltage and Ultra-Low Power, section 3.1. Inv1 and Inv2 are one instance of `inverter_pair`, so that the schematic holds the pair's own dummy columns, which differ in number from two separate inverters'. Inv3 to Inv6 are instances of `matched_inverter`, and each output carries one `mim_load` to `vss`. `make netlist` writes it to `build/netlist/nauta_ota.spice`, and `xschem/nauta_ota.sym` is its symbol for the testbenches. The block's layout and its sign-off come next.
+The OTA's schematic `xschem/nauta_ota.sch` wires the six inverters as Figure 9 of A Calibration-Less CMOS Nauta OTA Topology at Ultra-Low Voltage and Ultra-Low Power, section 3.1. Inv1 and Inv2 are one instance of `inverter_pair`, so that the schematic holds the pair's own dummy columns, which differ in number from two separate inverters'. Inv3 to Inv6 are instances of `matched_inverter`, and each output carries one `mim_load` to `vss`. `make netlist` writes it to `build/netlist/nauta_ota.spice`, and `xschem/nauta_ota.sym` is its symbol for the testbenches.
 
 | Port | Direction | Net |
 |---|---|---|
@@ -77,6 +77,29 @@ The OTA's schematic `xschem/nauta_ota.sch` wires the six inverters as Figure 9 o
 | `vdd`, `vss` | supply | the 0.3 V supply and ground |
 | `vpw`, `vnw` | supply | the p-well and n-well of Inv1, Inv2, Inv4 and Inv5 |
 | `vpwx`, `vnwx` | supply | the p-well and n-well of Inv3 and Inv6, whose cross-coupling the study of the cold points offsets forward by 0.5 mV |
+
+### The OTA's layout
+
+`ilistack.ota.NautaOta` draws the block whole from the folded cells, and `make layout` writes `build/gds/nauta_ota.gds`. The pair stands on the block's vertical axis. Inv4 stands under Inv6 in a column on its left, the two sharing one side of their substrate ring, and Inv5 and Inv3 mirror them on its right. Each output's `mim_load` lies below its half of the block.
+
+- **Outputs.** On each side, three metal 3 stubs join the inverters' `a` and `y` trunks to the pair's end trunks. The pair's own tracks carry each output across the block, so no output wire crosses the axis at the top level. Each output climbs to metal 5 in the gap beside the pair and comes down onto its load's top plate.
+- **Supplies and wells.** `vdd`, `vss`, `vpw`, `vnw`, `vpwx` and `vnwx` run on metal 4 lines across the whole width, each dropped onto its rings through a stack of vias. The pair's n-well lies level with no other n-well of its net, so a metal 3 spine at each edge joins its line to the inverters'. Metal 1 straps close the substrate between each inverter and the pair, and each load's bottom plate ties to the substrate ring of the inverter above it.
+- **Symmetry.** The block is mirror symmetric about its axis, but for 12 via 2 cuts where the stubs meet the pair's end trunks. The pair keeps its own mirror symmetry, with each inverter's columns mirrored onto themselves, so its end trunks carry `y1` and `y2` in the same order on both sides. Inside the pair, the two inverters' tracks swap places from one gap between rows to the next, so that each output runs beside the other inverter's input in half of the gaps.
+
+The figures below come from the GDS that `make layout` drew at the commit of the sign-off run in the next table, and from that run's extraction.
+
+| Figure | Value |
+|---|---|
+| Width x height | 354.16 x 312.49 um |
+| Area, as `signoff` reports it | 110,670 um2 |
+| Aspect ratio | 1.13 |
+| Transistors, extracted | 1,220, of at most 1,500 |
+| MiM units, extracted | 200, of which 72 dummies |
+| Extracted wiring capacitance, whole block | 18,471 fF |
+
+`tests/test_ota_layout.py` builds the block and reads its GDS. It checks the aspect ratio, the mirror symmetry of every layer with those 12 cuts as the only difference, that every diffusion island lies in a closed ring of its body's tap, and that every port is labelled in the top cell. `NautaOta` also takes an inverter of its own for Inv3 and Inv6, which the planted fault `oversized_inv3_inv6` uses.
+
+### Testbenches
 
 The testbench `xschem/op.sch` runs the OTA's operating point with both inputs at VDD/2 and the outputs free, so that Inv4 and Inv5 self-bias them. It holds `vpw` at 0.2 V and `vnw` at 0.2 V below `vdd`, the wells of the sizing report, and `vpwx` and `vnwx` 0.5 mV forward of them. It prints `power_nw`, the power in nW that the supply, the four well sources and the two input sources deliver together. The n-well sources sink the pfets' junction current, so their share counts against the sum.
 
@@ -264,15 +287,16 @@ You can also run the steps on their own.
 | `make layout` | runs `python3 -m ilistack.build`, which writes `build/mag/`, `build/gds/` and the netlists of every cell that xschem does not netlist into `build/netlist/` |
 | `make netlist` | runs `xschem/netlist.sh`, which netlists the schematics into `build/netlist/` and the testbenches into `build/benches/` |
 | `make signoff` | runs `signoff run` on each configuration and prints the last line of each |
-| `make check-layout` | builds the layout and runs the project's layout check on every built cell that holds transistors, which looks at the dummy columns and their ties, the guard rings and their contacts, and the gates of each matrix, and then the centroid check on every common-centroid pair |
+| `make check-layout` | builds the layout and runs the project's layout check on every built cell that holds transistors, the OTA among them, which looks at the dummy columns and their ties, the guard rings and their contacts, and the gates of each matrix, then the centroid check on every common-centroid pair, and then the block check on the OTA |
 | `make clean` | removes `build/` |
 
-Two of the project's checks also run on any GDS file you give them.
+Three of the project's checks also run on any GDS file you give them.
 
 | Command | What it checks |
 |---|---|
 | `python3 -m ilistack.check_layout FILE` | every matrix transistor in the file: its dummy columns and their ties, its guard ring and the ring's contacts, and its gates |
 | `python3 -m ilistack.centroid FILE` | a common-centroid pair: the gate areas and centroids of its two inverters, `a1` and `a2`, and that each row holds as many columns of one as of the other |
+| `python3 -m ilistack.check_block FILE` | a block: its aspect ratio of at most 2 to 1, and that the innermost tap ring around every diffusion island is closed and of its body's type, a p-tap ring around n+ and an n-tap ring around p+ |
 
 ## Sign-off
 
@@ -311,7 +335,7 @@ You also need `make`, `git` and Python 3.11 or later with `pip`. xschem exits wi
 
 | Path | Contents |
 |---|---|
-| `ilistack/` | the library: the kit's rule values (`tech.py`), rectangles on the grid (`geometry.py`), template rendering and the Magic batch run (`magic.py`), the netlist writer (`schematic.py`), the ngspice runner (`spice.py`), the layout checks (`check_layout.py`), the gate centroids of a pair (`centroid.py`), the configured cells (`cells.py`) and the build (`build.py`) |
+| `ilistack/` | the library: the kit's rule values (`tech.py`), rectangles on the grid (`geometry.py`), template rendering and the Magic batch run (`magic.py`), the netlist writer (`schematic.py`), the ngspice runner (`spice.py`), the layout checks (`check_layout.py`), the gate centroids of a pair (`centroid.py`), the block checks (`check_block.py`), the OTA's layout (`ota.py`), its power by hand (`power.py`) and its output capacitance (`capacitance.py`), the configured cells (`cells.py`) and the build (`build.py`) |
 | `ilistack/primitives/` | one module for each primitive |
 | `ilistack/templates/` | jinja2 templates of Magic Tcl |
 | `xschem/` | schematics, symbols and testbenches, the `xschemrc` that sources the kit's, and `netlist.sh` |
@@ -339,6 +363,15 @@ A planted fault is a patch in `tests/faults/` whose first lines say it is a deli
 | `swapped_pair_units` | the first groups of Inv1 and Inv2 in a pair's bottom nfet row trade places | the centroid check in `make check-layout` |
 | `doubled_gm` | `ota_gm` returns twice the transconductance of equation (3.4) | `tests/test_equation_comparison.py` |
 
+The OTA's own faults are in `signoff/nauta_ota.toml`. The two layout faults of the primitives are entered again there, and each is caught on the OTA's GDS as well as on the cells'.
+
+| Fault of `signoff/nauta_ota.toml` | What the patch does | What catches it |
+|---|---|---|
+| `missing_dummies` | the matrix writer draws no dummy columns | `make check-layout` |
+| `missing_guard_ring` | the matrix writer draws no guard ring | `make check-layout` |
+| `swapped_inv1_gate` | the pair's layout drops Inv1's gates onto Inv2's gate tracks, which the OTA wires to `inn` | `lvs` |
+| `oversized_inv3_inv6` | Inv3 and Inv6 take twice the columns, in the schematic and the layout | `spec:gain_typical`, once the `ac` bench exists; until then the fault stays on the pending list |
+
 ## Continuous integration
 
 CI runs `bash .ci/run` on a fresh clone. The script installs what is missing of `make`, `git`, `python3` and `pip`, checks for the tools above and for `sky130A` under `$PDK_ROOT`, installs the Python packages with `make install`, creates `$HOME/.xschem`, and runs `make test` and then `make`. It prints `signoff/pending` at the end, and fails when the tests fail or any `signoff run` ends in `SIGNOFF FAIL` or `SIGNOFF ERROR`. It passes with an empty home folder.
@@ -355,10 +388,12 @@ CI runs `bash .ci/run` on a fresh clone. The script installs what is missing of 
 | `ilistack:view:NAME` | a committed view, such as the LEF or the datasheet |
 | `ilistack:release2:NAME` | a part of the modulator of the next release |
 | `ilistack:equation:NAME` | a design equation not yet compared with ngspice, or one that misses its bound |
-| a locked key narrowed by an item, such as `nauta_ota:spec:cmrr:equation` | a test case that fails and stays in, or a case found by review that has no bench yet |
+| a locked key narrowed by an item, such as `ilistack:equation:gain:cmrr` | a test case that fails and stays in |
 | `ilistack:crossings:BLOCK` | the corner crossings of a block, narrowed by the row it misses there |
 | `CONFIG:CHECK:ITEM` with a reason that starts with `tool:` | a check that `signoff` itself cannot make on a cell, with what was seen and the project's own check that stands in |
 
 Remove a row once nothing under it fails. A test case that fails stays in the tests and gets a row of its own. It is never replaced by one that passes.
 
-The list is locked. `signoff lock` lets your copy drop a locked row or narrow it by an item, and add only `tool:` rows. The locked list's header also names `ilistack:miss:NAME` rows for failing cases, but no locked row covers that name, so `signoff lock` refuses them. Each failing case therefore narrows the locked row of the figure it concerns, as the last rows of the list show.
+The list is locked. `signoff lock` lets your copy drop a locked row or narrow it by an item, and add only `tool:` rows. The locked list's header also names `ilistack:miss:NAME` rows for failing cases, but no locked row covers that name, so `signoff lock` refuses them. Each failing case therefore narrows a locked row of the project, as the last rows of the list show.
+
+`signoff run signoff/nauta_ota.toml` judges every row whose key starts with `nauta_ota:`, and fails a row under which nothing fails. A narrowed row of the OTA, such as a review's case under its figure's row, is refused for that reason, and so is any row of a stretch row, since a stretch row never fails. The review's open cases of the bias and the offset bench therefore stand in the reasons of the `gm` and `offset_sigma` rows, and the equation misses of HD3 and the rejection ratios narrow the locked equation rows.
