@@ -12,6 +12,9 @@ from ilistack.primitives.pair import END_TRUNK_PITCH, CentroidPair
 
 PORTS = ("inp", "inn", "outp", "outn", "vdd", "vss", "vpw", "vnw", "vpwx", "vnwx")
 
+# Transistors that the extracted OTA may hold, so that each bench stays fast
+DEVICE_BUDGET = 1500
+
 # Contact areas as Magic draws them, cut and enclosure together
 VIA1_AREA = tech.VIA1_SIZE + 2 * tech.MET1_ENCLOSE_VIA1
 VIA2_AREA = tech.VIA2_SIZE

@@ -9,7 +9,7 @@ import pytest
 
 from ilistack import cells, check_block
 from ilistack.check_layout import Flat
-from ilistack.ota import PORTS, end_trunks, label_box
+from ilistack.ota import DEVICE_BUDGET, PORTS, end_trunks, label_box
 
 ROOT = Path(__file__).resolve().parents[1]
 VIA2 = (69, 44)
@@ -73,3 +73,11 @@ def test_every_port_is_labelled_in_the_top_cell(built):
             texts.add(shape.text_string)
     print(f"  labels in the top cell: {sorted(texts)}")
     assert set(PORTS) <= texts
+
+
+def test_transistors_fit_the_device_budget(built):
+    # Count the gates, where poly crosses diffusion, one for each transistor of a single-unit column
+    gates = (built["poly"] & built["diff"]).count()
+    print(f"  {gates} gates in the block, budget {DEVICE_BUDGET}")
+    assert gates == 4 * 208 + 388
+    assert gates <= DEVICE_BUDGET

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from ilistack import build, cells, schematic
+from ilistack.ota import DEVICE_BUDGET
 from ilistack.primitives.inverter import MatchedInverter
 from ilistack.primitives.matrix import MatrixTransistor
 from ilistack.schematic import (cell_netlist, inverter_subckt, matrix_subckt, nauta_subckt, nauta_testbench, validated,
@@ -351,10 +352,6 @@ def test_nauta_testbench_loads_the_open_copy_and_holds_the_other():
 # Nauta OTA schematic
 
 OTA_PORTS = "inp inn outp outn vdd vss vpw vnw vpwx vnwx"
-
-# Transistors the OTA may hold after extraction, the architecture's device budget
-DEVICE_BUDGET = 1500
-
 
 def ota_instances(text):
     """Map each instance of the nauta_ota subcircuit to its nodes and its cell."""
