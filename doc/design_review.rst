@@ -96,8 +96,8 @@ its command, date and commit.
      - The extracted OTA holds at most 1,500 transistors, offset comes from one
        servo operating point, and the whole run is timed on the first extraction.
      - Covered for the operating point. ``signoff run signoff/nauta_ota.toml``
-       at RUNCOMMIT on 2026-12-25 extracted 1,220 transistors and 200 MiM units,
-       1,420 devices in all, and took RUNTOTAL. Its 15 operating points took 19 s
+       at 3eb9a1e on 2026-12-25 extracted 1,220 transistors and 200 MiM units,
+       1,420 devices in all, and took 7 min 49 s. Its 15 operating points took 19 s
        together, and one at tt takes 2.0 s, 0.22 s of it the analysis and the
        rest the expansion of the kit's model subcircuits, as ngspice's
        ``rusage`` gives it. The user guide's section on run time gives each
@@ -167,7 +167,7 @@ its command, date and commit.
        and a sample with 35 mV of offset falls outside the window.
      - The ``offset`` bench runs one operating point with a high-gain servo for
        each sample.
-     - Not covered yet. The sign-off run at RUNCOMMIT shows that one operating
+     - Not covered yet. The sign-off run at 3eb9a1e shows that one operating
        point of the extracted OTA at 1,420 devices takes 2.0 s at tt, so 40
        servo samples cost about 80 s at each point. The ``offset`` bench itself
        comes next. Open under ``nauta_ota:spec:offset_sigma``.
@@ -194,7 +194,7 @@ its command, date and commit.
        100 s and 2.9 GB at 7,008.
      - As O2, with each bench run on the extracted OTA held to 4 s at tt.
      - Covered for the ``op`` bench, the only bench yet. In the sign-off run at
-       RUNCOMMIT, one operating point of the extracted OTA at tt takes 2.0 s and
+       3eb9a1e, one operating point of the extracted OTA at tt takes 2.0 s and
        720 MB with ngspice's HSPICE compatibility mode, which ``signoff`` sets.
        Without it the same run takes 13 s. The other benches are held to 4 s
        when they land, under their own rows of ``signoff/pending``.

@@ -86,7 +86,7 @@ The OTA's schematic `xschem/nauta_ota.sch` wires the six inverters as Figure 9 o
 - **Supplies and wells.** `vdd`, `vss`, `vpw`, `vnw`, `vpwx` and `vnwx` run on metal 4 lines across the whole width, each dropped onto its rings through a stack of vias. The pair's n-well lies level with no other n-well of its net, so a metal 3 spine at each edge joins its line to the inverters'. Metal 1 straps close the substrate between each inverter and the pair, and each load's bottom plate ties to the substrate ring of the inverter above it.
 - **Symmetry.** The block is mirror symmetric about its axis, but for 12 via 2 cuts where the stubs meet the pair's end trunks. The pair keeps its own mirror symmetry, with each inverter's columns mirrored onto themselves, so its end trunks carry `y1` and `y2` in the same order on both sides. Inside the pair, the two inverters' tracks swap places from one gap between rows to the next, so that each output runs beside the other inverter's input in half of the gaps.
 
-The figures below come from the GDS that `make layout` drew at the commit of the sign-off run in the next table, and from that run's extraction.
+The figures below come from the GDS that `make layout` drew at commit 3eb9a1e on 2026-12-25 and from the extraction of `signoff run signoff/nauta_ota.toml` at that commit, whose times the section on run time gives.
 
 | Figure | Value |
 |---|---|
@@ -314,6 +314,24 @@ Three of the project's checks also run on any GDS file you give them.
 Only a last line of `SIGNOFF PASS` is signed off.
 
 The limits files `signoff/primitives.limits.toml` and `signoff/nauta_ota.limits.toml` are exact copies of the locked specification. You never edit them, and `signoff run` checks that they are unchanged.
+
+## Run time
+
+The OTA's sign-off is the longest step of `make`. The times below come from `signoff run signoff/nauta_ota.toml` at commit 3eb9a1e on 2026-12-25, on a machine of 8 cores that ran nothing else. `signoff` runs checks side by side, so the whole run takes less than the sum of its checks.
+
+| Check | Wall time | What it runs |
+|---|---|---|
+| `drc` | 27 s | the kit's KLayout deck and Magic's full rules on the whole block |
+| `lvs` | 12 s | Magic's extraction and netgen on 1,420 devices and 10 ports |
+| `pex` | 11 s | the extracted netlist that the benches simulate |
+| `spec` | 18 s | the `op` bench at 15 points |
+| `faults` | 441 s | `make check-layout` on the clean project and under two layout faults, one LVS and one build of the oversized Inv3 and Inv6 |
+| `lock` | 1 s | the locked files and the pending list |
+| Whole run | 7 min 49 s | |
+
+The extracted OTA holds 1,220 transistors and 200 MiM units, of which 72 are dummies, 1,420 devices in all. A repeat of the run's deck for tt by hand, `ngspice -b run.sp` with the kit's HSPICE compatibility mode that `signoff` also sets, takes 2.0 s for one operating point. ngspice spends 0.22 s of it on the analysis and the rest on expanding the kit's model subcircuits, as its `rusage` gives them. Without that mode the same deck takes 13 s.
+
+Most of the faults' time is the layout check, which `make check-layout` runs on every cell with transistors, the OTA among them. On the OTA alone it takes about 80 s, most of it in growing the nets of the dummy columns through the whole block.
 
 ## What else you need
 
