@@ -98,9 +98,9 @@ its command, date and commit.
      - Covered for the operating point. ``signoff run signoff/nauta_ota.toml``
        at 3eb9a1e on 2026-12-25 extracted 1,220 transistors and 200 MiM units,
        1,420 devices in all, and took 7 min 49 s. Its 15 operating points took 19 s
-       together, and one at tt takes 2.0 s, 0.22 s of it the analysis and the
-       rest the expansion of the kit's model subcircuits, as ngspice's
-       ``rusage`` gives it. The user guide's section on run time gives each
+       together, and the deck at tt, repeated by hand, takes 1.4 to 1.7 s, 0.18 s
+       of it the analysis and the rest the expansion of the kit's model
+       subcircuits, as ngspice's ``rusage`` gives it. The user guide's section on run time gives each
        check's time. The benches that come next are timed when they land.
    * - O3
      - high
@@ -168,8 +168,8 @@ its command, date and commit.
      - The ``offset`` bench runs one operating point with a high-gain servo for
        each sample.
      - Not covered yet. The sign-off run at 3eb9a1e shows that one operating
-       point of the extracted OTA at 1,420 devices takes 2.0 s at tt, so 40
-       servo samples cost about 80 s at each point. The ``offset`` bench itself
+       point of the extracted OTA at 1,420 devices takes 1.4 to 1.7 s at tt, so
+       40 servo samples cost about 70 s at each point. The ``offset`` bench itself
        comes next. Open under ``nauta_ota:spec:offset_sigma``.
    * - L5
      - high
@@ -194,9 +194,10 @@ its command, date and commit.
        100 s and 2.9 GB at 7,008.
      - As O2, with each bench run on the extracted OTA held to 4 s at tt.
      - Covered for the ``op`` bench, the only bench yet. In the sign-off run at
-       3eb9a1e, one operating point of the extracted OTA at tt takes 2.0 s and
-       720 MB with ngspice's HSPICE compatibility mode, which ``signoff`` sets.
-       Without it the same run takes 13 s. The other benches are held to 4 s
+       3eb9a1e, one operating point of the extracted OTA at tt takes 1.4 to 1.7 s
+       and 500 MB with ngspice's HSPICE compatibility mode, which ``signoff``
+       sets, in three repeats of its deck by hand. Without it the same deck
+       takes 21 s. The other benches are held to 4 s
        when they land, under their own rows of ``signoff/pending``.
    * - B2
      - high

@@ -329,7 +329,7 @@ The OTA's sign-off is the longest step of `make`. The times below come from `sig
 | `lock` | 1 s | the locked files and the pending list |
 | Whole run | 7 min 49 s | |
 
-The extracted OTA holds 1,220 transistors and 200 MiM units, of which 72 are dummies, 1,420 devices in all. A repeat of the run's deck for tt by hand, `ngspice -b run.sp` with the kit's HSPICE compatibility mode that `signoff` also sets, takes 2.0 s for one operating point. ngspice spends 0.22 s of it on the analysis and the rest on expanding the kit's model subcircuits, as its `rusage` gives them. Without that mode the same deck takes 13 s.
+The extracted OTA holds 1,220 transistors and 200 MiM units, of which 72 are dummies, 1,420 devices in all. The run's deck for tt, repeated three times by hand as `ngspice -b run.sp` with the kit's HSPICE compatibility mode that `signoff` also sets, took 1.4 to 1.7 s and 500 MB for one operating point. ngspice spent 0.18 s of it on the analysis and the rest on expanding the kit's model subcircuits, as its `rusage` gives them. Without that mode the same deck took 21 s.
 
 Most of the faults' time is the layout check, which `make check-layout` runs on every cell with transistors, the OTA among them. On the OTA alone it takes about 80 s, most of it in growing the nets of the dummy columns through the whole block.
 
