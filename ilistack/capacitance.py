@@ -7,6 +7,8 @@ from collections import Counter
 from numbers import Real
 from pathlib import Path
 
+from ilistack.spice import subcircuit as netlist_subcircuit
+
 ROOT = Path(__file__).resolve().parents[1]
 SIZING = ROOT / "study" / "sizing.json"
 MIM_REPORT = ROOT / "study" / "mim_capacitance.md"
@@ -66,23 +68,9 @@ def read_netlist(path):
 
 
 def subcircuit(text, cell=CELL):
-    """Return the ports and element lines of one subcircuit, refusing a missing one or one without .ends."""
-    lines = text.splitlines()
-    heads = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{cell}(\s|$)", line, re.I)]
-    if len(heads) != 1:
-        raise CapacitanceError(f"found {len(heads)} subcircuits {cell} in the netlist, not 1")
-    ports = lines[heads[0]].split()[2:]
-    body = []
-    for line in lines[heads[0] + 1:]:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower().startswith(".ends"):
-            return ports, body
-        if words[0].startswith("+"):
-            raise CapacitanceError(f"continued line in the extracted {cell}: {line.strip()!r}")
-        body.append(words)
-    raise CapacitanceError(f"the netlist's {cell} has no .ends")
+    """Return the ports and the split element lines of one subcircuit."""
+    ports, body = netlist_subcircuit(text, cell, CapacitanceError)
+    return ports, [line.split() for line in body]
 
 
 def _port(ports, net, cell):

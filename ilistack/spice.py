@@ -222,6 +222,30 @@ def records(figures, prefix, count):
     return [figures[f"{prefix}_{k}"] for k in range(count)]
 
 
+def subcircuit(text, cell, error=ValueError):
+    """Return the ports and the element lines of one subcircuit of a netlist.
+
+    A missing subcircuit, a second one of the name, a continued line or a
+    missing .ends raises error.
+    """
+    lines = text.splitlines()
+    heads = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{cell}(\s|$)", line, re.I)]
+    if len(heads) != 1:
+        raise error(f"found {len(heads)} subcircuits {cell} in the netlist, not 1")
+    ports = lines[heads[0]].split()[2:]
+    body = []
+    for line in lines[heads[0] + 1:]:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".ends":
+            return ports, body
+        if words[0].startswith("+"):
+            raise error(f"continued line in {cell}: {line.strip()!r}")
+        body.append(line)
+    raise error(f"the netlist's {cell} has no .ends")
+
+
 def capacitor_element(line):
     """Nets and value in farads of one capacitor line of an extracted netlist."""
     parts = line.split()

@@ -21,6 +21,7 @@ from ilistack import build, cells, magic, tech  # noqa: E402
 from ilistack.primitives.matrix import TRUNK_OFFSETS  # noqa: E402
 from ilistack.record import commit, table, tool_version  # noqa: E402
 from ilistack.spice import SimulationError, capacitor_element, ngspice_version, run_deck, write_deck  # noqa: E402
+from ilistack.spice import subcircuit as netlist_subcircuit  # noqa: E402
 
 RUN = Path("build/study/folding")
 REPORT = ROOT / "study" / "folding.md"
@@ -87,22 +88,11 @@ def read_netlist(path):
 
 def subcircuit(text, cell):
     """Return the ports and the element lines of one subcircuit, refusing a line it cannot read."""
-    lines = text.splitlines()
-    heads = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}(\s|$)", line, re.I)]
-    if len(heads) != 1:
-        raise StudyError(f"found {len(heads)} subcircuits {cell} in the extracted netlist, not 1")
-    ports = lines[heads[0]].split()[2:]
-    body = []
-    for line in lines[heads[0] + 1:]:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".ends":
-            return ports, body
-        if words[0][0].upper() not in "CXR":
+    ports, body = netlist_subcircuit(text, cell, StudyError)
+    for line in body:
+        if line.split()[0][0].upper() not in "CXR":
             raise StudyError(f"unread line in the extracted {cell}: {line.strip()!r}")
-        body.append(line)
-    raise StudyError(f"the extracted {cell} has no .ends")
+    return ports, body
 
 
 def net_capacitance(text, cell, net):

@@ -5,7 +5,7 @@ import shutil
 import pytest
 
 from ilistack.spice import (SimulationError, capacitor_element, checked, ngspice_version, parse_figures,
-                            run_parallel, simulate, write_deck)
+                            run_parallel, simulate, subcircuit, write_deck)
 
 DIVIDER = """V1 in 0 1
 R1 in mid 1k
@@ -251,3 +251,33 @@ def test_run_parallel_passes_a_failed_run_on(tmp_path):
     runs = [(tmp_path / "good", "* good"), (tmp_path / "bad", "nokitcommand")]
     with pytest.raises(SimulationError):
         run_parallel(divider_run, runs, worker_count=2)
+
+
+# Subcircuit reader
+
+NETLIST = """* two cells
+.subckt inv a y vss
+C1 y vss 1e-15
+X1 y a vss vss nfet w=1 l=1
+.ends
+.subckt other p n
+.ends
+"""
+
+
+def test_subcircuit_gives_ports_and_element_lines():
+    ports, body = subcircuit(NETLIST, "inv")
+    print(f"  ports {ports}, {len(body)} element lines")
+    assert ports == ["a", "y", "vss"]
+    assert [line.split()[0] for line in body] == ["C1", "X1"]
+
+
+@pytest.mark.parametrize("text, message", [
+    (NETLIST.replace(".subckt inv", ".subckt vni"), "found 0 subcircuits inv"),
+    (NETLIST + NETLIST, "found 2 subcircuits inv"),
+    (NETLIST.replace("C1 y vss 1e-15", "C1 y\n+ vss 1e-15"), "continued line"),
+    (NETLIST.split(".ends")[0], "has no .ends"),
+], ids=["missing", "twice", "continued", "unended"])
+def test_subcircuit_refuses_what_it_cannot_read(text, message):
+    with pytest.raises(RuntimeError, match=message):
+        subcircuit(text, "inv", error=RuntimeError)
