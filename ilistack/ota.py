@@ -8,7 +8,7 @@ from ilistack import tech
 from ilistack.geometry import Layout, check_name, snap
 from ilistack.primitives.inverter import MatchedInverter
 from ilistack.primitives.mim import MimArray
-from ilistack.primitives.pair import END_TRUNK_PITCH, CentroidPair
+from ilistack.primitives.pair import CentroidPair
 
 PORTS = ("inp", "inn", "outp", "outn", "vdd", "vss", "vpw", "vnw", "vpwx", "vnwx")
 
@@ -129,7 +129,7 @@ class Obstacles:
 
 
 class Parts:
-    """The placed cells of the block, with their rings and trunks in the block's frame"""
+    """The drawn layouts of the block's cells, each in its own frame"""
 
     def __init__(self, ota):
         self.pair = ota.pair.draw()
@@ -207,7 +207,7 @@ def draw_ota(ota):
     # Draw the output stubs on metal 3 and drop them onto the trunks
     ends = end_trunks(pair)
     outputs = {}
-    for side, mirror in ((-1, False), (1, True)):
+    for mirror in (False, True):
         for name, (y, targets, end) in stubs.items():
             cell = {"inv4": "inv5", "inv6": "inv3"}[name[:4]] if mirror else name[:4]
             trunks = [trunk(cell, net) for net in targets]
