@@ -77,11 +77,21 @@ def extract(chosen, build_dir, name, jobs=None, error=RuntimeError):
     build_dir = Path(build_dir)
     build_cells(chosen, build_dir)
     config = write_config(build_dir / f"{name}.toml", chosen, build_dir)
+    return run_extract(config, [cell.name for cell in chosen], build_dir, jobs, error)
+
+
+def run_extract(config, names, build_dir, jobs=None, error=RuntimeError):
+    """Extract the named cells of a configuration with signoff extract, and return each one's netlist.
+
+    signoff's working files go to build_dir/signoff and the netlists to
+    build_dir/extracted. Any failure raises error.
+    """
+    build_dir = Path(build_dir)
     folder = build_dir / "extracted"
-    for cell in chosen:
-        (folder / f"{cell.name}.spice").unlink(missing_ok=True)
-    command = ["signoff", "extract", str(config), *(cell.name for cell in chosen),
-               *(["-j", str(jobs)] if jobs else []), "--out", str(build_dir / "signoff"), "--to", str(folder)]
+    for cell in names:
+        (folder / f"{cell}.spice").unlink(missing_ok=True)
+    command = ["signoff", "extract", str(config), *names, *(["-j", str(jobs)] if jobs else []),
+               "--out", str(build_dir / "signoff"), "--to", str(folder)]
     print("run      " + " ".join(command), flush=True)
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
@@ -90,7 +100,7 @@ def extract(chosen, build_dir, name, jobs=None, error=RuntimeError):
     if result.returncode != 0:
         tail = " | ".join((result.stdout + result.stderr).strip().splitlines()[-3:])
         raise error(f"signoff extract exited with {result.returncode}: {tail}")
-    paths = {cell.name: folder / f"{cell.name}.spice" for cell in chosen}
+    paths = {cell: folder / f"{cell}.spice" for cell in names}
     missing = [cell for cell, path in paths.items() if not path.is_file()]
     if missing:
         raise error(f"signoff extract wrote no netlist for {', '.join(missing)}")

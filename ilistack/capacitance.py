@@ -7,6 +7,7 @@ from collections import Counter
 from numbers import Real
 from pathlib import Path
 
+from ilistack.spice import net_capacitance
 from ilistack.spice import subcircuit as netlist_subcircuit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -82,25 +83,14 @@ def wiring_partners(text, net, cell=CELL):
     """Magic's wiring capacitance in fF between net and each other node, by node."""
     ports, body = subcircuit(text, cell)
     _port(ports, net, cell)
-    partners = {}
-    for words in body:
-        if not words[0].startswith(WIRING_PREFIX):
-            continue
-        line = " ".join(words)
-        if len(words) != 4:
-            raise CapacitanceError(f"unread wiring capacitor: {line!r}")
-        try:
-            farads = float(words[3])
-        except ValueError:
-            raise CapacitanceError(f"unread wiring capacitor value: {line!r}") from None
-        if not math.isfinite(farads) or farads < 0:
-            raise CapacitanceError(f"wiring capacitor out of range: {line!r}")
-        if net in words[1:3] and words[1] != words[2]:
-            other = words[2] if words[1] == net else words[1]
-            partners[other] = partners.get(other, 0.0) + farads * 1e15
+    lines = [" ".join(words) for words in body if words[0].startswith(WIRING_PREFIX)]
+    try:
+        partners = net_capacitance(lines, net)
+    except ValueError as failure:
+        raise CapacitanceError(f"the extracted {cell}: {failure}") from None
     if not partners:
         raise CapacitanceError(f"the extracted {cell} holds no wiring capacitor on {net}")
-    return dict(sorted(partners.items()))
+    return partners
 
 
 def wiring_ff(text, net, cell=CELL):

@@ -260,6 +260,21 @@ def capacitor_element(line):
     return parts[1], parts[2], value
 
 
+def net_capacitance(lines, net):
+    """Capacitance in fF from net to each other node, summed over capacitor lines, by node.
+
+    An unread line raises ValueError.
+    """
+    partners = {}
+    for line in lines:
+        first, second, farads = capacitor_element(line)
+        if net not in (first, second) or first == second:
+            continue
+        other = second if first == net else first
+        partners[other] = partners.get(other, 0.0) + farads * 1e15
+    return dict(sorted(partners.items()))
+
+
 def workers():
     """Cores this process may run on."""
     return max(1, len(os.sched_getaffinity(0)))

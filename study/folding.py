@@ -20,7 +20,8 @@ import klayout.db as db  # noqa: E402
 from ilistack import build, cells, magic, tech  # noqa: E402
 from ilistack.primitives.matrix import TRUNK_OFFSETS  # noqa: E402
 from ilistack.record import commit, table, tool_version  # noqa: E402
-from ilistack.spice import SimulationError, capacitor_element, ngspice_version, run_deck, write_deck  # noqa: E402
+from ilistack.spice import SimulationError, ngspice_version, run_deck, write_deck  # noqa: E402
+from ilistack.spice import net_capacitance as node_capacitance  # noqa: E402
 from ilistack.spice import subcircuit as netlist_subcircuit  # noqa: E402
 
 RUN = Path("build/study/folding")
@@ -100,21 +101,13 @@ def net_capacitance(text, cell, net):
     ports, body = subcircuit(text, cell)
     if net not in ports:
         raise StudyError(f"the extracted {cell} has no port {net}; its ports are {' '.join(ports) or 'none'}")
-    partners = {}
-    for line in body:
-        if line.split()[0][0].upper() != "C":
-            continue
-        try:
-            first, second, farads = capacitor_element(line)
-        except ValueError as failure:
-            raise StudyError(f"the extracted {cell}: {failure}") from None
-        if net not in (first, second) or first == second:
-            continue
-        other = second if first == net else first
-        partners[other] = partners.get(other, 0.0) + farads * 1e15
+    try:
+        partners = node_capacitance([line for line in body if line.split()[0][0].upper() == "C"], net)
+    except ValueError as failure:
+        raise StudyError(f"the extracted {cell}: {failure}") from None
     if not partners:
         raise StudyError(f"the extracted {cell} holds no capacitor on {net}")
-    return dict(sorted(partners.items()))
+    return partners
 
 
 def net_devices(text, cell, net):

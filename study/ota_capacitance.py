@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from ilistack import capacitance, cells  # noqa: E402
+from ilistack import build, capacitance, cells  # noqa: E402
 from ilistack.capacitance import CapacitanceError  # noqa: E402
 from ilistack.record import commit, table, tool_version  # noqa: E402
 from ilistack.spice import SimulationError, ngspice_version, run_deck, write_deck  # noqa: E402
@@ -63,16 +63,9 @@ def step(command, what):
 def build_and_extract(run_dir):
     """Build the OTA's layout and netlists under build/, extract it with signoff, and return the netlist's path."""
     run_dir = Path(run_dir)
-    folder = run_dir / "extracted"
-    netlist = folder / "nauta_ota.spice"
-    netlist.unlink(missing_ok=True)
     step([sys.executable, "-m", "ilistack.build", *BUILT_CELLS], "the layout build")
     step(["bash", "xschem/netlist.sh"], "the schematic netlists")
-    step(["signoff", "extract", CONFIG, "nauta_ota", "-j", "2", "--out", str(run_dir / "signoff"),
-          "--to", str(folder)], "signoff extract")
-    if not netlist.is_file():
-        raise StudyError(f"signoff extract wrote no {netlist}")
-    return netlist
+    return build.run_extract(CONFIG, ["nauta_ota"], run_dir, jobs=2, error=StudyError)["nauta_ota"]
 
 
 # Testbench

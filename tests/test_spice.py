@@ -5,7 +5,7 @@ import shutil
 import pytest
 
 from ilistack.spice import (SimulationError, capacitor_element, checked, ngspice_version, parse_figures,
-                            run_parallel, simulate, subcircuit, write_deck)
+                            net_capacitance, run_parallel, simulate, subcircuit, write_deck)
 
 DIVIDER = """V1 in 0 1
 R1 in mid 1k
@@ -281,3 +281,16 @@ def test_subcircuit_gives_ports_and_element_lines():
 def test_subcircuit_refuses_what_it_cannot_read(text, message):
     with pytest.raises(RuntimeError, match=message):
         subcircuit(text, "inv", error=RuntimeError)
+
+
+def test_net_capacitance_sums_each_node_in_either_order():
+    lines = ["C1 y vss 1e-15", "C2 vss y 2e-15", "C3 a y 0.5e-15", "C4 y y 9e-15", "C5 a vss 7e-15"]
+    found = net_capacitance(lines, "y")
+    print(f"  capacitance of y by node: {found}")
+    assert found == pytest.approx({"a": 0.5, "vss": 3.0})
+
+
+@pytest.mark.parametrize("line", ["C1 y vss", "C1 y vss one", "C1 y vss -1e-15", "C1 y vss nan"])
+def test_net_capacitance_refuses_an_unread_line(line):
+    with pytest.raises(ValueError):
+        net_capacitance([line], "y")
