@@ -59,7 +59,7 @@ its command, date and commit.
    * - ``study/ota_capacitance.md``
      - ``python3 study/ota_capacitance.py``
      - 2026-12-25
-     - 22c5177
+     - 3b099bc
    * - ``study/xhigh_po_resistance.md``
      - ``python3 study/xhigh_po_resistance.py``
      - 2026-12-24

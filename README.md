@@ -105,7 +105,7 @@ The testbench `xschem/op.sch` runs the OTA's operating point with both inputs at
 
 `tests/test_op_bench.py` runs that deck on the schematic at tt and 27 C and holds its power within 10% of a hand figure, `ilistack.power.hand_power_nw()`. The hand figure takes six times one inverter's short-circuit current at its switching point, from `study/sizing.json`, times `vdd`, adds the power that the p-well source delivers and takes off what the n-well source sinks. A 10% bound catches one inverter too many or too few as well as a factor of 2. In the run `python3 -m pytest -q -s tests/test_op_bench.py` at commit fbb6d35 on 2026-12-25, the deck gave 99.01 nW against 98.88 nW by hand.
 
-Each output's capacitance sets the integrator's unity-gain frequency. `python3 study/ota_capacitance.py` builds the OTA, extracts it with `signoff extract` and runs the extracted netlist at tt and 27 C with the op testbench's sources. It holds both outputs at the voltages of the free operating point, drives one of them with AC, and reads that output's capacitance from its source's quadrature current at 1 kHz, and again at 10 kHz. It compares the result with a hand sum of the kit's model of `mim_load`, the two gates and three drains of the sizing report and Magic's wiring capacitors on the net, and writes `study/ota_capacitance.md`. The simulated total falls about 5% short of the hand sum, because the self-biased inverter on each output, Inv4 on `outn` and Inv5 on `outp`, has its gate and drain both there, so its gate-drain transcapacitances draw no current from the output. The study measures them on one unit of each of its matrices, and holds the total within 1% of the hand sum less them and within 0.90 to 1.02 of the plain hand sum. `tests/test_ota_capacitance.py` repeats the whole comparison on a fresh build and extraction in about 25 s. In the run `python3 study/ota_capacitance.py` at commit 22c5177 on 2026-12-25, the outputs gave these figures, in pF.
+Each output's capacitance sets the integrator's unity-gain frequency. `python3 study/ota_capacitance.py` builds the OTA, extracts it with `signoff extract` and runs the extracted netlist at tt and 27 C with the op testbench's sources. It holds both outputs at the voltages of the free operating point, drives one of them with AC, and reads that output's capacitance from its source's quadrature current at 1 kHz, and again at 10 kHz. It compares the result with a hand sum of the kit's model of `mim_load`, the two gates and three drains of the sizing report and Magic's wiring capacitors on the net, and writes `study/ota_capacitance.md`. The simulated total falls about 5% short of the hand sum, because the self-biased inverter on each output, Inv4 on `outn` and Inv5 on `outp`, has its gate and drain both there, so its gate-drain transcapacitances draw no current from the output. The study measures them on one unit of each of its matrices, and holds the total within 1% of the hand sum less them and within 0.90 to 1.02 of the plain hand sum. `tests/test_ota_capacitance.py` repeats the whole comparison on a fresh build and extraction in about 25 s. In the run `python3 study/ota_capacitance.py` at commit 3b099bc on 2026-12-25, the outputs gave these figures, in pF.
 
 | Figure | `outn` | `outp` |
 |---|---|---|
