@@ -76,7 +76,7 @@ The OTA's schematic `xschem/nauta_ota.sch` wires the six inverters as Figure 9 o
 | `outp`, `outn` | out | the outputs, Inv2's and Inv1's, each with its 10 pF load |
 | `vdd`, `vss` | supply | the 0.3 V supply and ground |
 | `vpw`, `vnw` | supply | the p-well and n-well of Inv1, Inv2, Inv4 and Inv5 |
-| `vpwx`, `vnwx` | supply | the p-well and n-well of Inv3 and Inv6, whose cross-coupling the study of the cold points offsets forward by 0.5 mV |
+| `vpwx`, `vnwx` | supply | the p-well and n-well of Inv3 and Inv6, whose cross-coupling the study of the cold points offsets forward by 0.5 mV. Hold the offset between 0.5 and 2 mV, the range that the study's mismatch samples allow at its wells. Further forward, Inv3 and Inv6 can latch the outputs |
 
 ### The OTA's layout
 

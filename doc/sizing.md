@@ -55,7 +55,7 @@ The forward-biased junctions draw 1.69 nA from the p-well source and 0.19 nA fro
 
 ## The wells of Inv3 and Inv6
 
-The report "Cold points, gain margin and the bias generator's proposal", from `python3 study/cold_points.py` at commit 79b71a1 on 2026-12-24, keeps this inverter and its unit, folded as the layout draws it, and gives Inv3 and Inv6 a well pair of their own, `vpwx` and `vnwx`, 0.5 mV forward of `vpw` and `vnw`. That offset keeps the worst of 40 mismatch samples at least 1 dB above the `gain` row at all 15 points. The OTA in the table below is from those runs, with six extracted inverters and the outputs held at VDD/2, at tt and 27 C.
+The report "Cold points, gain margin and the bias generator's proposal", from `python3 study/cold_points.py` at commit 79b71a1 on 2026-12-24, keeps this inverter and its unit, folded as the layout draws it, and gives Inv3 and Inv6 a well pair of their own, `vpwx` and `vnwx`, 0.5 mV forward of `vpw` and `vnw`. At the wells that the report finds for each point, which the bias generator is to supply, that offset keeps the worst of 40 mismatch samples at least 1 dB above the `gain` row at all 15 points. It does not hold at this chapter's fixed wells. Held at every point with no offset, they leave the schematic OTA under the `gain` row at 9 of 15 points even without mismatch, and under 0 dB at sf at -20 C and fs at 85 C ("Range budget of the OTA's bias", section "At the sizing's wells", from `python3 study/bias_range.py` at commit fb073af). The OTA in the table below is from the cold-point runs, with six extracted inverters and the outputs held at VDD/2, at tt and 27 C.
 
 | Figure | Without the offset | With 0.5 mV |
 |---|---|---|
