@@ -373,9 +373,9 @@ its command, date and commit.
        latches. The least margin is 3.14% at fs at -20 C without an offset and
        2.64% there at 0.5 mV, and the same offset in volts cancels more when cold,
        down to 1.01% at ss at -20 C at 2 mV. The OTA's own offset bench is still
-       to come. The README's port table asks users to hold that offset
-       between 0.5 and 2 mV, and ``doc/sizing.md`` says that the margin holds
-       at the study's wells, not at the sizing's fixed ones. Open under
+       to come. The README's port table gives users the tolerance of that
+       offset, and ``doc/sizing.md`` says that the margin holds at the study's
+       wells, not at the sizing's fixed ones. Open under
        ``nauta_ota:spec:offset_sigma``.
    * - U4
      - high
